@@ -1,0 +1,237 @@
+Design review
+=============
+
+This page lists what the reviews of the plan (*Waspik architecture*) found, how the plan answers
+each finding, and the testbench or run that covers it. Section numbers on this page are sections of
+the plan unless another document is named.
+
+Only the charge amplifier ``ca`` is built today. It exists as a hand-written netlist with its noise
+testbench ``ca_noise``, which runs under ``signoff run signoff/gyro_fe.toml`` as the row ca_noise.
+The gain stage, bias, ctrl, pdet, the capacitor arrays, gyro_fe, allpass, the Rust tool with
+``waspik measure`` and the planted faults are not built yet. Where a row below names one of them,
+its test is named and marked as not built yet.
+
+First review
+------------
+
+The first review is recorded in *Design review of the plan*. It made ten findings, R1 to R10, and
+the plan was changed for each before work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - R1
+     - capture on the wrong half-cycle
+     - amp is below vcm while drv is above it, so a clk that is high with drv captures only vcm and
+       the gain reads near 0 mV/fF.
+     - serious
+     - clk is high while drv is below vcm, and dclk steers the capture (section 2.1).
+     - fe_levels.peak_in_capture and the gain rows. Not built yet.
+   * - R2
+     - P1 overlaps clk
+     - P1 made from clk by one gate falls a gate delay after clk rises, so gap_ns is negative. A
+       100 ns dead time then gives an all-low state that the old table check refused.
+     - serious
+     - A non-overlap generator gives at least 100 ns of dead time at the fastest corner.
+       control_table accepts all-low dead time of at most 1 us (locked row text changed).
+     - The ctrl testbench with the rows control_table and nonoverlap at every corner. Not built
+       yet.
+   * - R3
+     - share ratio ignores the load
+     - With C2 = 1 pF, C1 = 10 pF and the 1 pF load, two shares leave 3.0 %. A step just before a
+       share phase gets only two fresh shares in three periods, and a testbench stepping at one
+       phase hides it.
+     - serious
+     - C1 = C3 = k (C2 + CL + Cp) with k of about 10. fe_step steps at both zero crossings in both
+       directions (locked row text changed).
+     - fe_step at every corner, and a size test of the law against one simulation. Not built yet.
+       See also case 3 of the second review.
+   * - R4
+     - no start-up
+     - At power-up Cf must supply about 1 pC. The pseudo-resistor takes milliseconds at ff and 85 C
+       and days at ss and -40 C, and testbenches that start from the DC point never see it.
+     - serious
+     - Reset switches across Cf and Cfb while rst_n is low, and the locked row startup of at most
+       5 periods at -40 and 85 C.
+     - The reset switch exists in ca, a pfet_g5v0d10v5 across Cf with its gate on rst_n, so rst_n
+       low closes it. The fe_start testbench and the startup row are not built yet.
+   * - R5
+     - planted faults crash or escape
+     - dclk_swapped flattens pout, so a measurement that divides by the span crashes (no catch) or
+       passes. With eight Cf units a clean gain of 7.64 mV/fF stays inside the window after one unit
+       is dropped.
+     - serious
+     - Measurements print finite failing figures for degenerate spans and unsettled steps. Cf has
+       at most five units, and 5/4 exceeds 8.8/7.2 (section 2.2).
+     - Measure tests with flat, reversed and unsettled waveforms, and the three spec faults in
+       signoff. Not built yet. Cf in ca has five units.
+   * - R6
+     - droop law sizes the wrong leak
+     - Counting an off nfet at Vgs = 0 (171 pA/um at ff and 85 C, one .op) gives C2 of 21 pF and C1
+       of 215 pF, 2.4 times the area goal before any other cell.
+     - serious
+     - C1 and C3 are emptied to vcm, so every off gate on pout sits at Vgs = -1.65 V. The hold
+       capacitors are sized against the leak at the bias seen while held (section 5.2).
+     - fe_levels.droop_mv at ff and 85 C, and a size test of the leak estimate against one .op.
+       Not built yet.
+   * - R7
+     - CI past 60 minutes on 2 cores
+     - Seven levels made the old transient testbench 40 periods. A spec fault reruns its whole row
+       at 9 points, so three faults cost 27 runs of the longest testbench. cargo test in the dev
+       profile compiles everything twice.
+     - serious
+     - One short testbench per row group, each fault on the cheapest testbench of its row, cargo
+       build and test both in release with the target folder under build/, and every run time kept
+       in the datasheet (section 7).
+     - The wall time of the CI run on each landing, recorded on the charge amplifier page.
+   * - R8
+     - gain follows MIM and vdd
+     - Cf 11.5 % high at the capacitor corner gives 7.13 mV/fF and 11 % low gives 9.05 mV/fF. vdd/2
+       as vcm gives a PSRR of about 3.5 dB and 7.27 mV/fF at 3.0 V.
+     - moderate
+     - vcm from a supply-independent reference. A Cf trim is planned, and the capacitor-corner miss
+       is on the pending list from the start.
+     - The crossing study and the psrr stretch row. Not built yet. The miss stands as
+       ``waspik:crossing:cap_corners``.
+   * - R9
+     - testbench levels differ from the row
+     - The CI testbench stepped 10, 40 ... 130 fF while the row names 10, 30 ... 130 fF, so a bow at
+       30 fF was never measured.
+     - moderate
+     - fe_levels steps all seven levels of the row (section 4.1).
+     - fe_levels. Not built yet.
+   * - R10
+     - issues too large to hold their flow runs
+     - Steps 1 and 10 of the order of work each hold several issues of work, and a whole run near
+       60 minutes leaves no room to iterate.
+     - moderate
+     - Step 10 is split into assembly and row groups. Issues iterate with ``signoff sim`` and
+       ``signoff run --only`` and keep one whole run for landing (section 9).
+     - The size of each issue. Nothing to build.
+
+The first review also raised one concern without a failing case. The gain stage's pseudo-resistor
+sees the full 1.04 V swing of amp, so the plan asks for a simulation that shows its rectification
+harmless, or for a periodic reset in that stage (section 2.2). The gain stage is not built yet, and
+the concern stays open under ``waspik:cell:gain``.
+
+Second review
+-------------
+
+A second review of the plan found five cases that the plan's testbenches would pass. Each case is
+given with its state and the rule the plan takes from it.
+
+The pending list is locked and takes only rows whose reason starts with 'tool:' (section 6), so
+these cases stand under the existing rows named below rather than rows of their own.
+
+1. Reset released away from a zero crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When rst_n rises at any point of the carrier other than a zero crossing, the sensor charge of that
+moment is left on Cf. The amp node then carries a lasting offset of up to the full signal, and only
+the pseudo-resistors remove it, in milliseconds at ff and 85 C and in days at ss and -40 C. fe_start
+releases rst_n at a zero crossing and compares pout with its own final value, so the startup row
+would pass even with the offset present.
+
+Neither rule is built yet. The rule for ctrl is to open both reset switches at the first zero
+crossing of drv after rst_n rises. The rule for fe_start is to release rst_n also at the crest and
+at the trough of the carrier, and to compare pout with vcm plus the expected peak. The case is open
+under ``gyro_fe:spec:startup`` and ``waspik:cell:ctrl``.
+
+2. High-pass tail after a step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A step at a zero crossing also excites the high-pass corners that the pseudo-resistors set. With a
+300 Hz corner in ca the baseline needs about six periods to come within 1 %. fe_step measures each
+level against the end of its own five-period window, so it hides this tail.
+
+For ca the corner is measured by the project's own row ca_highpass, from the AC testbench ca_ac at
+every corner. Its limit is 25 Hz, half of a 50 Hz budget for both stages and well below the 500 Hz
+of section 2.2.
+
+(figure and run to be filled in)
+
+The gain stage and fe_step are not built yet. The rules are that the corners of both stages together
+stay at or below 50 Hz at ff and 85 C, and that fe_step takes the final value of each level from a
+settled run, not from the end of its window. The case is open under ``gyro_fe:spec:settling`` and
+``waspik:cell:gain``.
+
+3. Step direction tied to the crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+fe_step as planned steps up only at rising crossings and down only at falling crossings. The slow
+case, a downward step at a rising crossing, is never run, although the settling row asks for all
+four combinations.
+
+The rule is not built yet. fe_step is to order its steps up at rising, down at rising, up at falling
+and down at falling, with one level lengthened by half a period to change crossings. The case is
+open under ``gyro_fe:spec:settling``.
+
+4. Baseline long after reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No testbench reaches the baseline that the pseudo-resistors set long after reset, where small
+leakage decides the operating point. 1 fA into 1 pF moves a node by 1 mV/s.
+
+For ca the case is fixed and held by a row. In a first draft of ca the reset switch had its well on
+vdd. In the .op at tt and 27 C its junction leakage, of which the simulator's gmin across each
+junction is part, outweighed the pseudo-resistor and put ca_out at 0.14 V instead of 1.65 V. The
+pseudo-resistor and the reset switch now share one well tied to the pseudo-resistor's middle node,
+so every junction on the input node sits at zero bias. The operating point of ca_noise is that
+long-term baseline, and the project's own row ca_baseline holds it, with the figure
+``ca_noise.offset_mv`` within 10 mV either way at every corner.
+
+The gain stage is not built yet. Its rule is to find the baseline where the net charge per period is
+zero, leakage included, at each corner and at 10 and 130 fF, and to start the level and gain
+testbenches from it, or else to reset both stages periodically. The case is open under
+``waspik:cell:gain``.
+
+5. Hold capacitors emptied into the clock threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Emptying C1 and C3 into vcm dumps about 22 pC per share into the node that sets the clock
+comparator's threshold, which can flip the comparator back. The ctrl testbench drives ctrl alone and
+never sees it.
+
+Neither rule is built yet. C1 and C3 are to be emptied into a separate buffered copy of vcm that the
+comparator, ca and the gain stage do not use, and the control sequence is to be checked inside
+gyro_fe at 130 fF as well as in the ctrl testbench. The case is open under ``waspik:cell:bias``,
+``waspik:cell:pdet`` and ``gyro_fe:spec:control_table``.
+
+Cases and their rows
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 20 40
+
+   * - case
+     - failing case
+     - state
+     - open under
+   * - 1
+     - reset released away from a zero crossing
+     - not built yet
+     - ``gyro_fe:spec:startup``, ``waspik:cell:ctrl``
+   * - 2
+     - high-pass tail hidden by the step window
+     - ca measured by ca_highpass, gain stage and fe_step not built yet
+     - ``gyro_fe:spec:settling``, ``waspik:cell:gain``
+   * - 3
+     - downward step at a rising crossing never run
+     - not built yet
+     - ``gyro_fe:spec:settling``
+   * - 4
+     - baseline long after reset never reached
+     - ca fixed and held by ca_baseline, gain stage not built yet
+     - ``waspik:cell:gain``
+   * - 5
+     - share charge on the clock threshold
+     - not built yet
+     - ``waspik:cell:bias``, ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``

@@ -1,0 +1,258 @@
+# Drawing procedures shared by the cell scripts. Coordinates are in um; Magic's internal unit
+# is 5 nm under the sky130A magicrc.
+
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [i $x1] [i $y1] [i $x2] [i $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# vias with the metal around them that the enclosure rules ask for
+proc via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+proc via2 {x y} {
+    square metal2 $x $y 0.225
+    square metal3 $x $y 0.225
+    square via2 $x $y 0.14
+}
+proc via3 {x y} {
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.25
+    square via3 $x $y 0.16
+}
+proc via_stack {top x y} {
+    via1 $x $y
+    if {$top >= 2} { via2 $x $y }
+    if {$top >= 3} { via3 $x $y }
+}
+
+# Place a generated device with the centre of its diffusion at (x, y), or a capacitor with its
+# centre there. The generator's own origin moves with its contact options, so the script reads
+# the placed geometry back instead of assuming it.
+proc place {gencell name x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$gencell $name {*}$args
+    select cell $name
+    set definition [cellname list celldef]
+    # the generator names its cells with a random suffix, so give each a fixed name
+    set short [string map {sky130_fd_pr__ {}} $gencell]
+    set fixed [string map {. p} "${::top_cell}_${short}_w[dict get $args w]_l[dict get $args l]"]
+    if {$definition ne $fixed} {
+        cellname rename $definition $fixed
+        set definition $fixed
+    }
+    load $definition -silent
+    select top cell
+    set whole [box values]
+    select area mvpdiff,mvndiff
+    set diff [select bbox]
+    if {[llength $diff] != 4 || [lindex $diff 0] == [lindex $diff 2]} { set diff $whole }
+    load $::top_cell -silent
+    set cx [expr {([lindex $diff 0] + [lindex $diff 2]) / 2}]
+    set cy [expr {([lindex $diff 1] + [lindex $diff 3]) / 2}]
+    select cell $name
+    move to [expr {[i $x] + [lindex $whole 0] - $cx}] [expr {[i $y] + [lindex $whole 1] - $cy}]
+    select clear
+}
+
+proc mos {kind name w l x y} {
+    place sky130_fd_pr__${kind}_g5v0d10v5 $name $x $y w $w l $l nf 1 guard 0 \
+        full_metal 1 topc 1 botc 0
+}
+
+# left and right source or drain strips on met1, x from and to
+proc strip {side x l} {
+    if {$side eq "left"} {
+        return [list [expr {$x - $l / 2.0 - 0.26}] [expr {$x - $l / 2.0 - 0.03}]]
+    }
+    return [list [expr {$x + $l / 2.0 + 0.03}] [expr {$x + $l / 2.0 + 0.26}]]
+}
+
+# strip down to a met2 bus
+proc strip_down {side x y w l y_bus} {
+    lassign [strip $side $x $l] x1 x2
+    rect metal1 $x1 [expr {$y_bus - 0.16}] $x2 [expr {$y - $w / 2.0 + 0.1}]
+    via1 [expr {($x1 + $x2) / 2.0}] $y_bus
+}
+
+# gate pad up to a met2 bus
+proc gate_up {x y w l y_bus} {
+    set half [expr {max($l / 2.0 - 0.04, 0.16)}]
+    rect metal1 [expr {$x - $half}] [expr {$y + $w / 2.0 + 0.21}] [expr {$x + $half}] [expr {$y_bus + 0.16}]
+    via1 $x $y_bus
+}
+
+# gate pad joined to one strip, for diodes, dummies and the pseudo-resistor
+proc gate_to_strip {side x y w l} {
+    set half [expr {max($l / 2.0 - 0.02, 0.16)}]
+    lassign [strip $side $x $l] x1 x2
+    set top [expr {$y + $w / 2.0 + 0.45}]
+    rect metal1 $x1 [expr {$y + $w / 2.0 - 0.1}] $x2 $top
+    if {$side eq "left"} {
+        rect metal1 $x1 [expr {$y + $w / 2.0 + 0.16}] [expr {$x + $half}] $top
+    } else {
+        rect metal1 [expr {$x - $half}] [expr {$y + $w / 2.0 + 0.16}] $x2 $top
+    }
+}
+
+proc bus {x1 x2 y} { rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
+
+# tap ring 0.6 um wide with its inner edge on the given box
+proc ring {diff contact x1 y1 x2 y2} {
+    set t 0.6
+    set ox1 [expr {$x1 - $t}]
+    set oy1 [expr {$y1 - $t}]
+    set ox2 [expr {$x2 + $t}]
+    set oy2 [expr {$y2 + $t}]
+    foreach layer [list $diff locali] {
+        rect $layer $ox1 $oy1 $ox2 $y1
+        rect $layer $ox1 $y2 $ox2 $oy2
+        rect $layer $ox1 $oy1 $x1 $oy2
+        rect $layer $x2 $oy1 $ox2 $oy2
+    }
+    set c 0.085
+    set m [expr {$t / 2.0}]
+    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy1 + $m + $c}]
+    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy2 - $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy2 - $m + $c}]
+    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox1 + $m + $c}] [expr {$oy2 - $m + $c}]
+    rect $contact [expr {$ox2 - $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy2 - $m + $c}]
+}
+
+proc track_point {net y} { lappend ::track_y($net) $y }
+
+# One row of devices of one kind with buses below for the strips and above for the gates,
+# and tap rings around it, the first ring innermost. A device is
+# {name w l left_net right_net gate_net tie}; "-" leaves a strip or gate without a bus, and tie
+# (left, right or none) joins the gate to a strip. Returns the top of the row.
+proc row {kind x0 y0 devices bottom_nets top_nets rings} {
+    global track label_at
+    set gap 1.1
+    set ring_step 2.4
+    set margin 1.0
+    set nrings [llength $rings]
+    set nbottom [llength $bottom_nets]
+    set ntop [llength $top_nets]
+
+    # heights
+    set wmax 0
+    foreach d $devices { set wmax [expr {max($wmax, [lindex $d 1])}] }
+    set outer [expr {0.6 + $margin + ($nrings - 1) * $ring_step}]
+    set yc [expr {$y0 + 0.7 + 0.8 * ($nbottom - 1) + 0.7 + $outer + $wmax / 2.0}]
+
+    # devices
+    set cursor [expr {$x0 + $outer}]
+    set placed {}
+    foreach d $devices {
+        lassign $d name w l left right gate tie
+        set half [expr {$l / 2.0 + 0.29}]
+        set x [expr {$cursor + $half}]
+        mos $kind $name $w $l $x $yc
+        lappend placed [list $x {*}$d]
+        set cursor [expr {$x + $half + $gap}]
+    }
+    set xdiff1 [expr {$x0 + $outer}]
+    set xdiff2 [expr {$cursor - $gap}]
+    set ydiff1 [expr {$yc - $wmax / 2.0}]
+    set ydiff2 [expr {$yc + $wmax / 2.0}]
+
+    # rings and well
+    set k 0
+    foreach r $rings {
+        lassign $r diff contact net
+        set ix1 [expr {$xdiff1 - $margin - $k * $ring_step}]
+        set iy1 [expr {$ydiff1 - $margin - $k * $ring_step}]
+        set ix2 [expr {$xdiff2 + $margin + $k * $ring_step}]
+        set iy2 [expr {$ydiff2 + $margin + 0.4 + $k * $ring_step}]
+        ring $diff $contact $ix1 $iy1 $ix2 $iy2
+        if {$k == 0 && $kind eq "pfet"} {
+            rect nwell [expr {$ix1 - 1.1}] [expr {$iy1 - 1.1}] [expr {$ix2 + 1.1}] [expr {$iy2 + 1.1}]
+        }
+        set tie_ring($k) [list $net [expr {$ix1 - 0.3}] [expr {$iy1 - 0.3}]]
+        set ring_box [list [expr {$ix1 - 0.6}] [expr {$iy1 - 0.6}] [expr {$ix2 + 0.6}] [expr {$iy2 + 0.6}]]
+        incr k
+    }
+    lassign $ring_box rx1 ry1 rx2 ry2
+
+    # bus heights
+    set j 0
+    foreach net $bottom_nets {
+        set ybus($net) [expr {$ry1 - 0.7 - 0.8 * $j}]
+        incr j
+    }
+    set j 0
+    foreach net $top_nets {
+        set ytop($net) [expr {$ry2 + 0.7 + 0.8 * $j}]
+        incr j
+    }
+
+    # strips and gates
+    foreach p $placed {
+        lassign $p x name w l left right gate tie
+        if {$left ne "-"} { strip_down left $x $yc $w $l $ybus($left) }
+        if {$right ne "-"} { strip_down right $x $yc $w $l $ybus($right) }
+        if {$tie ne "none"} { gate_to_strip $tie $x $yc $w $l }
+        if {$gate ne "-"} { gate_up $x $yc $w $l $ytop($gate) }
+    }
+
+    # ring ties, down to the bus of the ring's net
+    for {set k 0} {$k < $nrings} {incr k} {
+        lassign $tie_ring($k) net x y
+        rect metal1 [expr {$x - 0.15}] [expr {$ybus($net) - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        square mcon $x $y 0.085
+        via1 $x $ybus($net)
+    }
+
+    # buses, to the left tracks where the net has one
+    set x_end [expr {$rx2 + 0.5}]
+    foreach net $bottom_nets {
+        if {[info exists track($net)]} {
+            bus [expr {$track($net) - 0.16}] $x_end $ybus($net)
+            via1 $track($net) $ybus($net)
+            track_point $net $ybus($net)
+        } else {
+            bus [expr {$rx1 - 0.5}] $x_end $ybus($net)
+        }
+    }
+    foreach net $top_nets {
+        if {[info exists track($net)]} {
+            bus [expr {$track($net) - 0.16}] $x_end $ytop($net)
+            via1 $track($net) $ytop($net)
+            track_point $net $ytop($net)
+        } else {
+            bus [expr {$rx1 - 0.5}] $x_end $ytop($net)
+            set label_at($net) [list metal2 [expr {$rx1 - 0.3}] $ytop($net)]
+        }
+    }
+    if {$ntop > 0} {
+        return [expr {$ry2 + 0.7 + 0.8 * ($ntop - 1) + 0.7}]
+    }
+    return [expr {$ry2 + 0.7}]
+}
+
+proc draw_tracks {} {
+    global track track_y label_at
+    foreach net [array names track_y] {
+        set ys [lsort -real $track_y($net)]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        set x $track($net)
+        rect metal1 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y2 + 0.16}]
+        set label_at($net) [list metal1 $x $y2]
+    }
+}
+
+proc port_label {net index} {
+    global label_at
+    lassign $label_at($net) layer x y
+    box [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+    label $net c $layer
+    port make $index
+}

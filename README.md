@@ -1,0 +1,54 @@
+# Waspik
+
+Waspik is a sizing tool and array compiler for capacitive-sensor readout on the SKY130 PDK. It is
+proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the sense front end
+(charge amplifier, gain stage, sampled peak detector with ping-pong hold capacitors). The second is
+`allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
+
+The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, three
+testbenches and its sign-off under `signoff run`. The Rust tool (`waspik lut`, `size`, `tile`,
+`net`, `check`) and the other cells are not built yet. `signoff/pending` lists every row, cell,
+view and fault that is still open, and CI prints it.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | draws every layout into build/gds and runs `signoff run` on both blocks |
+| `make test` | the same, then prints the open items and a count of passed and failed items; CI runs this |
+
+Both run from the project's root. Everything they make goes under build/, which is never
+committed.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic with the sky130A magicrc | layouts, from the Tcl scripts in layout/ |
+| ngspice | every testbench in benches/ |
+| netgen, KLayout | called by signoff for LVS and DRC |
+| `signoff` | the project's sign-off: DRC, LVS, RC extraction, the specification's rows over corners, the planted faults and the lock of the specification |
+| GNU make, Python 3, patch | the Makefile and signoff's fault runs |
+
+The PDK is read from `$PDK_ROOT` (sky130A). The tools and the PDK come with the machine; `.ci/run`
+installs the Debian packages among them that are missing and stops when an EDA tool is absent.
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` judges a block against the locked specification in
+`signoff/NAME.limits.toml` and `specs/`. Its last line is the verdict. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
+`signoff/pending`, which is the state of both blocks today. `SIGNOFF FAIL` and `SIGNOFF ERROR` stop
+`make test` and CI.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use |
+| layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configurations, locked limits and the list of open items |
+| specs/ | the locked specifications |
+| doc/ | reference pages of the cells and the design review |
+| tests/faults/ | planted faults, as patches that signoff applies to a copy of the project |
