@@ -5,11 +5,12 @@ This page lists what the reviews of the plan (*Waspik architecture*) found, how 
 each finding, and the testbench or run that covers it. Section numbers on this page are sections of
 the plan unless another document is named.
 
-Only the charge amplifier ``ca`` is built today. It exists as a hand-written netlist with its noise
-testbench ``ca_noise``, which runs under ``signoff run signoff/gyro_fe.toml`` as the row ca_noise.
-The gain stage, bias, ctrl, pdet, the capacitor arrays, gyro_fe, allpass, the Rust tool with
-``waspik measure`` and the planted faults are not built yet. Where a row below names one of them,
-its test is named and marked as not built yet.
+Only the charge amplifier ``ca`` is built today. It has a hand-written netlist, a Magic layout that
+is clean in DRC and LVS, and three testbenches (ca_noise, ca_sense and ca_ac) that run on its
+RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. The gain stage, bias, ctrl, pdet,
+the capacitor arrays, gyro_fe, allpass, the Rust tool with ``waspik measure`` and the planted faults
+of the plan are not built yet. Where a row below names one of them, its test is named and marked as
+not built yet.
 
 First review
 ------------
@@ -90,7 +91,8 @@ the plan was changed for each before work began.
      - One short testbench per row group, each fault on the cheapest testbench of its row, cargo
        build and test both in release with the target folder under build/, and every run time kept
        in the datasheet (section 7).
-     - The wall time of the CI run on each landing, recorded on the charge amplifier page.
+     - The wall time of the CI run on each landing. The run of the first landing took 16 s on 8
+       cores, recorded on the charge amplifier page with the run time of each testbench.
    * - R8
      - gain follows MIM and vdd
      - Cf 11.5 % high at the capacitor corner gives 7.13 mV/fF and 11 % low gives 9.05 mV/fF. vdd/2
@@ -155,7 +157,9 @@ For ca the corner is measured by the project's own row ca_highpass, from the AC 
 every corner. Its limit is 25 Hz, half of a 50 Hz budget for both stages and well below the 500 Hz
 of section 2.2.
 
-(figure and run to be filled in)
+On the RC-extracted layout the corner is 0.33 Hz at ff and 85 C and 0.157 Hz at ss and -40 C,
+in ``make test`` on a clean clone of commit 7d78cad. Both figures are mostly the simulator's gmin
+across the junctions on the input and output, so the true corners are lower still.
 
 The gain stage and fe_step are not built yet. The rules are that the corners of both stages together
 stay at or below 50 Hz at ff and 85 C, and that fe_step takes the final value of each level from a
@@ -179,13 +183,18 @@ open under ``gyro_fe:spec:settling``.
 No testbench reaches the baseline that the pseudo-resistors set long after reset, where small
 leakage decides the operating point. 1 fA into 1 pF moves a node by 1 mV/s.
 
-For ca the case is fixed and held by a row. In a first draft of ca the reset switch had its well on
-vdd. In the .op at tt and 27 C its junction leakage, of which the simulator's gmin across each
-junction is part, outweighed the pseudo-resistor and put ca_out at 0.14 V instead of 1.65 V. The
+For ca the case was held in part. In a first draft of ca the reset switch had its well on vdd. In
+the .op at tt and 27 C its junction leakage, of which the simulator's gmin across each junction is
+part, outweighed the pseudo-resistor and put ca_out at 0.14 V instead of 1.65 V. The
 pseudo-resistor and the reset switch now share one well tied to the pseudo-resistor's middle node,
-so every junction on the input node sits at zero bias. The operating point of ca_noise is that
-long-term baseline, and the project's own row ca_baseline holds it, with the figure
-``ca_noise.offset_mv`` within 10 mV either way at every corner.
+so every junction on the input node sits at zero bias, and the .op puts ca_out within 10 mV of the
+input at every corner.
+
+What remains for ca is still open. The pseudo-resistor's conductance is below the simulator's gmin
+at most corners, so the .op does not settle the long-term baseline. On the extracted layout the
+voltage across Cf read 3.6 to 7.9 mV in one run and -9.2 to -4.4 mV in another run of the same
+layout whose generated cells had other names, and with gmin lowered to 1e-15 S the .op at ff and
+27 C put the input at 0.84 V and ca_out at 2.69 V. No row holds the baseline for that reason.
 
 The gain stage is not built yet. Its rule is to find the baseline where the net charge per period is
 zero, leakage included, at each corner and at 10 and 130 fF, and to start the level and gain
@@ -229,8 +238,9 @@ Cases and their rows
      - ``gyro_fe:spec:settling``
    * - 4
      - baseline long after reset never reached
-     - ca fixed and held by ca_baseline, gain stage not built yet
-     - ``waspik:cell:gain``
+     - The switch well of ca is fixed and its long-term baseline is still open. The gain stage is
+       not built yet.
+     - ``waspik:cell:gain``, and ca's part on the charge amplifier page
    * - 5
      - share charge on the clock threshold
      - not built yet
