@@ -128,6 +128,18 @@ proc ring {diff contact x1 y1 x2 y2} {
 
 proc track_point {net y} { lappend ::track_y($net) $y }
 
+proc net_bus {net x_start x_end y port} {
+    global track label_at
+    if {[info exists track($net)]} {
+        bus [expr {$track($net) - 0.16}] $x_end $y
+        via1 $track($net) $y
+        track_point $net $y
+    } else {
+        bus $x_start $x_end $y
+        if {$port} { set label_at($net) [list metal2 [expr {$x_start + 0.2}] $y] }
+    }
+}
+
 # One row of devices of one kind with buses below for the strips and above for the gates,
 # and tap rings around it, the first ring innermost. A device is
 # {name w l left_net right_net gate_net tie}; "-" leaves a strip or gate without a bus, and tie
@@ -210,27 +222,10 @@ proc row {kind x0 y0 devices bottom_nets top_nets rings} {
         via1 $x $ybus($net)
     }
 
-    # buses, to the left tracks where the net has one
+    # buses, to the left tracks where the net has one; a top bus without a track is a port
     set x_end [expr {$rx2 + 0.5}]
-    foreach net $bottom_nets {
-        if {[info exists track($net)]} {
-            bus [expr {$track($net) - 0.16}] $x_end $ybus($net)
-            via1 $track($net) $ybus($net)
-            track_point $net $ybus($net)
-        } else {
-            bus [expr {$rx1 - 0.5}] $x_end $ybus($net)
-        }
-    }
-    foreach net $top_nets {
-        if {[info exists track($net)]} {
-            bus [expr {$track($net) - 0.16}] $x_end $ytop($net)
-            via1 $track($net) $ytop($net)
-            track_point $net $ytop($net)
-        } else {
-            bus [expr {$rx1 - 0.5}] $x_end $ytop($net)
-            set label_at($net) [list metal2 [expr {$rx1 - 0.3}] $ytop($net)]
-        }
-    }
+    foreach net $bottom_nets { net_bus $net [expr {$rx1 - 0.5}] $x_end $ybus($net) 0 }
+    foreach net $top_nets { net_bus $net [expr {$rx1 - 0.5}] $x_end $ytop($net) 1 }
     if {$ntop > 0} {
         return [expr {$ry2 + 0.7 + 0.8 * ($ntop - 1) + 0.7}]
     }
