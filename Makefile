@@ -24,6 +24,8 @@ signoff: layout
 
 # the count of items in each report, open items apart
 test: signoff
+	@echo "== measurement cases of the ca testbenches"
+	python3 tests/bench_cases.py
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
 	@for block in $(BLOCKS); do \

@@ -15,7 +15,9 @@ cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
 .control
 set num_threads=1
-tran 0.1u 500u 0 0.1u
+* The step is held at 25 ns because ddt() in the sensor delays its current by about half a step,
+* which would read as 0.17 degrees of lag at a 100 ns step.
+tran 0.025u 500u 0 0.025u
 meas tran out_max max v(out) from=400u to=500u
 meas tran out_min min v(out) from=400u to=500u
 meas tran out_mean avg v(out) from=400u to=500u

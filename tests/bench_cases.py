@@ -1,0 +1,148 @@
+"""Cases for the measurements in the ca testbenches.
+
+Each case runs one testbench in ngspice on the ideal stand-in of tests/cases/ca_standin.spice,
+whose parameters give a known amplitude, phase, corner or noise, and compares the printed figures
+with the hand figures below. Run from the project's root: python3 tests/bench_cases.py
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STANDIN = os.path.join(ROOT, "tests", "cases", "ca_standin.spice")
+MISSING = os.path.join(ROOT, "tests", "cases", "ca_missing.spice")
+
+FOUR_KT = 4 * 1.380649e-23 * 300.15
+LEAD_LAG_DEG = 6.0
+
+
+def lag_capacitance(degrees, resistance=1e3, frequency=10e3):
+    return math.tan(math.radians(degrees)) / (2 * math.pi * frequency * resistance)
+
+
+def lead_resistance(degrees, capacitance=1e-9, frequency=10e3):
+    corner = frequency * math.tan(math.radians(degrees))
+    return 1 / (2 * math.pi * corner * capacitance)
+
+
+def feedback_resistance(corner_hz, capacitance=1e-12):
+    return 1 / (2 * math.pi * corner_hz * capacitance)
+
+
+def resistor_noise_uv(resistance, capacitance=1e-12, low=1e3, high=1e5):
+    # the resistor's current noise across Cf, integrated over the band
+    density = FOUR_KT / resistance / (2 * math.pi * capacitance) ** 2
+    return math.sqrt(density * (1 / low - 1 / high)) * 1e6
+
+
+def resistor_density_af(resistance, capacitance=1e-12, frequency=1e4):
+    density = math.sqrt(FOUR_KT / resistance) / (2 * math.pi * frequency * capacitance)
+    return density / (1.65 / 1e-12) * 1e18
+
+
+NOMINAL_RF = 1.59e11
+
+# name, testbench, stand-in parameters, expected figures {name: (value, relative or absolute tolerance)}
+CASES = [
+    ("amplitude nominal", "ca_sense", {}, {"amp_ratio": (1.0, 0.002), "phase_deg": (0.0, 0.2)}),
+    ("amplitude just above 1.05", "ca_sense", {"case_cf": 1e-12 / 1.06}, {"amp_ratio": (1.06, 0.002)}),
+    ("amplitude just below 0.95", "ca_sense", {"case_cf": 1e-12 / 0.94}, {"amp_ratio": (0.94, 0.002)}),
+    ("phase lag just past 5 degrees", "ca_sense",
+     {"case_rlag": 1e3, "case_clag": lag_capacitance(LEAD_LAG_DEG)},
+     {"phase_deg": (-LEAD_LAG_DEG, 0.2), "amp_ratio": (math.cos(math.radians(LEAD_LAG_DEG)), 0.003)}),
+    ("phase lead just past 5 degrees", "ca_sense",
+     {"case_chp": 1e-9, "case_rhp": lead_resistance(LEAD_LAG_DEG)},
+     {"phase_deg": (LEAD_LAG_DEG, 0.3), "amp_ratio": (math.cos(math.radians(LEAD_LAG_DEG)), 0.005)}),
+    ("output reversed", "ca_sense", {"case_sign": -1}, {"abs_phase_deg": (180.0, 1.0)}),
+    ("corner nominal", "ca_ac", {}, {"highpass_hz": (1 / (2 * math.pi * NOMINAL_RF * 1e-12), 0.01)}),
+    ("corner just above 25 Hz", "ca_ac", {"case_rf": feedback_resistance(26.0)},
+     {"highpass_hz": (26.0, 0.3)}),
+    ("corner just below 25 Hz", "ca_ac", {"case_rf": feedback_resistance(24.0)},
+     {"highpass_hz": (24.0, 0.3)}),
+    ("noise of the feedback resistor", "ca_noise", {},
+     {"vn_uv": (resistor_noise_uv(NOMINAL_RF), 0.02), "cn_af": (resistor_density_af(NOMINAL_RF), 0.02)}),
+    ("noise of a tenth of the resistor", "ca_noise", {"case_rf": NOMINAL_RF / 10},
+     {"vn_uv": (resistor_noise_uv(NOMINAL_RF / 10), 0.05)}),
+]
+
+MISSING_CASES = ["ca_sense", "ca_ac", "ca_noise"]
+
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def standin_text(parameters):
+    text = open(STANDIN).read()
+    for name, value in parameters.items():
+        text, count = re.subn(rf"^\.param {name} = .*$", f".param {name} = {value!r}", text,
+                              flags=re.M)
+        if count != 1:
+            raise ValueError(f"the stand-in has no parameter {name}")
+    return text
+
+
+def run(bench, cell_text):
+    deck = open(os.path.join(ROOT, "benches", bench + ".sp")).read().splitlines()
+    with tempfile.TemporaryDirectory() as folder:
+        cell = os.path.join(folder, "cell.spice")
+        with open(cell, "w") as handle:
+            handle.write(cell_text)
+        body = [deck[0], ".param vdd = 3.3", f".include {cell}"] + deck[1:]
+        path = os.path.join(folder, "run.sp")
+        with open(path, "w") as handle:
+            handle.write("\n".join(body) + "\n")
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    failed = result.returncode != 0 or re.search(r"(?m)^\s*Error", output) is not None
+    return figures, failed, output
+
+
+def main():
+    passed = failed = 0
+    for name, bench, parameters, expected in CASES:
+        figures, error, output = run(bench, standin_text(parameters))
+        problems = []
+        if error:
+            problems.append("ngspice reported an error")
+        for figure, (value, tolerance) in expected.items():
+            key = figure.replace("abs_", "")
+            if key not in figures:
+                problems.append(f"{key} not printed")
+                continue
+            got = abs(figures[key]) if figure.startswith("abs_") else figures[key]
+            limit = tolerance if figure.endswith("_deg") else tolerance * abs(value)
+            if abs(got - value) > limit:
+                problems.append(f"{key} = {got:.6g}, expected {value:.6g} within {limit:.3g}")
+        if problems:
+            failed += 1
+            print(f"FAIL {name} ({bench}): " + "; ".join(problems))
+        else:
+            passed += 1
+            print(f"pass {name} ({bench}): " + ", ".join(f"{k} = {v:.6g}" for k, v in figures.items()))
+    missing_text = open(MISSING).read()
+    for bench in MISSING_CASES:
+        figures, error, output = run(bench, missing_text)
+        if error:
+            passed += 1
+            print(f"pass cell missing ({bench}): ngspice reported an error")
+        else:
+            failed += 1
+            print(f"FAIL cell missing ({bench}): the run gave no error, figures {figures}")
+    print(f"bench cases: {passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
