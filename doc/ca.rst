@@ -75,9 +75,10 @@ Cf = 1.65 V / 1.65 mV/fF = 1.0 pF. At 130 fF the output amplitude is then
 rectify. Cf is five equal units, so that one missing unit raises the gain by 25 %, more than the
 22 % width of the gain window. The model of cap_mim_m3_1 gives 2 fF/um2 x (w + 0.15 um)^2 per unit,
 and the extracted layout adds the plate edges and the wiring between ``in`` and ``out``, 55.7 fF for
-the five units. A unit of 9.56 um gives 5 x 188.6 fF + 55.7 fF = 998.5 fF. With units of
-9.85 um, the side that gives 0.2 pF from the area alone, the extracted Cf was 1.058 pF and the
-amplitude fell to 0.924 of the hand figure.
+the five units in the run named under Results. A unit of 9.56 um gives
+5 x 188.6 fF + 55.7 fF = 998.5 fF. In a signoff run of an earlier draft with units of 9.85 um, the
+side that gives 0.2 pF from the area alone, the extracted Cf was 1.058 pF and the amplitude fell to
+0.924 of the hand figure.
 
 **Current and input pair.** The tail carries 20 uA, 10 uA a side, from a 5 uA reference mirrored
 four times. With the reference the cell draws 24.3 uA, inside the 60 uA budget of the plan. Each
@@ -129,7 +130,7 @@ names, because the generator gives them random suffixes.
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit 7d78cad with an empty HOME,
+The figures below come from ``make test`` on a clean clone of commit 9d7d1d5 with an empty HOME,
 on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C. The ca_noise, ca_amplitude,
 ca_phase and ca_highpass rows pass at all nine points, and the layout is clean in DRC (KLayout and
 Magic) and LVS.
@@ -164,8 +165,8 @@ Magic) and LVS.
    * - ca_phase (project)
      - ca_sense.phase_deg
      - -5 to 5 degrees
-     - -0.263
-     - -0.242
+     - -0.129
+     - -0.108
      - ss, 85 C
    * - ca_highpass (project)
      - ca_ac.highpass_hz
@@ -177,10 +178,10 @@ Magic) and LVS.
 The sensor of the ca_sense testbench is the behavioural source of the plan, section 4.1, at
 130 fF. The hand figure is 130 fF x 1.65 V / 1 pF = 214.5 mV, and the simulated amplitude is
 0.978 to 0.984 of it, 209.8 to 211.1 mV. The loop gain of the hand sizing accounts for about
-1.1 % of the shortfall, and the rest was not broken down. ca_out lags dCs by 0.24 to 0.26 degrees,
+1.1 % of the shortfall, and the rest was not broken down. ca_out lags dCs by 0.11 to 0.13 degrees,
 so it is in phase as the plan expects (design review R1). Two planted faults in the testbench show
 that these rows catch a broken sensor: with the sensor's charge doubled the amplitude row reads
-1.94 to 1.96, and with its sign reversed the phase row reads 179.8 degrees.
+1.94 to 1.96, and with its sign reversed the phase row reads 179.9 degrees.
 
 The high-pass corner of ca_ac is 0.33 Hz at ff and 85 C and 0.157 Hz at ss and -40 C. Both are
 set mostly by the simulator's gmin of 1e-12 S across the junctions on ``in`` and ``out``, which
@@ -192,12 +193,12 @@ The true corner at ss and -40 C is far below what the simulator can show.
 
    * - run
      - time
-   * - whole ``.ci/run``, 8 cores, clean clone of 7d78cad
-     - 16 s
+   * - whole ``.ci/run``, 8 cores, clean clone of 9d7d1d5
+     - 36 s
    * - one ca_noise run, extracted, tt and 27 C, one core
      - 0.33 s
    * - one ca_sense run, extracted, tt and 27 C, one core
-     - 1.7 s
+     - 5.7 s
    * - one ca_ac run, extracted, tt and 27 C, one core
      - 0.33 s
 
@@ -216,10 +217,11 @@ so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise.
 **Baseline long after reset.** The pseudo-resistor's conductance is picosiemens at ff and 85 C
 and far less at cold corners, below the simulator's gmin. In a first draft the reset switch had its
 well on vdd, and its junction leakage put ca_out at 0.14 V in the .op at tt and 27 C. Sharing one
-well with the pseudo-resistor fixed that. What remains is not settled by simulation. On the
-extracted layout the .op puts 3.6 to 7.9 mV across Cf in one run and -9.2 to -4.4 mV in another run
-of the same layout whose generated cells had other names, and with gmin lowered to 1e-15 S the .op
-at ff and 27 C drives ``in`` to 0.84 V and ``out`` to 2.69 V. The .op is therefore not a measure of
+well with the pseudo-resistor fixed that. What remains is not settled by simulation. Before the
+generated cells had fixed names, two signoff runs of the same layout, whose cells the generator had
+named differently, put 3.6 to 7.9 mV and -9.2 to -4.4 mV across Cf in the .op of ca_noise. With gmin
+lowered to 1e-15 S, the .op of the first of them at ff and 27 C drives ``in`` to 0.84 V and ``out``
+to 2.69 V. The .op is therefore not a measure of
 the long-term baseline, and no row holds it. The case stays open (case 4 of the second plan review).
 
 Open items

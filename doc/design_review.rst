@@ -91,7 +91,7 @@ the plan was changed for each before work began.
      - One short testbench per row group, each fault on the cheapest testbench of its row, cargo
        build and test both in release with the target folder under build/, and every run time kept
        in the datasheet (section 7).
-     - The wall time of the CI run on each landing. The run of the first landing took 16 s on 8
+     - The wall time of the CI run on each landing. The run of commit 9d7d1d5 took 36 s on 8
        cores, recorded on the charge amplifier page with the run time of each testbench.
    * - R8
      - gain follows MIM and vdd
@@ -158,7 +158,7 @@ every corner. Its limit is 25 Hz, half of a 50 Hz budget for both stages and wel
 of section 2.2.
 
 On the RC-extracted layout the corner is 0.33 Hz at ff and 85 C and 0.157 Hz at ss and -40 C,
-in ``make test`` on a clean clone of commit 7d78cad. Both figures are mostly the simulator's gmin
+in ``make test`` on a clean clone of commit 9d7d1d5. Both figures are mostly the simulator's gmin
 across the junctions on the input and output, so the true corners are lower still.
 
 The gain stage and fe_step are not built yet. The rules are that the corners of both stages together
@@ -191,10 +191,11 @@ so every junction on the input node sits at zero bias, and the .op puts ca_out w
 input at every corner.
 
 What remains for ca is still open. The pseudo-resistor's conductance is below the simulator's gmin
-at most corners, so the .op does not settle the long-term baseline. On the extracted layout the
-voltage across Cf read 3.6 to 7.9 mV in one run and -9.2 to -4.4 mV in another run of the same
-layout whose generated cells had other names, and with gmin lowered to 1e-15 S the .op at ff and
-27 C put the input at 0.84 V and ca_out at 2.69 V. No row holds the baseline for that reason.
+at most corners, so the .op does not settle the long-term baseline. Two signoff runs of the same
+extracted layout, whose generated cells had different names, read 3.6 to 7.9 mV and -9.2 to
+-4.4 mV across Cf, and with gmin lowered to 1e-15 S the .op at ff and 27 C put the input at 0.84 V
+and ca_out at 2.69 V. No row holds the baseline for that reason. The charge amplifier page gives
+the details.
 
 The gain stage is not built yet. Its rule is to find the baseline where the net charge per period is
 zero, leakage included, at each corner and at 10 and 130 fF, and to start the level and gain
