@@ -188,6 +188,14 @@ set mostly by the simulator's gmin of 1e-12 S across the junctions on ``in`` and
 alone gives about 0.16 Hz. At ff and 85 C the pseudo-resistor adds the 0.17 Hz of the hand figure.
 The true corner at ss and -40 C is far below what the simulator can show.
 
+The measurements in the three testbenches have cases of their own in tests/bench_cases.py, which
+``make test`` runs. Each case runs a testbench on the ideal stand-in of
+tests/cases/ca_standin.spice, whose parameters give a known figure, and compares the printed figure
+with the hand figure. The cases put the amplitude ratio at 1.06 and 0.94, the phase at 6 degrees of
+lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, and the noise at that
+of the feedback resistor alone, 4kT/R integrated across Cf. A cell file without ca must make every
+testbench fail. All 14 cases pass in the run named above.
+
 .. list-table:: Run times
    :header-rows: 1
 

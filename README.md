@@ -15,7 +15,7 @@ view and fault that is still open, and CI prints it.
 | command | what it does |
 |---|---|
 | `make` | draws every layout into build/gds and runs `signoff run` on both blocks |
-| `make test` | the same, then prints the open items and a count of passed and failed items; CI runs this |
+| `make test` | the same, then runs the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
 
 Both run from the project's root. Everything they make goes under build/, which is never
 committed.
@@ -51,4 +51,5 @@ installs the Debian packages among them that are missing and stops when an EDA t
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | specs/ | the locked specifications |
 | doc/ | reference pages of the cells and the design review |
+| tests/cases/ | inputs the project writes for its own tests |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy of the project |
