@@ -14,7 +14,8 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STANDIN = os.path.join(ROOT, "tests", "cases", "ca_standin.spice")
-MISSING = os.path.join(ROOT, "tests", "cases", "ca_missing.spice")
+BROKEN = [os.path.join(ROOT, "tests", "cases", name)
+          for name in ("ca_missing.spice", "ca_garbled.spice")]
 
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 LEAD_LAG_DEG = 6.0
@@ -46,7 +47,8 @@ def resistor_density_af(resistance, capacitance=1e-12, frequency=1e4):
 
 NOMINAL_RF = 1.59e11
 
-# name, testbench, stand-in parameters, expected figures {name: (value, relative or absolute tolerance)}
+# name, testbench, stand-in parameters, expected figures {name: (value, tolerance)}; the tolerance
+# is in degrees for a figure in degrees and relative for every other figure
 CASES = [
     ("amplitude nominal", "ca_sense", {}, {"amp_ratio": (1.0, 0.002), "phase_deg": (0.0, 0.2)}),
     ("amplitude just above 1.05", "ca_sense", {"case_cf": 1e-12 / 1.06}, {"amp_ratio": (1.06, 0.002)}),
@@ -60,16 +62,16 @@ CASES = [
     ("output reversed", "ca_sense", {"case_sign": -1}, {"abs_phase_deg": (180.0, 1.0)}),
     ("corner nominal", "ca_ac", {}, {"highpass_hz": (1 / (2 * math.pi * NOMINAL_RF * 1e-12), 0.01)}),
     ("corner just above 25 Hz", "ca_ac", {"case_rf": feedback_resistance(26.0)},
-     {"highpass_hz": (26.0, 0.3)}),
+     {"highpass_hz": (26.0, 0.01)}),
     ("corner just below 25 Hz", "ca_ac", {"case_rf": feedback_resistance(24.0)},
-     {"highpass_hz": (24.0, 0.3)}),
+     {"highpass_hz": (24.0, 0.01)}),
     ("noise of the feedback resistor", "ca_noise", {},
      {"vn_uv": (resistor_noise_uv(NOMINAL_RF), 0.02), "cn_af": (resistor_density_af(NOMINAL_RF), 0.02)}),
     ("noise of a tenth of the resistor", "ca_noise", {"case_rf": NOMINAL_RF / 10},
      {"vn_uv": (resistor_noise_uv(NOMINAL_RF / 10), 0.05)}),
 ]
 
-MISSING_CASES = ["ca_sense", "ca_ac", "ca_noise"]
+BROKEN_BENCHES = ["ca_sense", "ca_ac", "ca_noise"]
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -131,15 +133,17 @@ def main():
         else:
             passed += 1
             print(f"pass {name} ({bench}): " + ", ".join(f"{k} = {v:.6g}" for k, v in figures.items()))
-    missing_text = open(MISSING).read()
-    for bench in MISSING_CASES:
-        figures, error, output = run(bench, missing_text)
-        if error:
-            passed += 1
-            print(f"pass cell missing ({bench}): ngspice reported an error")
-        else:
-            failed += 1
-            print(f"FAIL cell missing ({bench}): the run gave no error, figures {figures}")
+    for path in BROKEN:
+        cell_text = open(path).read()
+        name = os.path.basename(path)
+        for bench in BROKEN_BENCHES:
+            figures, error, output = run(bench, cell_text)
+            if error:
+                passed += 1
+                print(f"pass {name} ({bench}): ngspice reported an error")
+            else:
+                failed += 1
+                print(f"FAIL {name} ({bench}): the run gave no error, figures {figures}")
     print(f"bench cases: {passed} passed, {failed} failed")
     return 1 if failed else 0
 
