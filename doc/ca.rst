@@ -193,8 +193,9 @@ The measurements in the three testbenches have cases of their own in tests/bench
 tests/cases/ca_standin.spice, whose parameters give a known figure, and compares the printed figure
 with the hand figure. The cases put the amplitude ratio at 1.06 and 0.94, the phase at 6 degrees of
 lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, and the noise at that
-of the feedback resistor alone, 4kT/R integrated across Cf. A cell file without ca must make every
-testbench fail. All 14 cases pass in the run named above.
+of the feedback resistor alone, 4kT/R integrated across Cf. A cell file without ca and a garbled one
+must each make every testbench fail. All 17 cases pass in ``make test`` on a clean clone of commit
+f0fc8e7.
 
 .. list-table:: Run times
    :header-rows: 1
