@@ -99,7 +99,8 @@ the 0.66 pF of the ca_noise row. The input-referred thermal noise of the pair an
 output and 7.8 uV rms from 1 to 100 kHz. The kit's flicker model has no short hand form, so the
 flicker part is read from the same .op's noise density at 1 kHz, 250 nV/rtHz at the output, taken
 as 1/f: (250 nV)^2 x 1 kHz x ln(100) gives 17 uV rms. The estimate is sqrt(7.8^2 + 17^2) = 19 uV rms,
-against 300 uV rms allowed, and signoff measures 19.2 to 22.2 uV rms after extraction.
+against 300 uV rms allowed, and signoff measures 19.2 to 22.2 uV rms after extraction in the run
+named under Results.
 
 **Pseudo-resistor.** Each device of the pseudo-resistor has its gate on the middle node, so near
 zero volts it conducts its Vgs = 0 current I0 over UT. One .op of a 1 um by 1 um device at ff and
@@ -204,11 +205,11 @@ f0fc8e7.
      - time
    * - whole ``.ci/run``, 8 cores, clean clone of 9d7d1d5
      - 36 s
-   * - one ca_noise run, extracted, tt and 27 C, one core
+   * - one ca_noise run of that CI run's folder, extracted, tt and 27 C, one core
      - 0.33 s
-   * - one ca_sense run, extracted, tt and 27 C, one core
+   * - one ca_sense run of the same folder, tt and 27 C, one core
      - 5.7 s
-   * - one ca_ac run, extracted, tt and 27 C, one core
+   * - one ca_ac run of the same folder, tt and 27 C, one core
      - 0.33 s
 
 Special cases
@@ -236,6 +237,6 @@ the long-term baseline, and no row holds it. The case stays open (case 4 of the 
 Open items
 ----------
 
-The capacitor corners move Cf by about 11 % (``waspik:crossing:cap_corners``), the bias is an ideal
+The capacitor corners move Cf by about 11 % by the plan's figure (``waspik:crossing:cap_corners``), the bias is an ideal
 current source in the testbenches until the bias cell exists, and Cf is drawn with the PDK's
 generator until ``waspik tile`` replaces it.
