@@ -1,0 +1,3 @@
+pub mod lut;
+pub mod pdk;
+pub mod spice;

@@ -1,0 +1,67 @@
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use indicatif::{ProgressBar, ProgressStyle};
+use std::path::PathBuf;
+use std::process::ExitCode;
+use std::time::Instant;
+use waspik::{lut, pdk};
+
+#[derive(Parser)]
+#[command(name = "waspik", version, about = "Sizing tool and array compiler for capacitive-sensor readout")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Sweep each device at every corner into gm/ID, fT and gds tables (one .npz a device and corner)
+    Lut {
+        /// the process kit, under PDK_ROOT
+        #[arg(long)]
+        kit: String,
+        /// devices of the kit, comma-separated
+        #[arg(long, value_delimiter = ',', required = true)]
+        dev: Vec<String>,
+        /// ngspice runs at a time, each with one thread (default: the cores)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// the tables go to OUT/KIT/DEVICE/CORNER.npz
+        #[arg(long, default_value = "build/lut")]
+        out: PathBuf,
+    },
+}
+
+fn lut_command(kit: &str, dev: &[String], jobs: Option<usize>, out: &PathBuf) -> Result<()> {
+    let kit = pdk::Kit::find(kit)?;
+    let devices = dev.iter().map(|name| kit.device(name)).collect::<Result<Vec<_>>>()?;
+    let corners = kit.corners();
+    let jobs = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    let progress = ProgressBar::new((devices.len() * corners.len()) as u64);
+    progress.set_style(ProgressStyle::with_template("lut [{bar:30}] {pos}/{len} tables, {elapsed}").unwrap());
+    let start = Instant::now();
+    let written = lut::make(kit, &devices, &corners, out, jobs, &progress);
+    progress.finish_and_clear();
+    let written = written?;
+    println!(
+        "lut: {} tables under {} in {:.1} s with {jobs} jobs",
+        written.len(),
+        out.join(kit.name).display(),
+        start.elapsed().as_secs_f64()
+    );
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let result = match &cli.command {
+        Command::Lut { kit, dev, jobs, out } => lut_command(kit, dev, *jobs, out),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("waspik: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

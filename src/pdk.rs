@@ -1,0 +1,149 @@
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+#[derive(Debug)]
+pub struct Device {
+    pub name: &'static str,
+    pub polarity: Polarity,
+}
+
+impl Device {
+    /// The kit's subcircuit that a netlist instantiates.
+    pub fn subckt(&self) -> String {
+        format!("sky130_fd_pr__{}", self.name)
+    }
+
+    /// The MOS model instance inside that subcircuit, for @ probes of an instance named `x`.
+    pub fn probe(&self, instance: &str, parameter: &str) -> String {
+        format!("@m.{instance}.msky130_fd_pr__{}[{parameter}]", self.name)
+    }
+}
+
+#[derive(Debug)]
+pub struct Kit {
+    pub name: &'static str,
+    pub devices: &'static [Device],
+    /// the model library below PDK_ROOT, with one section per process corner
+    pub model_library: &'static str,
+    pub processes: &'static [&'static str],
+}
+
+pub const SKY130A: Kit = Kit {
+    name: "sky130A",
+    devices: &[
+        Device { name: "nfet_g5v0d10v5", polarity: Polarity::N },
+        Device { name: "pfet_g5v0d10v5", polarity: Polarity::P },
+    ],
+    model_library: "sky130A/libs.tech/combined/sky130.lib.spice",
+    processes: &["tt", "ss", "ff"],
+};
+
+pub const KITS: &[&Kit] = &[&SKY130A];
+
+pub const TEMPERATURES_C: [f64; 3] = [-40.0, 27.0, 85.0];
+
+impl Kit {
+    pub fn find(name: &str) -> Result<&'static Kit> {
+        match KITS.iter().find(|kit| kit.name == name) {
+            Some(kit) => Ok(kit),
+            None => {
+                let known: Vec<&str> = KITS.iter().map(|kit| kit.name).collect();
+                bail!("--kit {name}: unknown kit (known: {})", known.join(", "))
+            }
+        }
+    }
+
+    pub fn device(&self, name: &str) -> Result<&'static Device> {
+        let devices: &'static [Device] = self.devices;
+        match devices.iter().find(|device| device.name == name) {
+            Some(device) => Ok(device),
+            None => {
+                let known: Vec<&str> = self.devices.iter().map(|device| device.name).collect();
+                bail!("--dev {name}: unknown device in kit {} (known: {})", self.name, known.join(", "))
+            }
+        }
+    }
+
+    /// The model library under PDK_ROOT, which must exist.
+    pub fn library(&self, pdk_root: &Path) -> Result<PathBuf> {
+        let path = pdk_root.join(self.model_library);
+        if !path.is_file() {
+            bail!("PDK_ROOT={}: no model library {} there", pdk_root.display(), self.model_library);
+        }
+        Ok(path)
+    }
+
+    /// Every process corner at every temperature of the specification, nine for sky130A.
+    pub fn corners(&self) -> Vec<Corner> {
+        let mut corners = Vec::new();
+        for process in self.processes {
+            for temp_c in TEMPERATURES_C {
+                corners.push(Corner { process, temp_c });
+            }
+        }
+        corners
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+pub struct Corner {
+    pub process: &'static str,
+    pub temp_c: f64,
+}
+
+impl Corner {
+    /// tt_27, ss_m40, ff_85
+    pub fn name(&self) -> String {
+        let temp = if self.temp_c < 0.0 {
+            format!("m{}", -self.temp_c)
+        } else {
+            format!("{}", self.temp_c)
+        };
+        format!("{}_{}", self.process, temp)
+    }
+}
+
+pub fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; it names the folder that holds sky130A")?;
+    let root = PathBuf::from(root);
+    if !root.is_dir() {
+        bail!("PDK_ROOT={}: no such folder", root.display());
+    }
+    Ok(root)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn corner_names() {
+        let names: Vec<String> = SKY130A.corners().iter().map(Corner::name).collect();
+        assert_eq!(names.len(), 9);
+        assert_eq!(names[0], "tt_m40");
+        assert_eq!(names[1], "tt_27");
+        assert_eq!(names[5], "ss_85");
+        assert_eq!(names[8], "ff_85");
+    }
+
+    #[test]
+    fn unknown_kit_and_device() {
+        let error = Kit::find("nokit").unwrap_err().to_string();
+        assert!(error.contains("nokit") && error.contains("sky130A"), "{error}");
+        let error = SKY130A.device("nfet_01v8_nokit").unwrap_err().to_string();
+        assert!(error.contains("nfet_01v8_nokit") && error.contains("nfet_g5v0d10v5"), "{error}");
+    }
+
+    #[test]
+    fn probe_names() {
+        let device = SKY130A.device("pfet_g5v0d10v5").unwrap();
+        assert_eq!(device.probe("xm3", "gm"), "@m.xm3.msky130_fd_pr__pfet_g5v0d10v5[gm]");
+        assert_eq!(device.polarity, Polarity::P);
+    }
+}
