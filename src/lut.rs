@@ -37,7 +37,7 @@ impl Grid {
         }
     }
 
-    fn points(&self) -> usize {
+    pub fn points(&self) -> usize {
         self.vgs.len() * self.vds.len()
     }
 }
@@ -48,7 +48,7 @@ fn instance(il: usize, ib: usize) -> String {
 
 /// The names of the vectors that the sweep writes, in order: v(d), then every probe of every
 /// device, body bias outside length.
-fn vectors(device: &Device, grid: &Grid) -> Vec<String> {
+pub fn vectors(device: &Device, grid: &Grid) -> Vec<String> {
     let mut names = vec!["v(d)".to_string()];
     for ib in 0..grid.vsb.len() {
         for il in 0..grid.l.len() {
@@ -321,20 +321,23 @@ impl Table {
         Ok(interpolate(&brackets, |index| values[index].max(f64::MIN_POSITIVE).ln()).exp())
     }
 
-    /// The point of a given gm/ID at (L, VDS, VSB), on the side of the gm/ID peak that strong
-    /// inversion lies on. A gm/ID above the peak or below the table's least is an error.
+    /// The point of a given gm/ID at (L, VDS, VSB): the crossing nearest strong inversion, where
+    /// gm/ID falls through the value as VGS rises. The kit's NMOS has a second, weaker rise of
+    /// gm/ID just below threshold, and long devices rise again in deep weak inversion, so the
+    /// search runs down from the highest VGS. A gm/ID above the curve or below its least is an error.
     pub fn by_gmid(&self, l: f64, gmid: f64, vds: f64, vsb: f64) -> Result<GmidPoint> {
         let curve: Vec<f64> = self.vgs.iter().map(|&vgs| self.at("gmid", l, vgs, vds, vsb)).collect::<Result<_>>()?;
-        let peak = (0..curve.len()).fold(0, |best, index| if curve[index] > curve[best] { index } else { best });
+        let greatest = curve.iter().cloned().fold(f64::MIN, f64::max);
         let place = format!("L {} um, VDS {vds} V, VSB {vsb} V", l * 1e6);
-        if gmid > curve[peak] {
-            bail!("gm/ID {gmid} /V is above the table's greatest, {:.2} /V, at {place}", curve[peak]);
+        if gmid > greatest {
+            bail!("gm/ID {gmid} /V is above the table's greatest, {greatest:.2} /V, at {place}");
         }
         let last = curve.len() - 1;
         if gmid < curve[last] {
             bail!("gm/ID {gmid} /V is below the table's least, {:.2} /V, at {place}", curve[last]);
         }
-        let index = (peak..last)
+        let index = (0..last)
+            .rev()
             .find(|&index| curve[index] >= gmid && gmid >= curve[index + 1])
             .ok_or_else(|| anyhow!("gm/ID {gmid} /V is not on a falling part of the curve at {place}"))?;
         let fraction = if curve[index] == curve[index + 1] {
@@ -546,6 +549,21 @@ mod tests {
         assert!(table.by_gmid(1e-6, 25.01, 0.5, 0.0).unwrap_err().to_string().contains("above"));
         assert!(table.by_gmid(1e-6, 7.99, 0.5, 0.0).unwrap_err().to_string().contains("below"));
         assert!(table.by_gmid(2.5e-6, 20.0, 0.5, 0.0).is_err());
+    }
+
+    #[test]
+    fn gmid_lookup_takes_the_crossing_nearest_strong_inversion() {
+        let mut table = synthetic();
+        // a rise in deep weak inversion and a second bump below threshold: 30, 17, 18.5, 10 /V
+        let gmid = Array4::from_shape_fn((2, 4, 2, 2), |(_, ivgs, _, _)| [30.0, 17.0, 18.5, 10.0][ivgs]);
+        table.tables.insert("gmid".to_string(), gmid);
+        // 18 /V crosses three times; the answer lies between 1 V and 1.5 V
+        let point = table.by_gmid(1e-6, 18.0, 0.5, 0.0).unwrap();
+        assert!((point.vgs - (1.0 + 0.5 * 0.5 / 8.5)).abs() < 1e-12, "{}", point.vgs);
+        // 25 /V only crosses in weak inversion, between 0 and 0.5 V
+        let point = table.by_gmid(1e-6, 25.0, 0.5, 0.0).unwrap();
+        assert!((point.vgs - 0.5 * 5.0 / 13.0).abs() < 1e-12, "{}", point.vgs);
+        assert!(table.by_gmid(1e-6, 30.5, 0.5, 0.0).unwrap_err().to_string().contains("above"));
     }
 
     fn scratch(name: &str) -> PathBuf {

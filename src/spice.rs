@@ -18,11 +18,17 @@ pub fn ngspice() -> Result<PathBuf> {
     bail!("ngspice is not on PATH");
 }
 
+/// The settings of the sky130A ngspice initialisation file, and one thread, with no progress
+/// lines in the log.
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n";
+
 /// Runs one deck in its own folder with one thread, and fails on a non-zero exit or an error line
 /// in the log. The deck and the log stay in the folder.
 pub fn run(folder: &Path, deck: &str) -> Result<()> {
     let ngspice = ngspice()?;
     fs::create_dir_all(folder).with_context(|| format!("cannot make the run folder {}", folder.display()))?;
+    // the kit's own initialisation, which ngspice reads from the run folder
+    fs::write(folder.join(".spiceinit"), SPICEINIT).with_context(|| format!("cannot write the .spiceinit of {}", folder.display()))?;
     let deck_path = folder.join("deck.sp");
     fs::write(&deck_path, deck).with_context(|| format!("cannot write {}", deck_path.display()))?;
     let log_path = folder.join("ngspice.log");
