@@ -3,10 +3,25 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = gyro_fe allpass
 CELLS = ca
+WASPIK = build/cargo/release/waspik
+LUT_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
+LUT_CORNERS = tt_m40 tt_27 tt_85 ss_m40 ss_27 ss_85 ff_m40 ff_27 ff_85
+LUT_TABLES = $(foreach device,$(LUT_DEVICES),$(LUT_CORNERS:%=build/lut/sky130A/$(device)/%.npz))
+empty =
+comma = ,
 
-.PHONY: all layout signoff test clean
+.PHONY: all lut layout signoff test clean FORCE
 
-all: layout signoff
+all: lut layout signoff
+
+# cargo decides whether the binary is out of date, and leaves it untouched when it is not
+$(WASPIK): FORCE
+	cargo build --release
+
+lut: $(LUT_TABLES)
+
+$(LUT_TABLES) &: $(WASPIK)
+	$(WASPIK) lut --kit sky130A --dev $(subst $(empty) $(empty),$(comma),$(LUT_DEVICES))
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -16,7 +31,7 @@ build/gds/%.gds: layout/%.tcl layout/rows.tcl
 	@test -s $@
 
 # signoff exits 0 on PASS, OPEN and PARTIAL, 1 on FAIL and 2 on ERROR
-signoff: layout
+signoff: layout lut
 	@for block in $(BLOCKS); do \
 	    echo "== signoff run signoff/$$block.toml"; \
 	    signoff run signoff/$$block.toml || exit 1; \
@@ -24,6 +39,8 @@ signoff: layout
 
 # the count of items in each report, open items apart
 test: signoff
+	@echo "== cargo test"
+	cargo test --release
 	@echo "== measurement cases of the ca testbenches"
 	python3 tests/bench_cases.py
 	@echo "== open items (signoff/pending)"

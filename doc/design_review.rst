@@ -7,9 +7,10 @@ the plan unless another document is named.
 
 Only the charge amplifier ``ca`` is built today. It has a hand-written netlist, a Magic layout that
 is clean in DRC and LVS, and three testbenches (ca_noise, ca_sense and ca_ac) that run on its
-RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. The gain stage, bias, ctrl, pdet,
-the capacitor arrays, gyro_fe, allpass, the Rust tool with ``waspik measure`` and the planted faults
-of the plan are not built yet. Where a row below names one of them, its test is named and marked as
+RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. Of the Rust tool, only ``waspik
+lut`` is built, with its planted fault lut_axis. The gain stage, bias, ctrl, pdet, the capacitor
+arrays, gyro_fe, allpass, the rest of the Rust tool with ``waspik measure`` and the other planted
+faults of the plan are not built yet. Where a row below names one of them, its test is named and marked as
 not built yet.
 
 First review

@@ -6,16 +6,17 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
 The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, three
-testbenches and its sign-off under `signoff run`. The Rust tool (`waspik lut`, `size`, `tile`,
-`net`, `check`) and the other cells are not built yet. `signoff/pending` lists every row, cell,
+testbenches and its sign-off under `signoff run`. Of the Rust tool, `waspik lut` is built: it
+sweeps both 5 V devices at every corner into gm/ID, fT and gds tables (doc/lut.rst). The other
+commands (`size`, `tile`, `net`, `check`) and the other cells are not built yet. `signoff/pending` lists every row, cell,
 view and fault that is still open, and CI prints it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | draws every layout into build/gds and runs `signoff run` on both blocks |
-| `make test` | the same, then runs the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
+| `make` | builds `waspik` in release mode, makes the device tables under build/lut, draws every layout into build/gds and runs `signoff run` on both blocks |
+| `make test` | the same, then runs `cargo test --release` and the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
 
 Both run from the project's root. Everything they make goes under build/, which is never
 committed.
@@ -24,14 +25,16 @@ committed.
 
 | tool | used for |
 |---|---|
+| Rust and cargo | the `waspik` tool, built in release mode into build/cargo; its crates come from crates.io |
 | Magic with the sky130A magicrc | layouts, from the Tcl scripts in layout/ |
-| ngspice | every testbench in benches/ |
+| ngspice | every testbench in benches/, and the device sweeps of `waspik lut` |
 | netgen, KLayout | called by signoff for LVS and DRC |
 | `signoff` | the project's sign-off: DRC, LVS, RC extraction, the specification's rows over corners, the planted faults and the lock of the specification |
 | GNU make, Python 3, patch | the Makefile and signoff's fault runs |
 
 The PDK is read from `$PDK_ROOT` (sky130A). The tools and the PDK come with the machine; `.ci/run`
-installs the Debian packages among them that are missing and stops when an EDA tool is absent.
+installs the Debian packages among them that are missing and stops when an EDA tool or cargo is
+absent.
 
 ## Sign-off
 
@@ -45,11 +48,14 @@ installs the Debian packages among them that are missing and stops when an EDA t
 
 | path | contents |
 |---|---|
+| Cargo.toml, Cargo.lock, src/ | the `waspik` tool |
+| examples/ | programs that made figures of the docs (`lut_speed`, `lut_plots`) |
 | netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use |
 | layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | specs/ | the locked specifications |
 | doc/ | reference pages of the cells and the design review |
+| tests/ | the tool's integration tests (`cargo test`) and the measurement cases of the testbenches |
 | tests/cases/ | inputs the project writes for its own tests |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy of the project |
