@@ -93,7 +93,9 @@ the plan was changed for each before work began.
        build and test both in release with the target folder under build/, and every run time kept
        in the datasheet (section 7).
      - The wall time of the CI run on each landing. The run of commit 9d7d1d5 took 36 s on 8
-       cores, recorded on the charge amplifier page with the run time of each testbench.
+       cores, recorded on the charge amplifier page with the run time of each testbench. The run
+       of commit 359ee62, the first with cargo build and test in release mode, the target folder
+       in build/cargo and the 18 device tables, took 149 s on 8 cores.
    * - R8
      - gain follows MIM and vdd
      - Cf 11.5 % high at the capacitor corner gives 7.13 mV/fF and 11 % low gives 9.05 mV/fF. vdd/2
