@@ -148,3 +148,22 @@ fn tables_against_ngspice() {
     assert!(checks.failures.is_empty(), "lut cross-check failed:\n{}", checks.failures.join("\n"));
     let _ = std::fs::remove_dir_all(&out);
 }
+
+#[test]
+fn comparison_limits() {
+    // just inside and just past each limit, with the table above and below the reference
+    for limit in [1.0, 2.0, 5.0, 10.0] {
+        for sign in [1.0, -1.0] {
+            let mut checks = Checks { failures: Vec::new() };
+            checks.compare("inside", 1.0 + sign * (limit - 0.01) / 100.0, 1.0, limit);
+            assert!(checks.failures.is_empty(), "{limit} % failed inside");
+            checks.compare("past", 1.0 + sign * (limit + 0.01) / 100.0, 1.0, limit);
+            assert_eq!(checks.failures.len(), 1, "{limit} % passed just past");
+        }
+    }
+    // a reference of zero or a value that is not a number fails
+    let mut checks = Checks { failures: Vec::new() };
+    checks.compare("zero", 1.0, 0.0, 1.0);
+    checks.compare("nan", f64::NAN, 1.0, 1.0);
+    assert_eq!(checks.failures.len(), 2);
+}
