@@ -1,3 +1,5 @@
+pub mod laws;
 pub mod lut;
 pub mod pdk;
+pub mod spec;
 pub mod spice;

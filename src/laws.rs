@@ -1,0 +1,234 @@
+//! The design laws of the front end and the all-pass, each a plain function of SI values.
+
+use std::f64::consts::PI;
+
+pub const BOLTZMANN: f64 = 1.380649e-23;
+pub const CHARGE: f64 = 1.602176634e-19;
+
+pub fn thermal_voltage(temp_c: f64) -> f64 {
+    BOLTZMANN * (temp_c + 273.15) / CHARGE
+}
+
+/// Charge amplifier output amplitude, dCs Vb / Cf (ASIC paper, section III.1).
+pub fn ca_amplitude(dcs: f64, vb: f64, cf: f64) -> f64 {
+    dcs * vb / cf
+}
+
+/// Noise gain of the charge amplifier, 1 + (Cs + Cgg + Cp) / Cf.
+pub fn noise_gain(cs: f64, cgg: f64, cp: f64, cf: f64) -> f64 {
+    1.0 + (cs + cgg + cp) / cf
+}
+
+/// Feedback factor of a capacitive stage, Cf / (Cf + Cin + Cgg + Cp).
+pub fn feedback_factor(cf: f64, cin: f64, cgg: f64, cp: f64) -> f64 {
+    cf / (cf + cin + cgg + cp)
+}
+
+/// The closed-loop gain of a stage with DC gain a0 and feedback factor beta, as a fraction of
+/// its ideal gain.
+pub fn loop_gain_factor(a0: f64, beta: f64) -> f64 {
+    1.0 / (1.0 + 1.0 / (a0 * beta))
+}
+
+/// Input-referred thermal noise density of a differential pair with a mirror load, in V2/Hz:
+/// 2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1).
+pub fn pair_thermal_psd(gm_pair: f64, gm_load: f64, temp_c: f64) -> f64 {
+    2.0 * 4.0 * BOLTZMANN * (temp_c + 273.15) * (2.0 / 3.0) / gm_pair * (1.0 + gm_load / gm_pair)
+}
+
+/// Output noise in V rms over [low, high] of a white density and a 1/f density whose value at
+/// 1 Hz is `flicker_1hz`, both at the input, through a flat noise gain.
+pub fn output_noise(white_psd: f64, flicker_1hz: f64, noise_gain: f64, low: f64, high: f64) -> f64 {
+    (noise_gain * noise_gain * (white_psd * (high - low) + flicker_1hz * (high / low).ln())).sqrt()
+}
+
+/// Room left across a tail current source: Vsd - Vdsat = vdd - vcm - Vsg(pair) - Vdsat(tail).
+pub fn tail_headroom(vdd: f64, vcm: f64, vsg_pair: f64, vdsat_tail: f64) -> f64 {
+    vdd - vcm - vsg_pair - vdsat_tail
+}
+
+/// Saturation voltage of the gm/ID method, 2 / (gm/ID), never below 4 UT.
+pub fn vdsat(gmid: f64, temp_c: f64) -> f64 {
+    (2.0 / gmid).max(4.0 * thermal_voltage(temp_c))
+}
+
+/// High-pass corner of a pseudo-resistor across a feedback capacitor: two diode-connected
+/// devices in series, each conducting i0 / UT near zero volts.
+pub fn pseudo_resistor_corner(i0: f64, temp_c: f64, cf: f64) -> f64 {
+    i0 / (2.0 * thermal_voltage(temp_c)) / (2.0 * PI * cf)
+}
+
+/// Most units that a capacitor may have so that one missing unit moves the gain out of a window
+/// [low, high] from anywhere inside it: n / (n - 1) must exceed high / low.
+pub fn max_units_for_window(low: f64, high: f64) -> u32 {
+    let mut units = 2;
+    while (units + 1) as f64 / units as f64 > high / low {
+        units += 1;
+    }
+    units
+}
+
+/// Capacitance of one cap_mim_m3_1 unit of side `side_um` at the typical corner: 2 fF/um2 over
+/// the side widened by 0.15 um.
+pub fn mim_unit(side_um: f64) -> f64 {
+    2e-15 * (side_um + 0.15) * (side_um + 0.15)
+}
+
+/// The side of a MIM unit, rounded down to 10 nm, whose capacitance is at most `capacitance`.
+pub fn mim_side_for(capacitance: f64) -> f64 {
+    ((capacitance / 2e-15).sqrt() - 0.15).mul_add(100.0, 1e-9).floor() / 100.0
+}
+
+/// Unity-gain bandwidth a stage of closed-loop gain `gain` needs at the carrier: 20 x gain x f.
+pub fn bandwidth_needed(gain: f64, carrier: f64) -> f64 {
+    20.0 * gain * carrier
+}
+
+/// What is left of a step after `shares` shares of C1 onto C2 + Cp.
+pub fn share_residual(c1: f64, c2_cp: f64, shares: u32) -> f64 {
+    (c2_cp / (c1 + c2_cp)).powi(shares as i32)
+}
+
+/// The least whole k = C1 / (C2 + Cp) whose residual after `shares` shares is at most `residual`.
+pub fn share_ratio(residual: f64, shares: u32) -> u32 {
+    let mut k = 1;
+    // a ratio that meets the residual exactly counts, whatever the rounding
+    while (1.0 / (1.0 + k as f64)).powi(shares as i32) > residual * (1.0 + 1e-12) {
+        k += 1;
+    }
+    k
+}
+
+/// Least C2 + Cp that holds a droop of at most `droop` per period: 3 I_leak T_hold / droop.
+pub fn hold_capacitance(leak: f64, hold: f64, droop: f64) -> f64 {
+    3.0 * leak * hold / droop
+}
+
+/// Mean supply current that refills one hold capacitor every period, C1 A f.
+pub fn recharge_current(c1: f64, amplitude: f64, frequency: f64) -> f64 {
+    c1 * amplitude * frequency
+}
+
+/// Peak current that the capture path gives while following a sine of amplitude A into C1.
+pub fn capture_peak_current(c1: f64, amplitude: f64, frequency: f64) -> f64 {
+    c1 * 2.0 * PI * frequency * amplitude
+}
+
+/// Resistance of a res_xhigh_po body of `squares` squares at the sheet resistance `sheet`.
+pub fn resistor(squares: f64, sheet: f64) -> f64 {
+    squares * sheet
+}
+
+/// Phase lag of the all-pass, 2 atan(2 pi f C1 R2), in degrees (ASIC paper, Fig. 4).
+pub fn allpass_phase_deg(frequency: f64, c1: f64, r2: f64) -> f64 {
+    2.0 * (2.0 * PI * frequency * c1 * r2).atan().to_degrees()
+}
+
+/// R2 that gives `phase_deg` at `frequency` with C1.
+pub fn allpass_r2(phase_deg: f64, frequency: f64, c1: f64) -> f64 {
+    (phase_deg.to_radians() / 2.0).tan() / (2.0 * PI * frequency * c1)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn close(value: f64, hand: f64, relative: f64) -> bool {
+        ((value - hand) / hand).abs() <= relative
+    }
+
+    #[test]
+    fn charge_amplifier() {
+        // 130 fF x 1.65 V / 1 pF = 214.5 mV, the hand figure of the charge amplifier page
+        assert!(close(ca_amplitude(130e-15, 1.65, 1e-12), 0.2145, 1e-12));
+        // 1 + (0.66 + 0.045 + 0.01) / 1.0 = 1.715
+        assert!(close(noise_gain(0.66e-12, 0.045e-12, 0.01e-12, 1e-12), 1.715, 1e-12));
+        // 2 x 4kT x 2/3 / 139 uS x (1 + 41.2 / 139) at 27 C: 2.06e-16 V2/Hz, 14.4 nV/rtHz
+        assert!(close(pair_thermal_psd(139e-6, 41.2e-6, 27.0), 2.061e-16, 0.002));
+        // a flat 1e-16 V2/Hz through a gain of 2 from 1 to 100 kHz: sqrt(4 x 1e-16 x 99e3)
+        assert!(close(output_noise(1e-16, 0.0, 2.0, 1e3, 1e5), (4e-16f64 * 99e3).sqrt(), 1e-12));
+        // a 1/f density of 1e-12 V2/Hz at 1 Hz: sqrt(1e-12 x ln 100)
+        assert!(close(output_noise(0.0, 1e-12, 1.0, 1e3, 1e5), (1e-12 * 100f64.ln()).sqrt(), 1e-12));
+    }
+
+    #[test]
+    fn loop_gain() {
+        // beta = 1 / (1 + 0.53 + 0.045 + 0.01) = 0.631; a0 = 142 gives a loop gain of 89.6
+        let beta = feedback_factor(1e-12, 0.53e-12, 0.045e-12, 0.01e-12);
+        assert!(close(beta, 0.6309, 1e-3));
+        assert!(close(loop_gain_factor(142.0, beta), 1.0 / (1.0 + 1.0 / (142.0 * 0.6309)), 1e-3));
+        assert!(loop_gain_factor(142.0, beta) < loop_gain_factor(1420.0, beta));
+    }
+
+    #[test]
+    fn headroom_and_saturation() {
+        // 3.3 - 1.65 - 1.2 - 0.3 = 0.15 V; 3.0 V leaves 0.3 V less
+        assert!(close(tail_headroom(3.3, 1.65, 1.2, 0.3), 0.15, 1e-9));
+        assert!(close(tail_headroom(3.0, 1.65, 1.2, 0.3), -0.15, 1e-9));
+        // 2 / 10 = 0.2 V; deep in weak inversion the floor of 4 UT, 103 mV at 27 C
+        assert!(close(vdsat(10.0, 27.0), 0.2, 1e-12));
+        assert!(close(vdsat(35.0, 27.0), 4.0 * 0.025852, 1e-3));
+    }
+
+    #[test]
+    fn pseudo_resistor() {
+        // 65 fA / (2 x 30.9 mV) = 1.05 pS across 1 pF: 0.167 Hz at 85 C, the page's figure
+        assert!(close(pseudo_resistor_corner(65e-15, 85.0, 1e-12), 0.1673, 0.002));
+    }
+
+    #[test]
+    fn units_in_the_gain_window() {
+        // 7.2 to 8.8 mV/fF: five units (5/4 = 1.25 > 1.222), not six (6/5 = 1.2)
+        assert_eq!(max_units_for_window(7.2, 8.8), 5);
+        // a window just wider than 5/4 allows only four
+        assert_eq!(max_units_for_window(1.0, 1.2501), 4);
+        assert_eq!(max_units_for_window(1.0, 1.2499), 5);
+    }
+
+    #[test]
+    fn mim_units() {
+        // 2 fF/um2 x (9.56 + 0.15)^2 = 188.6 fF
+        assert!(close(mim_unit(9.56), 188.57e-15, 1e-4));
+        // the side for (1 pF - 55.7 fF) / 5 rounds down to 9.56 um
+        assert_eq!(mim_side_for((1e-12 - 55.7e-15) / 5.0), 9.56);
+        assert!(mim_unit(mim_side_for(150e-15)) <= 150e-15);
+        assert!(mim_unit(mim_side_for(150e-15) + 0.01) > 150e-15);
+    }
+
+    #[test]
+    fn bandwidth() {
+        // 20 x 4.85 x 10 kHz = 970 kHz
+        assert!(close(bandwidth_needed(4.85, 10e3), 970e3, 1e-12));
+    }
+
+    #[test]
+    fn charge_sharing() {
+        // k = 10: 1/11 of a step per share, 0.826 % after two, the plan's figure of 0.83 %
+        assert!(close(share_residual(6e-12, 0.6e-12, 2), 1.0 / 121.0, 1e-12));
+        // two shares to 1 %: k = 9 gives exactly 1 % and is the least; just past the limit, 0.99 %, needs 10
+        assert_eq!(share_ratio(0.01, 2), 9);
+        assert_eq!(share_ratio(0.0099, 2), 10);
+        assert_eq!(share_ratio(0.0101, 2), 9);
+        // 3 x 10 pA x 100 us / 1 mV = 3 pF
+        assert!(close(hold_capacitance(10e-12, 100e-6, 1e-3), 3e-12, 1e-12));
+    }
+
+    #[test]
+    fn supply_current() {
+        // 6 pF x 1.04 V x 10 kHz = 62.4 nA, and 6 pF x 2 pi x 10 kHz x 1.04 V = 0.392 uA; the
+        // plan gives these as 62 uA and 0.4 mA, a thousand times too large
+        assert!(close(recharge_current(6e-12, 1.04, 10e3), 62.4e-9, 1e-12));
+        assert!(close(capture_peak_current(6e-12, 1.04, 10e3), 0.392e-6, 0.001));
+    }
+
+    #[test]
+    fn allpass() {
+        // 5 pF and 3.18 MOhm: 2 pi x 10 kHz x 15.9 us = 0.999, 2 atan of it = 89.96 degrees
+        assert!(close(allpass_phase_deg(10e3, 5e-12, 3.18e6), 89.96, 1e-3));
+        // 90 degrees at 10 kHz with 5 pF: R2 = 1 / (2 pi x 10 kHz x 5 pF) = 3.183 MOhm
+        assert!(close(allpass_r2(90.0, 10e3, 5e-12), 3.1831e6, 1e-4));
+        // the law lags more as f rises
+        assert!(allpass_phase_deg(11e3, 5e-12, 3.18e6) > allpass_phase_deg(9e3, 5e-12, 3.18e6));
+        assert!(close(resistor(1590.0, 2000.0), 3.18e6, 1e-12));
+    }
+}
