@@ -114,9 +114,19 @@ pub fn capture_peak_current(c1: f64, amplitude: f64, frequency: f64) -> f64 {
     c1 * 2.0 * PI * frequency * amplitude
 }
 
-/// Resistance of a res_xhigh_po body of `squares` squares at the sheet resistance `sheet`.
-pub fn resistor(squares: f64, sheet: f64) -> f64 {
-    squares * sheet
+/// Resistance of a res_xhigh_po of drawn width and length in um at the sheet resistance `sheet`,
+/// as the kit's model has it: a body of (l - 0.0592) / (w - 0.056) squares and two heads of
+/// 188.2 / (w - 0.056 + 1.41) ohm, for w of 0.69 um or more.
+pub fn xhigh_resistance(w_um: f64, l_um: f64, sheet: f64) -> f64 {
+    let (weff, leff) = (w_um - 0.056, l_um - 0.0592);
+    sheet * leff / weff + 2.0 * 188.2 / (weff + 1.41)
+}
+
+/// The drawn length in um, to 10 nm, of a res_xhigh_po of width w_um that gives `resistance`.
+pub fn xhigh_length(w_um: f64, resistance: f64, sheet: f64) -> f64 {
+    let weff = w_um - 0.056;
+    let body = resistance - 2.0 * 188.2 / (weff + 1.41);
+    ((body * weff / sheet + 0.0592) * 100.0).round() / 100.0
 }
 
 /// Phase lag of the all-pass, 2 atan(2 pi f C1 R2), in degrees (ASIC paper, Fig. 4).
@@ -229,6 +239,10 @@ mod tests {
         assert!(close(allpass_r2(90.0, 10e3, 5e-12), 3.1831e6, 1e-4));
         // the law lags more as f rises
         assert!(allpass_phase_deg(11e3, 5e-12, 3.18e6) > allpass_phase_deg(9e3, 5e-12, 3.18e6));
-        assert!(close(resistor(1590.0, 2000.0), 3.18e6, 1e-12));
+        // 1 um by 1502.39 um: 2000 x 1502.33 / 0.944 + 2 x 188.2 / 2.354 = 3.18306 MOhm
+        assert!(close(xhigh_resistance(1.0, 1502.39, 2000.0), 3.18306e6, 1e-5));
+        assert_eq!(xhigh_length(1.0, 3.18306e6, 2000.0), 1502.39);
+        // a narrow body would be 6 % off if taken as drawn squares
+        assert!(xhigh_resistance(1.0, 1000.0, 2000.0) > 1.05 * 2000.0 * 1000.0);
     }
 }

@@ -4,7 +4,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
-use waspik::{lut, pdk};
+use waspik::{lut, pdk, size};
 
 #[derive(Parser)]
 #[command(name = "waspik", version, about = "Sizing tool and array compiler for capacitive-sensor readout")]
@@ -28,6 +28,21 @@ enum Command {
         jobs: Option<usize>,
         /// the tables go to OUT/KIT/DEVICE/CORNER.npz
         #[arg(long, default_value = "build/lut")]
+        out: PathBuf,
+    },
+    /// Size the cells of a specification from the device tables
+    Size {
+        /// specs/NAME.toml
+        #[arg(long)]
+        spec: PathBuf,
+        /// the folder of waspik lut's tables, one folder a kit below it
+        #[arg(long, default_value = "build/lut")]
+        lut: PathBuf,
+        /// sizing/NAME.toml goes here
+        #[arg(long, default_value = "sizing")]
+        sizing: PathBuf,
+        /// NAME.rst and NAME.tcl go here
+        #[arg(long, default_value = "build/size")]
         out: PathBuf,
     },
 }
@@ -56,6 +71,11 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Lut { kit, dev, jobs, out } => lut_command(kit, dev, *jobs, out),
+        Command::Size { spec, lut, sizing, out } => size::run(spec, lut, sizing, out).map(|written| {
+            for path in written {
+                println!("size: wrote {}", path.display());
+            }
+        }),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

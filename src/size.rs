@@ -1,0 +1,486 @@
+//! Sizing of the front end and the all-pass from a specification and the device tables.
+
+use crate::laws;
+use crate::lut::Table;
+use crate::spec::{AllpassSpec, GyroSpec};
+use anyhow::{bail, Context, Result};
+use serde::Serialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+const PFET: &str = "pfet_g5v0d10v5";
+const NFET: &str = "nfet_g5v0d10v5";
+
+/// Design choices of the charge amplifier that no law fixes. The tail and load lengths give
+/// output resistance; the pseudo-resistor and the reset switch are the smallest devices that
+/// the layout draws cleanly.
+const CA_CF: f64 = 1e-12;
+const CA_CF_UNITS: u32 = 5;
+/// Edge and wiring capacitance between in and out that extraction adds to the five units, from
+/// the extracted ca of the charge amplifier page.
+const CA_CF_WIRING: f64 = 55.7e-15;
+const CA_SWING_LIMIT: f64 = 0.3;
+/// gm/ID of the pair, in moderate inversion, at the least.
+const CA_PAIR_GMID: f64 = 14.0;
+const CA_PAIR_L_UM: f64 = 1.0;
+const CA_PAIR_FINGERS: u32 = 4;
+const CA_BIAS_CURRENT: f64 = 5e-6;
+const CA_TAIL_UNITS: u32 = 4;
+const CA_MIRROR_UM: (f64, f64) = (4.0, 2.0);
+const CA_LOAD_UM: (f64, f64) = (4.0, 4.0);
+const CA_PSEUDO_UM: (f64, f64) = (1.0, 1.0);
+const CA_SWITCH_UM: (f64, f64) = (1.0, 0.5);
+/// The pair's drain sits near the load's VGS, so its source-drain voltage is about 1.85 V.
+const CA_PAIR_VSD: f64 = 1.85;
+/// Wiring on the input node besides the pair's gates.
+const CA_INPUT_WIRING: f64 = 10e-15;
+/// Load on ca_out in the ca_noise testbench, standing in for the gain stage's input.
+const CA_NOISE_LOAD: f64 = 2e-12;
+
+/// Gain stage: Cin and Cfb are whole units of the Cf unit, Cfb at most this many.
+const GAIN_CFB_MAX_UNITS: u32 = 5;
+const GAIN_CIN_MAX_UNITS: u32 = 40;
+
+/// Hold capacitors: the residual after two shares is held 15 % inside the settling row's 1 %,
+/// for the spread of the extracted hold-node capacitance.
+const SHARE_RESIDUAL: f64 = 0.0085;
+const SHARES: u32 = 2;
+const HOLD_C2: f64 = 0.5e-12;
+/// Input capacitance of the output buffer and wiring of the hold node.
+const HOLD_CP: f64 = 0.1e-12;
+const HOLD_UNIT: f64 = 0.125e-12;
+
+/// Supply budget of the plan, section 2.1, for the cells that are not sized yet.
+const BUDGET_GAIN: f64 = 40e-6;
+const BUDGET_PDET: f64 = 30e-6;
+const BUDGET_CTRL: f64 = 20e-6;
+const BUDGET_BIAS: f64 = 35e-6;
+const BUDGET_LOGIC: f64 = 5e-6;
+
+/// All-pass: C1 of 5 pF in five units, R2 of res_xhigh_po at 2000 ohm per square, 1 um wide,
+/// and R1 = R3 of 200 kOhm, which load the input and the output little against the 2 pF load.
+const ALLPASS_C1: f64 = 5e-12;
+const ALLPASS_C1_UNITS: u32 = 5;
+const ALLPASS_R1: f64 = 200e3;
+const XHIGH_SHEET: f64 = 2000.0;
+const XHIGH_SHEET_SPREAD: f64 = 300.0;
+const XHIGH_WIDTH_UM: f64 = 1.0;
+
+#[derive(Debug, Serialize)]
+pub struct Device {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub count: u32,
+}
+
+#[derive(Debug, Serialize)]
+pub struct CapArray {
+    pub unit_side_um: f64,
+    pub capacitors: BTreeMap<String, u32>,
+}
+
+#[derive(Debug, Serialize)]
+pub struct CaSizing {
+    pub bias_current_ua: f64,
+    pub pair: Device,
+    pub bias: Device,
+    pub tail: Device,
+    pub load: Device,
+    pub pseudo_resistor: Device,
+    pub reset_switch: Device,
+    pub cf_units: u32,
+    pub cf_unit_side_um: f64,
+}
+
+#[derive(Debug, Serialize)]
+pub struct GainSizing {
+    pub cin_units: u32,
+    pub cfb_units: u32,
+    pub unit_side_um: f64,
+}
+
+#[derive(Debug, Serialize)]
+pub struct HoldSizing {
+    pub share_ratio: u32,
+    pub c1_units: u32,
+    pub c2_units: u32,
+    pub unit_side_um: f64,
+    pub cp_pf: f64,
+}
+
+/// A predicted figure with the law it came from, for the report.
+#[derive(Debug, Serialize, Clone)]
+pub struct Prediction {
+    pub value: f64,
+    pub unit: String,
+    pub law: String,
+}
+
+#[derive(Debug, Serialize)]
+pub struct GyroSizing {
+    pub ca: CaSizing,
+    pub gain: GainSizing,
+    pub hold: HoldSizing,
+    pub caparray: BTreeMap<String, CapArray>,
+    pub predicted: BTreeMap<String, Prediction>,
+}
+
+#[derive(Debug, Serialize)]
+pub struct AllpassSizing {
+    pub c1_pf: f64,
+    pub c1_unit_side_um: f64,
+    pub c1_units: u32,
+    pub r2: Resistor,
+    pub r1: Resistor,
+    pub r3: Resistor,
+    pub predicted: BTreeMap<String, Prediction>,
+}
+
+/// A res_xhigh_po as drawn, and its resistance at the typical sheet resistance.
+#[derive(Debug, Serialize)]
+pub struct Resistor {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub ohm: f64,
+}
+
+/// Stores an SI value in the unit named, which sets the scale (pF, uA, mV/fF and the like).
+fn predict(table: &mut BTreeMap<String, Prediction>, name: &str, value: f64, unit: &str, law: &str) {
+    let scale = match unit {
+        "pF" => 1e12,
+        "fF" => 1e15,
+        "uA" => 1e6,
+        "nA" => 1e9,
+        "mV" | "mS" => 1e3,
+        "uV rms" | "uS" => 1e6,
+        "kHz" => 1e-3,
+        "MHz" => 1e-6,
+        "mV/fF" => 1e-12,
+        "%" => 100.0,
+        _ => 1.0,
+    };
+    table.insert(name.to_string(), Prediction { value: value * scale, unit: unit.to_string(), law: law.to_string() });
+}
+
+/// The device tables of a kit, read from build/lut.
+pub struct Tables {
+    folder: PathBuf,
+    cache: BTreeMap<(String, String), Table>,
+}
+
+impl Tables {
+    pub fn new(folder: &Path) -> Tables {
+        Tables { folder: folder.to_path_buf(), cache: BTreeMap::new() }
+    }
+
+    pub fn get(&mut self, device: &str, corner: &str) -> Result<&Table> {
+        let key = (device.to_string(), corner.to_string());
+        if !self.cache.contains_key(&key) {
+            let path = self.folder.join(device).join(format!("{corner}.npz"));
+            let table = Table::read(&path).with_context(|| format!("the sizing needs {}; run waspik lut first", path.display()))?;
+            self.cache.insert(key.clone(), table);
+        }
+        Ok(&self.cache[&key])
+    }
+}
+
+/// VGS at which a device of width `w_um` carries `current`, by bisection on the table's id.
+/// With `diode` the drain sits on the gate.
+pub fn vgs_for_current(table: &Table, w_um: f64, l_um: f64, current: f64, vds: f64, vsb: f64, diode: bool) -> Result<f64> {
+    let scale = w_um * 1e-6 / table.w;
+    let current_at = |vgs: f64| -> Result<f64> {
+        let vds = if diode { vgs.clamp(table.vds[0], table.vds[table.vds.len() - 1]) } else { vds };
+        Ok(table.at_log("id", l_um * 1e-6, vgs, vds, vsb)? * scale)
+    };
+    let (mut low, mut high) = (table.vgs[0], table.vgs[table.vgs.len() - 1]);
+    if current_at(high)? < current {
+        bail!("a {w_um}/{l_um} device does not reach {current} A within the table");
+    }
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        if current_at(middle)? < current {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+/// The operating point of one device: gm, gds, cgg and gm/ID at a given current.
+struct Point {
+    vgs: f64,
+    gm: f64,
+    gds: f64,
+    cgg: f64,
+    gmid: f64,
+}
+
+fn point(table: &Table, w_um: f64, l_um: f64, current: f64, vds: f64, vsb: f64, diode: bool) -> Result<Point> {
+    let vgs = vgs_for_current(table, w_um, l_um, current, vds, vsb, diode)?;
+    let vds = if diode { vgs } else { vds };
+    let scale = w_um * 1e-6 / table.w;
+    let l = l_um * 1e-6;
+    Ok(Point {
+        vgs,
+        gm: table.at_log("gm", l, vgs, vds, vsb)? * scale,
+        gds: table.at_log("gds", l, vgs, vds, vsb)? * scale,
+        cgg: table.at("cgg", l, vgs, vds, vsb)? * scale,
+        gmid: table.at("gmid", l, vgs, vds, vsb)?,
+    })
+}
+
+pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables) -> Result<GyroSizing> {
+    let mut predicted = BTreeMap::new();
+    let vb = spec.drive_reference.offset_v - spec.sensor.rotor_v;
+    let vcm = spec.drive_reference.offset_v;
+    let vdd = spec.supply.vdd;
+
+    // Cf: whole units, at most as many as the gain window allows
+    let window_low = spec.output.fs_gain * (1.0 - spec.limits.gain_spread_pct / 100.0);
+    let window_high = spec.output.fs_gain * (1.0 + spec.limits.gain_spread_pct / 100.0);
+    let max_units = laws::max_units_for_window(window_low, window_high);
+    if CA_CF_UNITS > max_units {
+        bail!("Cf of {CA_CF_UNITS} units is more than the {max_units} that the gain window allows");
+    }
+    let unit_side = laws::mim_side_for((CA_CF - CA_CF_WIRING) / CA_CF_UNITS as f64);
+    let cf = CA_CF_UNITS as f64 * laws::mim_unit(unit_side) + CA_CF_WIRING;
+    predict(&mut predicted, "ca_cf_pf", cf, "pF", "units x 2 fF/um2 x (side + 0.15 um)^2 plus the extracted edge and wiring");
+    let swing = laws::ca_amplitude(spec.sensor.dcs_max, vb, cf);
+    if swing > CA_SWING_LIMIT {
+        bail!("ca swings {swing:.3} V at full scale, more than {CA_SWING_LIMIT} V");
+    }
+
+    // input pair at the gm/ID of the plan's moderate inversion, whole-um fingers
+    let tt = tables.get(PFET, "tt_27")?.clone();
+    let side_current = CA_BIAS_CURRENT * CA_TAIL_UNITS as f64 / 2.0;
+    let gmid_point = tt.by_gmid(CA_PAIR_L_UM * 1e-6, CA_PAIR_GMID, CA_PAIR_VSD, 0.0)?;
+    let side_width = side_current / gmid_point.id_w * 1e6;
+    // the narrowest whole-um finger that reaches the gm/ID
+    let finger = (side_width / CA_PAIR_FINGERS as f64).ceil().max(1.0);
+    let finger_current = side_current / CA_PAIR_FINGERS as f64;
+    let pair = point(&tt, finger, CA_PAIR_L_UM, finger_current, CA_PAIR_VSD, 0.0, false)?;
+    let nfet_tt = tables.get(NFET, "tt_27")?.clone();
+    let load = point(&nfet_tt, CA_LOAD_UM.0, CA_LOAD_UM.1, side_current, 0.0, 0.0, true)?;
+    let fingers = CA_PAIR_FINGERS as f64;
+    let (gm1, gds1, cgg1) = (pair.gm * fingers, pair.gds * fingers, pair.cgg * fingers);
+    let a0 = gm1 / (gds1 + load.gds);
+    predict(&mut predicted, "ca_pair_gm_us", gm1, "uS", "one side of the pair from the tables at tt and 27 C");
+    predict(&mut predicted, "ca_pair_gmid", pair.gmid, "1/V", "the pair at its current from the tables");
+    predict(&mut predicted, "ca_dc_gain", a0, "V/V", "gm1 / (gds1 + gds3) from the tables");
+
+    // amplitude with the loop gain, at the sensor's mean capacitance
+    let beta = laws::feedback_factor(cf, spec.sensor.cs_mean, cgg1, CA_INPUT_WIRING);
+    let ca_gain = vb / cf * laws::loop_gain_factor(a0, beta);
+    predict(&mut predicted, "ca_amplitude_mv", spec.sensor.dcs_max * ca_gain, "mV", "dCs Vb / Cf at full scale with the loop gain a0 beta");
+    predict(&mut predicted, "ca_gain_mv_ff", ca_gain, "mV/fF", "Vb / Cf with the loop gain");
+
+    // noise of the ca_noise row: thermal noise of pair and load through the noise gain
+    let cs_noise = spec.sensor.cs_mean + spec.sensor.dcs_max;
+    let gain_of_noise = laws::noise_gain(cs_noise, cgg1, CA_INPUT_WIRING, cf);
+    let white = laws::pair_thermal_psd(gm1, load.gm, 27.0);
+    let [low, high] = spec.limits.ca_noise_band_hz;
+    predict(&mut predicted, "ca_noise_gain", gain_of_noise, "V/V", "1 + (Cs + Cgg + Cp) / Cf with Cs = cs_mean + dcs_max");
+    predict(&mut predicted, "ca_thermal_noise_uv", laws::output_noise(white, 0.0, gain_of_noise, low, high), "uV rms", "2 x 4kT x 2/3 / gm1 x (1 + gm3 / gm1) through the noise gain over the band");
+    let bandwidth = gm1 / (2.0 * std::f64::consts::PI * (CA_NOISE_LOAD + cf * (1.0 - beta)));
+    predict(&mut predicted, "ca_unity_gain_mhz", bandwidth, "MHz", "gm1 / (2 pi (CL + Cf (1 - beta)))");
+
+    // tail headroom at the slowest, coldest corner, at the nominal and the lowest crossing supply
+    let ss = tables.get(PFET, "ss_m40")?.clone();
+    let pair_cold = point(&ss, finger, CA_PAIR_L_UM, finger_current, CA_PAIR_VSD, 0.0, false)?;
+    let tail_cold = point(&ss, CA_MIRROR_UM.0, CA_MIRROR_UM.1, CA_BIAS_CURRENT, 0.5, 0.0, false)?;
+    let vdsat_tail = laws::vdsat(tail_cold.gmid, -40.0);
+    predict(&mut predicted, "ca_tail_headroom_v", laws::tail_headroom(vdd, vcm, pair_cold.vgs, vdsat_tail), "V", "vdd - vcm - Vsg(pair) - 2 / (gm/ID)(tail) at ss and -40 C");
+    let low_supply = spec.supply.crossing_vdd.iter().cloned().fold(vdd, f64::min);
+    predict(&mut predicted, "ca_tail_headroom_low_supply_v", laws::tail_headroom(low_supply, vcm, pair_cold.vgs, vdsat_tail), "V", "the same at the lowest crossing supply");
+
+    // pseudo-resistor corner: its Vgs = 0 current at the lowest drain voltage of the table
+    for (corner, temp) in [("ff_85", 85.0), ("ss_m40", -40.0)] {
+        let table = tables.get(PFET, corner)?;
+        let ut = laws::thermal_voltage(temp);
+        let vds = table.vds[0];
+        let i0 = table.at("id", CA_PSEUDO_UM.1 * 1e-6, 0.0, vds, 0.0)? * CA_PSEUDO_UM.0 * 1e-6 / table.w / (1.0 - (-vds / ut).exp());
+        predict(&mut predicted, &format!("ca_highpass_{corner}_hz"), laws::pseudo_resistor_corner(i0, temp, cf), "Hz", "I0 / (2 UT) / (2 pi Cf), I0 from the table at Vgs = 0");
+    }
+
+    // gain stage: whole units of the Cf unit, with the finite loop gain of an OTA like ca's
+    let unit = laws::mim_unit(unit_side);
+    let stage_target = spec.output.fs_gain / ca_gain;
+    let mut best: Option<(u32, u32, f64)> = None;
+    for cfb in 1..=GAIN_CFB_MAX_UNITS {
+        for cin in 1..=GAIN_CIN_MAX_UNITS {
+            let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
+            let stage = cin_f / cfb_f * laws::loop_gain_factor(a0, laws::feedback_factor(cfb_f, cin_f, cgg1, CA_INPUT_WIRING));
+            let error = (stage / stage_target - 1.0).abs();
+            if best.map_or(true, |(_, _, least)| error < least - 1e-9) {
+                best = Some((cin, cfb, error));
+            }
+        }
+    }
+    let (cin, cfb, _) = best.unwrap();
+    let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
+    let stage = cin_f / cfb_f * laws::loop_gain_factor(a0, laws::feedback_factor(cfb_f, cin_f, cgg1, CA_INPUT_WIRING));
+    predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of an OTA like ca's");
+    predict(&mut predicted, "gain_bandwidth_needed_khz", laws::bandwidth_needed(stage, spec.sensor.carrier), "kHz", "20 x gain x carrier");
+    let full_scale = ca_gain * stage;
+    predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x gain stage gain, the detector taken as 1");
+    predict(&mut predicted, "amp_amplitude_v", full_scale * spec.sensor.dcs_max, "V", "fs gain x dcs_max");
+
+    // hold capacitors
+    let k = laws::share_ratio(SHARE_RESIDUAL, SHARES);
+    let hold_side = laws::mim_side_for(HOLD_UNIT);
+    let hold_unit = laws::mim_unit(hold_side);
+    let c2_units = (HOLD_C2 / hold_unit).round() as u32;
+    let c2 = c2_units as f64 * hold_unit;
+    let c1_units = (k as f64 * (c2 + HOLD_CP) / hold_unit).ceil() as u32;
+    let c1 = c1_units as f64 * hold_unit;
+    predict(&mut predicted, "share_residual_pct", laws::share_residual(c1, c2 + HOLD_CP, SHARES), "%", "((C2 + Cp) / (C1 + C2 + Cp))^2");
+    let amplitude = full_scale * spec.sensor.dcs_max;
+    let recharge = laws::recharge_current(c1, amplitude, spec.sensor.carrier);
+    predict(&mut predicted, "recharge_current_na", recharge, "nA", "C1 A f at full scale");
+    predict(&mut predicted, "capture_peak_current_ua", laws::capture_peak_current(c1, amplitude, spec.sensor.carrier), "uA", "C1 2 pi f A at full scale");
+    let ca_current = CA_BIAS_CURRENT * (1 + CA_TAIL_UNITS) as f64;
+    let supply = ca_current + BUDGET_GAIN + BUDGET_PDET + BUDGET_CTRL + BUDGET_BIAS + BUDGET_LOGIC + recharge;
+    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias and tail, the plan's budget for the other cells, and C1 A f");
+
+    let mut caparray = BTreeMap::new();
+    caparray.insert("cf".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cf".to_string(), CA_CF_UNITS)]) });
+    caparray.insert("cin".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cin".to_string(), cin)]) });
+    caparray.insert("cfb".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cfb".to_string(), cfb)]) });
+    for name in ["c1", "c3"] {
+        caparray.insert(name.to_string(), CapArray { unit_side_um: hold_side, capacitors: BTreeMap::from([(name.to_string(), c1_units)]) });
+    }
+    caparray.insert("c2".to_string(), CapArray { unit_side_um: hold_side, capacitors: BTreeMap::from([("c2".to_string(), c2_units)]) });
+
+    let device = |size: (f64, f64), count: u32| Device { w_um: size.0, l_um: size.1, count };
+    Ok(GyroSizing {
+        ca: CaSizing {
+            bias_current_ua: CA_BIAS_CURRENT * 1e6,
+            pair: Device { w_um: finger, l_um: CA_PAIR_L_UM, count: 2 * CA_PAIR_FINGERS },
+            bias: device(CA_MIRROR_UM, 1),
+            tail: device(CA_MIRROR_UM, CA_TAIL_UNITS),
+            load: device(CA_LOAD_UM, 2),
+            pseudo_resistor: device(CA_PSEUDO_UM, 2),
+            reset_switch: device(CA_SWITCH_UM, 1),
+            cf_units: CA_CF_UNITS,
+            cf_unit_side_um: unit_side,
+        },
+        gain: GainSizing { cin_units: cin, cfb_units: cfb, unit_side_um: unit_side },
+        hold: HoldSizing { share_ratio: k, c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
+        caparray,
+        predicted,
+    })
+}
+
+pub fn size_allpass(spec: &AllpassSpec) -> Result<AllpassSizing> {
+    let mut predicted = BTreeMap::new();
+    let frequency = spec.allpass.frequency;
+    // C1 as whole units of the Cf unit
+    let c1_side = laws::mim_side_for(ALLPASS_C1 / ALLPASS_C1_UNITS as f64);
+    let c1 = ALLPASS_C1_UNITS as f64 * laws::mim_unit(c1_side);
+    let r2_length = laws::xhigh_length(XHIGH_WIDTH_UM, laws::allpass_r2(spec.allpass.phase_deg, frequency, c1), XHIGH_SHEET);
+    let r2 = laws::xhigh_resistance(XHIGH_WIDTH_UM, r2_length, XHIGH_SHEET);
+    let r13_length = laws::xhigh_length(XHIGH_WIDTH_UM, ALLPASS_R1, XHIGH_SHEET);
+    let r13 = laws::xhigh_resistance(XHIGH_WIDTH_UM, r13_length, XHIGH_SHEET);
+    predict(&mut predicted, "phase_deg", laws::allpass_phase_deg(frequency, c1, r2), "degrees", "2 atan(2 pi f C1 R2)");
+    for (name, sheet) in [("phase_low_sheet_deg", XHIGH_SHEET - XHIGH_SHEET_SPREAD), ("phase_high_sheet_deg", XHIGH_SHEET + XHIGH_SHEET_SPREAD)] {
+        let r2 = laws::xhigh_resistance(XHIGH_WIDTH_UM, r2_length, sheet);
+        predict(&mut predicted, name, laws::allpass_phase_deg(frequency, c1, r2), "degrees", "the same at the sheet resistance's corner");
+    }
+    let resistor = |l_um: f64, ohm: f64| Resistor { w_um: XHIGH_WIDTH_UM, l_um, ohm: rounded(ohm) };
+    Ok(AllpassSizing {
+        c1_pf: rounded(c1 * 1e12),
+        c1_unit_side_um: c1_side,
+        c1_units: ALLPASS_C1_UNITS,
+        r2: resistor(r2_length, r2),
+        r1: resistor(r13_length, r13),
+        r3: resistor(r13_length, r13),
+        predicted,
+    })
+}
+
+/// Four significant digits, so that the committed sizing does not follow the last bits of a run.
+fn rounded(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let digits = 3 - value.abs().log10().floor() as i32;
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+fn round_predictions(predicted: &mut BTreeMap<String, Prediction>) {
+    for prediction in predicted.values_mut() {
+        prediction.value = rounded(prediction.value);
+    }
+}
+
+fn report(title: &str, spec: &Path, predicted: &BTreeMap<String, Prediction>) -> String {
+    let mut text = format!("{title}\n{}\n\nGenerated by ``waspik size --spec {}``.\n\n", "=".repeat(title.len()), spec.display());
+    text += ".. list-table::\n   :header-rows: 1\n\n   * - figure\n     - value\n     - unit\n     - law\n";
+    for (name, prediction) in predicted {
+        text += &format!("   * - {name}\n     - {}\n     - {}\n     - {}\n", prediction.value, prediction.unit, prediction.law);
+    }
+    text
+}
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))
+}
+
+fn header(spec: &Path) -> String {
+    format!("# Generated by `waspik size --spec {}` from the tables of `waspik lut`; edit the tool, not this file.\n\n", spec.display())
+}
+
+/// Sizes one specification and writes sizing/NAME.toml, build/size/NAME.rst and, for the front
+/// end, build/size/NAME.tcl with the Magic parameters of ca.
+pub fn run(spec_path: &Path, lut: &Path, sizing_folder: &Path, build_folder: &Path) -> Result<Vec<PathBuf>> {
+    let name = spec_path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+    let toml_path = sizing_folder.join(format!("{name}.toml"));
+    let rst_path = build_folder.join(format!("{name}.rst"));
+    match crate::spec::load(spec_path)? {
+        crate::spec::Spec::Gyro(spec) => {
+            let mut tables = Tables::new(&lut.join(&spec.kit.name));
+            let mut sizing = size_gyro(&spec, &mut tables)?;
+            round_predictions(&mut sizing.predicted);
+            let tcl_path = build_folder.join(format!("{name}.tcl"));
+            write(&toml_path, &(header(spec_path) + &toml::to_string(&sizing)?))?;
+            write(&rst_path, &report(&format!("Sizing of {name}"), spec_path, &sizing.predicted))?;
+            write(&tcl_path, &magic_parameters(&sizing, spec_path))?;
+            Ok(vec![toml_path, rst_path, tcl_path])
+        }
+        crate::spec::Spec::Allpass(spec) => {
+            let mut sizing = size_allpass(&spec)?;
+            round_predictions(&mut sizing.predicted);
+            write(&toml_path, &(header(spec_path) + &toml::to_string(&sizing)?))?;
+            write(&rst_path, &report(&format!("Sizing of {name}"), spec_path, &sizing.predicted))?;
+            Ok(vec![toml_path, rst_path])
+        }
+    }
+}
+
+/// The sizes that layout/ca.tcl reads, in um.
+fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
+    let ca = &sizing.ca;
+    let mut text = format!("# Generated by waspik size --spec {}: the sizes that layout/ca.tcl draws, in um\n", spec.display());
+    for (name, value) in [
+        ("pair_w", ca.pair.w_um),
+        ("pair_l", ca.pair.l_um),
+        ("mirror_w", ca.tail.w_um),
+        ("mirror_l", ca.tail.l_um),
+        ("load_w", ca.load.w_um),
+        ("load_l", ca.load.l_um),
+        ("pseudo_w", ca.pseudo_resistor.w_um),
+        ("pseudo_l", ca.pseudo_resistor.l_um),
+        ("switch_w", ca.reset_switch.w_um),
+        ("switch_l", ca.reset_switch.l_um),
+        ("cf_side", ca.cf_unit_side_um),
+    ] {
+        text += &format!("set {name} {value}\n");
+    }
+    text += &format!("set cf_units {}\n", ca.cf_units);
+    text
+}
