@@ -42,6 +42,13 @@ pub fn output_noise(white_psd: f64, flicker_1hz: f64, noise_gain: f64, low: f64,
     (noise_gain * noise_gain * (white_psd * (high - low) + flicker_1hz * (high / low).ln())).sqrt()
 }
 
+/// Output noise in V rms of a pair with a mirror load from the drain-current noise of its devices
+/// over the band, in A2: each side has `fingers` pair devices and one load device, referred to the
+/// input by gm1 and carried through the noise gain.
+pub fn pair_output_noise(pair_device: f64, load_device: f64, fingers: f64, gm_pair: f64, noise_gain: f64) -> f64 {
+    noise_gain * (2.0 * (fingers * pair_device + load_device)).sqrt() / gm_pair
+}
+
 /// Room left across a tail current source: Vsd - Vdsat = vdd - vcm - Vsg(pair) - Vdsat(tail).
 pub fn tail_headroom(vdd: f64, vcm: f64, vsg_pair: f64, vdsat_tail: f64) -> f64 {
     vdd - vcm - vsg_pair - vdsat_tail
@@ -159,6 +166,9 @@ mod tests {
         assert!(close(output_noise(1e-16, 0.0, 2.0, 1e3, 1e5), (4e-16f64 * 99e3).sqrt(), 1e-12));
         // a 1/f density of 1e-12 V2/Hz at 1 Hz: sqrt(1e-12 x ln 100)
         assert!(close(output_noise(0.0, 1e-12, 1.0, 1e3, 1e5), (1e-12 * 100f64.ln()).sqrt(), 1e-12));
+        // 4 fingers of 1e-16 A2 and a load of 2e-16 A2 a side: sqrt(2 x 6e-16) / 100 uS x 1.5 = 519.6 uV
+        assert!(close(pair_output_noise(1e-16, 2e-16, 4.0, 100e-6, 1.5), 1.5 * (12e-16f64).sqrt() / 100e-6, 1e-12));
+        assert!(close(pair_output_noise(1e-16, 2e-16, 4.0, 100e-6, 1.5), 519.6e-6, 1e-4));
     }
 
     #[test]

@@ -230,7 +230,32 @@ fn point(table: &Table, w_um: f64, l_um: f64, current: f64, vds: f64, vsb: f64, 
     })
 }
 
-pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables) -> Result<GyroSizing> {
+/// Drain-current noise of one device at its bias, integrated over [low, high] in A2, from an
+/// ngspice .noise of the device alone at tt and 27 C. The tables hold no noise, so this one run
+/// stands in for them; it takes the model's 1/f and thermal noise as they are.
+fn device_noise(folder: &Path, name: &str, device: &str, w_um: f64, l_um: f64, vgs: f64, vds: f64, band: [f64; 2]) -> Result<f64> {
+    let library = crate::pdk::SKY130A.library(&crate::pdk::pdk_root()?)?;
+    let sign = if device == PFET { -1.0 } else { 1.0 };
+    let deck = format!(
+        "drain-current noise of {name}\n.lib {} tt\n.temp 27\n.option gmin=1e-15\nvg g 0 dc {} ac 1\nvd d 0 {}\n\
+         vmeter d drain 0\nx1 drain g 0 0 sky130_fd_pr__{device} w={w_um} l={l_um}\nhsense sense 0 vmeter 1\n\
+         .control\nset num_threads=1\nnoise v(sense) vg dec 50 {} {}\nsetplot noise2\nlet power = onoise_total^2\n\
+         echo \"power = $&power\"\n.endc\n.end\n",
+        library.display(),
+        sign * vgs,
+        sign * vds,
+        band[0],
+        band[1]
+    );
+    let run = folder.join(name);
+    crate::spice::run(&run, &deck)?;
+    let log = std::fs::read_to_string(run.join("ngspice.log"))?;
+    log.lines()
+        .find_map(|line| line.strip_prefix("power = ").and_then(|value| value.trim().parse().ok()))
+        .with_context(|| format!("the noise run of {name} printed no power"))
+}
+
+pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<GyroSizing> {
     let mut predicted = BTreeMap::new();
     let vb = spec.drive_reference.offset_v - spec.sensor.rotor_v;
     let vcm = spec.drive_reference.offset_v;
@@ -282,6 +307,11 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables) -> Result<GyroSizing> {
     let [low, high] = spec.limits.ca_noise_band_hz;
     predict(&mut predicted, "ca_noise_gain", gain_of_noise, "V/V", "1 + (Cs + Cgg + Cp) / Cf with Cs = cs_mean + dcs_max");
     predict(&mut predicted, "ca_thermal_noise_uv", laws::output_noise(white, 0.0, gain_of_noise, low, high), "uV rms", "2 x 4kT x 2/3 / gm1 x (1 + gm3 / gm1) through the noise gain over the band");
+    let band = spec.limits.ca_noise_band_hz;
+    let pair_noise = device_noise(runs, "pair", PFET, finger, CA_PAIR_L_UM, pair.vgs, CA_PAIR_VSD, band)?;
+    let load_noise = device_noise(runs, "load", NFET, CA_LOAD_UM.0, CA_LOAD_UM.1, load.vgs, load.vgs, band)?;
+    let noise = laws::pair_output_noise(pair_noise, load_noise, fingers, gm1, gain_of_noise);
+    predict(&mut predicted, "ca_noise_uv", noise, "uV rms", "the pair's and the load's drain noise over the band, from one .noise run of each device, over gm1 and through the noise gain");
     let bandwidth = gm1 / (2.0 * std::f64::consts::PI * (CA_NOISE_LOAD + cf * (1.0 - beta)));
     predict(&mut predicted, "ca_unity_gain_mhz", bandwidth, "MHz", "gm1 / (2 pi (CL + Cf (1 - beta)))");
 
@@ -444,7 +474,7 @@ pub fn run(spec_path: &Path, lut: &Path, sizing_folder: &Path, build_folder: &Pa
     match crate::spec::load(spec_path)? {
         crate::spec::Spec::Gyro(spec) => {
             let mut tables = Tables::new(&lut.join(&spec.kit.name));
-            let mut sizing = size_gyro(&spec, &mut tables)?;
+            let mut sizing = size_gyro(&spec, &mut tables, &build_folder.join("run").join(&name))?;
             round_predictions(&mut sizing.predicted);
             let tcl_path = build_folder.join(format!("{name}.tcl"));
             write(&toml_path, &(header(spec_path) + &toml::to_string(&sizing)?))?;

@@ -1,0 +1,196 @@
+//! Each prediction of sizing/gyro_10k.toml and sizing/allpass_10k.toml against one ngspice run
+//! of the sized parts at tt and 27 C. Needs ngspice and PDK_ROOT.
+
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+use waspik::{pdk, spice};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn sizing(name: &str) -> toml::Table {
+    let path = root().join("sizing").join(format!("{name}.toml"));
+    toml::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap()
+}
+
+fn number(table: &toml::Table, path: &str) -> f64 {
+    let mut value = toml::Value::Table(table.clone());
+    for key in path.split('.') {
+        value = value.get(key).unwrap_or_else(|| panic!("the sizing has no {path}")).clone();
+    }
+    value.as_float().or_else(|| value.as_integer().map(|integer| integer as f64)).unwrap_or_else(|| panic!("{path} is not a number"))
+}
+
+fn predicted(table: &toml::Table, name: &str) -> f64 {
+    number(table, &format!("predicted.{name}.value"))
+}
+
+/// Runs a deck with the kit's models at tt and 27 C and returns what it echoes as "name = value".
+fn simulate(name: &str, body: &str) -> BTreeMap<String, f64> {
+    let library = pdk::SKY130A.library(&pdk::pdk_root().unwrap()).unwrap();
+    let folder = std::env::temp_dir().join(format!("waspik-size-sim-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    let deck = format!("{name}\n.lib {} tt\n.temp 27\n.option gmin=1e-15\n{body}\n.end\n", library.display());
+    spice::run(&folder, &deck).unwrap();
+    let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
+    let mut values = BTreeMap::new();
+    for line in log.lines() {
+        if let Some((key, value)) = line.split_once(" = ") {
+            if let Ok(value) = value.trim().parse::<f64>() {
+                values.insert(key.trim().to_string(), value);
+            }
+        }
+    }
+    let _ = std::fs::remove_dir_all(&folder);
+    values
+}
+
+fn within(what: &str, simulated: f64, predicted: f64, limit_pct: f64) {
+    let apart = (predicted / simulated - 1.0) * 100.0;
+    println!("{what}: predicted {predicted:.5e}, simulated {simulated:.5e}, {apart:+.3} % apart (limit {limit_pct} %)");
+    assert!(apart.abs() <= limit_pct, "{what}: prediction {apart:+.2} % from ngspice, limit {limit_pct} %");
+}
+
+/// n MIM units of the given side between two nodes, one instance each.
+fn mim_units(prefix: &str, top: &str, bottom: &str, units: u32, side: f64) -> String {
+    (0..units).map(|index| format!("x{prefix}{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n")).collect()
+}
+
+#[test]
+fn charge_amplifier_amplitude() {
+    // the sensor's swing as an AC source: dCs from a node at Vb in AC to in, Cs from ground to in;
+    // 10 GOhm across Cf holds the DC point, which the pseudo-resistor does not do at gmin 1e-15
+    // (design review F1), and moves the gain at 10 kHz by under 1e-5
+    let gyro = sizing("gyro_10k");
+    let netlist = root().join("netlist/ca.spice");
+    // the schematic has no wiring, so the 55.7 fF of edge and wiring that the sizing adds to Cf
+    // for the extracted cell sits across Cf here
+    let body = format!(
+        ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 1.65\nibias ibias 0 5u\nvrst rst_n 0 3.3\nvswing swing 0 dc 0 ac 1.65\n\
+         cdcs swing in 130f\ncs in 0 0.53p\ncwiring in out 55.7f\nrhold in out 10g\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         .control\nset num_threads=1\nac lin 1 10k 10k\nlet amplitude = mag(v(out))\necho \"amplitude = $&amplitude\"\n.endc",
+        netlist.display()
+    );
+    let values = simulate("ca_amplitude", &body);
+    within("ca amplitude at 130 fF", values["amplitude"] * 1e3, predicted(&gyro, "ca_amplitude_mv"), 3.0);
+}
+
+/// The sized ca at 0.66 pF, the ca_noise row's sensor capacitance, with a noiseless 10 GOhm
+/// across Cf for the DC point and the 55.7 fF of wiring that extraction adds to Cf.
+fn noise_deck(analysis: &str) -> String {
+    format!(
+        ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 dc 1.65 ac 1\nibias ibias 0 5u\nvrst rst_n 0 3.3\ncs in 0 0.66p\n\
+         cwiring in out 55.7f\nrhold in out 10g noisy=0\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         .control\nset num_threads=1\n{analysis}\n.endc",
+        root().join("netlist/ca.spice").display()
+    )
+}
+
+#[test]
+fn charge_amplifier_thermal_noise() {
+    // the output density at 1 MHz, where the pair's flicker noise is a tenth of its thermal noise
+    // in power and the loop still has its low-frequency gain, against the thermal density of the law
+    let gyro = sizing("gyro_10k");
+    let values = simulate("ca_thermal", &noise_deck("noise v(out) vcm lin 1 1meg 1meg\nlet density = onoise_spectrum\necho \"density = $&density\""));
+    let [low, high] = [1e3, 100e3];
+    let white = (predicted(&gyro, "ca_thermal_noise_uv") * 1e-6).powi(2) / (high - low);
+    within("ca thermal output density at 1 MHz", values["density"], white.sqrt(), 15.0);
+}
+
+#[test]
+fn charge_amplifier_noise() {
+    // the output noise from 1 to 100 kHz, as the ca_noise row integrates it
+    let gyro = sizing("gyro_10k");
+    let analysis = "noise v(out) vcm dec 50 1e3 1e5\nsetplot noise2\nlet total = onoise_total\necho \"total = $&total\"";
+    let values = simulate("ca_noise", &noise_deck(analysis));
+    within("ca output noise from 1 to 100 kHz", values["total"] * 1e6, predicted(&gyro, "ca_noise_uv"), 10.0);
+}
+
+#[test]
+fn gain_stage_gain() {
+    // the sized Cin and Cfb around an amplifier of ca's DC gain
+    let gyro = sizing("gyro_10k");
+    let side = number(&gyro, "gain.unit_side_um");
+    let a0 = predicted(&gyro, "ca_dc_gain");
+    let body = format!(
+        "vin in 0 dc 0 ac 1\n{}{}eamp out 0 0 inv {a0}\nrhold inv out 10g\n\
+         .control\nset num_threads=1\nac lin 1 10k 10k\nlet gain = mag(v(out))\necho \"gain = $&gain\"\n.endc",
+        mim_units("in", "in", "inv", number(&gyro, "gain.cin_units") as u32, side),
+        mim_units("fb", "inv", "out", number(&gyro, "gain.cfb_units") as u32, side),
+    );
+    let values = simulate("gain_stage", &body);
+    within("gain stage gain at 10 kHz", values["gain"], predicted(&gyro, "gain_stage_gain"), 1.0);
+}
+
+#[test]
+fn share_residual_with_transmission_gates() {
+    // C2 starts at vcm and C1 at vcm + 1 V; a gate of 5 V devices joins them for 40 us, C1 is
+    // charged again, and a second share follows; what is left of the 1 V step is measured
+    let gyro = sizing("gyro_10k");
+    let side = number(&gyro, "hold.unit_side_um");
+    let cp = number(&gyro, "hold.cp_pf");
+    let body = format!(
+        "vdd vdd 0 3.3\n{}{}cp hold 0 {cp}p\n\
+         xn c1 share hold 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\nxp c1 share_b hold vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n\
+         vshare share 0 pwl(0 0 10u 0 10.1u 3.3 50u 3.3 50.1u 0 110u 0 110.1u 3.3 150u 3.3 150.1u 0)\n\
+         vshare_b share_b 0 pwl(0 3.3 10u 3.3 10.1u 0 50u 0 50.1u 3.3 110u 3.3 110.1u 0 150u 0 150.1u 3.3)\n\
+         vcharge charge 0 pwl(0 0 60u 0 60.1u 3.3 100u 3.3 100.1u 0)\n\
+         vtop top 0 2.65\nscharge top c1 charge 0 switch\n.model switch sw vt=1.65 vh=0.1 ron=100 roff=1e15\n\
+         .ic v(c1)=2.65 v(hold)=1.65\n\
+         .control\nset num_threads=1\ntran 0.1u 170u uic\nmeas tran held find v(hold) at=165u\n\
+         let residual = (2.65 - held) / 1.0\necho \"residual = $&residual\"\n.endc",
+        mim_units("c1", "c1", "0", number(&gyro, "hold.c1_units") as u32, side),
+        mim_units("c2", "hold", "0", number(&gyro, "hold.c2_units") as u32, side),
+    );
+    let values = simulate("share", &body);
+    within("residual after two shares", values["residual"] * 100.0, predicted(&gyro, "share_residual_pct"), 10.0);
+}
+
+#[test]
+fn recharge_current() {
+    // each period C1 is emptied to vcm and charged again to vcm + A from the source vpeak; the
+    // mean current of vpeak over ten periods against C1 A f
+    let gyro = sizing("gyro_10k");
+    let side = number(&gyro, "hold.unit_side_um");
+    let amplitude = predicted(&gyro, "amp_amplitude_v");
+    let body = format!(
+        "{}vcm vcm 0 1.65\nvpeak peak 0 {}\n\
+         vempty empty 0 pulse(0 3.3 0 10n 10n 40u 100u)\nvfill fill 0 pulse(0 3.3 50u 10n 10n 40u 100u)\n\
+         sempty c1 vcm empty 0 switch\nsfill peak c1 fill 0 switch\n.model switch sw vt=1.65 vh=0.1 ron=100 roff=1e15\n\
+         .control\nset num_threads=1\ntran 0.1u 1m\nmeas tran charge integ i(vpeak) from=0 to=1m\n\
+         let mean = -charge / 1m\necho \"mean = $&mean\"\n.endc",
+        mim_units("c1", "c1", "0", number(&gyro, "hold.c1_units") as u32, side),
+        1.65 + amplitude
+    );
+    let values = simulate("recharge", &body);
+    within("recharge current at full scale", values["mean"] * 1e9, predicted(&gyro, "recharge_current_na"), 5.0);
+}
+
+#[test]
+fn allpass_phase() {
+    // the sized R1, R2, R3 and C1 of res_xhigh_po and cap_mim_m3_1 around an ideal amplifier
+    let allpass = sizing("allpass_10k");
+    let resistor = |name: &str, a: &str, b: &str| {
+        format!(
+            "x{name} {a} {b} 0 sky130_fd_pr__res_xhigh_po w={} l={}\n",
+            number(&allpass, &format!("{name}.w_um")),
+            number(&allpass, &format!("{name}.l_um"))
+        )
+    };
+    let body = format!(
+        "vin in 0 dc 1.65 ac 1\n{}{}{}{}eamp out 0 plus inv 1e6\n\
+         .control\nset num_threads=1\nac lin 1 10k 10k\nlet lag = -180 / pi * cph(v(out))\nlet gain = mag(v(out))\n\
+         echo \"lag = $&lag\"\necho \"gain = $&gain\"\n.endc",
+        resistor("r1", "in", "inv"),
+        resistor("r3", "inv", "out"),
+        resistor("r2", "in", "plus"),
+        mim_units("c1", "plus", "0", number(&allpass, "c1_units") as u32, number(&allpass, "c1_unit_side_um")),
+    );
+    let values = simulate("allpass", &body);
+    let lag = values["lag"];
+    println!("all-pass gain at 10 kHz: {}", values["gain"]);
+    let apart = predicted(&allpass, "phase_deg") - lag;
+    println!("all-pass phase at 10 kHz: predicted {}, simulated {lag:.3} degrees, {apart:+.3} apart (limit 1 degree)", predicted(&allpass, "phase_deg"));
+    assert!(apart.abs() <= 1.0, "all-pass phase {apart:+.3} degrees from ngspice");
+}
