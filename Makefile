@@ -10,9 +10,11 @@ LUT_TABLES = $(foreach device,$(LUT_DEVICES),$(LUT_CORNERS:%=build/lut/sky130A/$
 empty =
 comma = ,
 
-.PHONY: all lut layout signoff test clean FORCE
+SPECS = gyro_10k allpass_10k
 
-all: lut layout signoff
+.PHONY: all lut size layout signoff test clean FORCE
+
+all: lut size layout signoff
 
 # cargo decides whether the binary is out of date, and leaves it untouched when it is not
 $(WASPIK): FORCE
@@ -23,15 +25,23 @@ lut: $(LUT_TABLES)
 $(LUT_TABLES) &: $(WASPIK)
 	$(WASPIK) lut --kit sky130A --dev $(subst $(empty) $(empty),$(comma),$(LUT_DEVICES))
 
+# the sizing goes to build/sizing, which signoff's rebuilt check holds equal to the committed sizing/
+size: $(SPECS:%=build/size/%.rst)
+
+build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
+	$(WASPIK) size --spec $< --sizing build/sizing --out build/size
+
+build/size/gyro_10k.tcl: build/size/gyro_10k.rst
+
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/rows.tcl
+build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	@mkdir -p build/gds
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || (tail -n 20 build/$*.layout.log; exit 1)
 	@test -s $@
 
 # signoff exits 0 on PASS, OPEN and PARTIAL, 1 on FAIL and 2 on ERROR
-signoff: layout lut
+signoff: layout lut size
 	@for block in $(BLOCKS); do \
 	    echo "== signoff run signoff/$$block.toml"; \
 	    signoff run signoff/$$block.toml || exit 1; \

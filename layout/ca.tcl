@@ -3,19 +3,8 @@
 # Coordinates are in um. Each device row is drawn by layout/rows.tcl from a list of devices with
 # the nets of their left strip, right strip and gate.
 
-# hand sizing, see the charge amplifier reference page
-set pair_w 8
-set pair_l 1
-set mirror_w 4
-set mirror_l 2
-set load_w 4
-set load_l 4
-set pseudo_w 1
-set pseudo_l 1
-set switch_w 1
-set switch_l 0.5
-set cf_side 9.56
-set cf_units 5
+# sizes from waspik size --spec specs/gyro_10k.toml, in um
+source build/size/gyro_10k.tcl
 
 set out_dir build/gds
 file mkdir $out_dir

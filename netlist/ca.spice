@@ -1,4 +1,4 @@
-* charge amplifier, written by hand until waspik net reproduces it
+* charge amplifier with the sizes of sizing/gyro_10k.toml, written by hand until waspik net reproduces it
 .subckt ca in out vcm ibias rst_n vdd vss
 
 * bias mirror, 5 uA reference and 20 uA tail
