@@ -69,6 +69,10 @@ rst_n is low. The schematic is netlist/ca.spice and the layout script is layout/
 Hand sizing
 -----------
 
+The sizes below come from ``waspik size --spec specs/gyro_10k.toml`` (see the sizing page), which
+reproduces this hand sizing from the device tables and writes them to sizing/gyro_10k.toml, where
+layout/ca.tcl reads them.
+
 **Gain and Cf.** The front end needs about 1.65 mV/fF from ca, which at Vb = 1.65 V asks for
 Cf = 1.65 V / 1.65 mV/fF = 1.0 pF. At 130 fF the output amplitude is then
 130 fF x 1.65 V / 1 pF = 214.5 mV, under the 0.3 V at which the pseudo-resistor would start to

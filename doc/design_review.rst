@@ -249,3 +249,28 @@ Cases and their rows
      - share charge on the clock threshold
      - not built yet
      - ``waspik:cell:bias``, ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+
+Found while sizing
+------------------
+
+The laws of ``waspik size`` (see the sizing page) were checked against hand calculations and
+against ngspice, and one figure of the plan did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 10 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - covered by
+   * - Z1
+     - recharge term a thousand times too large
+     - The plan and its review of the first landing (F4) give C1 A f as 62 uA for C1 = 6 pF and
+       218 uA for 21 pF, and the capture peak as 0.4 mA. 6 pF x 1.04 V x 10 kHz is 62.4 nA, and
+       the peak is 0.39 uA. The output buffer that F4 asked for is not needed for the supply
+       budget, though it still keeps the 1 pF load out of the share.
+     - moderate
+     - The law's hand test, and a transient of the sized C1 emptied and refilled every period,
+       63.24 nA against 63.24 nA predicted (``tests/size_sim.rs``).

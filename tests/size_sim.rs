@@ -194,3 +194,14 @@ fn allpass_phase() {
     println!("all-pass phase at 10 kHz: predicted {}, simulated {lag:.3} degrees, {apart:+.3} apart (limit 1 degree)", predicted(&allpass, "phase_deg"));
     assert!(apart.abs() <= 1.0, "all-pass phase {apart:+.3} degrees from ngspice");
 }
+
+#[test]
+fn comparison_limits() {
+    // just inside and just past a limit, with the prediction above and below the simulation
+    for sign in [1.0, -1.0] {
+        within("inside", 1.0, 1.0 + sign * 0.0499, 5.0);
+        let past = std::panic::catch_unwind(|| within("past", 1.0, 1.0 + sign * 0.0501, 5.0));
+        assert!(past.is_err(), "a prediction 5.01 % off passed a 5 % limit");
+    }
+    assert!(std::panic::catch_unwind(|| within("not a number", f64::NAN, 1.0, 5.0)).is_err());
+}

@@ -1,0 +1,192 @@
+Sizing (waspik size)
+====================
+
+``waspik size`` reads a locked specification and the device tables of ``waspik lut`` and sizes
+the cells of the block with the laws of the plan (*Waspik architecture*, sections 2, 3 and 5.2).
+It writes the sizing that the layouts, netlists and testbenches follow, and a prediction of each
+figure that a law gives, so that simulation can be held against it.
+
+Normal operation
+----------------
+
+.. code-block:: sh
+
+   waspik size --spec specs/gyro_10k.toml
+   waspik size --spec specs/allpass_10k.toml
+
+.. list-table:: Outputs
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``sizing/NAME.toml``
+     - the sizes, a ``[caparray.CELL]`` table for every capacitor array and a ``[predicted]``
+       table with every predicted figure, its unit and its law; committed
+   * - ``build/size/NAME.rst``
+     - the predictions as a table, each with its law
+   * - ``build/size/gyro_10k.tcl``
+     - the sizes of ca in um, which ``layout/ca.tcl`` sources
+
+``make`` writes the sizing into ``build/sizing`` and signoff's rebuilt check holds it equal to the
+committed ``sizing/``, so a change of the tool, the tables or the specification shows up as a
+difference until the new sizing is committed. Predictions are rounded to four significant digits.
+
+Options ``--lut`` (default ``build/lut``), ``--sizing`` (default ``sizing``) and ``--out`` (default
+``build/size``) move the inputs and outputs. The front end needs the tables of tt and 27 C, ss and
+-40 C and ff and 85 C, and ngspice for two noise runs. A specification is read with every field
+checked, and an error names the file, the key and the value: a missing key, a value of the wrong
+type, an unknown key, a negative or zero quantity, an unknown device or passive, and a kit other
+than sky130A each stop the command.
+
+Laws
+----
+
+Each law is a function of ``src/laws.rs`` with a test against a hand calculation at one point,
+and a case just past each limit where the law has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - law
+     - form
+   * - charge amplifier amplitude
+     - dCs Vb / Cf, with the closed-loop factor 1 / (1 + 1 / (a0 beta))
+   * - noise gain
+     - 1 + (Cs + Cgg + Cp) / Cf
+   * - thermal noise of the pair
+     - 2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1) at the input
+   * - output noise of the pair
+     - noise gain x sqrt(2 (n In1^2 + In3^2)) / gm1, with In1 and In3 the drain noise of a finger
+       and of a load device over the band
+   * - tail headroom
+     - vdd - vcm - Vsg(pair) - Vdsat(tail), with Vdsat = 2 / (gm/ID) and at least 4 UT
+   * - pseudo-resistor corner
+     - I0 / (2 UT) / (2 pi Cf), I0 the device's current at Vgs = 0
+   * - units of Cf
+     - the most units n for which n / (n - 1) exceeds the width of the gain window, five for
+       7.2 to 8.8 mV/fF
+   * - MIM unit
+     - 2 fF/um2 x (side + 0.15 um)^2, the kit's model at the typical corner
+   * - gain stage
+     - Cin / Cfb in whole units with the closed-loop factor, and a unity-gain bandwidth of
+       20 x gain x carrier
+   * - charge sharing
+     - ((C2 + Cp) / (C1 + C2 + Cp))^2 after two shares, k = C1 / (C2 + Cp) the least whole
+       number that meets the residual
+   * - hold capacitance against droop
+     - C2 + Cp at least 3 I_leak T_hold / 1 mV
+   * - recharge and capture current
+     - C1 A f and C1 2 pi f A
+   * - res_xhigh_po
+     - the kit's model: 2000 ohm per square over (l - 0.0592) / (w - 0.056) squares and two
+       heads of 188.2 / (w - 0.056 + 1.41) ohm
+   * - all-pass phase
+     - 2 atan(2 pi f C1 R2) (ASIC paper, Fig. 4)
+
+Sizing of the front end
+-----------------------
+
+**Charge amplifier.** Cf is 1 pF in five units, the most that the gain window allows. Its full-scale
+swing is 213 mV, under the 0.3 V of the plan. The unit side of 9.56 um leaves room for the 55.7 fF
+of edge and wiring capacitance that extraction adds (the figure of the charge amplifier page). The
+pair has four fingers a side of L = 1 um, each the narrowest whole-um width that reaches gm/ID = 14
+at 10 uA a side, which is 8 um. The tail mirror, the load, the pseudo-resistor and the reset switch
+keep the sizes of the hand design, which no law fixes. The sizes are those of the ca that signs off
+today, and ``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to them.
+
+**Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
+the pair whose gain, with the loop gain of an amplifier like ca's, comes nearest to the full-scale
+gain of the specification: 25 and 5 units, 4.85. The gain stage's amplifier is not designed yet,
+so ca's DC gain stands in for its own.
+
+**Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
+inside the 1 % of the settling row. C2 is four units of 0.126 pF, Cp is taken as 0.1 pF for the
+output buffer's input and the wiring, and C1 = C3 is 49 units.
+
+**Supply current.** The prediction adds ca's 25 uA, the plan's budget for the cells not designed
+yet, and C1 A f.
+
+**All-pass.** C1 is five units of 1 pF. R2 is a 1 um wide res_xhigh_po of 1502.5 um for 90 degrees
+at 10 kHz, and R1 = R3 are 200 kOhm.
+
+Predictions against ngspice
+---------------------------
+
+``tests/size_sim.rs`` holds each prediction against one ngspice run of the sized parts at tt and
+27 C. The charge amplifier runs on ``netlist/ca.spice`` with a noiseless 10 GOhm across Cf, because
+at gmin 1e-15 S nothing else sets its DC point yet (design review F1), and with the 55.7 fF of
+wiring across Cf that the schematic lacks. The gain stage and the all-pass run around an ideal
+amplifier, the hold capacitors with a transmission gate of 5 V devices. The figures come from
+``cargo test --release --test size_sim -- --nocapture`` at commit 0b1e0af.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - predicted
+     - simulated
+     - apart
+     - limit
+   * - ca amplitude at 130 fF, AC
+     - 213.1 mV
+     - 210.8 mV
+     - +1.1 %
+     - 3 %
+   * - ca output noise, 1 to 100 kHz, 0.66 pF
+     - 20.28 uV rms
+     - 20.56 uV rms
+     - -1.3 %
+     - 10 %
+   * - ca thermal output density at 1 MHz
+     - 24.6 nV/rtHz
+     - 27.7 nV/rtHz
+     - -11.4 %
+     - 15 %
+   * - gain stage gain at 10 kHz
+     - 4.852
+     - 4.854
+     - -0.04 %
+     - 1 %
+   * - residual after two shares
+     - 0.796 %
+     - 0.794 %
+     - +0.35 %
+     - 10 %
+   * - recharge current at full scale
+     - 63.24 nA
+     - 63.24 nA
+     - 0.00 %
+     - 5 %
+   * - all-pass phase at 10 kHz
+     - 90.0 degrees
+     - 90.8 degrees
+     - -0.8 degrees
+     - 1 degree
+
+The thermal density at 1 MHz still carries the pair's flicker noise, about a tenth of the power
+there, which explains about half of the 11 % by which the law reads low. The all-pass lags 0.8
+degrees more than the law, which leaves out the capacitance from R2's long body to the substrate.
+
+Open points
+-----------
+
+These parts of the sizing are not built yet, and their rows stay on ``signoff/pending``
+(``waspik:size:gyro_10k``, ``waspik:size:allpass_10k``, ``waspik:law:charge_sharing``).
+
+- **Droop.** The law for C2 + Cp against droop exists, but the leakage that it needs is not
+  computed. The output gates sit at Vgs = -1.65 V while they hold, and the tables start at
+  Vgs = 0, where an off NMOS leaks 171 pA per um at ff and 85 C (design review R6). C2 is the
+  plan's 0.5 pF until the leakage is found at the right bias.
+- **Bias.** The bias current from res_xhigh_po and its corner spread are not sized.
+- **Amplifiers.** The amplifiers of the gain stage, the output buffer and the all-pass are not
+  sized. The gain stage borrows ca's DC gain.
+- **Tail headroom.** The law gives 0.06 V of Vsd - Vdsat for ca's tail at ss and -40 C and
+  -0.24 V at 3.0 V, against the 0.15 V that design review F2 asks for. The 2 / (gm/ID) form of
+  Vdsat reads lower than the model's Vdsat of the charge amplifier page's .op (0.13 V at 3.3 V),
+  and both show that the tail must change. That repair belongs to the charge amplifier's redesign.
+
+**The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
+term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as
+0.4 mA. With C1 A f = 6 pF x 1.04 V x 10 kHz the term is 62.4 nA, a thousand times less, and the
+peak current is 0.39 uA. The recharge law and its transient above agree on 63 nA. The supply budget
+of the plan is therefore not at risk from this term, with or without the output buffer.

@@ -6,16 +6,18 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
 The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, three
-testbenches and its sign-off under `signoff run`. Of the Rust tool, `waspik lut` is built: it
-sweeps both 5 V devices at every corner into gm/ID, fT and gds tables (doc/lut.rst). The other
-commands (`size`, `tile`, `net`, `check`) and the other cells are not built yet. `signoff/pending` lists every row, cell,
+testbenches and its sign-off under `signoff run`. Of the Rust tool, `waspik lut` sweeps both 5 V
+devices at every corner into gm/ID, fT and gds tables (doc/lut.rst), and `waspik size` sizes ca,
+the gain stage's capacitors, the hold capacitors and the all-pass's passives from them, with a
+prediction of each figure (doc/size.rst). The other commands (`tile`, `net`, `check`) and the other
+cells are not built yet. `signoff/pending` lists every row, cell,
 view and fault that is still open, and CI prints it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds `waspik` in release mode, makes the device tables under build/lut, draws every layout into build/gds and runs `signoff run` on both blocks |
+| `make` | builds `waspik` in release mode, makes the device tables under build/lut and the sizing under build/sizing, draws every layout into build/gds and runs `signoff run` on both blocks |
 | `make test` | the same, then runs `cargo test --release` and the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
 
 Both run from the project's root. Everything they make goes under build/, which is never
@@ -50,6 +52,7 @@ absent.
 |---|---|
 | Cargo.toml, Cargo.lock, src/ | the `waspik` tool |
 | examples/ | programs that made figures of the docs (`lut_speed`, `lut_plots`) |
+| sizing/ | the sizing of each specification, written by `waspik size` |
 | netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use |
 | layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
 | benches/ | ngspice testbenches |
