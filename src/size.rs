@@ -45,7 +45,12 @@ const GAIN_CIN_MAX_UNITS: u32 = 40;
 /// for the spread of the extracted hold-node capacitance.
 const SHARE_RESIDUAL: f64 = 0.0085;
 const SHARES: u32 = 2;
-const HOLD_C2: f64 = 0.5e-12;
+/// C2 at the least, which keeps the output gates' charge injection to a few mV.
+const HOLD_C2_LEAST: f64 = 0.5e-12;
+/// The two output transmission gates on the hold node, each an NMOS and a PMOS of this size.
+const HOLD_GATE_UM: (f64, f64) = (2.0, 0.5);
+/// Diffusion of a drawn source or drain, from the gate edge, which sets the junctions' leak.
+const DIFFUSION_UM: f64 = 0.6;
 /// Input capacitance of the output buffer and wiring of the hold node.
 const HOLD_CP: f64 = 0.1e-12;
 const HOLD_UNIT: f64 = 0.125e-12;
@@ -102,6 +107,7 @@ pub struct GainSizing {
 #[derive(Debug, Serialize)]
 pub struct HoldSizing {
     pub share_ratio: u32,
+    pub gate: Device,
     pub c1_units: u32,
     pub c2_units: u32,
     pub unit_side_um: f64,
@@ -255,6 +261,35 @@ fn device_noise(folder: &Path, name: &str, device: &str, w_um: f64, l_um: f64, v
         .with_context(|| format!("the noise run of {name} printed no power"))
 }
 
+/// Current that leaks out of the hold node through the two off output gates at ff and 85 C, with
+/// the hold node at `held` and the far side of each gate on vcm: NMOS gates at 0, so Vgs is
+/// -1.65 V, and PMOS gates at vdd. The tables start at Vgs = 0 and hold no junction current, so one
+/// .op of the gates stands in for them.
+fn gate_leak(folder: &Path, held: f64, vcm: f64, vdd: f64) -> Result<f64> {
+    let library = crate::pdk::SKY130A.library(&crate::pdk::pdk_root()?)?;
+    let (w, l) = HOLD_GATE_UM;
+    let mut deck = format!(
+        "leak of the output gates\n.lib {} ff\n.temp 85\n.option gmin=1e-15\nvdd vdd 0 {vdd}\nvhold hold 0 {held}\nvside side 0 {vcm}\n",
+        library.display()
+    );
+    let junction = format!("as={} ad={} ps={} pd={}", w * DIFFUSION_UM, w * DIFFUSION_UM, 2.0 * (w + DIFFUSION_UM), 2.0 * (w + DIFFUSION_UM));
+    for gate in 0..2 {
+        deck += &format!("xn{gate} side 0 hold 0 sky130_fd_pr__{NFET} w={w} l={l} {junction}\nxp{gate} side vdd hold vdd sky130_fd_pr__{PFET} w={w} l={l} {junction}\n");
+    }
+    deck += ".control\nset num_threads=1\nop\nlet leak = -i(vhold)\necho \"leak = $&leak\"\n.endc\n.end\n";
+    let run = folder.join("leak");
+    crate::spice::run(&run, &deck)?;
+    let log = std::fs::read_to_string(run.join("ngspice.log"))?;
+    let leak: f64 = log
+        .lines()
+        .find_map(|line| line.strip_prefix("leak = ").and_then(|value| value.trim().parse().ok()))
+        .context("the leak run printed no leak")?;
+    if !(leak > 0.0) {
+        bail!("the hold node gains {leak} A through the off gates, where a leak out of it was expected");
+    }
+    Ok(leak)
+}
+
 pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<GyroSizing> {
     let mut predicted = BTreeMap::new();
     let vb = spec.drive_reference.offset_v - spec.sensor.rotor_v;
@@ -360,11 +395,17 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let k = laws::share_ratio(SHARE_RESIDUAL, SHARES);
     let hold_side = laws::mim_side_for(HOLD_UNIT);
     let hold_unit = laws::mim_unit(hold_side);
-    let c2_units = (HOLD_C2 / hold_unit).round() as u32;
+    // C2 + Cp holds the droop to a third of the row's limit with the leak of the two output gates
+    let leak = gate_leak(runs, 1.65 + full_scale * spec.sensor.dcs_max, vcm, vdd)?;
+    let period = 1.0 / spec.sensor.carrier;
+    let c2_droop = laws::hold_capacitance(leak, period, spec.limits.droop_v_per_period) - HOLD_CP;
+    let c2_units = (HOLD_C2_LEAST.max(c2_droop) / hold_unit).round() as u32;
     let c2 = c2_units as f64 * hold_unit;
     let c1_units = (k as f64 * (c2 + HOLD_CP) / hold_unit).ceil() as u32;
     let c1 = c1_units as f64 * hold_unit;
     predict(&mut predicted, "share_residual_pct", laws::share_residual(c1, c2 + HOLD_CP, SHARES), "%", "((C2 + Cp) / (C1 + C2 + Cp))^2");
+    predict(&mut predicted, "hold_leak_pa", leak * 1e12, "pA", "the two off output gates at ff and 85 C, hold node at the full-scale peak, the other side on vcm, from one .op");
+    predict(&mut predicted, "droop_mv", leak * period / (c2 + HOLD_CP), "mV", "I_leak T / (C2 + Cp) over one period");
     let amplitude = full_scale * spec.sensor.dcs_max;
     let recharge = laws::recharge_current(c1, amplitude, spec.sensor.carrier);
     predict(&mut predicted, "recharge_current_na", recharge, "nA", "C1 A f at full scale");
@@ -396,7 +437,7 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
             cf_unit_side_um: unit_side,
         },
         gain: GainSizing { cin_units: cin, cfb_units: cfb, unit_side_um: unit_side },
-        hold: HoldSizing { share_ratio: k, c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
+        hold: HoldSizing { share_ratio: k, gate: device(HOLD_GATE_UM, 2), c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
         caparray,
         predicted,
     })

@@ -28,10 +28,14 @@ fn predicted(table: &toml::Table, name: &str) -> f64 {
 
 /// Runs a deck with the kit's models at tt and 27 C and returns what it echoes as "name = value".
 fn simulate(name: &str, body: &str) -> BTreeMap<String, f64> {
+    simulate_at(name, "tt", 27.0, body)
+}
+
+fn simulate_at(name: &str, process: &str, temp: f64, body: &str) -> BTreeMap<String, f64> {
     let library = pdk::SKY130A.library(&pdk::pdk_root().unwrap()).unwrap();
     let folder = std::env::temp_dir().join(format!("waspik-size-sim-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
-    let deck = format!("{name}\n.lib {} tt\n.temp 27\n.option gmin=1e-15\n{body}\n.end\n", library.display());
+    let deck = format!("{name}\n.lib {} {process}\n.temp {temp}\n.option gmin=1e-15\n{body}\n.end\n", library.display());
     spice::run(&folder, &deck).unwrap();
     let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
     let mut values = BTreeMap::new();
@@ -145,6 +149,36 @@ fn share_residual_with_transmission_gates() {
     );
     let values = simulate("share", &body);
     within("residual after two shares", values["residual"] * 100.0, predicted(&gyro, "share_residual_pct"), 10.0);
+}
+
+#[test]
+fn droop_through_the_output_gates() {
+    // the sized C2 and Cp with the two off output gates at ff and 85 C, the hold node starting at
+    // the full-scale peak and the far sides on vcm; the fall from the first period to the tenth,
+    // per period, with tolerances tight enough to see microvolts
+    let gyro = sizing("gyro_10k");
+    let side = number(&gyro, "hold.unit_side_um");
+    let (w, l) = (number(&gyro, "hold.gate.w_um"), number(&gyro, "hold.gate.l_um"));
+    let junction = format!("as={} ad={} ps={} pd={}", w * 0.6, w * 0.6, 2.0 * (w + 0.6), 2.0 * (w + 0.6));
+    let held = 1.65 + predicted(&gyro, "amp_amplitude_v");
+    let mut body = format!(
+        "vdd vdd 0 3.3\nvside side 0 1.65\n{}cp hold 0 {}p\n",
+        mim_units("c2", "hold", "0", number(&gyro, "hold.c2_units") as u32, side),
+        number(&gyro, "hold.cp_pf")
+    );
+    for gate in 0..2 {
+        body += &format!(
+            "xn{gate} side 0 hold 0 sky130_fd_pr__nfet_g5v0d10v5 w={w} l={l} {junction}\n\
+             xp{gate} side vdd hold vdd sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l} {junction}\n"
+        );
+    }
+    body += &format!(
+        ".ic v(hold)={held}\n.option reltol=1e-7 vntol=1e-10 abstol=1e-18\n\
+         .control\nset num_threads=1\ntran 1u 1m uic\nmeas tran first find v(hold) at=100u\nmeas tran last find v(hold) at=1m\n\
+         let droop = (first - last) / 9\necho \"droop = $&droop\"\n.endc"
+    );
+    let values = simulate_at("droop", "ff", 85.0, &body);
+    within("droop per period at ff and 85 C", values["droop"] * 1e3, predicted(&gyro, "droop_mv"), 20.0);
 }
 
 #[test]
