@@ -136,6 +136,19 @@ pub fn xhigh_length(w_um: f64, resistance: f64, sheet: f64) -> f64 {
     ((body * weff / sheet + 0.0592) * 100.0).round() / 100.0
 }
 
+/// A res_xhigh_po body at another temperature, by the kit's first and second-order coefficients
+/// about 25 C (tc1 = -1.47e-3 - 5e-7 x 2000 and tc2 = 2.7e-6 per kelvin).
+pub fn xhigh_at(resistance_25c: f64, temp_c: f64) -> f64 {
+    let delta = temp_c - 25.0;
+    resistance_25c * (1.0 + (-1.47e-3 - 5e-7 * 2000.0) * delta + 2.7e-6 * delta * delta)
+}
+
+/// The resistor of a constant-gm reference, where the current I sets VGS1 across the diode and
+/// VGS2 across the device K times wider: R = (VGS1 - VGS2) / I.
+pub fn reference_resistance(vgs1: f64, vgs2: f64, current: f64) -> f64 {
+    (vgs1 - vgs2) / current
+}
+
 /// Phase lag of the all-pass, 2 atan(2 pi f C1 R2), in degrees (ASIC paper, Fig. 4).
 pub fn allpass_phase_deg(frequency: f64, c1: f64, r2: f64) -> f64 {
     2.0 * (2.0 * PI * frequency * c1 * r2).atan().to_degrees()
@@ -239,6 +252,16 @@ mod tests {
         // plan gives these as 62 uA and 0.4 mA, a thousand times too large
         assert!(close(recharge_current(6e-12, 1.04, 10e3), 62.4e-9, 1e-12));
         assert!(close(capture_peak_current(6e-12, 1.04, 10e3), 0.392e-6, 0.001));
+    }
+
+    #[test]
+    fn bias_reference() {
+        // 100 mV across 20 kOhm is 5 uA
+        assert!(close(reference_resistance(1.0, 0.9, 5e-6), 20e3, 1e-12));
+        // 85 C: 1 + (-2.47e-3) x 60 + 2.7e-6 x 3600 = 0.8615; -40 C: 1 + 0.16055 + 0.0114 = 1.1720
+        assert!(close(xhigh_at(1e6, 85.0), 0.8615e6, 1e-4));
+        assert!(close(xhigh_at(1e6, -40.0), 1.17196e6, 1e-4));
+        assert_eq!(xhigh_at(1e6, 25.0), 1e6);
     }
 
     #[test]

@@ -55,6 +55,15 @@ const DIFFUSION_UM: f64 = 0.6;
 const HOLD_CP: f64 = 0.1e-12;
 const HOLD_UNIT: f64 = 0.125e-12;
 
+/// Bias: a constant-gm reference of a diode PMOS and one four times wider over a res_xhigh_po,
+/// with an NMOS mirror, that gives ca's 5 uA at tt and 27 C. Each PMOS has its well on its own
+/// source, so the wide device sees no body effect; the tables step VSB by 0.5 V, too coarse for
+/// the few hundred mV across the resistor.
+const BIAS_PMOS_UM: (f64, f64) = (4.0, 4.0);
+const BIAS_RATIO: f64 = 4.0;
+/// Source-drain voltage of the wide device, about vdd less an NMOS VGS and the resistor's drop.
+const BIAS_VSD: f64 = 2.0;
+
 /// Supply budget of the plan, section 2.1, for the cells that are not sized yet.
 const BUDGET_GAIN: f64 = 40e-6;
 const BUDGET_PDET: f64 = 30e-6;
@@ -123,8 +132,18 @@ pub struct Prediction {
 }
 
 #[derive(Debug, Serialize)]
+pub struct BiasSizing {
+    pub current_ua: f64,
+    pub diode: Device,
+    pub wide: Device,
+    pub ratio: f64,
+    pub resistor: Resistor,
+}
+
+#[derive(Debug, Serialize)]
 pub struct GyroSizing {
     pub ca: CaSizing,
+    pub bias: BiasSizing,
     pub gain: GainSizing,
     pub hold: HoldSizing,
     pub caparray: BTreeMap<String, CapArray>,
@@ -360,12 +379,14 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "ca_tail_headroom_low_supply_v", laws::tail_headroom(low_supply, vcm, pair_cold.vgs, vdsat_tail), "V", "the same at the lowest crossing supply");
 
     // pseudo-resistor corner: its Vgs = 0 current at the lowest drain voltage of the table
+    let mut pseudo_i0 = Vec::new();
     for (corner, temp) in [("ff_85", 85.0), ("ss_m40", -40.0)] {
         let table = tables.get(PFET, corner)?;
         let ut = laws::thermal_voltage(temp);
         let vds = table.vds[0];
         let i0 = table.at("id", CA_PSEUDO_UM.1 * 1e-6, 0.0, vds, 0.0)? * CA_PSEUDO_UM.0 * 1e-6 / table.w / (1.0 - (-vds / ut).exp());
         predict(&mut predicted, &format!("ca_highpass_{corner}_hz"), laws::pseudo_resistor_corner(i0, temp, cf), "Hz", "I0 / (2 UT) / (2 pi Cf), I0 from the table at Vgs = 0");
+        pseudo_i0.push((corner, temp, i0));
     }
 
     // gain stage: whole units of the Cf unit, with the finite loop gain of an OTA like ca's
@@ -386,6 +407,10 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
     let stage = cin_f / cfb_f * laws::loop_gain_factor(a0, laws::feedback_factor(cfb_f, cin_f, cgg1, CA_INPUT_WIRING));
     predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of an OTA like ca's");
+    // the same element as ca's across Cfb
+    for (corner, temp, i0) in &pseudo_i0 {
+        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::pseudo_resistor_corner(*i0, *temp, cfb_f), "Hz", "I0 / (2 UT) / (2 pi Cfb), the element of ca");
+    }
     predict(&mut predicted, "gain_bandwidth_needed_khz", laws::bandwidth_needed(stage, spec.sensor.carrier), "kHz", "20 x gain x carrier");
     let full_scale = ca_gain * stage;
     predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x gain stage gain, the detector taken as 1");
@@ -423,8 +448,10 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     }
     caparray.insert("c2".to_string(), CapArray { unit_side_um: hold_side, capacitors: BTreeMap::from([("c2".to_string(), c2_units)]) });
 
+    let bias = size_bias(tables, &mut predicted)?;
     let device = |size: (f64, f64), count: u32| Device { w_um: size.0, l_um: size.1, count };
     Ok(GyroSizing {
+        bias,
         ca: CaSizing {
             bias_current_ua: CA_BIAS_CURRENT * 1e6,
             pair: Device { w_um: finger, l_um: CA_PAIR_L_UM, count: 2 * CA_PAIR_FINGERS },
@@ -440,6 +467,64 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
         hold: HoldSizing { share_ratio: k, gate: device(HOLD_GATE_UM, 2), c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
         caparray,
         predicted,
+    })
+}
+
+/// Current of the constant-gm reference with resistor `r` at one corner: the current at which
+/// VSG of the diode equals VSG of the wide device plus I R.
+fn reference_current(table: &Table, r: f64) -> Result<f64> {
+    let (w, l) = BIAS_PMOS_UM;
+    let excess = |current: f64| -> Result<f64> {
+        let vgs1 = vgs_for_current(table, w, l, current, 0.0, 0.0, true)?;
+        let vgs2 = vgs_for_current(table, w * BIAS_RATIO, l, current, BIAS_VSD - current * r, 0.0, false)?;
+        Ok(vgs1 - vgs2 - current * r)
+    };
+    // the diode's VSG outgrows the wide device's and the resistor's drop only below the answer
+    let (mut low, mut high) = (0.1e-6, (1.0 / r).min(50e-6));
+    if !(excess(low)? > 0.0 && excess(high)? < 0.0) {
+        bail!("the reference with {r:.0} ohm has no current between {low} and {high} A");
+    }
+    for _ in 0..60 {
+        let middle = (low * high).sqrt();
+        if excess(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok((low * high).sqrt())
+}
+
+fn size_bias(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>) -> Result<BiasSizing> {
+    let (w, l) = BIAS_PMOS_UM;
+    let tt = tables.get(PFET, "tt_27")?.clone();
+    let vgs1 = vgs_for_current(&tt, w, l, CA_BIAS_CURRENT, 0.0, 0.0, true)?;
+    let vgs2 = vgs_for_current(&tt, w * BIAS_RATIO, l, CA_BIAS_CURRENT, BIAS_VSD, 0.0, false)?;
+    let r = laws::reference_resistance(vgs1, vgs2, CA_BIAS_CURRENT);
+    // a 1 um wide body, its length at 27 C
+    let length = laws::xhigh_length(XHIGH_WIDTH_UM, r / laws::xhigh_at(1.0, 27.0), XHIGH_SHEET);
+    let r25 = laws::xhigh_resistance(XHIGH_WIDTH_UM, length, XHIGH_SHEET);
+    predict(predicted, "bias_current_ua", reference_current(&tt, laws::xhigh_at(r25, 27.0))?, "uA", "constant-gm reference: VGS1 = VGS2 + I R, from the tables at tt and 27 C");
+    let (mut least, mut greatest) = (f64::MAX, f64::MIN);
+    for process in ["tt", "ss", "ff"] {
+        for (name, temp) in [("m40", -40.0), ("27", 27.0), ("85", 85.0)] {
+            let table = tables.get(PFET, &format!("{process}_{name}"))?.clone();
+            for sheet in [XHIGH_SHEET - XHIGH_SHEET_SPREAD, XHIGH_SHEET, XHIGH_SHEET + XHIGH_SHEET_SPREAD] {
+                let resistance = laws::xhigh_at(laws::xhigh_resistance(XHIGH_WIDTH_UM, length, sheet), temp);
+                let current = reference_current(&table, resistance)?;
+                least = least.min(current);
+                greatest = greatest.max(current);
+            }
+        }
+    }
+    predict(predicted, "bias_current_least_ua", least, "uA", "the same at every process corner and temperature with the sheet resistance at 1700, 2000 and 2300 ohm");
+    predict(predicted, "bias_current_greatest_ua", greatest, "uA", "the same, the greatest");
+    Ok(BiasSizing {
+        current_ua: CA_BIAS_CURRENT * 1e6,
+        diode: Device { w_um: w, l_um: l, count: 1 },
+        wide: Device { w_um: w * BIAS_RATIO, l_um: l, count: 1 },
+        ratio: BIAS_RATIO,
+        resistor: Resistor { w_um: XHIGH_WIDTH_UM, l_um: length, ohm: rounded(r25) },
     })
 }
 

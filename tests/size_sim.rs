@@ -182,6 +182,27 @@ fn droop_through_the_output_gates() {
 }
 
 #[test]
+fn bias_reference_current() {
+    // the sized constant-gm reference, each PMOS in its own well on its source, with an NMOS
+    // mirror of 4 um by 4 um devices; the mirror's unequal drain voltages are what the law leaves out
+    let gyro = sizing("gyro_10k");
+    let body = format!(
+        "vdd vdd 0 3.3\nxm1 p1 p1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={} l={}\nxm2 p2 p1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w={} l={}\n\
+         xr vdd s2 0 sky130_fd_pr__res_xhigh_po w={} l={}\nvmeter p1 m1 0\n\
+         xn1 m1 p2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nxn2 p2 p2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\n\
+         .nodeset v(p1)=2.2 v(p2)=1 v(s2)=3.2\n.control\nset num_threads=1\nop\nlet current = i(vmeter)\necho \"current = $&current\"\n.endc",
+        number(&gyro, "bias.diode.w_um"),
+        number(&gyro, "bias.diode.l_um"),
+        number(&gyro, "bias.wide.w_um"),
+        number(&gyro, "bias.wide.l_um"),
+        number(&gyro, "bias.resistor.w_um"),
+        number(&gyro, "bias.resistor.l_um"),
+    );
+    let values = simulate("bias", &body);
+    within("bias current at tt and 27 C", values["current"] * 1e6, predicted(&gyro, "bias_current_ua"), 10.0);
+}
+
+#[test]
 fn recharge_current() {
     // each period C1 is emptied to vcm and charged again to vcm + A from the source vpeak; the
     // mean current of vpeak over ten periods against C1 A f
