@@ -267,3 +267,10 @@ highest VGS.
 grows by a factor of 1.5 to 1.8 per 25 mV step (n is 2.2 for the NMOS and 1.8 for the PMOS at
 L = 1 um), so a lookup halfway between two VGS points reads id up to about 4 % high.
 ``at_log`` and ``by_gmid`` interpolate id in the logarithm instead.
+
+**Body bias between grid points.** VSB steps by 0.5 V, and the threshold rises with the square
+root of VSB, so a point between grid values of VSB reads too little current. For an NMOS of 16 um
+by 4 um at VGS = 1.011 V, VDS = 1.75 V and VSB = 0.143 V the table gives 5.26 uA where an .op gives
+6.29 uA, 16 % less (one ngspice .op of the constant-gm reference that the sizing page first
+tried). The sizing therefore keeps VSB at a grid value where it can, by putting a device's well on
+its source.

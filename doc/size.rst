@@ -77,6 +77,8 @@ and a case just past each limit where the law has one.
      - C2 + Cp at least 3 I_leak T_hold / 1 mV
    * - recharge and capture current
      - C1 A f and C1 2 pi f A
+   * - constant-gm reference
+     - R = (VSG1 - VSG2) / I, with the resistor's temperature coefficients of the kit's model
    * - res_xhigh_po
      - the kit's model: 2000 ohm per square over (l - 0.0592) / (w - 0.056) squares and two
        heads of 188.2 / (w - 0.056 + 1.41) ohm
@@ -100,8 +102,23 @@ gain of the specification: 25 and 5 units, 4.85. The gain stage's amplifier is n
 so ca's DC gain stands in for its own.
 
 **Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
-inside the 1 % of the settling row. C2 is four units of 0.126 pF, Cp is taken as 0.1 pF for the
-output buffer's input and the wiring, and C1 = C3 is 49 units.
+inside the 1 % of the settling row. C2 + Cp must hold the droop to a third of the 1 mV per period of
+the droop row with the leak of the two output transmission gates (2 um by 0.5 um NMOS and PMOS,
+with 0.6 um of diffusion either side). The leak comes from one .op at ff and 85 C with the hold node
+at the full-scale peak and the far side of each gate on vcm, so that the NMOS sits at
+Vgs = -1.65 V as the plan asks. It is 0.96 pA, almost all of it junction current, which asks for
+only 0.29 pF. C2 therefore takes the 0.5 pF that keeps the gates' charge injection small, four
+units of 0.126 pF. Cp is taken as 0.1 pF for the output buffer's input and the wiring, and
+C1 = C3 is 49 units.
+
+**Bias.** ca's 5 uA comes from a constant-gm reference: a diode PMOS of 4 um by 4 um, a PMOS four
+times wider whose source sits on a res_xhigh_po, and an NMOS mirror. Each PMOS has its well on its
+own source, so the wide device sees no body effect. The tables give the resistor, 56.3 kOhm, a 1 um
+wide body of 26.54 um. Over the nine corners with the sheet resistance at 1700, 2000 and 2300 ohm
+the law gives 1.94 to 13.2 uA. Most of that spread comes from the resistor, whose value falls by
+0.25 % per kelvin and moves by 15 % with the process. A bias of such a spread does not suit ca's tail
+or the supply budget, so the bias cell needs another scheme or a trim, and this stays open with the
+cell.
 
 **Supply current.** The prediction adds ca's 25 uA, the plan's budget for the cells not designed
 yet, and C1 A f.
@@ -116,8 +133,8 @@ Predictions against ngspice
 27 C. The charge amplifier runs on ``netlist/ca.spice`` with a noiseless 10 GOhm across Cf, because
 at gmin 1e-15 S nothing else sets its DC point yet (design review F1), and with the 55.7 fF of
 wiring across Cf that the schematic lacks. The gain stage and the all-pass run around an ideal
-amplifier, the hold capacitors with a transmission gate of 5 V devices. The figures come from
-``cargo test --release --test size_sim -- --nocapture`` at commit 0b1e0af.
+amplifier, the hold capacitors with transmission gates of 5 V devices. The figures come from
+``cargo test --release --test size_sim -- --nocapture`` at commit c13587d.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +169,16 @@ amplifier, the hold capacitors with a transmission gate of 5 V devices. The figu
      - 0.794 %
      - +0.35 %
      - 10 %
+   * - droop per period at ff and 85 C
+     - 0.1605 mV
+     - 0.1590 mV
+     - +0.9 %
+     - 20 %
+   * - bias current at tt and 27 C, .op
+     - 4.973 uA
+     - 4.615 uA
+     - +7.8 %
+     - 10 %
    * - recharge current at full scale
      - 63.24 nA
      - 63.24 nA
@@ -166,24 +193,24 @@ amplifier, the hold capacitors with a transmission gate of 5 V devices. The figu
 The thermal density at 1 MHz still carries the pair's flicker noise, about a tenth of the power
 there, which explains about half of the 11 % by which the law reads low. The all-pass lags 0.8
 degrees more than the law, which leaves out the capacitance from R2's long body to the substrate.
+The bias current reads 7.8 % high in the law. The tables are of 5 um wide devices, while the kit's
+model gives other widths somewhat different currents per um (4 % more for a 16 um NMOS than for a
+5 um one at one bias here), and the NMOS mirror's drains sit at different voltages.
 
 Open points
 -----------
 
 These parts of the sizing are not built yet, and their rows stay on ``signoff/pending``
-(``waspik:size:gyro_10k``, ``waspik:size:allpass_10k``, ``waspik:law:charge_sharing``).
+(``waspik:size:gyro_10k``, ``waspik:size:allpass_10k``).
 
-- **Droop.** The law for C2 + Cp against droop exists, but the leakage that it needs is not
-  computed. The output gates sit at Vgs = -1.65 V while they hold, and the tables start at
-  Vgs = 0, where an off NMOS leaks 171 pA per um at ff and 85 C (design review R6). C2 is the
-  plan's 0.5 pF until the leakage is found at the right bias.
-- **Bias.** The bias current from res_xhigh_po and its corner spread are not sized.
+- **Bias.** The reference's spread of 1.94 to 13.2 uA over the corners (above) is not acceptable
+  for ca's tail, and a scheme with less spread is for the bias cell to find.
 - **Amplifiers.** The amplifiers of the gain stage, the output buffer and the all-pass are not
   sized. The gain stage borrows ca's DC gain.
 - **Tail headroom.** The law gives 0.06 V of Vsd - Vdsat for ca's tail at ss and -40 C and
-  -0.24 V at 3.0 V, against the 0.15 V that design review F2 asks for. The 2 / (gm/ID) form of
-  Vdsat reads lower than the model's Vdsat of the charge amplifier page's .op (0.13 V at 3.3 V),
-  and both show that the tail must change. That repair belongs to the charge amplifier's redesign.
+  -0.24 V at 3.0 V, against the 0.15 V that design review F2 asks for. With its 2 / (gm/ID) form
+  of Vdsat the law reads less headroom than the .op of F2 (0.13 V at 3.3 V), and both show that the
+  tail must change. That repair belongs to the charge amplifier's redesign.
 
 **The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
 term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as
