@@ -49,6 +49,22 @@ pub fn pair_output_noise(pair_device: f64, load_device: f64, fingers: f64, gm_pa
     noise_gain * (2.0 * (fingers * pair_device + load_device)).sqrt() / gm_pair
 }
 
+/// Unity-gain frequency gm / (2 pi C).
+pub fn unity_gain(gm: f64, capacitance: f64) -> f64 {
+    gm / (2.0 * PI * capacitance)
+}
+
+/// DC gain of a two-stage amplifier: gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7 + g_load).
+pub fn two_stage_gain(gm1: f64, gds1: f64, gds3: f64, gm6: f64, gds6: f64, gds7: f64, g_load: f64) -> f64 {
+    gm1 / (gds1 + gds3) * gm6 / (gds6 + gds7 + g_load)
+}
+
+/// Phase margin in degrees of a Miller amplifier with unity-gain frequency `gbw`, output pole
+/// `p2` and right-half-plane zero `zero`: 90 - atan(gbw / p2) - atan(gbw / zero).
+pub fn miller_phase_margin(gbw: f64, p2: f64, zero: f64) -> f64 {
+    90.0 - (gbw / p2).atan().to_degrees() - (gbw / zero).atan().to_degrees()
+}
+
 /// Room left across a tail current source: Vsd - Vdsat = vdd - vcm - Vsg(pair) - Vdsat(tail).
 pub fn tail_headroom(vdd: f64, vcm: f64, vsg_pair: f64, vdsat_tail: f64) -> f64 {
     vdd - vcm - vsg_pair - vdsat_tail
@@ -191,6 +207,20 @@ mod tests {
         assert!(close(beta, 0.6309, 1e-3));
         assert!(close(loop_gain_factor(142.0, beta), 1.0 / (1.0 + 1.0 / (142.0 * 0.6309)), 1e-3));
         assert!(loop_gain_factor(142.0, beta) < loop_gain_factor(1420.0, beta));
+    }
+
+    #[test]
+    fn amplifiers() {
+        // 12.57 uS into 1 pF: 2 MHz
+        assert!(close(unity_gain(12.566e-6, 1e-12), 2e6, 1e-4));
+        // 100 uS / (0.5 + 0.5 uS) x 200 uS / (1 + 1 + 0 uS) = 100 x 100
+        assert!(close(two_stage_gain(100e-6, 0.5e-6, 0.5e-6, 200e-6, 1e-6, 1e-6, 0.0), 1e4, 1e-12));
+        // a 200 kOhm load halves the second stage here: 2 uS of transistors and 5 uS of load
+        assert!(close(two_stage_gain(100e-6, 0.5e-6, 0.5e-6, 200e-6, 1e-6, 1e-6, 5e-6), 100.0 * 200.0 / 7.0, 1e-12));
+        // p2 at 2.2 GBW and the zero at 4.4 GBW: 90 - 24.44 - 12.80 = 52.76 degrees
+        assert!(close(miller_phase_margin(1e6, 2.2e6, 4.4e6), 52.76, 1e-3));
+        // a later output pole leaves more margin
+        assert!(miller_phase_margin(1e6, 4.4e6, 4.4e6) > miller_phase_margin(1e6, 2.2e6, 4.4e6));
     }
 
     #[test]

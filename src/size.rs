@@ -64,8 +64,26 @@ const BIAS_RATIO: f64 = 4.0;
 /// Source-drain voltage of the wide device, about vdd less an NMOS VGS and the resistor's drop.
 const BIAS_VSD: f64 = 2.0;
 
+/// Amplifiers: the input pair at gm/ID 14 and L = 1 um, mirrors and current sources at gm/ID 8
+/// and L = 2 um for matching and output resistance, a Miller capacitor of 1 pF, and the output
+/// pole at 2.2 times the unity-gain frequency.
+const AMP_PAIR_GMID: f64 = 14.0;
+const AMP_MIRROR_GMID: f64 = 8.0;
+const AMP_CC: f64 = 1e-12;
+const AMP_POLE_RATIO: f64 = 2.2;
+/// The gain stage's amplifier reaches twice the bandwidth it needs; its load is the capture
+/// path's input, the wiring and Cfb, about 2 pF.
+const GAIN_BANDWIDTH_MARGIN: f64 = 2.0;
+const GAIN_AMP_LOAD: f64 = 2e-12;
+/// The output buffer, a follower of an NMOS pair and a PMOS mirror, reaches 1 MHz into the 1 pF
+/// load; its pair sits at VSB of about 1 V, a grid value, with the input near 2.2 V.
+const BUFFER_GBW: f64 = 1e6;
+const BUFFER_GMID: f64 = 10.0;
+const BUFFER_VSB: f64 = 1.0;
+/// The all-pass amplifier reaches 5 MHz, so that it adds little phase at 10 kHz.
+const ALLPASS_GBW: f64 = 5e6;
+
 /// Supply budget of the plan, section 2.1, for the cells that are not sized yet.
-const BUDGET_GAIN: f64 = 40e-6;
 const BUDGET_PDET: f64 = 30e-6;
 const BUDGET_CTRL: f64 = 20e-6;
 const BUDGET_BIAS: f64 = 35e-6;
@@ -111,10 +129,12 @@ pub struct GainSizing {
     pub cin_units: u32,
     pub cfb_units: u32,
     pub unit_side_um: f64,
+    pub amplifier: TwoStage,
 }
 
 #[derive(Debug, Serialize)]
 pub struct HoldSizing {
+    pub buffer: Follower,
     pub share_ratio: u32,
     pub gate: Device,
     pub c1_units: u32,
@@ -129,6 +149,29 @@ pub struct Prediction {
     pub value: f64,
     pub unit: String,
     pub law: String,
+}
+
+/// A two-stage Miller amplifier: PMOS pair with an NMOS mirror, an NMOS common-source second
+/// stage at the mirror's current density, and PMOS current sources.
+#[derive(Debug, Serialize)]
+pub struct TwoStage {
+    pub tail_current_ua: f64,
+    pub second_current_ua: f64,
+    pub cc_pf: f64,
+    pub pair: Device,
+    pub load: Device,
+    pub tail: Device,
+    pub second: Device,
+    pub source: Device,
+}
+
+/// A follower of an NMOS pair with a PMOS mirror and an NMOS tail.
+#[derive(Debug, Serialize)]
+pub struct Follower {
+    pub tail_current_ua: f64,
+    pub pair: Device,
+    pub load: Device,
+    pub tail: Device,
 }
 
 #[derive(Debug, Serialize)]
@@ -152,6 +195,7 @@ pub struct GyroSizing {
 
 #[derive(Debug, Serialize)]
 pub struct AllpassSizing {
+    pub amplifier: TwoStage,
     pub c1_pf: f64,
     pub c1_unit_side_um: f64,
     pub c1_units: u32,
@@ -280,6 +324,90 @@ fn device_noise(folder: &Path, name: &str, device: &str, w_um: f64, l_um: f64, v
         .with_context(|| format!("the noise run of {name} printed no power"))
 }
 
+fn amplifier_current(amplifier: &TwoStage) -> f64 {
+    (amplifier.tail_current_ua + amplifier.second_current_ua) * 1e-6
+}
+
+/// The width in um, rounded up to 0.5 um, that carries `current` at a gm/ID.
+fn width_for(table: &Table, l_um: f64, current: f64, gmid: f64, vds: f64, vsb: f64) -> Result<f64> {
+    let point = table.by_gmid(l_um * 1e-6, gmid, vds, vsb)?;
+    Ok(((current / point.id_w * 1e6) * 2.0).ceil().max(8.0) / 2.0)
+}
+
+/// Sizes a two-stage amplifier for a unity-gain frequency into a load capacitance and
+/// conductance at tt and 27 C, and predicts its DC gain, bandwidth, phase margin and current.
+fn size_two_stage(
+    tables: &mut Tables,
+    predicted: &mut BTreeMap<String, Prediction>,
+    name: &str,
+    gbw: f64,
+    load_c: f64,
+    load_g: f64,
+) -> Result<(TwoStage, f64)> {
+    let pfet = tables.get(PFET, "tt_27")?.clone();
+    let nfet = tables.get(NFET, "tt_27")?.clone();
+    let side = 2.0 * std::f64::consts::PI * gbw * AMP_CC / AMP_PAIR_GMID;
+    let w1 = width_for(&pfet, 1.0, side, AMP_PAIR_GMID, 1.85, 0.0)?;
+    let w3 = width_for(&nfet, 2.0, side, AMP_MIRROR_GMID, 1.0, 0.0)?;
+    let pair = point(&pfet, w1, 1.0, side, 1.85, 0.0, false)?;
+    let load = point(&nfet, w3, 2.0, side, 0.0, 0.0, true)?;
+    // the second stage at the mirror's current density, so that its VGS matches and the first
+    // stage has no offset of its own
+    let gm6 = 2.0 * std::f64::consts::PI * AMP_POLE_RATIO * gbw * load_c;
+    let ratio = (gm6 / load.gm).max(1.0).ceil();
+    let second_current = side * ratio;
+    let w6 = w3 * ratio;
+    let second = point(&nfet, w6, 2.0, second_current, 1.65, 0.0, false)?;
+    let w7 = width_for(&pfet, 2.0, second_current, AMP_MIRROR_GMID, 1.65, 0.0)?;
+    let source = point(&pfet, w7, 2.0, second_current, 1.65, 0.0, false)?;
+    let w5 = width_for(&pfet, 2.0, 2.0 * side, AMP_MIRROR_GMID, 0.5, 0.0)?;
+    let a0 = laws::two_stage_gain(pair.gm, pair.gds, load.gds, second.gm, second.gds, source.gds, load_g);
+    let unity = laws::unity_gain(pair.gm, AMP_CC);
+    let p2 = laws::unity_gain(second.gm, load_c);
+    let zero = laws::unity_gain(second.gm, AMP_CC);
+    predict(predicted, &format!("{name}_dc_gain"), a0, "V/V", "gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7 + g_load) from the tables");
+    predict(predicted, &format!("{name}_unity_gain_mhz"), unity, "MHz", "gm1 / (2 pi Cc)");
+    predict(predicted, &format!("{name}_phase_margin_deg"), laws::miller_phase_margin(unity, p2, zero), "degrees", "90 - atan(GBW / p2) - atan(GBW / z), p2 = gm6 / (2 pi CL), z = gm6 / (2 pi Cc)");
+    predict(predicted, &format!("{name}_current_ua"), 2.0 * side + second_current, "uA", "tail and second stage");
+    let device = |w_um: f64, l_um: f64, count: u32| Device { w_um, l_um, count };
+    Ok((
+        TwoStage {
+            tail_current_ua: rounded(2.0 * side * 1e6),
+            second_current_ua: rounded(second_current * 1e6),
+            cc_pf: AMP_CC * 1e12,
+            pair: device(w1, 1.0, 2),
+            load: device(w3, 2.0, 2),
+            tail: device(w5, 2.0, 1),
+            second: device(w6, 2.0, 1),
+            source: device(w7, 2.0, 1),
+        },
+        a0,
+    ))
+}
+
+/// Sizes the output buffer, a unity-gain follower, and predicts its DC gain, bandwidth and the
+/// gain it leaves on pout.
+fn size_follower(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>, load_c: f64) -> Result<(Follower, f64)> {
+    let pfet = tables.get(PFET, "tt_27")?.clone();
+    let nfet = tables.get(NFET, "tt_27")?.clone();
+    let side = 2.0 * std::f64::consts::PI * BUFFER_GBW * load_c / BUFFER_GMID;
+    let w1 = width_for(&nfet, 2.0, side, BUFFER_GMID, 1.0, BUFFER_VSB)?;
+    let w3 = width_for(&pfet, 2.0, side, AMP_MIRROR_GMID, 1.0, 0.0)?;
+    let w5 = width_for(&nfet, 2.0, 2.0 * side, AMP_MIRROR_GMID, 0.5, 0.0)?;
+    let pair = point(&nfet, w1, 2.0, side, 1.0, BUFFER_VSB, false)?;
+    let load = point(&pfet, w3, 2.0, side, 0.0, 0.0, true)?;
+    let a0 = pair.gm / (pair.gds + load.gds);
+    let follow = laws::loop_gain_factor(a0, 1.0);
+    predict(predicted, "buffer_dc_gain", a0, "V/V", "gm1 / (gds1 + gds3) from the tables");
+    predict(predicted, "buffer_unity_gain_mhz", laws::unity_gain(pair.gm, load_c), "MHz", "gm1 / (2 pi CL)");
+    predict(predicted, "buffer_gain", follow, "V/V", "1 / (1 + 1 / a0), the follower's gain");
+    let device = |w_um: f64, l_um: f64, count: u32| Device { w_um, l_um, count };
+    Ok((
+        Follower { tail_current_ua: rounded(2.0 * side * 1e6), pair: device(w1, 2.0, 2), load: device(w3, 2.0, 2), tail: device(w5, 2.0, 1) },
+        follow,
+    ))
+}
+
 /// Current that leaks out of the hold node through the two off output gates at ff and 85 C, with
 /// the hold node at `held` and the far side of each gate on vcm: NMOS gates at 0, so Vgs is
 /// -1.65 V, and PMOS gates at vdd. The tables start at Vgs = 0 and hold no junction current, so one
@@ -389,39 +517,51 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
         pseudo_i0.push((corner, temp, i0));
     }
 
-    // gain stage: whole units of the Cf unit, with the finite loop gain of an OTA like ca's
+    // gain stage: its amplifier at twice the bandwidth that the gain asks for, then Cin and Cfb
+    // in whole units of the Cf unit with that amplifier's loop gain
     let unit = laws::mim_unit(unit_side);
     let stage_target = spec.output.fs_gain / ca_gain;
+    let needed = laws::bandwidth_needed(stage_target, spec.sensor.carrier);
+    predict(&mut predicted, "gain_bandwidth_needed_khz", needed, "kHz", "20 x gain x carrier");
+    let (amplifier, gain_a0) = size_two_stage(tables, &mut predicted, "gain_amplifier", GAIN_BANDWIDTH_MARGIN * needed, GAIN_AMP_LOAD, 0.0)?;
+    let gain_cgg = {
+        let pfet = tables.get(PFET, "tt_27")?;
+        pfet.at("cgg", 1e-6, 1.1, 1.85, 0.0)? * amplifier.pair.w_um * 1e-6 / pfet.w
+    };
+    let stage_of = |cin: u32, cfb: u32| {
+        let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
+        cin_f / cfb_f * laws::loop_gain_factor(gain_a0, laws::feedback_factor(cfb_f, cin_f, gain_cgg, CA_INPUT_WIRING))
+    };
     let mut best: Option<(u32, u32, f64)> = None;
     for cfb in 1..=GAIN_CFB_MAX_UNITS {
         for cin in 1..=GAIN_CIN_MAX_UNITS {
-            let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
-            let stage = cin_f / cfb_f * laws::loop_gain_factor(a0, laws::feedback_factor(cfb_f, cin_f, cgg1, CA_INPUT_WIRING));
-            let error = (stage / stage_target - 1.0).abs();
+            let error = (stage_of(cin, cfb) / stage_target - 1.0).abs();
             if best.map_or(true, |(_, _, least)| error < least - 1e-9) {
                 best = Some((cin, cfb, error));
             }
         }
     }
     let (cin, cfb, _) = best.unwrap();
-    let (cin_f, cfb_f) = (cin as f64 * unit, cfb as f64 * unit);
-    let stage = cin_f / cfb_f * laws::loop_gain_factor(a0, laws::feedback_factor(cfb_f, cin_f, cgg1, CA_INPUT_WIRING));
-    predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of an OTA like ca's");
+    let cfb_f = cfb as f64 * unit;
+    let stage = stage_of(cin, cfb);
+    predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of the gain stage's amplifier");
     // the same element as ca's across Cfb
     for (corner, temp, i0) in &pseudo_i0 {
         predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::pseudo_resistor_corner(*i0, *temp, cfb_f), "Hz", "I0 / (2 UT) / (2 pi Cfb), the element of ca");
     }
-    predict(&mut predicted, "gain_bandwidth_needed_khz", laws::bandwidth_needed(stage, spec.sensor.carrier), "kHz", "20 x gain x carrier");
-    let full_scale = ca_gain * stage;
-    predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x gain stage gain, the detector taken as 1");
-    predict(&mut predicted, "amp_amplitude_v", full_scale * spec.sensor.dcs_max, "V", "fs gain x dcs_max");
+    // the output buffer follows the hold node into the load
+    let (buffer, follow) = size_follower(tables, &mut predicted, spec.output.load_c)?;
+    let full_scale = ca_gain * stage * follow;
+    predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x gain stage gain x buffer gain, the capture and the shares taken as exact");
+    let amp_amplitude = ca_gain * stage * spec.sensor.dcs_max;
+    predict(&mut predicted, "amp_amplitude_v", amp_amplitude, "V", "ca gain x gain stage gain x dcs_max");
 
     // hold capacitors
     let k = laws::share_ratio(SHARE_RESIDUAL, SHARES);
     let hold_side = laws::mim_side_for(HOLD_UNIT);
     let hold_unit = laws::mim_unit(hold_side);
     // C2 + Cp holds the droop to a third of the row's limit with the leak of the two output gates
-    let leak = gate_leak(runs, 1.65 + full_scale * spec.sensor.dcs_max, vcm, vdd)?;
+    let leak = gate_leak(runs, vcm + amp_amplitude, vcm, vdd)?;
     let period = 1.0 / spec.sensor.carrier;
     let c2_droop = laws::hold_capacitance(leak, period, spec.limits.droop_v_per_period) - HOLD_CP;
     let c2_units = (HOLD_C2_LEAST.max(c2_droop) / hold_unit).round() as u32;
@@ -431,13 +571,14 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "share_residual_pct", laws::share_residual(c1, c2 + HOLD_CP, SHARES), "%", "((C2 + Cp) / (C1 + C2 + Cp))^2");
     predict(&mut predicted, "hold_leak_pa", leak * 1e12, "pA", "the two off output gates at ff and 85 C, hold node at the full-scale peak, the other side on vcm, from one .op");
     predict(&mut predicted, "droop_mv", leak * period / (c2 + HOLD_CP), "mV", "I_leak T / (C2 + Cp) over one period");
-    let amplitude = full_scale * spec.sensor.dcs_max;
+    let amplitude = amp_amplitude;
     let recharge = laws::recharge_current(c1, amplitude, spec.sensor.carrier);
     predict(&mut predicted, "recharge_current_na", recharge, "nA", "C1 A f at full scale");
     predict(&mut predicted, "capture_peak_current_ua", laws::capture_peak_current(c1, amplitude, spec.sensor.carrier), "uA", "C1 2 pi f A at full scale");
     let ca_current = CA_BIAS_CURRENT * (1 + CA_TAIL_UNITS) as f64;
-    let supply = ca_current + BUDGET_GAIN + BUDGET_PDET + BUDGET_CTRL + BUDGET_BIAS + BUDGET_LOGIC + recharge;
-    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias and tail, the plan's budget for the other cells, and C1 A f");
+    let gain_current = amplifier_current(&amplifier);
+    let supply = ca_current + gain_current + BUDGET_PDET + BUDGET_CTRL + BUDGET_BIAS + BUDGET_LOGIC + recharge;
+    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias and tail, the gain stage's amplifier, the plan's budget for the other cells, and C1 A f");
 
     let mut caparray = BTreeMap::new();
     caparray.insert("cf".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cf".to_string(), CA_CF_UNITS)]) });
@@ -463,8 +604,8 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
             cf_units: CA_CF_UNITS,
             cf_unit_side_um: unit_side,
         },
-        gain: GainSizing { cin_units: cin, cfb_units: cfb, unit_side_um: unit_side },
-        hold: HoldSizing { share_ratio: k, gate: device(HOLD_GATE_UM, 2), c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
+        gain: GainSizing { cin_units: cin, cfb_units: cfb, unit_side_um: unit_side, amplifier },
+        hold: HoldSizing { buffer, share_ratio: k, gate: device(HOLD_GATE_UM, 2), c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
         caparray,
         predicted,
     })
@@ -528,8 +669,9 @@ fn size_bias(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>) 
     })
 }
 
-pub fn size_allpass(spec: &AllpassSpec) -> Result<AllpassSizing> {
+pub fn size_allpass(spec: &AllpassSpec, tables: &mut Tables) -> Result<AllpassSizing> {
     let mut predicted = BTreeMap::new();
+    let (amplifier, _) = size_two_stage(tables, &mut predicted, "amplifier", ALLPASS_GBW, spec.allpass.load_c, 1.0 / ALLPASS_R1)?;
     let frequency = spec.allpass.frequency;
     // C1 as whole units of the Cf unit
     let c1_side = laws::mim_side_for(ALLPASS_C1 / ALLPASS_C1_UNITS as f64);
@@ -545,6 +687,7 @@ pub fn size_allpass(spec: &AllpassSpec) -> Result<AllpassSizing> {
     }
     let resistor = |l_um: f64, ohm: f64| Resistor { w_um: XHIGH_WIDTH_UM, l_um, ohm: rounded(ohm) };
     Ok(AllpassSizing {
+        amplifier,
         c1_pf: rounded(c1 * 1e12),
         c1_unit_side_um: c1_side,
         c1_units: ALLPASS_C1_UNITS,
@@ -609,7 +752,8 @@ pub fn run(spec_path: &Path, lut: &Path, sizing_folder: &Path, build_folder: &Pa
             Ok(vec![toml_path, rst_path, tcl_path])
         }
         crate::spec::Spec::Allpass(spec) => {
-            let mut sizing = size_allpass(&spec)?;
+            let mut tables = Tables::new(&lut.join(&spec.kit.name));
+            let mut sizing = size_allpass(&spec, &mut tables)?;
             round_predictions(&mut sizing.predicted);
             write(&toml_path, &(header(spec_path) + &toml::to_string(&sizing)?))?;
             write(&rst_path, &report(&format!("Sizing of {name}"), spec_path, &sizing.predicted))?;

@@ -113,10 +113,10 @@ fn charge_amplifier_noise() {
 
 #[test]
 fn gain_stage_gain() {
-    // the sized Cin and Cfb around an amplifier of ca's DC gain
+    // the sized Cin and Cfb around an amplifier of the gain stage amplifier's predicted DC gain
     let gyro = sizing("gyro_10k");
     let side = number(&gyro, "gain.unit_side_um");
-    let a0 = predicted(&gyro, "ca_dc_gain");
+    let a0 = predicted(&gyro, "gain_amplifier_dc_gain");
     let body = format!(
         "vin in 0 dc 0 ac 1\n{}{}eamp out 0 0 inv {a0}\nrhold inv out 10g\n\
          .control\nset num_threads=1\nac lin 1 10k 10k\nlet gain = mag(v(out))\necho \"gain = $&gain\"\n.endc",
@@ -200,6 +200,82 @@ fn bias_reference_current() {
     );
     let values = simulate("bias", &body);
     within("bias current at tt and 27 C", values["current"] * 1e6, predicted(&gyro, "bias_current_ua"), 10.0);
+}
+
+/// A sized amplifier of the sizing, open in loop for AC: 1 GOhm from the output to the inverting
+/// input and 1 F from there to ground hold the DC point and leave the loop open above a nanohertz.
+/// Tails and current sources mirror ideal currents through diodes of their own size.
+fn two_stage_deck(amplifier: &toml::Table, load: &str) -> String {
+    let size = |name: &str| (number(amplifier, &format!("{name}.w_um")), number(amplifier, &format!("{name}.l_um")));
+    let (pair, mirror, tail, second, source) = (size("pair"), size("load"), size("tail"), size("second"), size("source"));
+    let pfet = "sky130_fd_pr__pfet_g5v0d10v5";
+    let nfet = "sky130_fd_pr__nfet_g5v0d10v5";
+    format!(
+        "vdd vdd 0 3.3\nvinp inp 0 dc 1.65 ac 1\n\
+         xbt bt bt vdd vdd {pfet} w={} l={}\nibt bt 0 {}u\nxtail tail bt vdd vdd {pfet} w={} l={}\n\
+         xm1 x inn tail tail {pfet} w={} l={}\nxm2 o1 inp tail tail {pfet} w={} l={}\n\
+         xm3 x x 0 0 {nfet} w={} l={}\nxm4 o1 x 0 0 {nfet} w={} l={}\n\
+         xm6 out o1 0 0 {nfet} w={} l={}\nxbs bs bs vdd vdd {pfet} w={} l={}\nibs bs 0 {}u\nxm7 out bs vdd vdd {pfet} w={} l={}\n\
+         cc o1 out {}p\n{load}\nrservo out inn 1g noisy=0\ncservo inn 0 1\n\
+         .control\nset num_threads=1\nac dec 20 0.01 100meg\nlet gain = mag(v(out))\nlet phase = cph(v(out)) * 180 / pi\n\
+         meas ac a0 find gain at=0.01\nmeas ac unity when gain=1 fall=1\nmeas ac lag find phase at=unity\nlet margin = 180 + lag\n\
+         echo \"a0 = $&a0\"\necho \"unity = $&unity\"\necho \"margin = $&margin\"\n.endc",
+        tail.0, tail.1, number(amplifier, "tail_current_ua"), tail.0, tail.1,
+        pair.0, pair.1, pair.0, pair.1,
+        mirror.0, mirror.1, mirror.0, mirror.1,
+        second.0, second.1, source.0, source.1, number(amplifier, "second_current_ua"), source.0, source.1,
+        number(amplifier, "cc_pf"),
+    )
+}
+
+fn amplifier_against_prediction(what: &str, sizing: &toml::Table, amplifier: &str, prefix: &str, load: &str) {
+    let table = sizing[amplifier.split('.').next().unwrap()].as_table().unwrap();
+    let table = amplifier.split('.').skip(1).fold(table, |table, key| table[key].as_table().unwrap());
+    let values = simulate(&format!("{prefix}_open_loop"), &two_stage_deck(table, load));
+    within(&format!("{what} DC gain"), values["a0"], predicted(sizing, &format!("{prefix}_dc_gain")), 30.0);
+    within(&format!("{what} unity-gain frequency"), values["unity"] * 1e-6, predicted(sizing, &format!("{prefix}_unity_gain_mhz")), 20.0);
+    let margin = values["margin"];
+    let expected = predicted(sizing, &format!("{prefix}_phase_margin_deg"));
+    println!("{what} phase margin: predicted {expected:.1}, simulated {margin:.1} degrees (limit 10 degrees apart)");
+    assert!((margin - expected).abs() <= 10.0, "{what} phase margin {margin:.1} against {expected:.1} degrees");
+}
+
+#[test]
+fn gain_stage_amplifier() {
+    let gyro = sizing("gyro_10k");
+    amplifier_against_prediction("gain stage amplifier", &gyro, "gain.amplifier", "gain_amplifier", "cload out 0 2p");
+}
+
+#[test]
+fn allpass_amplifier() {
+    // the load of the all-pass: 2 pF and R3 to the virtual ground at 1.65 V
+    let allpass = sizing("allpass_10k");
+    amplifier_against_prediction("all-pass amplifier", &allpass, "amplifier", "amplifier", "cload out 0 2p\nvground ground 0 1.65\nrload out ground 200k");
+}
+
+#[test]
+fn output_buffer() {
+    // the follower open in loop as above, the input near 2.1 V where its pair's VSB is near 1 V
+    let gyro = sizing("gyro_10k");
+    let size = |name: &str| (number(&gyro, &format!("hold.buffer.{name}.w_um")), number(&gyro, &format!("hold.buffer.{name}.l_um")));
+    let (pair, mirror, tail) = (size("pair"), size("load"), size("tail"));
+    let pfet = "sky130_fd_pr__pfet_g5v0d10v5";
+    let nfet = "sky130_fd_pr__nfet_g5v0d10v5";
+    let body = format!(
+        "vdd vdd 0 3.3\nvinp inp 0 dc 2.1 ac 1\n\
+         ibt vdd bt {}u\nxbt bt bt 0 0 {nfet} w={} l={}\nxtail tail bt 0 0 {nfet} w={} l={}\n\
+         xm1 x inp tail 0 {nfet} w={} l={}\nxm2 out inn tail 0 {nfet} w={} l={}\n\
+         xm3 x x vdd vdd {pfet} w={} l={}\nxm4 out x vdd vdd {pfet} w={} l={}\n\
+         cload out 0 1p\nrservo out inn 1g noisy=0\ncservo inn 0 1\n\
+         .control\nset num_threads=1\nac dec 20 0.01 100meg\nlet gain = mag(v(out))\n\
+         meas ac a0 find gain at=0.01\nmeas ac unity when gain=1 fall=1\necho \"a0 = $&a0\"\necho \"unity = $&unity\"\n.endc",
+        number(&gyro, "hold.buffer.tail_current_ua"), tail.0, tail.1, tail.0, tail.1,
+        pair.0, pair.1, pair.0, pair.1,
+        mirror.0, mirror.1, mirror.0, mirror.1,
+    );
+    let values = simulate("buffer_open_loop", &body);
+    within("output buffer DC gain", values["a0"], predicted(&gyro, "buffer_dc_gain"), 30.0);
+    within("output buffer unity-gain frequency", values["unity"] * 1e-6, predicted(&gyro, "buffer_unity_gain_mhz"), 20.0);
 }
 
 #[test]
