@@ -77,6 +77,10 @@ and a case just past each limit where the law has one.
      - C2 + Cp at least 3 I_leak T_hold / 1 mV
    * - recharge and capture current
      - C1 A f and C1 2 pi f A
+   * - amplifiers
+     - unity-gain frequency gm1 / (2 pi Cc) or gm1 / (2 pi CL), DC gain
+       gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7 + g_load), phase margin
+       90 - atan(GBW / p2) - atan(GBW / z)
    * - constant-gm reference
      - R = (VSG1 - VSG2) / I, with the resistor's temperature coefficients of the kit's model
    * - res_xhigh_po
@@ -96,10 +100,47 @@ at 10 uA a side, which is 8 um. The tail mirror, the load, the pseudo-resistor a
 keep the sizes of the hand design, which no law fixes. The sizes are those of the ca that signs off
 today, and ``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to them.
 
+**Amplifiers.** The gain stage and the all-pass use a two-stage Miller amplifier: a PMOS pair at
+gm/ID = 14 and L = 1 um, an NMOS mirror at gm/ID = 8 and L = 2 um, an NMOS common-source second stage
+at the mirror's current density, so that the first stage has no offset of its own, and PMOS current
+sources, with Cc = 1 pF and the output pole at 2.2 times the unity-gain frequency. The output buffer
+is a follower of an NMOS pair and a PMOS mirror. No device is narrower than 4 um. In a first draft
+the widths followed the current alone and came down to 1 um, where the 5 um devices of the tables
+overstated the DC gains by 35 to 44 % against open-loop AC runs. At 4 um and wider the DC gains
+agree within 15 % (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - amplifier
+     - unity-gain frequency
+     - load
+     - DC gain
+     - phase margin
+     - current
+   * - gain stage
+     - 2.16 MHz, twice the 976 kHz of 20 x gain x carrier
+     - 2 pF
+     - 56,740
+     - 56.7 degrees
+     - 6.1 uA
+   * - output buffer
+     - 1.79 MHz
+     - 1 pF
+     - 222, a follower's gain of 0.9955
+     -
+     - 1.3 uA
+   * - all-pass
+     - 5.05 MHz
+     - 2 pF and 200 kOhm
+     - 4,992
+     - 56.6 degrees
+     - 18.0 uA
+
 **Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
-the pair whose gain, with the loop gain of an amplifier like ca's, comes nearest to the full-scale
-gain of the specification: 25 and 5 units, 4.85. The gain stage's amplifier is not designed yet,
-so ca's DC gain stands in for its own.
+the pair whose gain, with the loop gain of the gain stage's amplifier, comes nearest to the gain
+that the full-scale gain leaves after ca: 24 and 5 units, 4.80. With ca's 1.639 mV/fF and the
+buffer this predicts 7.83 mV/fF at full scale, 2.1 % under the nominal 8.0.
 
 **Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
 inside the 1 % of the settling row. C2 + Cp must hold the droop to a third of the 1 mV per period of
@@ -120,11 +161,12 @@ the law gives 1.94 to 13.2 uA. Most of that spread comes from the resistor, whos
 or the supply budget, so the bias cell needs another scheme or a trim, and this stays open with the
 cell.
 
-**Supply current.** The prediction adds ca's 25 uA, the plan's budget for the cells not designed
-yet, and C1 A f.
+**Supply current.** The prediction adds ca's 25 uA, the gain stage's amplifier, the plan's budget
+for the cells not designed yet (pdet with the buffer 30 uA, ctrl 20 uA, bias 35 uA, logic 5 uA) and
+C1 A f, 121 uA in all.
 
 **All-pass.** C1 is five units of 1 pF. R2 is a 1 um wide res_xhigh_po of 1502.5 um for 90 degrees
-at 10 kHz, and R1 = R3 are 200 kOhm.
+at 10 kHz, and R1 = R3 are 200 kOhm. Its amplifier is the two-stage one above at 5 MHz.
 
 Predictions against ngspice
 ---------------------------
@@ -134,7 +176,7 @@ Predictions against ngspice
 at gmin 1e-15 S nothing else sets its DC point yet (design review F1), and with the 55.7 fF of
 wiring across Cf that the schematic lacks. The gain stage and the all-pass run around an ideal
 amplifier, the hold capacitors with transmission gates of 5 V devices. The figures come from
-``cargo test --release --test size_sim -- --nocapture`` at commit c13587d.
+``cargo test --release --test size_sim -- --nocapture`` at commit bb5d06d.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +201,51 @@ amplifier, the hold capacitors with transmission gates of 5 V devices. The figur
      - 27.7 nV/rtHz
      - -11.4 %
      - 15 %
-   * - gain stage gain at 10 kHz
-     - 4.852
-     - 4.854
-     - -0.04 %
+   * - gain stage gain at 10 kHz, amplifier of the predicted DC gain
+     - 4.800
+     - 4.7995
+     - +0.01 %
      - 1 %
+   * - gain stage amplifier, DC gain, open loop
+     - 56,740
+     - 49,609
+     - +14.4 %
+     - 30 %
+   * - gain stage amplifier, unity-gain frequency
+     - 2.157 MHz
+     - 1.951 MHz
+     - +10.6 %
+     - 20 %
+   * - gain stage amplifier, phase margin
+     - 56.7 degrees
+     - 56.4 degrees
+     - 0.3 degrees
+     - 10 degrees
+   * - output buffer, DC gain, open loop at 2.1 V
+     - 221.6
+     - 205.0
+     - +8.1 %
+     - 30 %
+   * - output buffer, unity-gain frequency
+     - 1.789 MHz
+     - 1.788 MHz
+     - +0.1 %
+     - 20 %
+   * - all-pass amplifier, DC gain, open loop
+     - 4,992
+     - 4,416
+     - +13.0 %
+     - 30 %
+   * - all-pass amplifier, unity-gain frequency
+     - 5.048 MHz
+     - 4.430 MHz
+     - +13.9 %
+     - 20 %
+   * - all-pass amplifier, phase margin
+     - 56.6 degrees
+     - 56.7 degrees
+     - 0.1 degrees
+     - 10 degrees
    * - residual after two shares
      - 0.796 %
      - 0.794 %
@@ -180,9 +262,9 @@ amplifier, the hold capacitors with transmission gates of 5 V devices. The figur
      - +7.8 %
      - 10 %
    * - recharge current at full scale
-     - 63.24 nA
-     - 63.24 nA
-     - 0.00 %
+     - 62.56 nA
+     - 62.57 nA
+     - -0.01 %
      - 5 %
    * - all-pass phase at 10 kHz
      - 90.0 degrees
@@ -200,17 +282,16 @@ model gives other widths somewhat different currents per um (4 % more for a 16 u
 Open points
 -----------
 
-These parts of the sizing are not built yet, and their rows stay on ``signoff/pending``
-(``waspik:size:gyro_10k``, ``waspik:size:allpass_10k``).
-
 - **Bias.** The reference's spread of 1.94 to 13.2 uA over the corners (above) is not acceptable
   for ca's tail, and a scheme with less spread is for the bias cell to find.
-- **Amplifiers.** The amplifiers of the gain stage, the output buffer and the all-pass are not
-  sized. The gain stage borrows ca's DC gain.
 - **Tail headroom.** The law gives 0.06 V of Vsd - Vdsat for ca's tail at ss and -40 C and
   -0.24 V at 3.0 V, against the 0.15 V that design review F2 asks for. With its 2 / (gm/ID) form
-  of Vdsat the law reads less headroom than the .op of F2 (0.13 V at 3.3 V), and both show that the
-  tail must change. That repair belongs to the charge amplifier's redesign.
+  of Vdsat the law reads less headroom than the .op of F2 (0.13 V at 3.3 V), half of it, and no
+  test holds the law to an .op yet. Both show that the tail must change, which belongs to the
+  charge amplifier's redesign.
+- **High-pass corners.** The pseudo-resistor's corners are predicted from the tables' current at
+  Vgs = 0 and are not compared with ca_ac, whose corner at gmin 1e-12 S is gmin's own (design review
+  F1). The element is to be redesigned, and its law with it.
 
 **The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
 term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as

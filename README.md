@@ -8,8 +8,8 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, three
 testbenches and its sign-off under `signoff run`. Of the Rust tool, `waspik lut` sweeps both 5 V
 devices at every corner into gm/ID, fT and gds tables (doc/lut.rst), and `waspik size` sizes ca,
-the gain stage's capacitors, the hold capacitors and the all-pass's passives from them, with a
-prediction of each figure (doc/size.rst). The other commands (`tile`, `net`, `check`) and the other
+the gain stage, the bias reference, the hold capacitors with their buffer and the all-pass from
+them, with a prediction of each figure (doc/size.rst). The other commands (`tile`, `net`, `check`) and the other
 cells are not built yet. `signoff/pending` lists every row, cell,
 view and fault that is still open, and CI prints it.
 
