@@ -202,6 +202,7 @@ pub struct AllpassSizing {
     pub r2: Resistor,
     pub r1: Resistor,
     pub r3: Resistor,
+    pub caparray: BTreeMap<String, CapArray>,
     pub predicted: BTreeMap<String, Prediction>,
 }
 
@@ -686,11 +687,16 @@ pub fn size_allpass(spec: &AllpassSpec, tables: &mut Tables) -> Result<AllpassSi
         predict(&mut predicted, name, laws::allpass_phase_deg(frequency, c1, r2), "degrees", "the same at the sheet resistance's corner");
     }
     let resistor = |l_um: f64, ohm: f64| Resistor { w_um: XHIGH_WIDTH_UM, l_um, ohm: rounded(ohm) };
+    let caparray = BTreeMap::from([(
+        "allpass_c1".to_string(),
+        CapArray { unit_side_um: c1_side, capacitors: BTreeMap::from([("c1".to_string(), ALLPASS_C1_UNITS)]) },
+    )]);
     Ok(AllpassSizing {
         amplifier,
         c1_pf: rounded(c1 * 1e12),
         c1_unit_side_um: c1_side,
         c1_units: ALLPASS_C1_UNITS,
+        caparray,
         r2: resistor(r2_length, r2),
         r1: resistor(r13_length, r13),
         r3: resistor(r13_length, r13),
