@@ -53,8 +53,10 @@ the plan was changed for each before work began.
      - serious
      - C1 = C3 = k (C2 + CL + Cp) with k of about 10. fe_step steps at both zero crossings in both
        directions (locked row text changed).
-     - fe_step at every corner, and a size test of the law against one simulation. Not built yet.
-       See also case 3 of the second review.
+     - fe_step at every corner, not built yet. The size test of the law is built: the sized C1
+       and C2 with Cp and a transmission gate of 5 V devices leave 0.794 % after two shares against
+       0.796 % predicted (``tests/size_sim.rs``, figures on the sizing page). See also case 3 of
+       the second review.
    * - R4
      - no start-up
      - At power-up Cf must supply about 1 pC. The pseudo-resistor takes milliseconds at ff and 85 C
@@ -73,7 +75,8 @@ the plan was changed for each before work began.
      - Measurements print finite failing figures for degenerate spans and unsettled steps. Cf has
        at most five units, and 5/4 exceeds 8.8/7.2 (section 2.2).
      - Measure tests with flat, reversed and unsettled waveforms, and the three spec faults in
-       signoff. Not built yet. Cf in ca has five units.
+       signoff. Not built yet. Cf in ca has five units, and ``waspik size`` refuses more than the
+       gain window allows (five for 7.2 to 8.8 mV/fF).
    * - R6
      - droop law sizes the wrong leak
      - Counting an off nfet at Vgs = 0 (171 pA/um at ff and 85 C, one .op) gives C2 of 21 pF and C1
@@ -81,8 +84,10 @@ the plan was changed for each before work began.
      - serious
      - C1 and C3 are emptied to vcm, so every off gate on pout sits at Vgs = -1.65 V. The hold
        capacitors are sized against the leak at the bias seen while held (section 5.2).
-     - fe_levels.droop_mv at ff and 85 C, and a size test of the leak estimate against one .op.
-       Not built yet.
+     - fe_levels.droop_mv at ff and 85 C, not built yet. The size test is built: the leak of the
+       two off output gates from one .op at ff and 85 C, 0.96 pA, predicts 0.1605 mV per period on
+       C2 + Cp, and a transient of the same gates gives 0.159 mV (``tests/size_sim.rs``, figures on
+       the sizing page).
    * - R7
      - CI past 60 minutes on 2 cores
      - Seven levels made the old transient testbench 40 periods. A spec fault reruns its whole row
