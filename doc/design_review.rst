@@ -278,4 +278,5 @@ against ngspice, and one figure of the plan did not hold.
        budget, though it still keeps the 1 pF load out of the share.
      - moderate
      - The law's hand test, and a transient of the sized C1 emptied and refilled every period,
-       63.24 nA against 63.24 nA predicted (``tests/size_sim.rs``).
+       62.57 nA against 62.56 nA predicted (``tests/size_sim.rs`` at commit bb5d06d, figures on
+       the sizing page).

@@ -271,6 +271,6 @@ L = 1 um), so a lookup halfway between two VGS points reads id up to about 4 % h
 **Body bias between grid points.** VSB steps by 0.5 V, and the threshold rises with the square
 root of VSB, so a point between grid values of VSB reads too little current. For an NMOS of 16 um
 by 4 um at VGS = 1.011 V, VDS = 1.75 V and VSB = 0.143 V the table gives 5.26 uA where an .op gives
-6.29 uA, 16 % less (one ngspice .op of the constant-gm reference that the sizing page first
-tried). The sizing therefore keeps VSB at a grid value where it can, by putting a device's well on
+6.29 uA, 16 % less. The figures come from one ngspice .op, at tt and 27 C, of an NMOS version of
+the constant-gm reference of the sizing page, run once while sizing the bias and not kept as a test. The sizing therefore keeps VSB at a grid value where it can, by putting a device's well on
 its source.

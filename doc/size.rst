@@ -296,5 +296,5 @@ Open points
 **The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
 term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as
 0.4 mA. With C1 A f = 6 pF x 1.04 V x 10 kHz the term is 62.4 nA, a thousand times less, and the
-peak current is 0.39 uA. The recharge law and its transient above agree on 63 nA. The supply budget
+peak current is 0.39 uA. The recharge law and its transient above agree on 62.6 nA. The supply budget
 of the plan is therefore not at risk from this term, with or without the output buffer.

@@ -221,13 +221,15 @@ fn predict(table: &mut BTreeMap<String, Prediction>, name: &str, value: f64, uni
         "fF" => 1e15,
         "uA" => 1e6,
         "nA" => 1e9,
+        "pA" => 1e12,
         "mV" | "mS" => 1e3,
         "uV rms" | "uS" => 1e6,
         "kHz" => 1e-3,
         "MHz" => 1e-6,
         "mV/fF" => 1e-12,
         "%" => 100.0,
-        _ => 1.0,
+        "V" | "V/V" | "1/V" | "Hz" | "degrees" => 1.0,
+        _ => panic!("prediction {name}: no scale for the unit {unit:?}"),
     };
     table.insert(name.to_string(), Prediction { value: value * scale, unit: unit.to_string(), law: law.to_string() });
 }
@@ -319,10 +321,7 @@ fn device_noise(folder: &Path, name: &str, device: &str, w_um: f64, l_um: f64, v
     );
     let run = folder.join(name);
     crate::spice::run(&run, &deck)?;
-    let log = std::fs::read_to_string(run.join("ngspice.log"))?;
-    log.lines()
-        .find_map(|line| line.strip_prefix("power = ").and_then(|value| value.trim().parse().ok()))
-        .with_context(|| format!("the noise run of {name} printed no power"))
+    crate::spice::printed(&run)?.get("power").copied().with_context(|| format!("the noise run of {name} printed no power"))
 }
 
 fn amplifier_current(amplifier: &TwoStage) -> f64 {
@@ -427,11 +426,7 @@ fn gate_leak(folder: &Path, held: f64, vcm: f64, vdd: f64) -> Result<f64> {
     deck += ".control\nset num_threads=1\nop\nlet leak = -i(vhold)\necho \"leak = $&leak\"\n.endc\n.end\n";
     let run = folder.join("leak");
     crate::spice::run(&run, &deck)?;
-    let log = std::fs::read_to_string(run.join("ngspice.log"))?;
-    let leak: f64 = log
-        .lines()
-        .find_map(|line| line.strip_prefix("leak = ").and_then(|value| value.trim().parse().ok()))
-        .context("the leak run printed no leak")?;
+    let leak = crate::spice::printed(&run)?.get("leak").copied().context("the leak run printed no leak")?;
     if !(leak > 0.0) {
         bail!("the hold node gains {leak} A through the off gates, where a leak out of it was expected");
     }
@@ -570,7 +565,7 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let c1_units = (k as f64 * (c2 + HOLD_CP) / hold_unit).ceil() as u32;
     let c1 = c1_units as f64 * hold_unit;
     predict(&mut predicted, "share_residual_pct", laws::share_residual(c1, c2 + HOLD_CP, SHARES), "%", "((C2 + Cp) / (C1 + C2 + Cp))^2");
-    predict(&mut predicted, "hold_leak_pa", leak * 1e12, "pA", "the two off output gates at ff and 85 C, hold node at the full-scale peak, the other side on vcm, from one .op");
+    predict(&mut predicted, "hold_leak_pa", leak, "pA", "the two off output gates at ff and 85 C, hold node at the full-scale peak, the other side on vcm, from one .op");
     predict(&mut predicted, "droop_mv", leak * period / (c2 + HOLD_CP), "mV", "I_leak T / (C2 + Cp) over one period");
     let amplitude = amp_amplitude;
     let recharge = laws::recharge_current(c1, amplitude, spec.sensor.carrier);

@@ -1,5 +1,6 @@
 use anyhow::{bail, Context, Result};
 use indicatif::ProgressBar;
+use std::collections::BTreeMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -59,6 +60,23 @@ pub fn run(folder: &Path, deck: &str) -> Result<()> {
         );
     }
     Ok(())
+}
+
+/// The figures that a run in `folder` echoed into its log as "name = number". A line whose value
+/// is not a number, such as an echo of a vector that a failed measure left empty, gives no figure,
+/// so the caller's look-up fails.
+pub fn printed(folder: &Path) -> Result<BTreeMap<String, f64>> {
+    let path = folder.join("ngspice.log");
+    let log = fs::read_to_string(&path).with_context(|| format!("no log {}", path.display()))?;
+    let mut values = BTreeMap::new();
+    for line in log.lines() {
+        if let Some((name, value)) = line.split_once(" = ") {
+            if let Ok(value) = value.trim().parse::<f64>() {
+                values.insert(name.trim().to_string(), value);
+            }
+        }
+    }
+    Ok(values)
 }
 
 /// Columns of a file written by wrdata with wr_singlescale and wr_vecnames set: the scale first,
@@ -169,6 +187,17 @@ mod tests {
             assert!(read_wrdata(&path, &names(), 2).is_err(), "{name} was read");
         }
         assert!(read_wrdata(&folder.join("missing.txt"), &names(), 2).is_err());
+    }
+
+    #[test]
+    fn printed_figures() {
+        let folder = scratch("printed");
+        fs::write(folder.join("ngspice.log"), "Circuit: a = b test\nleak = 4.1E-15\ndensity = \nnoise = nan-ish\n gain = 2\n").unwrap();
+        let values = printed(&folder).unwrap();
+        assert_eq!(values.len(), 2, "{values:?}");
+        assert_eq!(values["leak"], 4.1e-15);
+        assert_eq!(values["gain"], 2.0);
+        assert!(printed(&folder.join("missing")).is_err());
     }
 
     #[test]

@@ -4,7 +4,6 @@
 //! subthreshold slope. Needs ngspice and PDK_ROOT.
 
 use indicatif::ProgressBar;
-use std::collections::BTreeMap;
 use std::path::PathBuf;
 use waspik::lut::{self, Table};
 use waspik::pdk::{self, Device};
@@ -61,18 +60,6 @@ fn reference_deck(device: &Device, library: &std::path::Path, points: &[Bias]) -
     deck.join("\n") + "\n"
 }
 
-fn printed(log: &str) -> BTreeMap<String, f64> {
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        if let Some((name, value)) = line.split_once(" = ") {
-            if let Ok(value) = value.trim().parse::<f64>() {
-                values.insert(name.trim().to_string(), value);
-            }
-        }
-    }
-    values
-}
-
 struct Checks {
     failures: Vec<String>,
 }
@@ -112,7 +99,7 @@ fn tables_against_ngspice() {
 
         let folder = out.join("reference").join(device.name);
         spice::run(&folder, &reference_deck(device, &library, &points)).unwrap();
-        let values = printed(&std::fs::read_to_string(folder.join("ngspice.log")).unwrap());
+        let values = spice::printed(&folder).unwrap();
         let reference = |name: &str| *values.get(name).unwrap_or_else(|| panic!("the reference run printed no {name}"));
 
         for (index, label) in [(0, "on the grid"), (1, "between grid points")] {

@@ -37,15 +37,7 @@ fn simulate_at(name: &str, process: &str, temp: f64, body: &str) -> BTreeMap<Str
     let _ = std::fs::remove_dir_all(&folder);
     let deck = format!("{name}\n.lib {} {process}\n.temp {temp}\n.option gmin=1e-15\n{body}\n.end\n", library.display());
     spice::run(&folder, &deck).unwrap();
-    let log = std::fs::read_to_string(folder.join("ngspice.log")).unwrap();
-    let mut values = BTreeMap::new();
-    for line in log.lines() {
-        if let Some((key, value)) = line.split_once(" = ") {
-            if let Ok(value) = value.trim().parse::<f64>() {
-                values.insert(key.trim().to_string(), value);
-            }
-        }
-    }
+    let values = spice::printed(&folder).unwrap();
     let _ = std::fs::remove_dir_all(&folder);
     values
 }
