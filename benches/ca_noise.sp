@@ -11,6 +11,12 @@ xdut in out vcm ibias rst_n vdd 0 ca
 .control
 set num_threads=1
 op
+* the DC point that the element across Cf sets, against vcm
+let dc = abs(v(out) - v(vcm)) * 1000
+echo "dc_mv = $&dc"
+* source-drain voltage of the tail mirror, for its headroom at low supply
+let tail_vsd = v(vdd) - v(xdut.tail)
+echo "tail_vsd_v = $&tail_vsd"
 noise v(out) vcm dec 50 1e3 1e5
 let vn = onoise_total * 1e6
 echo "vn_uv = $&vn"

@@ -18,6 +18,14 @@ set num_threads=1
 * The step is held at 25 ns because ddt() in the sensor delays its current by about half a step,
 * which would read as 0.17 degrees of lag at a 100 ns step.
 tran 0.025u 500u 0 0.025u
+* the element's tail node against in, before the release and 200 us after it, at a zero crossing
+meas tran element_before find v(xdut.et) at=49u
+meas tran in_before find v(in) at=49u
+meas tran element_after find v(xdut.et) at=250u
+meas tran in_after find v(in) at=250u
+let element_before_mv = (element_before - in_before) * 1000
+let element_after_mv = (element_after - in_after) * 1000
+let element_move_mv = element_after_mv - element_before_mv
 meas tran out_max max v(out) from=400u to=500u
 meas tran out_min min v(out) from=400u to=500u
 meas tran out_mean avg v(out) from=400u to=500u
@@ -36,5 +44,8 @@ echo "amp_mv = $&amp_mv"
 echo "amp_hand_mv = 214.5"
 echo "amp_ratio = $&amp_ratio"
 echo "phase_deg = $&phase"
+echo "element_before_mv = $&element_before_mv"
+echo "element_after_mv = $&element_after_mv"
+echo "element_move_mv = $&element_move_mv"
 .endc
 .end

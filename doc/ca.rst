@@ -11,10 +11,19 @@ Design
 ------
 
 The amplifier is a single-stage OTA of pfet_g5v0d10v5 and nfet_g5v0d10v5 devices. A PMOS input
-pair with an NMOS current-mirror load drives the output directly. Cf is five cap_mim_m3_1 units
-between ``in`` and ``out``, with the top plates on ``in``. A pseudo-resistor of two PMOS in series
-sits across Cf and sets the DC level of the output. A PMOS reset switch across Cf closes while
-rst_n is low. The schematic is netlist/ca.spice and the layout script is layout/ca.tcl.
+pair with PMOS cascodes and an NMOS current-mirror load drives the output directly. Cf is five
+cap_mim_m3_1 units between ``in`` and ``out``, with the top plates on ``in``. A DC element across
+Cf sets the DC level of the output, and a PMOS reset switch across Cf closes while rst_n is low.
+The schematic is netlist/ca.spice and the layout script is layout/ca.tcl.
+
+The DC element is a transconductor. A PMOS pair senses ``out`` against ``in`` with a tail current
+of about 40 nA taken from the bias mirror. Each of its drain currents enters an NMOS diode, and a
+long NMOS stack on that diode's gate passes a few picoamps, a five-thousandth of it. The stack of
+the ``out`` side draws its picoamps from ``in``, and the stack of the ``in`` side feeds a PMOS
+mirror that returns its picoamps into ``in``. The current into ``in`` is therefore the difference of
+two matched halves, which is zero with ``out`` on ``in``, odd in ``out`` minus ``in`` and bounded by
+the divided tail current at any swing. Cascodes with their gates on vcm hold the four picoamp
+devices at equal drain voltages, so that the two halves match.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -30,7 +39,7 @@ rst_n is low. The schematic is netlist/ca.spice and the layout script is layout/
      - ca_out, vcm plus dCs x Vb / Cf
    * - vcm
      - analog in
-     - the reference of 1.65 V, the OTA's other input
+     - the reference of 1.65 V, the OTA's other input, and the gate bias of the element's cascodes
    * - ibias
      - bias
      - 5 uA drawn out of this pin by the bias cell, mirrored four times into the tail
@@ -49,18 +58,36 @@ rst_n is low. The schematic is netlist/ca.spice and the layout script is layout/
      - size
    * - XM1A to XM1D, XM2A to XM2D
      - input pair, four devices a side
-     - W = 8 um, L = 1 um each
+     - W = 24 um, L = 0.5 um each
+   * - XK1A, XK1B, XK2A, XK2B
+     - cascodes of the pair, gates on the mirror diode, in the pair's well
+     - W = 16 um, L = 0.5 um each
    * - XMB, XMT1 to XMT4
      - bias diode and tail mirror, 5 uA to 20 uA
-     - W = 4 um, L = 2 um each
+     - W = 32 um, L = 1 um each
    * - XMN1, XMN2
      - NMOS mirror load
      - W = 4 um, L = 4 um
-   * - XR1, XR2
-     - pseudo-resistor, gates on the middle node
-     - W = 1 um, L = 1 um
+   * - XET
+     - element tail from the bias mirror
+     - W = 1 um, L = 8 um
+   * - XEPA, XEPB
+     - element pair, gates on out and in
+     - W = 0.42 um, L = 20 um
+   * - XEDA1 to XEDA3, XEDB1 to XEDB3
+     - element diodes, three a side
+     - W = 20 um, L = 1 um each
+   * - XEOA1, XEOA2, XEOB1, XEOB2
+     - element dividers, two in series a side
+     - W = 0.42 um, L = 20 um each
+   * - XECA, XECB, XECX, XECO
+     - element cascodes, gates on vcm
+     - W = 1 um, L = 2 um
+   * - XEMX, XEMO
+     - element PMOS mirror
+     - W = 0.42 um, L = 20 um
    * - XS
-     - reset switch
+     - reset switch, in its own well on vcm
      - W = 1 um, L = 0.5 um
    * - XC1 to XC5
      - Cf
@@ -85,52 +112,95 @@ side that gives 0.2 pF from the area alone, the extracted Cf was 1.058 pF and th
 0.924 of the hand figure.
 
 **Current and input pair.** The tail carries 20 uA, 10 uA a side, from a 5 uA reference mirrored
-four times. With the reference the cell draws 24.3 uA, inside the 60 uA budget of the plan. Each
-side of the pair is four devices of 8 um by 1 um. At tt and 27 C one .op of the schematic gives
-each device 2.41 uA and 34.7 uS, so a side has gm1 = 139 uS at gm/ID = 14.4, in moderate inversion.
-The load devices give gm3 = 41.2 uS. The output conductance is 0.90 uS from the pair and 0.08 uS
-from the load, so the DC gain is 139 / 0.98 = 142 (43 dB). The tail device keeps 0.56 V across it
-against a saturation voltage of 0.31 V.
+four times. With the reference and the element the cell draws 24.2 uA, inside the 60 uA budget of
+the plan. Each side of the pair is four devices of 24 um by 0.5 um. At tt and 27 C one .op of the
+schematic gives each device 2.41 uA and 44.0 uS, so a side has gm1 = 176 uS at gm/ID = 18.3, near
+weak inversion. The short, wide devices keep the pair's Vsg low for the tail's headroom (below). A
+device of 0.5 um alone has gm/gds of only 23, so each side has two PMOS cascodes of 16 um by 0.5 um,
+with their gates on the mirror diode x and their bodies in the pair's well. The pair then keeps
+0.29 V of Vsd at tt and 27 C, and the output conductance is 0.22 uS from the cascoded pair and
+0.08 uS from the load. The DC gain is 176 / 0.30 = 590 (55 dB), against 38 without the cascodes.
 
-**Loop gain.** The feedback factor is Cf / (Cf + Cs + Cgs + Cp), about 1 / (1 + 0.53 + 0.045 + 0.01)
-= 0.63 in operation, so the loop gain is about 90 and the closed-loop gain is about 1.1 % below
+**Tail headroom.** The tail's Vsd is vdd - vcm - Vsg(pair). At ss, -40 C and 3.0 V, the lowest
+supply of the crossing runs, a device of 24 um by 0.5 um at 2.5 uA has Vsg = 1.10 V (a diode .op)
+where one of 8 um by 1 um had 1.26 V. The tail units of 32 um by 1 um have a Vdsat of 0.073 V in the
+kit's model at that corner, where units of 4 um by 2 um had 0.267 V. ca_noise prints the tail's Vsd,
+and at ss, -40 C and 3.0 V it is 0.238 V on the extracted layout (``signoff sim`` of ca_noise with
+``--at vdd=3.0``), 0.165 V above Vdsat. At tt, 27 C and 3.3 V it is 0.717 V against 0.089 V.
+
+**Loop gain.** The feedback factor is Cf / (Cf + Cs + Cgs + Cp), about 1 / (1 + 0.53 + 0.053 + 0.01)
+= 0.63 in operation, so the loop gain is about 370 and the closed-loop gain is within 0.3 % of
 Cs / Cf. The unity-gain frequency is gm1 / (2 pi C_load) with 2 pF of load and the series Cf, about
-9 MHz, so the phase at 10 kHz is well under a degree.
+11 MHz, so the phase at 10 kHz is well under a degree.
 
-**Noise.** The noise gain is 1 + (Cs + Cgs + Cp) / Cf = 1 + (0.66 + 0.045 + 0.01) / 1.0 = 1.72 with
+**Noise.** The noise gain is 1 + (Cs + Cgs + Cp) / Cf = 1 + (0.66 + 0.053 + 0.01) / 1.0 = 1.72 with
 the 0.66 pF of the ca_noise row. The input-referred thermal noise of the pair and load is
-2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1) = 2.07e-16 V2/Hz, 14.4 nV/rtHz, which is 24.7 nV/rtHz at the
-output and 7.8 uV rms from 1 to 100 kHz. The kit's flicker model has no short hand form, so the
-flicker part is read from the same .op's noise density at 1 kHz, 250 nV/rtHz at the output, taken
-as 1/f: (250 nV)^2 x 1 kHz x ln(100) gives 17 uV rms. The estimate is sqrt(7.8^2 + 17^2) = 19 uV rms,
-against 300 uV rms allowed, and signoff measures 19.2 to 22.2 uV rms after extraction in the run
-named under Results.
+2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1) = 1.55e-16 V2/Hz, 12.4 nV/rtHz, which is 21.4 nV/rtHz at the
+output and 6.7 uV rms from 1 to 100 kHz. The flicker part of the kit's model has no short hand form
+and dominates. signoff measures 17.5 to 19.9 uV rms after extraction (Results), against 300 uV rms
+allowed.
 
-**Pseudo-resistor.** Each device of the pseudo-resistor has its gate on the middle node, so near
-zero volts it conducts its Vgs = 0 current I0 over UT. One .op of a 1 um by 1 um device at ff and
-85 C, with gmin set to 1e-22 S so that the simulator's own conductance stays out of it, gives
-I0 = 65 fA. Two devices in series give I0 / (2 UT) = 65 fA / 62 mV = 1.05 pS and a corner of
-1.05 pS / (2 pi x 1 pF) = 0.17 Hz, far below the 500 Hz of the plan and the 25 Hz of the row
-ca_highpass. At colder and slower corners the corner is lower still.
+**DC element.** The element's tail XET, 1 um by 8 um, sits at the Vsg of the 32 um by 1 um bias
+diode and carries 39.6 nA at tt and 27 C (52 nA at -40 C, 32 nA at 85 C, schematic .op). Each
+element pair device, 0.42 um by 20 um, then carries 19.8 nA at gm/ID = 7.8, so gm_side = 157 nS.
+Its diode of three 20 um by 1 um devices drives a stack of two 0.42 um by 20 um devices, which
+passes 4.0 pA, a current ratio of 1.98e-4. The stack's subthreshold slope is shallower than the
+diode's, so its small-signal ratio is larger, 2.64e-4 in an AC run of the element alone. The
+element's conductance is gm_side times that ratio, 41 pS, and the AC run of the element gives
+41.3 pS. With Cf of 0.943 pF from the units and 67 fF of extracted wiring between in and out, the
+corner is 41 pS / (2 pi x 1.01 pF) = 6.5 Hz, and ca_ac measures 6.35 Hz at tt and 27 C after
+extraction. The corner falls with temperature, from 9.5 Hz at -40 C to 2.6 Hz at ff and 85 C,
+because the divider's ratio does, and the process corners move it little. Every point stays inside
+the 1 to 25 Hz of the row ca_highpass.
+
+The element carries its designed current at every corner, so its conductance no longer depends on
+the simulator. With the default gmin of 1e-12 S, 1 pS across each junction of the picoamp nodes
+distorts the divider, and at ff and 85 C the .op puts ca_out 0.99 V below vcm (well-junction runs
+below). Every simulation of gyro_fe therefore runs at gmin 1e-15 S, set once in the [spice] options
+of signoff/gyro_fe.toml.
+
+A sine across the element moves no net charge, because its current is the difference of two
+identical halves. A transient of the element alone, with in held at vcm and a sine on out, finds
+the offset of out at which the mean current is zero. Against a sine of 1 mV it moves by the
+figures of the table under Special cases, at ca's full-scale 214.5 mV and at the gain stage's
+1.04 V. The bound of each half is the divided tail current, so the element cannot conduct
+exponentially in either direction as a diode-connected pseudo-resistor does.
+
+**Leakage.** The element must beat the junctions on its picoamp nodes. The largest are the n+
+drains of the NMOS cascodes, one on ``in`` at 1.65 V and one on the mirror node ex at about 2.6 V.
+One .op of such a drain with its extracted area (0.29 um2) gives 160 fA at 85 C and less than the
+simulator's own 1.65 fA of gmin at 27 and -40 C. A p+ drain in the vdd well gives 9 fA at 85 C. At
+ff and 85 C the element's conductance is 16.8 pS, so 160 fA left unbalanced would move ca_out by
+10 mV. ca_dc reads 10.4 mV there and 0.5 to 0.6 mV at -40 C, which fits leakage that grows with
+temperature, far inside the row's 100 mV. The reset switch's junctions on ``in`` sit in a well on
+vcm, at zero bias. The element pair's well is tied to the element's tail, so its junction to the
+substrate draws from a node of 30 to 50 nA and not from ``in``.
 
 Layout
 ------
 
 The layout is drawn by layout/ca.tcl with the drawing procedures of layout/rows.tcl. The PDK's
 device generators draw each transistor and each Cf unit, and the script places them in rows and
-wires them on met1 strips and met2 buses. The rows are, from the bottom, the NMOS load, the input
-pair, the tail mirror, and the pseudo-resistor with the reset switch, with the five Cf units above
-them. A channel of met1 tracks on the left joins the rows.
+wires them on met1 strips and met2 buses. A channel of eleven met1 tracks on the left joins the
+rows. From the bottom, the rows are the NMOS load, the input pair with its cascodes, the tail
+mirror with the element's tail, the element pair, the element diodes, the element dividers with
+their NMOS cascodes, the element mirror with its PMOS cascodes, and the reset switch. The five Cf
+units are above them.
 
 The input pair stands in one row in the order A B B A A B B A, so both devices have their centroid
-at the row's centre, with a dummy at each end whose terminals are all on tail. The pair has its own
-n-well tied to tail by an n-tap ring, and a p+ substrate ring at vss surrounds that well. The tail
-mirror is in a well on vdd with the same two rings, in the order T T B T T. The pseudo-resistor and
-the reset switch share a well tied to the pseudo-resistor's middle node, so that the junctions on
-``in`` sit at zero bias. The cell measures 5218 um2.
+at the row's centre, with a dummy at each end whose terminals are all on tail. The cascodes follow
+in the order K J J K with a dummy after them. The pair and the cascodes share an n-well tied to tail
+by an n-tap ring, and a p+ substrate ring at vss surrounds that well. The tail mirror is in a well on
+vdd with the same two rings, in the order T T B T T and then the element's tail. The element pair
+has its own well tied to the element's tail et, the element mirror a well on vdd, and the reset
+switch a well of its own on vcm. Every NMOS row has a p+ substrate ring. The cell's bounding box
+measures 21082 um2, four times that of the earlier draft, mostly for the 20 um long devices of the
+element and the 32 um wide tail units.
 
-Every port is labelled on metal in the top cell. The generated device cells are renamed to fixed
-names, because the generator gives them random suffixes.
+Every port is labelled on metal in the top cell, and so is the element's tail et, which ca_sense
+probes. The generated device cells are renamed to fixed names, because the generator gives them
+random suffixes. A gate pad is at most 2 um wide, because a wider pad is large metal, which must
+keep 0.28 um from the source and drain metal of a narrow device.
 
 Results
 -------

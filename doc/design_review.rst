@@ -6,12 +6,12 @@ each finding, and the testbench or run that covers it. Section numbers on this p
 the plan unless another document is named.
 
 Only the charge amplifier ``ca`` is built today. It has a hand-written netlist, a Magic layout that
-is clean in DRC and LVS, and three testbenches (ca_noise, ca_sense and ca_ac) that run on its
-RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. Of the Rust tool, only ``waspik
-lut`` is built, with its planted fault lut_axis. The gain stage, bias, ctrl, pdet, the capacitor
-arrays, gyro_fe, allpass, the rest of the Rust tool with ``waspik measure`` and the other planted
-faults of the plan are not built yet. Where a row below names one of them, its test is named and marked as
-not built yet.
+is clean in DRC and LVS, and four testbenches (ca_noise, ca_sense, ca_ac and ca_step) that run on
+its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. Of the Rust tool, ``waspik
+lut`` and ``waspik size`` are built, with the planted fault lut_axis. The gain stage, bias, ctrl,
+pdet, the capacitor arrays, gyro_fe, allpass, the rest of the Rust tool with ``waspik measure`` and
+the other planted faults of the plan are not built yet. Where a row below names one of them, its
+test is named and marked as not built yet.
 
 First review
 ------------
@@ -126,7 +126,7 @@ the plan was changed for each before work began.
        ``signoff run --only`` and keep one whole run for landing (section 9).
      - The size of each issue. Nothing to build.
 
-The first review also raised one concern without a failing case. The gain stage's pseudo-resistor
+The first review also raised one concern without a failing case. The gain stage's DC element
 sees the full 1.04 V swing of amp, so the plan asks for a simulation that shows its rectification
 harmless, or for a periodic reset in that stage (section 2.2). The gain stage is not built yet, and
 the concern stays open under ``waspik:cell:gain``.
@@ -145,7 +145,7 @@ these cases stand under the existing rows named below rather than rows of their 
 
 When rst_n rises at any point of the carrier other than a zero crossing, the sensor charge of that
 moment is left on Cf. The amp node then carries a lasting offset of up to the full signal, and only
-the pseudo-resistors remove it, in milliseconds at ff and 85 C and in days at ss and -40 C. fe_start
+the DC elements across Cf and Cfb remove it, with their corners of a few hertz. fe_start
 releases rst_n at a zero crossing and compares pout with its own final value, so the startup row
 would pass even with the offset present.
 
@@ -157,17 +157,14 @@ under ``gyro_fe:spec:startup`` and ``waspik:cell:ctrl``.
 2. High-pass tail after a step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A step at a zero crossing also excites the high-pass corners that the pseudo-resistors set. With a
+A step at a zero crossing also excites the high-pass corners that the DC elements set. With a
 300 Hz corner in ca the baseline needs about six periods to come within 1 %. fe_step measures each
 level against the end of its own five-period window, so it hides this tail.
 
 For ca the corner is measured by the project's own row ca_highpass, from the AC testbench ca_ac at
-every corner. Its limit is 25 Hz, half of a 50 Hz budget for both stages and well below the 500 Hz
-of section 2.2.
-
-On the RC-extracted layout the corner is 0.33 Hz at ff and 85 C and 0.157 Hz at ss and -40 C,
-in ``make test`` on a clean clone of commit 9d7d1d5. Both figures are mostly the simulator's gmin
-across the junctions on the input and output, so the true corners are lower still.
+every corner. Its limits are 1 Hz and 25 Hz, and 25 Hz is half of the plan's 50 Hz for ca and the
+gain stage together (section 2.2). The row ca_baseline_step holds the tail that a step leaves in
+ca's baseline. The figures of both rows are on the charge amplifier page.
 
 The gain stage and fe_step are not built yet. The rules are that the corners of both stages together
 stay at or below 50 Hz at ff and 85 C, and that fe_step takes the final value of each level from a
@@ -188,22 +185,14 @@ open under ``gyro_fe:spec:settling``.
 4. Baseline long after reset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No testbench reaches the baseline that the pseudo-resistors set long after reset, where small
+No testbench reaches the baseline that the DC elements set long after reset, where small
 leakage decides the operating point. 1 fA into 1 pF moves a node by 1 mV/s.
 
-For ca the case was held in part. In a first draft of ca the reset switch had its well on vdd. In
-the .op at tt and 27 C its junction leakage, of which the simulator's gmin across each junction is
-part, outweighed the pseudo-resistor and put ca_out at 0.14 V instead of 1.65 V. The
-pseudo-resistor and the reset switch now share one well tied to the pseudo-resistor's middle node,
-so every junction on the input node sits at zero bias, and the .op puts ca_out within 10 mV of the
-input at every corner.
-
-What remains for ca is still open. The pseudo-resistor's conductance is below the simulator's gmin
-at most corners, so the .op does not settle the long-term baseline. Two signoff runs of the same
-extracted layout, whose generated cells had different names, read 3.6 to 7.9 mV and -9.2 to
--4.4 mV across Cf, and with gmin lowered to 1e-15 S the .op at ff and 27 C put the input at 0.84 V
-and ca_out at 2.69 V. No row holds the baseline for that reason. The charge amplifier page gives
-the details.
+For ca the case is held. An earlier pseudo-resistor let the simulator's gmin set the baseline, which
+the review of the charge amplifier below records as F1. The element that replaced it carries a
+designed current of picoamps at every corner, the rows ca_dc and ca_highpass hold its DC point and
+corner after extraction at gmin 1e-15 S, and a 200 s transient from reset shows the baseline still.
+The charge amplifier page gives the figures.
 
 The gain stage is not built yet. Its rule is to find the baseline where the net charge per period is
 zero, leakage included, at each corner and at 10 and 130 fF, and to start the level and gain
@@ -239,7 +228,7 @@ Cases and their rows
      - ``gyro_fe:spec:startup``, ``waspik:cell:ctrl``
    * - 2
      - high-pass tail hidden by the step window
-     - ca measured by ca_highpass, gain stage and fe_step not built yet
+     - ca measured by ca_highpass and ca_baseline_step, gain stage and fe_step not built yet
      - ``gyro_fe:spec:settling``, ``waspik:cell:gain``
    * - 3
      - downward step at a rising crossing never run
@@ -247,9 +236,8 @@ Cases and their rows
      - ``gyro_fe:spec:settling``
    * - 4
      - baseline long after reset never reached
-     - The switch well of ca is fixed and its long-term baseline is still open. The gain stage is
-       not built yet.
-     - ``waspik:cell:gain``, and ca's part on the charge amplifier page
+     - held for ca by ca_dc, ca_highpass and a 200 s transient, gain stage not built yet
+     - ``waspik:cell:gain``
    * - 5
      - share charge on the clock threshold
      - not built yet
@@ -280,3 +268,54 @@ against ngspice, and one figure of the plan did not hold.
      - The law's hand test, and a transient of the sized C1 emptied and refilled every period,
        62.57 nA against 62.56 nA predicted (``tests/size_sim.rs`` at commit bb5d06d, figures on
        the sizing page).
+
+Review of the charge amplifier
+------------------------------
+
+A review of ca at commit eb42de6 ran signoff's own decks on the extracted cell with gmin lowered
+to 1e-15 S and found that the circuit did not set its DC point. ca was repaired, and each finding
+is now held by a row or a printed figure. The charge amplifier page gives the design and the
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - the DC point of ca rests on gmin
+     - With ``option gmin=1e-15`` the .op railed at 27 and -40 C at every process corner (in at 3.25
+       to 3.50 V, ca_out at 0 V) and ca_ac read 7 kHz. At the default gmin the corner was 0.157 Hz
+       at every cold corner, gmin's own figure. A 200 s transient from reset wandered by 0.2 to
+       0.7 V in a direction set by the time step, and a ps2dn diode of 100 um2 on the
+       pseudo-resistor's well put ca_out 0.23 to 0.43 V above vcm.
+     - serious
+     - The pseudo-resistor is replaced by a transconductor whose two matched halves return equal
+       and opposite currents of picoamps, divided from a designed tail current, so the element is
+       odd and bounded at any swing. Every simulation of gyro_fe runs at gmin 1e-15 S.
+     - Rows ca_dc (0.5 to 10.4 mV against 100 mV), ca_highpass (2.6 to 9.6 Hz against 1 to 25 Hz)
+       and ca_baseline_step (0.09 to 0.22 mV against 1 mV) after extraction at every corner, and
+       the 200 s transient and well-junction runs on the charge amplifier page. The gain stage is
+       to be held by rows of the same form, not built yet.
+   * - F2
+     - tail headroom at low supply
+     - At ss, -40 C and 3.0 V the tail unit kept 0.121 V of Vsd against a Vdsat of 0.267 V, the
+       tail fell from 18.9 to 12.4 uA and vdd to ca_out at 1 kHz fell from 70 to 40 dB.
+     - moderate
+     - The pair is 24 um by 0.5 um a device, which lowers its Vsg, with PMOS cascodes that restore
+       the gain that the short length loses. The tail units are 32 um by 1 um at the same ratio.
+     - The tail's Vsd printed by ca_noise, 0.238 V at ss, -40 C and 3.0 V after extraction against
+       a Vdsat of 0.073 V, 0.165 V of margin.
+   * - F3
+     - reset kick on the floating well
+     - rst_n rising coupled into the pseudo-resistor's well: 1.647 V before release, 1.858 V after,
+       still 1.847 V at 300 us, and the element's conductance fell by about 3000 times.
+     - moderate
+     - The reset switch sits in its own well on vcm. The new element has no floating well.
+     - ca_sense prints the element's tail node against in before the release and 200 us after it.
+

@@ -25,7 +25,8 @@ Normal operation
    * - ``build/size/NAME.rst``
      - the predictions as a table, each with its law
    * - ``build/size/gyro_10k.tcl``
-     - the sizes of ca in um, which ``layout/ca.tcl`` sources
+     - the sizes of ca in um, which ``layout/ca.tcl`` sources, with the count of Cf units and of
+       the element's diodes a side
 
 ``make`` writes the sizing into ``build/sizing`` and signoff's rebuilt check holds it equal to the
 committed ``sizing/``, so a change of the tool, the tables or the specification shows up as a
@@ -33,10 +34,11 @@ difference until the new sizing is committed. Predictions are rounded to four si
 
 Options ``--lut`` (default ``build/lut``), ``--sizing`` (default ``sizing``) and ``--out`` (default
 ``build/size``) move the inputs and outputs. The front end needs the tables of tt and 27 C, ss and
--40 C and ff and 85 C, and ngspice for two noise runs. A specification is read with every field
-checked, and an error names the file, the key and the value: a missing key, a value of the wrong
-type, an unknown key, a negative or zero quantity, an unknown device or passive, and a kit other
-than sky130A each stop the command.
+-40 C and ff and 85 C, and ngspice for two noise runs, the leak run of the output gates and three
+.op runs of ca's DC element. Each run has its own folder under ``build/size/run``, one thread and
+gmin 1e-15 S. A specification is read with every field checked, and an error names the file, the key
+and the value: a missing key, a value of the wrong type, an unknown key, a negative or zero
+quantity, an unknown device or passive, and a kit other than sky130A each stop the command.
 
 Laws
 ----
@@ -59,9 +61,15 @@ and a case just past each limit where the law has one.
      - noise gain x sqrt(2 (n In1^2 + In3^2)) / gm1, with In1 and In3 the drain noise of a finger
        and of a load device over the band
    * - tail headroom
-     - vdd - vcm - Vsg(pair) - Vdsat(tail), with Vdsat = 2 / (gm/ID) and at least 4 UT
-   * - pseudo-resistor corner
-     - I0 / (2 UT) / (2 pi Cf), I0 the device's current at Vgs = 0
+     - vdd - vcm - Vsg(pair) - Vdsat(tail), with Vdsat = 2 / (gm/ID) and at least 4 UT, the
+       tail's gm/ID read at the Vsd that the pair leaves it
+   * - pair finger
+     - the narrowest whole-um finger whose Vsg at ss and -40 C leaves the tail 0.15 V of headroom
+       at the lowest crossing supply
+   * - DC element
+     - conductance G = gm_side x I_out / I_side and corner G / (2 pi Cf), with gm_side the gm of
+       one element pair device at half the element's tail current and I_out / I_side the
+       divider's current ratio
    * - units of Cf
      - the most units n for which n / (n - 1) exceeds the width of the gain window, five for
        7.2 to 8.8 mV/fF
@@ -93,12 +101,100 @@ Sizing of the front end
 -----------------------
 
 **Charge amplifier.** Cf is 1 pF in five units, the most that the gain window allows. Its full-scale
-swing is 213 mV, under the 0.3 V of the plan. The unit side of 9.56 um leaves room for the 55.7 fF
-of edge and wiring capacitance that extraction adds (the figure of the charge amplifier page). The
-pair has four fingers a side of L = 1 um, each the narrowest whole-um width that reaches gm/ID = 14
-at 10 uA a side, which is 8 um. The tail mirror, the load, the pseudo-resistor and the reset switch
-keep the sizes of the hand design, which no law fixes. The sizes are those of the ca that signs off
-today, and ``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to them.
+swing is 215 mV by dCs Vb / Cf and 207 mV with the loop gain, under the 0.3 V of the plan. The unit side of 9.56 um leaves room for the 55.7 fF
+of edge and wiring capacitance that extraction adds (the figure of the charge amplifier page).
+
+The input pair has four fingers a side at L = 0.5 um, the tables' shortest length. Its finger is
+the narrowest whole-um width whose Vsg at ss and -40 C, at 2.5 uA a finger, leaves the tail mirror
+0.15 V of Vsd - Vdsat at 3.0 V, the lowest crossing supply of the specification. The law reads Vsg
+with the drain at the gate's level, because the fingers on ``in`` have their drains on ``out``,
+which rests near ``in``. It gives
+16 um, where Vsg is 1.095 V, and 15 um would leave 0.147 V. The tail mirror and the bias diode are
+32 um by 1 um, a fixed choice. At 5 uA a unit this wide runs at a gm/ID of about 19 at ss and
+-40 C, so its Vdsat is about 0.10 V, where the 4 um by 2 um units of the earlier design needed
+0.34 V. The load and the reset switch keep the sizes of the hand design. At tt and 27 C the pair
+has gm1 = 172 uS a side at gm/ID = 17.2, and the DC gain by the law is 41.5.
+
+.. list-table:: Tail headroom at ss and -40 C
+   :header-rows: 1
+
+   * - supply
+     - law
+     - .op of the schematic
+   * - 3.3 V
+     - 0.452 V
+     -
+   * - 3.0 V
+     - 0.150 V
+     - 0.154 V with 2 / (gm/ID), 0.180 V with the model's Vdsat
+
+The sizing stops when either law figure is below 0.15 V. At 3.0 V the law meets the limit with
+0.04 mV to spare, so a change of the tables, the supply or vcm that raises the pair's Vsg moves the
+finger to 17 um. The .op is one run of ``netlist/ca.spice`` at ss and -40 C with vdd = 3.0 V, in
+the circuit of the ca_noise testbench at gmin 1e-15 S, outside the tests. It puts 0.253 V across
+the tail. The tail carries only 17.2 uA there, since the mirror loses current at that low Vsd, so
+the pair needs 1.105 V. A diode-connected finger of 16 um by 0.5 um at 2.5 uA needs 1.112 V in an
+.op at the same corner, 17 mV more than the tables, and one of 8 um by 1 um needs 1.256 V.
+
+**DC element.** The element across Cf keeps the sizes of the hand design, which no law fixes. Its
+corner is predicted from them.
+
+.. list-table:: DC element
+   :header-rows: 1
+
+   * - devices
+     - sizing entry
+     - size
+     - count
+   * - XET
+     - element_tail
+     - 1 um by 8 um
+     - 1
+   * - XEPA, XEPB
+     - element_pair
+     - 0.42 um by 20 um
+     - 2
+   * - XEDA1 to XEDB3
+     - element_diode
+     - 20 um by 1 um
+     - 6, three a side
+   * - XEOA1 to XEOB2
+     - element_divider
+     - 0.42 um by 20 um
+     - 4, two in series a side
+   * - XECA, XECB, XECX, XECO
+     - element_cascode
+     - 1 um by 2 um
+     - 4, NMOS and PMOS
+   * - XEMX, XEMO
+     - element_mirror
+     - 0.42 um by 20 um
+     - 2
+
+The tables end at L = 8 um, so one .op at each of ss and -40 C, tt and 27 C and ff and 85 C stands
+in for them. Each run holds the bias diode and the element's tail on the 5 uA reference, the pair
+with both gates on vcm, the diodes of both sides, and the a side's divider and cascode with the
+cascode's drain on vcm. It gives gm_side, I_side and I_out. At tt and 27 C the tail carries
+39.6 nA, the divider 3.94 pA, and the element's conductance is 31.0 pS.
+
+.. list-table:: Predicted high-pass corners
+   :header-rows: 1
+
+   * - corner
+     - ca, Cf = 0.9985 pF
+     - gain stage, Cfb = 0.943 pF
+   * - ss, -40 C
+     - 10.16 Hz
+     - 10.76 Hz
+   * - tt, 27 C
+     - 4.94 Hz
+     - 5.23 Hz
+   * - ff, 85 C
+     - 1.68 Hz
+     - 1.78 Hz
+
+``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to these sizes group by group, by instance
+prefix, and a device that belongs to no group of the sizing fails the test as well.
 
 **Amplifiers.** The gain stage and the all-pass use a two-stage Miller amplifier: a PMOS pair at
 gm/ID = 14 and L = 1 um, an NMOS mirror at gm/ID = 8 and L = 2 um, an NMOS common-source second stage
@@ -119,11 +215,11 @@ agree within 15 % (below).
      - phase margin
      - current
    * - gain stage
-     - 2.16 MHz, twice the 976 kHz of 20 x gain x carrier
+     - 2.21 MHz, twice the 1006 kHz of 20 x gain x carrier
      - 2 pF
-     - 56,740
+     - 55,880
      - 56.7 degrees
-     - 6.1 uA
+     - 6.3 uA
    * - output buffer
      - 1.79 MHz
      - 1 pF
@@ -139,8 +235,9 @@ agree within 15 % (below).
 
 **Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
 the pair whose gain, with the loop gain of the gain stage's amplifier, comes nearest to the gain
-that the full-scale gain leaves after ca: 24 and 5 units, 4.80. With ca's 1.639 mV/fF and the
-buffer this predicts 7.83 mV/fF at full scale, 2.1 % under the nominal 8.0.
+that the full-scale gain leaves after ca: 25 and 5 units, 5.00. With ca's 1.591 mV/fF and the
+buffer this predicts 7.92 mV/fF at full scale, 1.0 % under the nominal 8.0. The gain stage's
+corners in the table above assume the same element across Cfb.
 
 **Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
 inside the 1 % of the settling row. C2 + Cp must hold the droop to a third of the 1 mV per period of
@@ -161,9 +258,9 @@ the law gives 1.94 to 13.2 uA. Most of that spread comes from the resistor, whos
 or the supply budget, so the bias cell needs another scheme or a trim, and this stays open with the
 cell.
 
-**Supply current.** The prediction adds ca's 25 uA, the gain stage's amplifier, the plan's budget
-for the cells not designed yet (pdet with the buffer 30 uA, ctrl 20 uA, bias 35 uA, logic 5 uA) and
-C1 A f, 121 uA in all.
+**Supply current.** The prediction adds ca's 25 uA and the element's 40 nA, the gain stage's
+amplifier, the plan's budget for the cells not designed yet (pdet with the buffer 30 uA, ctrl 20 uA,
+bias 35 uA, logic 5 uA) and C1 A f, 121.4 uA in all.
 
 **All-pass.** C1 is five units of 1 pF. R2 is a 1 um wide res_xhigh_po of 1502.5 um for 90 degrees
 at 10 kHz, and R1 = R3 are 200 kOhm. Its amplifier is the two-stage one above at 5 MHz.
@@ -172,11 +269,13 @@ Predictions against ngspice
 ---------------------------
 
 ``tests/size_sim.rs`` holds each prediction against one ngspice run of the sized parts at tt and
-27 C. The charge amplifier runs on ``netlist/ca.spice`` with a noiseless 10 GOhm across Cf, because
-at gmin 1e-15 S nothing else sets its DC point yet (design review F1), and with the 55.7 fF of
-wiring across Cf that the schematic lacks. The gain stage and the all-pass run around an ideal
-amplifier, the hold capacitors with transmission gates of 5 V devices. The figures come from
-``cargo test --release --test size_sim -- --nocapture`` at commit bb5d06d.
+27 C. The charge amplifier runs on ``netlist/ca.spice`` at gmin 1e-15 S, where its DC element sets
+the DC point, with the 55.7 fF of wiring across Cf that the schematic lacks. Its corner is measured
+as in the ca_ac testbench, the rotor driving ``in`` through 0.53 pF with 2 pF on ``out``, at the
+frequency where the gain is 3 dB below its value at 10 kHz. The gain stage and the all-pass run
+around an ideal amplifier, the hold capacitors with transmission gates of 5 V devices. The figures
+come from ``cargo test --release --test size_sim -- --nocapture`` on commit 4da18dd with the
+changes that this page describes.
 
 .. list-table::
    :header-rows: 1
@@ -187,39 +286,44 @@ amplifier, the hold capacitors with transmission gates of 5 V devices. The figur
      - apart
      - limit
    * - ca amplitude at 130 fF, AC
-     - 213.1 mV
-     - 210.8 mV
-     - +1.1 %
+     - 206.8 mV
+     - 201.5 mV
+     - +2.6 %
      - 3 %
+   * - ca high-pass corner, AC
+     - 4.94 Hz
+     - 6.29 Hz
+     - -21.6 %
+     - 30 %
    * - ca output noise, 1 to 100 kHz, 0.66 pF
-     - 20.28 uV rms
-     - 20.56 uV rms
-     - -1.3 %
+     - 16.54 uV rms
+     - 17.75 uV rms
+     - -6.8 %
      - 10 %
    * - ca thermal output density at 1 MHz
-     - 24.6 nV/rtHz
-     - 27.7 nV/rtHz
-     - -11.4 %
+     - 21.9 nV/rtHz
+     - 21.7 nV/rtHz
+     - +1.1 %
      - 15 %
    * - gain stage gain at 10 kHz, amplifier of the predicted DC gain
-     - 4.800
-     - 4.7995
-     - +0.01 %
+     - 4.999
+     - 4.9995
+     - -0.01 %
      - 1 %
    * - gain stage amplifier, DC gain, open loop
-     - 56,740
-     - 49,609
-     - +14.4 %
+     - 55,880
+     - 48,880
+     - +14.3 %
      - 30 %
    * - gain stage amplifier, unity-gain frequency
-     - 2.157 MHz
-     - 1.951 MHz
-     - +10.6 %
+     - 2.208 MHz
+     - 1.993 MHz
+     - +10.8 %
      - 20 %
    * - gain stage amplifier, phase margin
      - 56.7 degrees
-     - 56.4 degrees
-     - 0.3 degrees
+     - 56.5 degrees
+     - 0.2 degrees
      - 10 degrees
    * - output buffer, DC gain, open loop at 2.1 V
      - 221.6
@@ -262,9 +366,9 @@ amplifier, the hold capacitors with transmission gates of 5 V devices. The figur
      - +7.8 %
      - 10 %
    * - recharge current at full scale
-     - 62.56 nA
-     - 62.57 nA
-     - -0.01 %
+     - 63.24 nA
+     - 63.24 nA
+     - -0.002 %
      - 5 %
    * - all-pass phase at 10 kHz
      - 90.0 degrees
@@ -272,29 +376,45 @@ amplifier, the hold capacitors with transmission gates of 5 V devices. The figur
      - -0.8 degrees
      - 1 degree
 
-The thermal density at 1 MHz still carries the pair's flicker noise, about a tenth of the power
-there, which explains about half of the 11 % by which the law reads low. The all-pass lags 0.8
-degrees more than the law, which leaves out the capacitance from R2's long body to the substrate.
-The bias current reads 7.8 % high in the law. The tables are of 5 um wide devices, while the kit's
-model gives other widths somewhat different currents per um (4 % more for a 16 um NMOS than for a
-5 um one at one bias here), and the NMOS mirror's drains sit at different voltages.
+The element's law reads the corner low at tt and 27 C. It takes the divider's small-signal ratio
+equal to its current ratio, but the wide diodes run at a lower gm/ID than the long divider, so a
+change of the side current moves the divider's current by a larger fraction. An AC run of the
+element alone at tt and 27 C, with ``out`` driven and ``in`` held at vcm, gives 41.3 pS, 1.34 times
+the law's figure from the same run's .op, whose diodes sit at gm/ID = 17.6. The limit of 30 % still
+fails a prediction half or twice the simulated corner. The same corner deck at the two other
+corners, run outside the tests, gives 9.30 Hz at ss and -40 C, where the law's 10.16 Hz reads 9 %
+high, and 2.60 Hz at ff and 85 C, where the law's 1.68 Hz reads 35 % low. The law's error thus
+grows with temperature, and at ff and 85 C it is past the 30 % that the test holds at tt and 27 C.
+
+The law reads the amplitude 2.6 % high, against 1.1 % with the pair of 8 um by 1 um. An .op of the
+ca_ac circuit at tt and 27 C gives each finger 3.4 fF of gate-drain overlap, 14 fF across Cf for
+the four fingers on ``in``, which the law leaves out. The same .op gives a DC gain of 38.4
+(gm1 = 170 uS over 4.36 uS of the pair and 0.08 uS of the load), 8 % under the law's 41.5. The law
+reads the pair's gds at 1.85 V, while the finger on ``out`` sits at about 0.94 V. The law
+for the noise leaves out the DC element, which the runs now include, and the part that the element
+adds was not broken down. The all-pass lags 0.8 degrees more than the law, which leaves out the
+capacitance from R2's long body to the substrate. The bias current reads 7.8 % high in the law. The
+tables are of 5 um wide devices, while the kit's model gives other widths somewhat different
+currents per um (4 % more for a 16 um NMOS than for a 5 um one at one bias here), and the NMOS
+mirror's drains sit at different voltages.
 
 Open points
 -----------
 
 - **Bias.** The reference's spread of 1.94 to 13.2 uA over the corners (above) is not acceptable
   for ca's tail, and a scheme with less spread is for the bias cell to find.
-- **Tail headroom.** The law gives 0.06 V of Vsd - Vdsat for ca's tail at ss and -40 C and
-  -0.24 V at 3.0 V, against the 0.15 V that design review F2 asks for. With its 2 / (gm/ID) form
-  of Vdsat the law reads less headroom than the .op of F2 (0.13 V at 3.3 V), half of it, and no
-  test holds the law to an .op yet. Both show that the tail must change, which belongs to the
-  charge amplifier's redesign.
-- **High-pass corners.** The pseudo-resistor's corners are predicted from the tables' current at
-  Vgs = 0 and are not compared with ca_ac, whose corner at gmin 1e-12 S is gmin's own (design review
-  F1). The element is to be redesigned, and its law with it.
+- **Tail headroom.** The law meets the 0.15 V at 3.0 V with 0.04 mV to spare, and no test holds
+  it to an .op. The one .op above gives 0.154 V by the same form of Vdsat.
+- **Element law.** The corner law reads 22 % low at tt and 27 C and 35 % low at ff and 85 C
+  (above). A law with the divider's small-signal ratio, the ratio of the divider's and the diodes'
+  gm, would follow the AC run more closely. It is not built, and only the corner at tt and 27 C is
+  held by a test.
+- **Amplitude.** The amplitude sits 2.6 % from the law against a limit of 3 %, since the law leaves
+  out the pair's gate-drain overlap across Cf.
 
 **The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
 term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as
 0.4 mA. With C1 A f = 6 pF x 1.04 V x 10 kHz the term is 62.4 nA, a thousand times less, and the
-peak current is 0.39 uA. The recharge law and its transient above agree on 62.6 nA. The supply budget
-of the plan is therefore not at risk from this term, with or without the output buffer.
+peak current is 0.39 uA. For the sized C1 the recharge law and its transient above agree on
+63.2 nA. The supply budget of the plan is therefore not at risk from this term, with or without
+the output buffer.

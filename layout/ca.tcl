@@ -16,13 +16,13 @@ load $top_cell -silent
 source [file join [file dirname [info script]] rows.tcl]
 
 # routing channel on the left, one met1 track per net
-set tracks {vss x out in tail vdd}
+set tracks {vss x out in tail vdd vcm et ea eb ex}
 set k 0
 foreach net $tracks {
     set track($net) [expr {1.0 + 0.8 * $k}]
     incr k
 }
-set row_x0 7.0
+set row_x0 11.0
 
 # nmos mirror load
 set y [row nfet $row_x0 0.0 [list \
@@ -30,19 +30,21 @@ set y [row nfet $row_x0 0.0 [list \
     [list mn2 $load_w $load_l vss out x none] \
 ] {vss out} {x} {{mvpsd mvpsc vss}}]
 
-# input pair, A B B A A B B A between two dummies, in its own well tied to tail
+# input pair, A B B A A B B A between two dummies, and the cascodes, in one well tied to tail
 set pair {}
-foreach role {d a b b a a b b a d} {
+foreach role {d a b b a a b b a d k j j k d} {
     switch $role {
         d { lappend pair [list md$k $pair_w $pair_l tail tail - left] }
-        a { lappend pair [list ma$k $pair_w $pair_l tail out in none] }
-        b { lappend pair [list mb$k $pair_w $pair_l tail x vcm none] }
+        a { lappend pair [list ma$k $pair_w $pair_l tail c1 in none] }
+        b { lappend pair [list mb$k $pair_w $pair_l tail c2 vcm none] }
+        k { lappend pair [list mk$k $cascode_w $cascode_l c1 out x none] }
+        j { lappend pair [list mj$k $cascode_w $cascode_l c2 x x none] }
     }
     incr k
 }
-set y [row pfet $row_x0 $y $pair {vss tail out x} {in vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
+set y [row pfet $row_x0 $y $pair {vss tail c1 c2 out x} {in vcm x} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
 
-# tail mirror, T T B T T
+# tail mirror, T T B T T, with the element's tail at the end
 set mirror {}
 foreach role {t t b t t} {
     if {$role eq "b"} {
@@ -52,14 +54,45 @@ foreach role {t t b t t} {
     }
     incr k
 }
-set y [row pfet $row_x0 $y $mirror {vss vdd tail} {ibias} {{mvnsd mvnsc vdd} {mvpsd mvpsc vss}}]
+lappend mirror [list met $element_tail_w $element_tail_l vdd et ibias none]
+set y [row pfet $row_x0 $y $mirror {vss vdd tail et} {ibias} {{mvnsd mvnsc vdd} {mvpsd mvpsc vss}}]
 
-# pseudo-resistor and reset switch, in one well tied to the middle node
+# element pair in its own well tied to its tail, gate a on out and gate b on in
 set y [row pfet $row_x0 $y [list \
-    [list mr1 $pseudo_w $pseudo_l rmid in - left] \
-    [list mr2 $pseudo_w $pseudo_l rmid out - left] \
+    [list mepa $element_pair_w $element_pair_l et ea out none] \
+    [list mepb $element_pair_w $element_pair_l et eb in none] \
+] {vss et ea eb} {out in} {{mvnsd mvnsc et} {mvpsd mvpsc vss}}]
+
+# element diodes, a b a b a b
+set diodes {}
+for {set u 0} {$u < $element_diode_count} {incr u} {
+    lappend diodes [list meda$u $element_diode_w $element_diode_l vss - ea right]
+    lappend diodes [list medb$u $element_diode_w $element_diode_l vss - eb right]
+}
+set y [row nfet $row_x0 $y $diodes {vss} {ea eb} {{mvpsd mvpsc vss}}]
+
+# element dividers and their cascodes on vcm
+set y [row nfet $row_x0 $y [list \
+    [list meoa2 $element_divider_w $element_divider_l vss sa ea none] \
+    [list meoa1 $element_divider_w $element_divider_l sa na ea none] \
+    [list meca $element_cascode_w $element_cascode_l na in vcm none] \
+    [list mecb $element_cascode_w $element_cascode_l nb ex vcm none] \
+    [list meob1 $element_divider_w $element_divider_l sb nb eb none] \
+    [list meob2 $element_divider_w $element_divider_l vss sb eb none] \
+] {vss sa na in nb ex sb} {ea vcm eb} {{mvpsd mvpsc vss}}]
+
+# element mirror, cascoded on both sides with gates on vcm
+set y [row pfet $row_x0 $y [list \
+    [list memx $element_mirror_w $element_mirror_l vdd pxin ex none] \
+    [list mecx $element_cascode_w $element_cascode_l pxin ex vcm none] \
+    [list meco $element_cascode_w $element_cascode_l px in vcm none] \
+    [list memo $element_mirror_w $element_mirror_l vdd px ex none] \
+] {vss vdd pxin ex px in} {ex vcm} {{mvnsd mvnsc vdd} {mvpsd mvpsc vss}}]
+
+# reset switch in its own well on vcm, so that rst_n couples into no node of the element
+set y [row pfet $row_x0 $y [list \
     [list ms $switch_w $switch_l in out rst_n none] \
-] {vss rmid in out} {rst_n} {{mvnsd mvnsc rmid} {mvpsd mvpsc vss}}]
+] {vss vcm in out} {rst_n} {{mvnsd mvnsc vcm} {mvpsd mvpsc vss}}]
 
 # feedback capacitor units, top plates on in and bottom plates on out
 set y_cap [expr {$y + 6.5}]
@@ -82,6 +115,11 @@ track_point out $y_cap
 
 # tracks
 draw_tracks
+
+# the element's tail, labelled for the testbenches that probe it
+lassign $label_at(et) layer x y
+box [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+label et c $layer
 
 # ports, in the order of the schematic
 set port_index 1

@@ -85,7 +85,9 @@ proc strip_down {side x y w l y_bus} {
 
 # gate pad up to a met2 bus
 proc gate_up {x y w l y_bus} {
-    set half [expr {max($l / 2.0 - 0.04, 0.16)}]
+    # at most 2 um wide, because a wider pad is large metal, which keeps 0.28 um from the
+    # source and drain metal of a narrow device
+    set half [expr {max(min($l / 2.0 - 0.04, 1.0), 0.16)}]
     rect metal1 [expr {$x - $half}] [expr {$y + $w / 2.0 + 0.21}] [expr {$x + $half}] [expr {$y_bus + 0.16}]
     via1 $x $y_bus
 }

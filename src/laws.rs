@@ -49,6 +49,18 @@ pub fn pair_output_noise(pair_device: f64, load_device: f64, fingers: f64, gm_pa
     noise_gain * (2.0 * (fingers * pair_device + load_device)).sqrt() / gm_pair
 }
 
+/// Output noise in V rms of a current noise of flat density `current_psd` (A2/Hz) into the input
+/// node of an integrator across `cf`, over the band from `low` to `high`: the density over
+/// (2 pi f Cf)^2, integrated, is psd / (2 pi Cf)^2 x (1 / low - 1 / high).
+pub fn integrated_current_noise(current_psd: f64, cf: f64, low: f64, high: f64) -> f64 {
+    (current_psd / (2.0 * PI * cf).powi(2) * (1.0 / low - 1.0 / high)).sqrt()
+}
+
+/// Shot noise density 2 q I of a device in weak inversion carrying `current`, in A2/Hz.
+pub fn shot_noise(current: f64) -> f64 {
+    2.0 * CHARGE * current
+}
+
 /// Unity-gain frequency gm / (2 pi C).
 pub fn unity_gain(gm: f64, capacitance: f64) -> f64 {
     gm / (2.0 * PI * capacitance)
@@ -75,10 +87,24 @@ pub fn vdsat(gmid: f64, temp_c: f64) -> f64 {
     (2.0 / gmid).max(4.0 * thermal_voltage(temp_c))
 }
 
-/// High-pass corner of a pseudo-resistor across a feedback capacitor: two diode-connected
-/// devices in series, each conducting i0 / UT near zero volts.
-pub fn pseudo_resistor_corner(i0: f64, temp_c: f64, cf: f64) -> f64 {
-    i0 / (2.0 * thermal_voltage(temp_c)) / (2.0 * PI * cf)
+/// Conductance of the DC element across Cf. A pair senses out against in, and each side's drain
+/// current, divided down, leaves or enters in, so the current into in is gm_side x (dI_out / dI_side)
+/// x (V(out) - V(in)), gm_side the gm of one pair device at half the element's tail current and
+/// dI_out / dI_side the divider's small-signal ratio. In weak inversion that ratio is the current
+/// ratio times the diode's slope factor over the divider's, which differ.
+pub fn element_conductance(gm_side: f64, output_change: f64, side_change: f64) -> f64 {
+    gm_side * output_change / side_change
+}
+
+/// Output conductance of a device of conductance `gds` under a cascode of `gm_cascode` and
+/// `gds_cascode`: gds gds_cascode / (gm_cascode + gds_cascode + gds).
+pub fn cascoded_conductance(gds: f64, gm_cascode: f64, gds_cascode: f64) -> f64 {
+    gds * gds_cascode / (gm_cascode + gds_cascode + gds)
+}
+
+/// High-pass corner of a conductance g across a feedback capacitor, g / (2 pi Cf).
+pub fn highpass_corner(conductance: f64, cf: f64) -> f64 {
+    conductance / (2.0 * PI * cf)
 }
 
 /// Most units that a capacitor may have so that one missing unit moves the gain out of a window
@@ -234,9 +260,33 @@ mod tests {
     }
 
     #[test]
-    fn pseudo_resistor() {
-        // 65 fA / (2 x 30.9 mV) = 1.05 pS across 1 pF: 0.167 Hz at 85 C, the page's figure
-        assert!(close(pseudo_resistor_corner(65e-15, 85.0, 1e-12), 0.1673, 0.002));
+    fn element_noise() {
+        // four devices of 4 pA: 4 x 2 x 1.602e-19 x 4e-12 = 5.13e-30 A2/Hz, over (2 pi 1 pF)^2 =
+        // 3.948e-23 and (1/1k - 1/100k) = 9.9e-4 gives 1.286e-10 V2, 11.34 uV rms
+        let psd = 4.0 * shot_noise(4e-12);
+        assert!(close(psd, 5.126e-30, 0.001));
+        assert!(close(integrated_current_noise(psd, 1e-12, 1e3, 100e3), 11.34e-6, 0.002));
+        // twice the capacitance halves it, a band from 10 kHz up leaves about a third of it
+        assert!(close(integrated_current_noise(psd, 2e-12, 1e3, 100e3), 5.67e-6, 0.002));
+        assert!(integrated_current_noise(psd, 1e-12, 10e3, 100e3) < 0.33 * integrated_current_noise(psd, 1e-12, 1e3, 100e3));
+    }
+
+    #[test]
+    fn cascode() {
+        // 7.5 uS under 160 uS and 4.75 uS: 7.5 x 4.75 / 172.25 = 0.207 uS, 36 times less
+        assert!(close(cascoded_conductance(7.5e-6, 160e-6, 4.75e-6), 0.2068e-6, 0.001));
+        // a weaker cascode leaves more conductance
+        assert!(cascoded_conductance(7.5e-6, 80e-6, 4.75e-6) > cascoded_conductance(7.5e-6, 160e-6, 4.75e-6));
+    }
+
+    #[test]
+    fn dc_element() {
+        // 157 nS with 4 pA out of 20 nA: 157 nS x 2e-4 = 31.4 pS, and across 1 pF 31.4 pS / 6.283 pF = 5.0 Hz
+        assert!(close(element_conductance(157e-9, 4e-12, 20e-9), 31.4e-12, 1e-12));
+        assert!(close(highpass_corner(31.4e-12, 1e-12), 4.9975, 1e-4));
+        // a divider that passes twice the current doubles the corner, a larger Cf lowers it
+        assert!(close(element_conductance(157e-9, 8e-12, 20e-9), 2.0 * element_conductance(157e-9, 4e-12, 20e-9), 1e-12));
+        assert!(highpass_corner(31.4e-12, 1.1e-12) < highpass_corner(31.4e-12, 1e-12));
     }
 
     #[test]

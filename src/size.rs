@@ -11,27 +11,56 @@ use std::path::{Path, PathBuf};
 const PFET: &str = "pfet_g5v0d10v5";
 const NFET: &str = "nfet_g5v0d10v5";
 
-/// Design choices of the charge amplifier that no law fixes. The tail and load lengths give
-/// output resistance; the pseudo-resistor and the reset switch are the smallest devices that
-/// the layout draws cleanly.
+/// Design choices of the charge amplifier that no law fixes. The load length gives output
+/// resistance, and the reset switch is the smallest device that the layout draws cleanly.
 const CA_CF: f64 = 1e-12;
 const CA_CF_UNITS: u32 = 5;
 /// Edge and wiring capacitance between in and out that extraction adds to the five units, from
 /// the extracted ca of the charge amplifier page.
 const CA_CF_WIRING: f64 = 55.7e-15;
 const CA_SWING_LIMIT: f64 = 0.3;
-/// gm/ID of the pair, in moderate inversion, at the least.
-const CA_PAIR_GMID: f64 = 14.0;
-const CA_PAIR_L_UM: f64 = 1.0;
+/// The pair has four fingers a side at the tables' shortest length, and its finger is the
+/// narrowest whole-um width up to the widest here that leaves the tail its headroom.
+const CA_PAIR_L_UM: f64 = 0.5;
 const CA_PAIR_FINGERS: u32 = 4;
+const CA_PAIR_WIDEST_UM: u32 = 64;
+/// Vsd - Vdsat that the tail mirror keeps at ss and -40 C, at the nominal and at the lowest
+/// crossing supply.
+const CA_TAIL_HEADROOM: f64 = 0.15;
+/// The finger is chosen to keep this much more, because the tables read the Vsg of a 16 um by
+/// 0.5 um finger at ss and -40 C 17 mV below a diode .op of it.
+const CA_HEADROOM_MARGIN: f64 = 0.015;
 const CA_BIAS_CURRENT: f64 = 5e-6;
 const CA_TAIL_UNITS: u32 = 4;
-const CA_MIRROR_UM: (f64, f64) = (4.0, 2.0);
+/// Tail mirror and bias diode of 32 um by 1 um. At the same 5 uA a wide unit runs nearer weak
+/// inversion, so its Vdsat at ss and -40 C is about 0.10 V where a 4 um by 2 um unit needs 0.34 V,
+/// and the pair keeps that much more of the supply.
+const CA_MIRROR_UM: (f64, f64) = (32.0, 1.0);
 const CA_LOAD_UM: (f64, f64) = (4.0, 4.0);
-const CA_PSEUDO_UM: (f64, f64) = (1.0, 1.0);
 const CA_SWITCH_UM: (f64, f64) = (1.0, 0.5);
-/// The pair's drain sits near the load's VGS, so its source-drain voltage is about 1.85 V.
-const CA_PAIR_VSD: f64 = 1.85;
+/// The pair's drain sits on a PMOS cascode, two a side of 16 um by 0.5 um with their gates on the
+/// mirror diode and their bodies in the pair's well. The cascodes leave the pair about 0.29 V and
+/// keep about 0.66 V themselves at tt and 27 C (one .op of the schematic), and they restore the
+/// gain that the pair's short length loses.
+const CA_PAIR_VSD: f64 = 0.29;
+const CA_CASCODE_UM: (f64, f64) = (16.0, 0.5);
+const CA_CASCODES_A_SIDE: u32 = 2;
+const CA_CASCODE_VSD: f64 = 0.66;
+/// DC element across Cf, sizes of the hand design that no law fixes. The pair, the dividers and
+/// the mirror are 0.42 um wide, the kit's narrowest, and 20 um long, so that each divider passes
+/// about one part in five thousand of the current of its three wide diodes. The element's corner
+/// is predicted from these sizes, not sized.
+const ELEMENT_TAIL_UM: (f64, f64) = (1.0, 8.0);
+const ELEMENT_PAIR_UM: (f64, f64) = (0.42, 20.0);
+const ELEMENT_DIODE_UM: (f64, f64) = (20.0, 1.0);
+const ELEMENT_DIODES_A_SIDE: u32 = 3;
+const ELEMENT_DIVIDER_UM: (f64, f64) = (0.42, 20.0);
+const ELEMENT_DIVIDER_STACK: u32 = 2;
+const ELEMENT_CASCODE_UM: (f64, f64) = (1.0, 2.0);
+const ELEMENT_MIRROR_UM: (f64, f64) = (0.42, 20.0);
+/// Devices whose shot noise reaches in: the two dividers, each stack counted once, and the two
+/// devices of the mirror, which passes the b side's divider noise along with its own.
+const ELEMENT_NOISY_DEVICES: u32 = 4;
 /// Wiring on the input node besides the pair's gates.
 const CA_INPUT_WIRING: f64 = 10e-15;
 /// Load on ca_out in the ca_noise testbench, standing in for the gain stage's input.
@@ -115,10 +144,16 @@ pub struct CapArray {
 pub struct CaSizing {
     pub bias_current_ua: f64,
     pub pair: Device,
+    pub cascode: Device,
     pub bias: Device,
     pub tail: Device,
     pub load: Device,
-    pub pseudo_resistor: Device,
+    pub element_tail: Device,
+    pub element_pair: Device,
+    pub element_diode: Device,
+    pub element_divider: Device,
+    pub element_cascode: Device,
+    pub element_mirror: Device,
     pub reset_switch: Device,
     pub cf_units: u32,
     pub cf_unit_side_um: f64,
@@ -222,13 +257,14 @@ fn predict(table: &mut BTreeMap<String, Prediction>, name: &str, value: f64, uni
         "uA" => 1e6,
         "nA" => 1e9,
         "pA" => 1e12,
+        "pS" => 1e12,
         "mV" | "mS" => 1e3,
         "uV rms" | "uS" => 1e6,
         "kHz" => 1e-3,
         "MHz" => 1e-6,
         "mV/fF" => 1e-12,
         "%" => 100.0,
-        "V" | "V/V" | "1/V" | "Hz" | "degrees" => 1.0,
+        "V" | "V/V" | "A/A" | "1/V" | "Hz" | "degrees" => 1.0,
         _ => panic!("prediction {name}: no scale for the unit {unit:?}"),
     };
     table.insert(name.to_string(), Prediction { value: value * scale, unit: unit.to_string(), law: law.to_string() });
@@ -433,6 +469,130 @@ fn gate_leak(folder: &Path, held: f64, vcm: f64, vdd: f64) -> Result<f64> {
     Ok(leak)
 }
 
+/// The lowest supply that ca must work at: the least of vdd and the crossing supplies. A supply
+/// that is not a positive number is an error.
+fn lowest_supply(vdd: f64, crossing: &[f64]) -> Result<f64> {
+    let mut lowest = vdd;
+    for &supply in std::iter::once(&vdd).chain(crossing) {
+        if !(supply.is_finite() && supply > 0.0) {
+            bail!("a supply of {supply} V in the specification");
+        }
+        lowest = lowest.min(supply);
+    }
+    Ok(lowest)
+}
+
+/// The narrowest whole-um width from 1 um to `widest` whose headroom is at least `least`.
+fn narrowest_width(widest: u32, least: f64, headroom: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    for width in 1..=widest {
+        if headroom(width as f64)? >= least {
+            return Ok(width as f64);
+        }
+    }
+    bail!("no finger of the pair up to {widest} um leaves the tail {least} V of headroom");
+}
+
+/// Vsd - Vdsat of ca's tail mirror at `supply` with the pair's Vsg, from the table of one corner.
+/// Vdsat is read at the Vsd that the tail is left, or at the table's least Vsd where that is
+/// lower, since the headroom is then negative in any case.
+fn tail_headroom_at(table: &Table, supply: f64, vcm: f64, vsg_pair: f64) -> Result<f64> {
+    let vsd = (supply - vcm - vsg_pair).clamp(table.vds[0], table.vds[table.vds.len() - 1]);
+    let tail = point(table, CA_MIRROR_UM.0, CA_MIRROR_UM.1, CA_BIAS_CURRENT, vsd, 0.0, false)?;
+    Ok(laws::tail_headroom(supply, vcm, vsg_pair, laws::vdsat(tail.gmid, table.temp_c)))
+}
+
+fn check_headroom(place: &str, headroom: f64, least: f64) -> Result<()> {
+    if !(headroom >= least) {
+        bail!("ca's tail keeps {headroom:.4} V of Vsd - Vdsat at ss and -40 C {place}, less than {least} V");
+    }
+    Ok(())
+}
+
+/// The DC element at one corner: its tail current, the current of one side of its pair, the
+/// current that side's divider passes, the gm of one pair device, and the changes of the diode's
+/// and the divider's currents when a small current is added to the diode.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct ElementPoint {
+    tail: f64,
+    side: f64,
+    output: f64,
+    gm: f64,
+    diode_change: f64,
+    output_change: f64,
+}
+
+/// Current added to the element's diode to find the divider's small-signal ratio, 1 % of a side
+/// at tt and 27 C.
+const ELEMENT_STEP: f64 = 0.2e-9;
+
+/// The element's figures as its .op printed them. A missing figure, one that is not a positive
+/// number, or a divider that does not divide is an error.
+fn element_from_printed(values: &BTreeMap<String, f64>) -> Result<ElementPoint> {
+    let figure = |name: &str| -> Result<f64> {
+        let value = values.get(name).copied().with_context(|| format!("the element's .op printed no {name}"))?;
+        if !(value.is_finite() && value > 0.0) {
+            bail!("the element's .op printed {name} = {value}, where a positive figure was expected");
+        }
+        Ok(value)
+    };
+    let element = ElementPoint {
+        tail: figure("tail")?,
+        side: figure("side")?,
+        output: figure("output")?,
+        gm: figure("gm")?,
+        diode_change: figure("diode_change")?,
+        output_change: figure("output_change")?,
+    };
+    if !(element.output < element.side && element.side < element.tail) {
+        bail!("the element's .op has a tail of {} A, a side of {} A and a divider of {} A, which do not divide", element.tail, element.side, element.output);
+    }
+    Ok(element)
+}
+
+/// One .op of the element's bias and divider at a corner: the bias diode and the element's tail
+/// from the 5 uA reference, the pair with both gates on vcm, the diodes of both sides, and the a
+/// side's divider and cascode with the cascode's drain on vcm, where in rests. The tables end at
+/// L = 8 um, so this run stands in for them for the 20 um devices.
+fn element_point(folder: &Path, corner: &str, process: &str, temp: f64, vdd: f64, vcm: f64) -> Result<ElementPoint> {
+    let library = crate::pdk::SKY130A.library(&crate::pdk::pdk_root()?)?;
+    let (pfet, nfet) = (format!("sky130_fd_pr__{PFET}"), format!("sky130_fd_pr__{NFET}"));
+    let size = |(w, l): (f64, f64)| format!("w={w} l={l}");
+    let mut deck = format!(
+        "bias and divider of the DC element at {corner}\n.lib {} {process}\n.temp {temp}\n.option gmin=1e-15\n\
+         vdd vdd 0 {vdd}\nvcm vcm 0 {vcm}\nibias ibias 0 {CA_BIAS_CURRENT}\nvdrain drain 0 {vcm}\n\
+         xb ibias ibias vdd vdd {pfet} {}\nxt tail_drain ibias vdd vdd {pfet} {}\nvtail tail_drain et 0\n\
+         xpa pa vcm et et {pfet} {}\nvside pa ea 0\nxpb eb vcm et et {pfet} {}\nistep 0 ea dc 0\n",
+        library.display(),
+        size(CA_MIRROR_UM),
+        size(ELEMENT_TAIL_UM),
+        size(ELEMENT_PAIR_UM),
+        size(ELEMENT_PAIR_UM),
+    );
+    for index in 0..ELEMENT_DIODES_A_SIDE {
+        deck += &format!("xda{index} ea ea 0 0 {nfet} {}\nxdb{index} eb eb 0 0 {nfet} {}\n", size(ELEMENT_DIODE_UM), size(ELEMENT_DIODE_UM));
+    }
+    // the stack from the cascode's source down to vss
+    let mut top = "na".to_string();
+    for index in 0..ELEMENT_DIVIDER_STACK {
+        let bottom = if index + 1 == ELEMENT_DIVIDER_STACK { "0".to_string() } else { format!("s{index}") };
+        deck += &format!("xo{index} {top} ea {bottom} 0 {nfet} {}\n", size(ELEMENT_DIVIDER_UM));
+        top = bottom;
+    }
+    deck += &format!(
+        "xca drain vcm na 0 {nfet} {}\n.control\nset num_threads=1\nop\nlet tail = i(vtail)\nlet side = i(vside)\n\
+         let output = -i(vdrain)\nlet gm = {}\necho \"tail = $&tail\"\necho \"side = $&side\"\necho \"output = $&output\"\n\
+         echo \"gm = $&gm\"\n\
+         dc istep 0 {ELEMENT_STEP} {ELEMENT_STEP}\nlet diode_change = i(vside)[1] - i(vside)[0] + {ELEMENT_STEP}\n\
+         let output_change = i(vdrain)[0] - i(vdrain)[1]\necho \"diode_change = $&diode_change\"\n\
+         echo \"output_change = $&output_change\"\n.endc\n.end\n",
+        size(ELEMENT_CASCODE_UM),
+        crate::pdk::SKY130A.device(PFET)?.probe("xpa", "gm"),
+    );
+    let run = folder.join(format!("element_{corner}"));
+    crate::spice::run(&run, &deck)?;
+    element_from_printed(&crate::spice::printed(&run)?).with_context(|| format!("the element's .op at {corner}"))
+}
+
 pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<GyroSizing> {
     let mut predicted = BTreeMap::new();
     let vb = spec.drive_reference.offset_v - spec.sensor.rotor_v;
@@ -454,23 +614,42 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
         bail!("ca swings {swing:.3} V at full scale, more than {CA_SWING_LIMIT} V");
     }
 
-    // input pair at the gm/ID of the plan's moderate inversion, whole-um fingers
-    let tt = tables.get(PFET, "tt_27")?.clone();
+    // input pair: the narrowest finger whose Vsg at ss and -40 C leaves the tail its headroom at
+    // the lowest crossing supply
     let side_current = CA_BIAS_CURRENT * CA_TAIL_UNITS as f64 / 2.0;
-    let gmid_point = tt.by_gmid(CA_PAIR_L_UM * 1e-6, CA_PAIR_GMID, CA_PAIR_VSD, 0.0)?;
-    let side_width = side_current / gmid_point.id_w * 1e6;
-    // the narrowest whole-um finger that reaches the gm/ID
-    let finger = (side_width / CA_PAIR_FINGERS as f64).ceil().max(1.0);
-    let finger_current = side_current / CA_PAIR_FINGERS as f64;
+    let fingers = CA_PAIR_FINGERS as f64;
+    let finger_current = side_current / fingers;
+    let low_supply = lowest_supply(vdd, &spec.supply.crossing_vdd)?;
+    let ss = tables.get(PFET, "ss_m40")?.clone();
+    // in and out both rest near vcm, so the in side's fingers have their drain at their gate's level
+    let vsg_cold = |width: f64| vgs_for_current(&ss, width, CA_PAIR_L_UM, finger_current, 0.0, 0.0, true);
+    let finger = narrowest_width(CA_PAIR_WIDEST_UM, CA_TAIL_HEADROOM + CA_HEADROOM_MARGIN, |width| tail_headroom_at(&ss, low_supply, vcm, vsg_cold(width)?))?;
+    let vsg = vsg_cold(finger)?;
+    predict(&mut predicted, "ca_pair_vsg_cold_v", vsg, "V", "Vsg of one finger at its 2.5 uA, drain at the gate, from the tables at ss and -40 C");
+
+    // tail headroom at ss and -40 C, at the nominal and the lowest crossing supply
+    let headroom = tail_headroom_at(&ss, vdd, vcm, vsg)?;
+    let low_headroom = tail_headroom_at(&ss, low_supply, vcm, vsg)?;
+    predict(&mut predicted, "ca_tail_headroom_v", headroom, "V", "vdd - vcm - Vsg(pair) - 2 / (gm/ID)(tail) at ss and -40 C, the tail at the Vsd that it is left");
+    predict(&mut predicted, "ca_tail_headroom_low_supply_v", low_headroom, "V", "the same at the lowest crossing supply");
+    check_headroom(&format!("at vdd = {vdd} V"), headroom, CA_TAIL_HEADROOM)?;
+    check_headroom(&format!("at the lowest crossing supply, {low_supply} V"), low_headroom, CA_TAIL_HEADROOM)?;
+
+    // gain, loop gain, noise and bandwidth at tt and 27 C
+    let tt = tables.get(PFET, "tt_27")?.clone();
     let pair = point(&tt, finger, CA_PAIR_L_UM, finger_current, CA_PAIR_VSD, 0.0, false)?;
     let nfet_tt = tables.get(NFET, "tt_27")?.clone();
     let load = point(&nfet_tt, CA_LOAD_UM.0, CA_LOAD_UM.1, side_current, 0.0, 0.0, true)?;
-    let fingers = CA_PAIR_FINGERS as f64;
     let (gm1, gds1, cgg1) = (pair.gm * fingers, pair.gds * fingers, pair.cgg * fingers);
-    let a0 = gm1 / (gds1 + load.gds);
+    // the cascode multiplies the pair's output resistance by its own gm / gds; the tables' VSB
+    // grid is too coarse for the cascode's 0.29 V, so it is read at VSB = 0
+    let cascodes = CA_CASCODES_A_SIDE as f64;
+    let cascode = point(&tt, CA_CASCODE_UM.0, CA_CASCODE_UM.1, side_current / cascodes, CA_CASCODE_VSD, 0.0, false)?;
+    let pair_output = laws::cascoded_conductance(gds1, cascode.gm * cascodes, cascode.gds * cascodes);
+    let a0 = gm1 / (pair_output + load.gds);
     predict(&mut predicted, "ca_pair_gm_us", gm1, "uS", "one side of the pair from the tables at tt and 27 C");
     predict(&mut predicted, "ca_pair_gmid", pair.gmid, "1/V", "the pair at its current from the tables");
-    predict(&mut predicted, "ca_dc_gain", a0, "V/V", "gm1 / (gds1 + gds3) from the tables");
+    predict(&mut predicted, "ca_dc_gain", a0, "V/V", "gm1 / (gds1 gds_cascode / gm_cascode + gds3) from the tables");
 
     // amplitude with the loop gain, at the sensor's mean capacitance
     let beta = laws::feedback_factor(cf, spec.sensor.cs_mean, cgg1, CA_INPUT_WIRING);
@@ -488,29 +667,31 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let band = spec.limits.ca_noise_band_hz;
     let pair_noise = device_noise(runs, "pair", PFET, finger, CA_PAIR_L_UM, pair.vgs, CA_PAIR_VSD, band)?;
     let load_noise = device_noise(runs, "load", NFET, CA_LOAD_UM.0, CA_LOAD_UM.1, load.vgs, load.vgs, band)?;
-    let noise = laws::pair_output_noise(pair_noise, load_noise, fingers, gm1, gain_of_noise);
-    predict(&mut predicted, "ca_noise_uv", noise, "uV rms", "the pair's and the load's drain noise over the band, from one .noise run of each device, over gm1 and through the noise gain");
+    let amplifier_noise = laws::pair_output_noise(pair_noise, load_noise, fingers, gm1, gain_of_noise);
+    predict(&mut predicted, "ca_amplifier_noise_uv", amplifier_noise, "uV rms", "the pair's and the load's drain noise over the band, from one .noise run of each device, over gm1 and through the noise gain");
     let bandwidth = gm1 / (2.0 * std::f64::consts::PI * (CA_NOISE_LOAD + cf * (1.0 - beta)));
     predict(&mut predicted, "ca_unity_gain_mhz", bandwidth, "MHz", "gm1 / (2 pi (CL + Cf (1 - beta)))");
 
-    // tail headroom at the slowest, coldest corner, at the nominal and the lowest crossing supply
-    let ss = tables.get(PFET, "ss_m40")?.clone();
-    let pair_cold = point(&ss, finger, CA_PAIR_L_UM, finger_current, CA_PAIR_VSD, 0.0, false)?;
-    let tail_cold = point(&ss, CA_MIRROR_UM.0, CA_MIRROR_UM.1, CA_BIAS_CURRENT, 0.5, 0.0, false)?;
-    let vdsat_tail = laws::vdsat(tail_cold.gmid, -40.0);
-    predict(&mut predicted, "ca_tail_headroom_v", laws::tail_headroom(vdd, vcm, pair_cold.vgs, vdsat_tail), "V", "vdd - vcm - Vsg(pair) - 2 / (gm/ID)(tail) at ss and -40 C");
-    let low_supply = spec.supply.crossing_vdd.iter().cloned().fold(vdd, f64::min);
-    predict(&mut predicted, "ca_tail_headroom_low_supply_v", laws::tail_headroom(low_supply, vcm, pair_cold.vgs, vdsat_tail), "V", "the same at the lowest crossing supply");
-
-    // pseudo-resistor corner: its Vgs = 0 current at the lowest drain voltage of the table
-    let mut pseudo_i0 = Vec::new();
-    for (corner, temp) in [("ff_85", 85.0), ("ss_m40", -40.0)] {
-        let table = tables.get(PFET, corner)?;
-        let ut = laws::thermal_voltage(temp);
-        let vds = table.vds[0];
-        let i0 = table.at("id", CA_PSEUDO_UM.1 * 1e-6, 0.0, vds, 0.0)? * CA_PSEUDO_UM.0 * 1e-6 / table.w / (1.0 - (-vds / ut).exp());
-        predict(&mut predicted, &format!("ca_highpass_{corner}_hz"), laws::pseudo_resistor_corner(i0, temp, cf), "Hz", "I0 / (2 UT) / (2 pi Cf), I0 from the table at Vgs = 0");
-        pseudo_i0.push((corner, temp, i0));
+    // DC element: the high-pass corner at three corners from one .op of its bias and divider each
+    let mut element_conductances = Vec::new();
+    let mut element_tail = 0.0;
+    for (corner, process, temp) in [("ss_m40", "ss", -40.0), ("tt_27", "tt", 27.0), ("ff_85", "ff", 85.0)] {
+        let element = element_point(runs, corner, process, temp, vdd, vcm)?;
+        let conductance = laws::element_conductance(element.gm, element.output_change, element.diode_change);
+        predict(&mut predicted, &format!("ca_highpass_{corner}_hz"), laws::highpass_corner(conductance, cf), "Hz", "gm_side x dI_out / dI_side / (2 pi Cf), from one .op of the element's bias and divider at the corner");
+        if corner == "tt_27" {
+            predict(&mut predicted, "ca_element_tail_na", element.tail, "nA", "the element's tail from the .op at tt and 27 C");
+            predict(&mut predicted, "ca_element_output_pa", element.output, "pA", "one divider's current from the same .op");
+            predict(&mut predicted, "ca_element_ratio", element.output / element.side, "A/A", "the divider's current over its side's, from the same .op");
+            predict(&mut predicted, "ca_element_small_signal_ratio", element.output_change / element.diode_change, "A/A", "the divider's change over its diode's, for 0.2 nA added to the diode");
+            predict(&mut predicted, "ca_element_conductance_ps", conductance, "pS", "gm_side x dI_out / dI_side from the same .op");
+            element_tail = element.tail;
+            let element_psd = ELEMENT_NOISY_DEVICES as f64 * laws::shot_noise(element.output);
+            let element_noise = laws::integrated_current_noise(element_psd, cf, low, high);
+            predict(&mut predicted, "ca_element_noise_uv", element_noise, "uV rms", "2 q I_out of each picoamp device into in, over (2 pi f Cf)^2, over the band");
+            predict(&mut predicted, "ca_noise_uv", amplifier_noise.hypot(element_noise), "uV rms", "the amplifier's and the element's noise together");
+        }
+        element_conductances.push((corner, conductance));
     }
 
     // gain stage: its amplifier at twice the bandwidth that the gain asks for, then Cin and Cfb
@@ -542,8 +723,8 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let stage = stage_of(cin, cfb);
     predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of the gain stage's amplifier");
     // the same element as ca's across Cfb
-    for (corner, temp, i0) in &pseudo_i0 {
-        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::pseudo_resistor_corner(*i0, *temp, cfb_f), "Hz", "I0 / (2 UT) / (2 pi Cfb), the element of ca");
+    for (corner, conductance) in &element_conductances {
+        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::highpass_corner(*conductance, cfb_f), "Hz", "gm_side x I_out / I_side / (2 pi Cfb), the element of ca");
     }
     // the output buffer follows the hold node into the load
     let (buffer, follow) = size_follower(tables, &mut predicted, spec.output.load_c)?;
@@ -571,10 +752,10 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let recharge = laws::recharge_current(c1, amplitude, spec.sensor.carrier);
     predict(&mut predicted, "recharge_current_na", recharge, "nA", "C1 A f at full scale");
     predict(&mut predicted, "capture_peak_current_ua", laws::capture_peak_current(c1, amplitude, spec.sensor.carrier), "uA", "C1 2 pi f A at full scale");
-    let ca_current = CA_BIAS_CURRENT * (1 + CA_TAIL_UNITS) as f64;
+    let ca_current = CA_BIAS_CURRENT * (1 + CA_TAIL_UNITS) as f64 + element_tail;
     let gain_current = amplifier_current(&amplifier);
     let supply = ca_current + gain_current + BUDGET_PDET + BUDGET_CTRL + BUDGET_BIAS + BUDGET_LOGIC + recharge;
-    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias and tail, the gain stage's amplifier, the plan's budget for the other cells, and C1 A f");
+    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias, tail and element tail, the gain stage's amplifier, the plan's budget for the other cells, and C1 A f");
 
     let mut caparray = BTreeMap::new();
     caparray.insert("cf".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cf".to_string(), CA_CF_UNITS)]) });
@@ -592,10 +773,17 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
         ca: CaSizing {
             bias_current_ua: CA_BIAS_CURRENT * 1e6,
             pair: Device { w_um: finger, l_um: CA_PAIR_L_UM, count: 2 * CA_PAIR_FINGERS },
+            cascode: device(CA_CASCODE_UM, 2 * CA_CASCODES_A_SIDE),
             bias: device(CA_MIRROR_UM, 1),
             tail: device(CA_MIRROR_UM, CA_TAIL_UNITS),
             load: device(CA_LOAD_UM, 2),
-            pseudo_resistor: device(CA_PSEUDO_UM, 2),
+            element_tail: device(ELEMENT_TAIL_UM, 1),
+            element_pair: device(ELEMENT_PAIR_UM, 2),
+            element_diode: device(ELEMENT_DIODE_UM, 2 * ELEMENT_DIODES_A_SIDE),
+            element_divider: device(ELEMENT_DIVIDER_UM, 2 * ELEMENT_DIVIDER_STACK),
+            // the NMOS cascodes of the two dividers and the PMOS cascodes of the mirror
+            element_cascode: device(ELEMENT_CASCODE_UM, 4),
+            element_mirror: device(ELEMENT_MIRROR_UM, 2),
             reset_switch: device(CA_SWITCH_UM, 1),
             cf_units: CA_CF_UNITS,
             cf_unit_side_um: unit_side,
@@ -770,12 +958,24 @@ fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
     for (name, value) in [
         ("pair_w", ca.pair.w_um),
         ("pair_l", ca.pair.l_um),
+        ("cascode_w", ca.cascode.w_um),
+        ("cascode_l", ca.cascode.l_um),
         ("mirror_w", ca.tail.w_um),
         ("mirror_l", ca.tail.l_um),
         ("load_w", ca.load.w_um),
         ("load_l", ca.load.l_um),
-        ("pseudo_w", ca.pseudo_resistor.w_um),
-        ("pseudo_l", ca.pseudo_resistor.l_um),
+        ("element_tail_w", ca.element_tail.w_um),
+        ("element_tail_l", ca.element_tail.l_um),
+        ("element_pair_w", ca.element_pair.w_um),
+        ("element_pair_l", ca.element_pair.l_um),
+        ("element_diode_w", ca.element_diode.w_um),
+        ("element_diode_l", ca.element_diode.l_um),
+        ("element_divider_w", ca.element_divider.w_um),
+        ("element_divider_l", ca.element_divider.l_um),
+        ("element_cascode_w", ca.element_cascode.w_um),
+        ("element_cascode_l", ca.element_cascode.l_um),
+        ("element_mirror_w", ca.element_mirror.w_um),
+        ("element_mirror_l", ca.element_mirror.l_um),
         ("switch_w", ca.reset_switch.w_um),
         ("switch_l", ca.reset_switch.l_um),
         ("cf_side", ca.cf_unit_side_um),
@@ -783,5 +983,91 @@ fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
         text += &format!("set {name} {value}\n");
     }
     text += &format!("set cf_units {}\n", ca.cf_units);
+    text += &format!("# element diodes a side\nset element_diode_count {}\n", ca.element_diode.count / 2);
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lowest_supply_in_either_order() {
+        assert_eq!(lowest_supply(3.3, &[3.0, 3.6]).unwrap(), 3.0);
+        assert_eq!(lowest_supply(3.3, &[3.6, 3.0]).unwrap(), 3.0);
+        // no crossing supply below vdd leaves vdd
+        assert_eq!(lowest_supply(3.3, &[3.6]).unwrap(), 3.3);
+        assert_eq!(lowest_supply(3.3, &[]).unwrap(), 3.3);
+        assert_eq!(lowest_supply(2.9, &[3.0, 3.6]).unwrap(), 2.9);
+    }
+
+    #[test]
+    fn lowest_supply_refuses_a_garbled_supply() {
+        assert!(lowest_supply(3.3, &[f64::NAN, 3.6]).is_err());
+        assert!(lowest_supply(3.3, &[3.6, f64::NAN]).is_err());
+        assert!(lowest_supply(3.3, &[0.0]).is_err());
+        assert!(lowest_supply(f64::NAN, &[3.0]).is_err());
+    }
+
+    #[test]
+    fn narrowest_width_meets_the_headroom() {
+        // headroom rising 10 mV per um from 0 at 1 um: 0.15 V is first met at 16 um
+        let headroom = |width: f64| -> Result<f64> { Ok((width - 1.0) * 0.01) };
+        assert_eq!(narrowest_width(64, 0.15, headroom).unwrap(), 16.0);
+        // just past the limit: a width that leaves 0.1499 V is not taken
+        let short = |width: f64| -> Result<f64> { Ok(if width < 16.0 { 0.1499 } else { 0.15 }) };
+        assert_eq!(narrowest_width(64, 0.15, short).unwrap(), 16.0);
+        // no width up to the widest that meets it
+        assert!(narrowest_width(15, 0.15, headroom).is_err());
+        // a headroom that is not a number never meets it, and a failed look-up stops the search
+        assert!(narrowest_width(64, 0.15, |_| Ok(f64::NAN)).is_err());
+        assert!(narrowest_width(64, 0.15, |_| bail!("outside the table")).is_err());
+    }
+
+    #[test]
+    fn headroom_check() {
+        assert!(check_headroom("here", 0.15, 0.15).is_ok());
+        assert!(check_headroom("here", 0.1501, 0.15).is_ok());
+        assert!(check_headroom("here", 0.1499, 0.15).is_err());
+        assert!(check_headroom("here", -0.2, 0.15).is_err());
+        assert!(check_headroom("here", f64::NAN, 0.15).is_err());
+    }
+
+    fn printed(tail: f64, side: f64, output: f64, gm: f64) -> BTreeMap<String, f64> {
+        BTreeMap::from([
+            ("tail".to_string(), tail),
+            ("side".to_string(), side),
+            ("output".to_string(), output),
+            ("gm".to_string(), gm),
+            ("diode_change".to_string(), 0.2e-9),
+            ("output_change".to_string(), 5.3e-14),
+        ])
+    }
+
+    #[test]
+    fn element_figures() {
+        let element = element_from_printed(&printed(39.6e-9, 19.8e-9, 4.0e-12, 157e-9)).unwrap();
+        assert_eq!(element, ElementPoint { tail: 39.6e-9, side: 19.8e-9, output: 4.0e-12, gm: 157e-9, diode_change: 0.2e-9, output_change: 5.3e-14 });
+        // each figure missing
+        for name in ["tail", "side", "output", "gm", "diode_change", "output_change"] {
+            let mut values = printed(39.6e-9, 19.8e-9, 4.0e-12, 157e-9);
+            values.remove(name);
+            assert!(element_from_printed(&values).is_err(), "{name} missing was read");
+        }
+        // a figure that is not a positive number, and one just past zero
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, f64::NAN, 157e-9)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 4.0e-12, f64::INFINITY)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 0.0, 157e-9)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, -1e-30, 157e-9)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 1e-30, 157e-9)).is_ok());
+    }
+
+    #[test]
+    fn element_that_does_not_divide() {
+        // a divider that passes its side's whole current, and a side that carries the whole tail
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 19.8e-9, 157e-9)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 19.79e-9, 157e-9)).is_ok());
+        assert!(element_from_printed(&printed(39.6e-9, 39.6e-9, 4.0e-12, 157e-9)).is_err());
+        assert!(element_from_printed(&printed(39.6e-9, 39.59e-9, 4.0e-12, 157e-9)).is_ok());
+    }
 }

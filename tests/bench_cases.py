@@ -47,6 +47,35 @@ def resistor_density_af(resistance, capacitance=1e-12, frequency=1e4):
 
 NOMINAL_RF = 1.59e11
 
+
+def baseline_step_mv(corner_hz, vb=1.65, cf=1e-12, low=10e-15, high=130e-15, frequency=10e3):
+    # A sine that starts at a rising zero crossing through a first-order high-pass leaves a
+    # transient -A w wc / (w^2 + wc^2) exp(-wc t). ca_step's sine starts at 0 with dcs_low and
+    # steps to dcs_high at 400 us; the figure is the change of the mean from 300 to 400 us to
+    # the mean from 600 to 700 us.
+    w, wc = 2 * math.pi * frequency, 2 * math.pi * corner_hz
+    k = w * wc / (w * w + wc * wc)
+
+    def mean_decay(start, end, origin):
+        return (math.exp(-wc * (start - origin)) - math.exp(-wc * (end - origin))) / (wc * (end - start))
+
+    a_low, a_step = low * vb / cf, (high - low) * vb / cf
+    move = -k * (a_low * (mean_decay(600e-6, 700e-6, 0.0) - mean_decay(300e-6, 400e-6, 0.0))
+                 + a_step * mean_decay(600e-6, 700e-6, 400e-6))
+    return abs(move) * 1e3
+
+
+def step_corner(move_mv):
+    # the corner whose transient gives a baseline move of move_mv, by bisection
+    low, high = 0.1, 1000.0
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if baseline_step_mv(middle) < move_mv:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
 # name, testbench, stand-in parameters, expected figures {name: (value, tolerance)}; the tolerance
 # is in degrees for a figure in degrees and relative for every other figure
 CASES = [
@@ -69,9 +98,20 @@ CASES = [
      {"vn_uv": (resistor_noise_uv(NOMINAL_RF), 0.02), "cn_af": (resistor_density_af(NOMINAL_RF), 0.02)}),
     ("noise of a tenth of the resistor", "ca_noise", {"case_rf": NOMINAL_RF / 10},
      {"vn_uv": (resistor_noise_uv(NOMINAL_RF / 10), 0.05)}),
+    ("output on vcm", "ca_noise", {}, {"dc_mv": (0.0, 0.0), "tail_vsd_v": (0.3, 0.001)}),
+    ("output just past 100 mV above vcm", "ca_noise", {"case_offset": 0.101}, {"dc_mv": (101.0, 0.001)}),
+    ("output just inside 100 mV above vcm", "ca_noise", {"case_offset": 0.099}, {"dc_mv": (99.0, 0.001)}),
+    ("output just past 100 mV below vcm", "ca_noise", {"case_offset": -0.101}, {"dc_mv": (101.0, 0.001)}),
+    ("element node 0.5 V above in", "ca_sense", {}, {"element_before_mv": (500.0, 0.001), "element_after_mv": (500.0, 0.001)}),
+    ("baseline just past 1 mV", "ca_step", {"case_rf": feedback_resistance(step_corner(1.1))},
+     {"baseline_step_mv": (1.1, 0.03)}),
+    ("baseline just inside 1 mV", "ca_step", {"case_rf": feedback_resistance(step_corner(0.9))},
+     {"baseline_step_mv": (0.9, 0.03)}),
+    ("baseline of a 25 Hz corner", "ca_step", {"case_rf": feedback_resistance(25.0)},
+     {"baseline_step_mv": (baseline_step_mv(25.0), 0.03)}),
 ]
 
-BROKEN_BENCHES = ["ca_sense", "ca_ac", "ca_noise"]
+BROKEN_BENCHES = ["ca_sense", "ca_ac", "ca_noise", "ca_step"]
 
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -124,7 +164,9 @@ def main():
                 problems.append(f"{key} not printed")
                 continue
             got = abs(figures[key]) if figure.startswith("abs_") else figures[key]
-            limit = tolerance if figure.endswith("_deg") else tolerance * abs(value)
+            # a figure in degrees has an absolute tolerance, every other one a relative tolerance,
+            # and an expected zero is met only within 1e-9
+            limit = tolerance if figure.endswith("_deg") else max(tolerance * abs(value), 1e-9)
             if abs(got - value) > limit:
                 problems.append(f"{key} = {got:.6g}, expected {value:.6g} within {limit:.3g}")
         if problems:

@@ -55,16 +55,14 @@ fn mim_units(prefix: &str, top: &str, bottom: &str, units: u32, side: f64) -> St
 
 #[test]
 fn charge_amplifier_amplitude() {
-    // the sensor's swing as an AC source: dCs from a node at Vb in AC to in, Cs from ground to in;
-    // 10 GOhm across Cf holds the DC point, which the pseudo-resistor does not do at gmin 1e-15
-    // (design review F1), and moves the gain at 10 kHz by under 1e-5
+    // the sensor's swing as an AC source: dCs from a node at Vb in AC to in, Cs from ground to in
     let gyro = sizing("gyro_10k");
     let netlist = root().join("netlist/ca.spice");
     // the schematic has no wiring, so the 55.7 fF of edge and wiring that the sizing adds to Cf
     // for the extracted cell sits across Cf here
     let body = format!(
         ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 1.65\nibias ibias 0 5u\nvrst rst_n 0 3.3\nvswing swing 0 dc 0 ac 1.65\n\
-         cdcs swing in 130f\ncs in 0 0.53p\ncwiring in out 55.7f\nrhold in out 10g\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         cdcs swing in 130f\ncs in 0 0.53p\ncwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
          .control\nset num_threads=1\nac lin 1 10k 10k\nlet amplitude = mag(v(out))\necho \"amplitude = $&amplitude\"\n.endc",
         netlist.display()
     );
@@ -72,21 +70,37 @@ fn charge_amplifier_amplitude() {
     within("ca amplitude at 130 fF", values["amplitude"] * 1e3, predicted(&gyro, "ca_amplitude_mv"), 3.0);
 }
 
-/// The sized ca at 0.66 pF, the ca_noise row's sensor capacitance, with a noiseless 10 GOhm
-/// across Cf for the DC point and the 55.7 fF of wiring that extraction adds to Cf.
+/// The sized ca at 0.66 pF, the ca_noise row's sensor capacitance, with the 55.7 fF of wiring
+/// that extraction adds to Cf.
 fn noise_deck(analysis: &str) -> String {
     format!(
         ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 dc 1.65 ac 1\nibias ibias 0 5u\nvrst rst_n 0 3.3\ncs in 0 0.66p\n\
-         cwiring in out 55.7f\nrhold in out 10g noisy=0\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         cwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
          .control\nset num_threads=1\n{analysis}\n.endc",
         root().join("netlist/ca.spice").display()
     )
 }
 
 #[test]
+fn charge_amplifier_highpass() {
+    // the measurement of the ca_ac testbench: the rotor drives in through the mean sensor
+    // capacitance, and the corner is where the gain falls 3 dB below its value at 10 kHz
+    let gyro = sizing("gyro_10k");
+    let body = format!(
+        ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 1.65\nvrotor rotor 0 dc 0 ac 1\nibias ibias 0 5u\nvrst rst_n 0 3.3\n\
+         csensor rotor in 0.53p\ncwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         .control\nset num_threads=1\nac dec 20 0.01 1e5\nlet gain = mag(v(out))\nmeas ac pass find gain at=1e4\n\
+         let corner_level = pass / sqrt(2)\nmeas ac corner when gain=corner_level rise=1\necho \"corner = $&corner\"\n.endc",
+        root().join("netlist/ca.spice").display()
+    );
+    let values = simulate("ca_highpass", &body);
+    within("ca high-pass corner at tt and 27 C", values["corner"], predicted(&gyro, "ca_highpass_tt_27_hz"), 10.0);
+}
+
+#[test]
 fn charge_amplifier_thermal_noise() {
-    // the output density at 1 MHz, where the pair's flicker noise is a tenth of its thermal noise
-    // in power and the loop still has its low-frequency gain, against the thermal density of the law
+    // the output density at 1 MHz, where the pair's flicker noise is about a sixth of its thermal
+    // noise in power and the loop still has its low-frequency gain, against the thermal density of the law
     let gyro = sizing("gyro_10k");
     let values = simulate("ca_thermal", &noise_deck("noise v(out) vcm lin 1 1meg 1meg\nlet density = onoise_spectrum\necho \"density = $&density\""));
     let [low, high] = [1e3, 100e3];
@@ -327,4 +341,8 @@ fn comparison_limits() {
         assert!(past.is_err(), "a prediction 5.01 % off passed a 5 % limit");
     }
     assert!(std::panic::catch_unwind(|| within("not a number", f64::NAN, 1.0, 5.0)).is_err());
+    // the corner's limit of 10 % catches a prediction half or twice the simulation
+    for factor in [0.5, 2.0] {
+        assert!(std::panic::catch_unwind(|| within("a factor of two", 6.0, 6.0 * factor, 10.0)).is_err(), "a corner {factor} times the simulation passed");
+    }
 }
