@@ -9,14 +9,14 @@ XMT3 tail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1
 XMT4 tail ibias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1
 
 * input pair in common centroid, A B B A, in its own well tied to tail
-XM1A c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM1B c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM2A c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM2B c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM2C c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM2D c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM1C c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
-XM1D c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=22 l=0.5
+XM1A c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM1B c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM2A c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM2B c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM2C c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM2D c2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM1C c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
+XM1D c1 in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=26 l=0.5
 
 * cascodes in the pair's well, gates on the mirror diode, which leaves the pair 0.26 V or more
 XK1A out x c1 tail sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5

@@ -27,9 +27,6 @@ const CA_PAIR_WIDEST_UM: u32 = 64;
 /// Vsd - Vdsat that the tail mirror keeps at ss and -40 C, at the nominal and at the lowest
 /// crossing supply.
 const CA_TAIL_HEADROOM: f64 = 0.15;
-/// The finger is chosen to keep this much more, because the tables read the Vsg of a 16 um by
-/// 0.5 um finger at ss and -40 C 17 mV below a diode .op of it.
-const CA_HEADROOM_MARGIN: f64 = 0.015;
 const CA_BIAS_CURRENT: f64 = 5e-6;
 const CA_TAIL_UNITS: u32 = 4;
 /// Tail mirror and bias diode of 32 um by 1 um. At the same 5 uA a wide unit runs nearer weak
@@ -621,11 +618,11 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let finger_current = side_current / fingers;
     let low_supply = lowest_supply(vdd, &spec.supply.crossing_vdd)?;
     let ss = tables.get(PFET, "ss_m40")?.clone();
-    // in and out both rest near vcm, so the in side's fingers have their drain at their gate's level
-    let vsg_cold = |width: f64| vgs_for_current(&ss, width, CA_PAIR_L_UM, finger_current, 0.0, 0.0, true);
-    let finger = narrowest_width(CA_PAIR_WIDEST_UM, CA_TAIL_HEADROOM + CA_HEADROOM_MARGIN, |width| tail_headroom_at(&ss, low_supply, vcm, vsg_cold(width)?))?;
+    // the cascodes hold the fingers' drains CA_PAIR_VSD below the tail
+    let vsg_cold = |width: f64| vgs_for_current(&ss, width, CA_PAIR_L_UM, finger_current, CA_PAIR_VSD, 0.0, false);
+    let finger = narrowest_width(CA_PAIR_WIDEST_UM, CA_TAIL_HEADROOM, |width| tail_headroom_at(&ss, low_supply, vcm, vsg_cold(width)?))?;
     let vsg = vsg_cold(finger)?;
-    predict(&mut predicted, "ca_pair_vsg_cold_v", vsg, "V", "Vsg of one finger at its 2.5 uA, drain at the gate, from the tables at ss and -40 C");
+    predict(&mut predicted, "ca_pair_vsg_cold_v", vsg, "V", "Vsg of one finger at its 2.5 uA and 0.29 V of Vsd, from the tables at ss and -40 C");
 
     // tail headroom at ss and -40 C, at the nominal and the lowest crossing supply
     let headroom = tail_headroom_at(&ss, vdd, vcm, vsg)?;
@@ -649,7 +646,7 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let a0 = gm1 / (pair_output + load.gds);
     predict(&mut predicted, "ca_pair_gm_us", gm1, "uS", "one side of the pair from the tables at tt and 27 C");
     predict(&mut predicted, "ca_pair_gmid", pair.gmid, "1/V", "the pair at its current from the tables");
-    predict(&mut predicted, "ca_dc_gain", a0, "V/V", "gm1 / (gds1 gds_cascode / gm_cascode + gds3) from the tables");
+    predict(&mut predicted, "ca_dc_gain", a0, "V/V", "gm1 / (gds1 gds_cascode / (gm_cascode + gds_cascode + gds1) + gds3) from the tables");
 
     // amplitude with the loop gain, at the sensor's mean capacitance
     let beta = laws::feedback_factor(cf, spec.sensor.cs_mean, cgg1, CA_INPUT_WIRING);
@@ -724,7 +721,7 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of the gain stage's amplifier");
     // the same element as ca's across Cfb
     for (corner, conductance) in &element_conductances {
-        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::highpass_corner(*conductance, cfb_f), "Hz", "gm_side x I_out / I_side / (2 pi Cfb), the element of ca");
+        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::highpass_corner(*conductance, cfb_f), "Hz", "gm_side x dI_out / dI_side / (2 pi Cfb), the element of ca");
     }
     // the output buffer follows the hold node into the load
     let (buffer, follow) = size_follower(tables, &mut predicted, spec.output.load_c)?;

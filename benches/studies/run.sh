@@ -137,6 +137,9 @@ if ! grep -q '^XE' "$studies/inputs/element.spice"; then
     exit 1
 fi
 
+# the schematic, for the model's figures that the renumbered extraction cannot give
+cp "$root/netlist/ca.spice" "$studies/inputs/ca_schematic.spice"
+
 write_setup() {
     local file=$1 corner=$2 temperature=$3
     shift 3
@@ -209,6 +212,11 @@ for corner_temperature in ss:-40 ff:85; do
     done
 done
 prepare_run diode_units_tt_27 diode_units.sp "" tt 27
+for corner_temperature in ss:-40 tt:27; do
+    corner=${corner_temperature%%:*}
+    temperature=${corner_temperature#*:}
+    prepare_run "headroom_${corner}_${temperature/-/m}" ca_headroom.sp ca_schematic.spice "$corner" "$temperature"
+done
 for corner_temperature in tt:27 ss:-40 ff:85; do
     corner=${corner_temperature%%:*}
     temperature=${corner_temperature#*:}
