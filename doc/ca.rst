@@ -58,7 +58,7 @@ devices at equal drain voltages, so that the two halves match.
      - size
    * - XM1A to XM1D, XM2A to XM2D
      - input pair, four devices a side
-     - W = 24 um, L = 0.5 um each
+     - W = 26 um, L = 0.5 um each
    * - XK1A, XK1B, XK2A, XK2B
      - cascodes of the pair, gates on the mirror diode, in the pair's well
      - W = 16 um, L = 0.5 um each
@@ -102,54 +102,84 @@ layout/ca.tcl reads them.
 
 **Gain and Cf.** The front end needs about 1.65 mV/fF from ca, which at Vb = 1.65 V asks for
 Cf = 1.65 V / 1.65 mV/fF = 1.0 pF. At 130 fF the output amplitude is then
-130 fF x 1.65 V / 1 pF = 214.5 mV, under the 0.3 V at which the pseudo-resistor would start to
-rectify. Cf is five equal units, so that one missing unit raises the gain by 25 %, more than the
-22 % width of the gain window. The model of cap_mim_m3_1 gives 2 fF/um2 x (w + 0.15 um)^2 per unit,
-and the extracted layout adds the plate edges and the wiring between ``in`` and ``out``, 55.7 fF for
-the five units in the run named under Results. A unit of 9.56 um gives
-5 x 188.6 fF + 55.7 fF = 998.5 fF. In a signoff run of an earlier draft with units of 9.85 um, the
+130 fF x 1.65 V / 1 pF = 214.5 mV, under the plan's 0.3 V for ca's swing. Cf is five equal units,
+so that one missing unit raises the gain by 25 %, more than the 22 % width of the gain window. The
+model of cap_mim_m3_1 gives 2 fF/um2 x (w + 0.15 um)^2 per unit, and the extracted layout adds the
+plate edges and the wiring between ``in`` and ``out``, 55.7 fF in the earlier layout of commit
+9d7d1d5 and 64 fF in this one (Results). A unit of 9.56 um gives 5 x 188.6 fF + 55.7 fF = 998.5 fF. In a signoff run of an earlier draft with units of 9.85 um, the
 side that gives 0.2 pF from the area alone, the extracted Cf was 1.058 pF and the amplitude fell to
 0.924 of the hand figure.
 
 **Current and input pair.** The tail carries 20 uA, 10 uA a side, from a 5 uA reference mirrored
-four times. With the reference and the element the cell draws 24.2 uA, inside the 60 uA budget of
-the plan. Each side of the pair is four devices of 24 um by 0.5 um. At tt and 27 C one .op of the
-schematic gives each device 2.41 uA and 44.0 uS, so a side has gm1 = 176 uS at gm/ID = 18.3, near
-weak inversion. The short, wide devices keep the pair's Vsg low for the tail's headroom (below). A
-device of 0.5 um alone has gm/gds of only 23, so each side has two PMOS cascodes of 16 um by 0.5 um,
-with their gates on the mirror diode x and their bodies in the pair's well. The pair then keeps
-0.29 V of Vsd at tt and 27 C, and the output conductance is 0.22 uS from the cascoded pair and
-0.08 uS from the load. The DC gain is 176 / 0.30 = 590 (55 dB), against 38 without the cascodes.
+four times, and with the reference and the element the cell draws about 24 uA, inside the 60 uA
+budget of the plan. Each side of the pair is four devices of 26 um by 0.5 um. The short, wide
+devices keep the pair's Vsg low for the tail's headroom (below). A device of 0.5 um alone has little
+gain, so each side has two PMOS cascodes of 16 um by 0.5 um, with their gates on the mirror diode
+x and their bodies in the pair's well. By the sizing's tables at tt and 27 C a side has
+gm1 = 179 uS at gm/ID = 18.0, near weak inversion, and the DC gain is
+gm1 / (gds1 gds_c / (gm_c + gds_c + gds1) + gds3) = 626 (56 dB). The headroom runs below put
+0.28 V across the pair at tt and 27 C.
 
 **Tail headroom.** The tail's Vsd is vdd - vcm - Vsg(pair). At ss, -40 C and 3.0 V, the lowest
-supply of the crossing runs, a device of 24 um by 0.5 um at 2.5 uA has Vsg = 1.10 V (a diode .op)
-where one of 8 um by 1 um had 1.26 V. The tail units of 32 um by 1 um have a Vdsat of 0.073 V in the
-kit's model at that corner, where units of 4 um by 2 um had 0.267 V. ca_noise prints the tail's Vsd,
-and at ss, -40 C and 3.0 V it is 0.238 V on the extracted layout (``signoff sim`` of ca_noise with
-``--at vdd=3.0``), 0.165 V above Vdsat. At tt, 27 C and 3.3 V it is 0.717 V against 0.089 V.
+supply of the crossing runs, the sizing's tables give a device of 26 um by 0.5 um at 2.5 uA and
+0.29 V of Vsd a Vsg of 1.094 V, and the sizing picks this width as the narrowest that leaves the
+tail 0.15 V by its law (see the sizing page). The tail units of 32 um by 1 um have a Vdsat of
+0.073 V in the kit's model at that corner, where the review's .op found 0.267 V for the earlier
+units of 4 um by 2 um (design review F2).
 
-**Loop gain.** The feedback factor is Cf / (Cf + Cs + Cgs + Cp), about 1 / (1 + 0.53 + 0.053 + 0.01)
-= 0.63 in operation, so the loop gain is about 370 and the closed-loop gain is within 0.3 % of
+.. list-table:: Tail headroom
+   :header-rows: 1
+
+   * - corner and supply
+     - Vsd, schematic
+     - Vsd, extracted
+     - Vdsat, model
+     - Vsd - Vdsat
+   * - ss, -40 C, 3.0 V
+     - 0.242 V
+     - 0.241 V
+     - 0.073 V
+     - 0.169 V
+   * - ss, -40 C, 3.3 V
+     - 0.539 V
+     -
+     - 0.073 V
+     - 0.466 V
+   * - tt, 27 C, 3.3 V
+     - 0.721 V
+     -
+     - 0.089 V
+     - 0.632 V
+
+The schematic figures come from the headroom runs of benches/studies/run.sh on commit 5f4fda1, which
+print the model's Vdsat. The extracted figure is the tail Vsd that ca_noise prints, from
+``signoff sim signoff/gyro_fe.toml ca_noise --corner ss --at vdd=3.0`` on the extraction of the
+same commit.
+
+**Loop gain.** The feedback factor is Cf / (Cf + Cs + Cgs + Cp), about 1 / (1 + 0.53 + 0.057 + 0.01)
+= 0.63 in operation, so the loop gain is about 390 and the closed-loop gain is within 0.3 % of
 Cs / Cf. The unity-gain frequency is gm1 / (2 pi C_load) with 2 pF of load and the series Cf, about
-11 MHz, so the phase at 10 kHz is well under a degree.
+12 MHz by the sizing, so the phase at 10 kHz is well under a degree.
 
-**Noise.** The noise gain is 1 + (Cs + Cgs + Cp) / Cf = 1 + (0.66 + 0.053 + 0.01) / 1.0 = 1.72 with
-the 0.66 pF of the ca_noise row. The input-referred thermal noise of the pair and load is
-2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1) = 1.55e-16 V2/Hz, 12.4 nV/rtHz, which is 21.4 nV/rtHz at the
-output and 6.7 uV rms from 1 to 100 kHz. The flicker part of the kit's model has no short hand form
-and dominates. signoff measures 17.5 to 19.9 uV rms after extraction (Results), against 300 uV rms
-allowed.
+**Noise.** The noise gain is 1 + (Cs + Cgs + Cp) / Cf, 1.77 with the 0.66 pF of the ca_noise row
+and the 130 fF of full scale. The input-referred thermal noise of the pair and load is
+2 x 4kT x (2/3) / gm1 x (1 + gm3 / gm1), which through that gain gives 6.9 uV rms from 1 to
+100 kHz. The flicker part of the kit's model dominates, and the sizing takes it from one .noise run
+of each device, 15.6 uV rms for the amplifier in all. The element adds the shot noise 2 q I of its
+four picoamp devices into ``in``, 4 x 2 q x 3.94 pA = 5.0e-30 A2/Hz, which over (2 pi f Cf)^2 gives
+11.3 uV rms over the band, so the sizing predicts 19.3 uV rms. signoff measures 17.3 to 19.7 uV rms
+after extraction (Results), against 300 uV rms allowed.
 
 **DC element.** The element's tail XET, 1 um by 8 um, sits at the Vsg of the 32 um by 1 um bias
-diode and carries 39.6 nA at tt and 27 C (52 nA at -40 C, 32 nA at 85 C, schematic .op). Each
-element pair device, 0.42 um by 20 um, then carries 19.8 nA at gm/ID = 7.8, so gm_side = 157 nS.
-Its diode of three 20 um by 1 um devices drives a stack of two 0.42 um by 20 um devices, which
-passes 4.0 pA, a current ratio of 1.98e-4. The stack's subthreshold slope is shallower than the
-diode's, so its small-signal ratio is larger, 2.64e-4 in an AC run of the element alone. The
-element's conductance is gm_side times that ratio, 41 pS, and the AC run of the element gives
-41.3 pS. With Cf of 0.943 pF from the units and 67 fF of extracted wiring between in and out, the
-corner is 41 pS / (2 pi x 1.01 pF) = 6.5 Hz, and ca_ac measures 6.35 Hz at tt and 27 C after
-extraction. The corner falls with temperature, from 9.5 Hz at -40 C to 2.6 Hz at ff and 85 C,
+diode. The sizing's .op of the element's bias and divider at tt and 27 C gives it 39.6 nA, so each
+element pair device, 0.42 um by 20 um, carries 19.8 nA. Its diode of three 20 um by 1 um devices
+drives a stack of two 0.42 um by 20 um devices, which passes 3.94 pA, a current ratio of 1.99e-4.
+The stack's subthreshold slope is shallower than the diode's, so its small-signal ratio is larger,
+2.62e-4 in the same run for 0.2 nA added to the diode. The element's conductance is gm_side times
+that ratio, 40.8 pS, and the element study below finds 41.2 pS as the slope of its mean current at
+tt and 27 C. With Cf of 0.943 pF from the units and 64 fF of extracted wiring between in and out,
+the corner is 40.8 pS / (2 pi x 1.007 pF) = 6.4 Hz, and ca_ac measures 6.35 Hz at tt and 27 C after
+extraction. The corner falls with temperature, from 9.6 Hz at -40 C to 2.6 Hz at ff and 85 C,
 because the divider's ratio does, and the process corners move it little. Every point stays inside
 the 1 to 25 Hz of the row ca_highpass.
 
@@ -168,13 +198,13 @@ exponentially in either direction as a diode-connected pseudo-resistor does.
 
 **Leakage.** The element must beat the junctions on its picoamp nodes. The largest are the n+
 drains of the NMOS cascodes, one on ``in`` at 1.65 V and one on the mirror node ex at about 2.6 V.
-One .op of such a drain with its extracted area (0.29 um2) gives 160 fA at 85 C and less than the
-simulator's own 1.65 fA of gmin at 27 and -40 C. A p+ drain in the vdd well gives 9 fA at 85 C. At
-ff and 85 C the element's conductance is 16.8 pS, so 160 fA left unbalanced would move ca_out by
-10 mV. ca_dc reads 10.4 mV there and 0.5 to 0.6 mV at -40 C, which fits leakage that grows with
-temperature, far inside the row's 100 mV. The reset switch's junctions on ``in`` sit in a well on
-vcm, at zero bias. The element pair's well is tied to the element's tail, so its junction to the
-substrate draws from a node of 30 to 50 nA and not from ``in``.
+The junction runs of benches/studies/run.sh give such a drain, of the extracted 0.29 um2, 160 fA at
+85 C, and no more than the simulator's own 1.65 fA of gmin at 27 and -40 C. A p+ drain in the vdd
+well gives 9 fA at 85 C. At ff and 85 C the element's conductance is 16.8 pS, so 160 fA left
+unbalanced would move ca_out by 10 mV. ca_dc reads 10.5 mV there and 0.5 to 0.6 mV at -40 C, which
+fits leakage that grows with temperature, far inside the row's 100 mV. The reset switch's junctions
+on ``in`` sit in a well on vcm, at zero bias. The element pair's well is tied to the element's tail,
+so its junction to the substrate draws from a node of 30 to 50 nA and not from ``in``.
 
 Layout
 ------
@@ -194,7 +224,7 @@ by an n-tap ring, and a p+ substrate ring at vss surrounds that well. The tail m
 vdd with the same two rings, in the order T T B T T and then the element's tail. The element pair
 has its own well tied to the element's tail et, the element mirror a well on vdd, and the reset
 switch a well of its own on vcm. Every NMOS row has a p+ substrate ring. The cell's bounding box
-measures 21082 um2, four times that of the earlier draft, mostly for the 20 um long devices of the
+measures 21295 um2, four times that of the earlier draft, mostly for the 20 um long devices of the
 element and the 32 um wide tail units.
 
 Every port is labelled on metal in the top cell, and so is the element's tail et, which ca_sense
@@ -205,9 +235,9 @@ keep 0.28 um from the source and drain metal of a narrow device.
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit 9d7d1d5 with an empty HOME,
-on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C. The ca_noise, ca_amplitude,
-ca_phase and ca_highpass rows pass at all nine points, and the layout is clean in DRC (KLayout and
+The figures below come from ``make test`` on a clean clone of commit 5f4fda1 with an empty HOME,
+on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
+every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
 Magic) and LVS.
 
 .. list-table::
@@ -222,95 +252,215 @@ Magic) and LVS.
    * - ca_noise (specification)
      - ca_noise.vn_uv
      - 300 uV rms or less
-     - 19.24
-     - 22.23
-     - ss, 85 C
+     - 17.34
+     - 19.69
+     - ff, 85 C
    * - cap_resolution (stretch)
      - ca_noise.cn_af
      - 0.5 aF/rtHz or less
-     - 0.0523
-     - 0.0593
-     - ss, 85 C
+     - 0.0457
+     - 0.0525
+     - ff, 85 C
    * - ca_amplitude (project)
      - ca_sense.amp_ratio
      - 0.95 to 1.05
-     - 0.978
-     - 0.984
+     - 0.9785
+     - 0.9800
      - ff, 85 C
    * - ca_phase (project)
      - ca_sense.phase_deg
      - -5 to 5 degrees
-     - -0.129
-     - -0.108
-     - ss, 85 C
+     - -0.224
+     - -0.199
+     - ff, 85 C
    * - ca_highpass (project)
      - ca_ac.highpass_hz
-     - 25 Hz or less
-     - 0.157
-     - 0.331
+     - 1 to 25 Hz
+     - 2.64
+     - 9.62
+     - ff, 85 C (low end)
+   * - ca_dc (project)
+     - ca_noise.dc_mv
+     - 100 mV or less
+     - 0.51
+     - 10.48
+     - ff, 85 C
+   * - ca_baseline_step (project)
+     - ca_step.baseline_step_mv
+     - 1 mV or less
+     - 0.084
+     - 0.219
      - ff, 85 C
 
 The sensor of the ca_sense testbench is the behavioural source of the plan, section 4.1, at
 130 fF. The hand figure is 130 fF x 1.65 V / 1 pF = 214.5 mV, and the simulated amplitude is
-0.978 to 0.984 of it, 209.8 to 211.1 mV. The loop gain of the hand sizing accounts for about
-1.1 % of the shortfall, and the rest was not broken down. ca_out lags dCs by 0.11 to 0.13 degrees,
-so it is in phase as the plan expects (design review R1). Two planted faults in the testbench show
-that these rows catch a broken sensor: with the sensor's charge doubled the amplitude row reads
-1.94 to 1.96, and with its sign reversed the phase row reads 179.9 degrees.
+0.979 to 0.980 of it. The extracted Cf is the five units' 943 fF and 64 fF of wiring between in and
+out, 1.007 pF, which accounts for 0.7 % of the shortfall, and the loop gain for 0.3 %. The sizing
+still allows 55.7 fF of wiring, the figure of the earlier layout, so the new layout's longer in and
+out nets cost about 0.9 % of amplitude against it. ca_out lags dCs
+by 0.20 to 0.22 degrees, so it is in phase as the plan expects (design review R1). Two planted
+faults in the testbench show that these rows catch a broken sensor: with the sensor's charge
+doubled the amplitude row fails, and with its sign reversed the phase row fails.
 
-The high-pass corner of ca_ac is 0.33 Hz at ff and 85 C and 0.157 Hz at ss and -40 C. Both are
-set mostly by the simulator's gmin of 1e-12 S across the junctions on ``in`` and ``out``, which
-alone gives about 0.16 Hz. At ff and 85 C the pseudo-resistor adds the 0.17 Hz of the hand figure.
-The true corner at ss and -40 C is far below what the simulator can show.
+ca_step steps the sensor from 10 to 130 fF at a rising zero crossing and compares ca_out's mean
+over the period before the step with its mean over the third period after it. A linear high-pass
+corner fc leaves a tail of about dCs Vb / Cf x fc / f, which is 0.47 mV at 25 Hz (the testbench
+case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.084 to 0.219 mV is the
+amplifier's own second-order distortion at 214 mV of swing.
 
-The measurements in the three testbenches have cases of their own in tests/bench_cases.py, which
+ca_sense also prints the element's tail node et against in, 1 us before the release of rst_n and
+200 us after it. It moves by 0.03 to 0.63 mV at the nine points, where the earlier
+pseudo-resistor's well rose by 211 mV (design review F3).
+
+The measurements in the four testbenches have cases of their own in tests/bench_cases.py, which
 ``make test`` runs. Each case runs a testbench on the ideal stand-in of
 tests/cases/ca_standin.spice, whose parameters give a known figure, and compares the printed figure
 with the hand figure. The cases put the amplitude ratio at 1.06 and 0.94, the phase at 6 degrees of
-lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, and the noise at that
-of the feedback resistor alone, 4kT/R integrated across Cf. A cell file without ca and a garbled one
-must each make every testbench fail. All 17 cases pass in ``make test`` on a clean clone of commit
-f0fc8e7.
+lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, the noise at that of the
+feedback resistor alone (4kT/R integrated across Cf), the DC point at 99 and 101 mV above vcm and
+101 mV below it, and the baseline move at 0.9 and 1.1 mV by the hand figure of a high-pass tail
+(0.897 and 1.092 mV measured). A cell file without ca and a garbled one must each make every
+testbench fail. All 27 cases pass in ``make test`` on a clean clone of commit 5f4fda1.
 
 .. list-table:: Run times
    :header-rows: 1
 
    * - run
      - time
-   * - whole ``.ci/run``, 8 cores, clean clone of 9d7d1d5
-     - 36 s
-   * - one ca_noise run of that CI run's folder, extracted, tt and 27 C, one core
-     - 0.33 s
-   * - one ca_sense run of the same folder, tt and 27 C, one core
-     - 5.7 s
-   * - one ca_ac run of the same folder, tt and 27 C, one core
-     - 0.33 s
+   * - whole ``.ci/run``, 8 cores, clean clone of 5f4fda1
+     - 425 s
+   * - signoff run of ca's layout checks and rows, 8 cores, in the working tree of 5f4fda1
+     - 2 min 8 s
 
 Special cases
 -------------
 
 **Reset.** rst_n closes the reset switch directly. At power-up it empties Cf and brings ``out`` to
 ``in``. Releasing it away from a zero crossing of dCs leaves the sensor charge of that moment on
-Cf as a lasting offset, which only the pseudo-resistor removes (case 1 of the second plan review).
-In gyro_fe this pin is to be driven from ctrl, which opens the switch at the first zero crossing of
-drv after the block's rst_n rises. ctrl is not built yet.
+Cf as a lasting offset, which the element removes with its corner of a few hertz (case 1 of the
+second plan review). In gyro_fe this pin is to be driven from ctrl, which opens the switch at the
+first zero crossing of drv after the block's rst_n rises. ctrl is not built yet. The switch sits in
+its own well on vcm, so its gate couples into no node of the element.
 
 **Noise analysis.** rst_n is high in ca_noise, so the reset switch is off. The switch is a PMOS,
-so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise.
+so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise. The element adds
+the shot noise of its four picoamp devices, about 11 uV rms over the band by the sizing's law.
 
-**Baseline long after reset.** The pseudo-resistor's conductance is picosiemens at ff and 85 C
-and far less at cold corners, below the simulator's gmin. In a first draft the reset switch had its
-well on vdd, and its junction leakage put ca_out at 0.14 V in the .op at tt and 27 C. Sharing one
-well with the pseudo-resistor fixed that. What remains is not settled by simulation. Before the
-generated cells had fixed names, two signoff runs of the same layout, whose cells the generator had
-named differently, put 3.6 to 7.9 mV and -9.2 to -4.4 mV across Cf in the .op of ca_noise. With gmin
-lowered to 1e-15 S, the .op of the first of them at ff and 27 C drives ``in`` to 0.84 V and ``out``
-to 2.69 V. The .op is therefore not a measure of
-the long-term baseline, and no row holds it. The case stays open (case 4 of the second plan review).
+**Baseline long after reset.** The runs of benches/studies/run.sh, made once outside CI on the
+extraction of commit 5f4fda1, hold ca from reset to 200 s with no carrier and 0.66 pF on in, at
+gmin 1e-15 S. ca_out sits still, and the two largest time steps, 10 times apart, agree within
+0.25 mV.
+
+.. list-table:: ca_out - vcm after reset, 200 s transient
+   :header-rows: 1
+
+   * - corner
+     - largest step
+     - 10 us after release
+     - 1 s
+     - 10 s
+     - 100 s
+     - 200 s
+   * - tt, 27 C
+     - 1 s
+     - -4.34 mV
+     - -5.01 mV
+     - -4.76 mV
+     - -4.76 mV
+     - -4.74 mV
+   * - tt, 27 C
+     - 0.1 s
+     - -4.34 mV
+     - -4.80 mV
+     - -4.79 mV
+     - -4.79 mV
+     - -4.70 mV
+   * - ss, -40 C
+     - 1 s
+     - -3.40 mV
+     - -0.47 mV
+     - -0.54 mV
+     - -0.54 mV
+     - -0.50 mV
+   * - ss, -40 C
+     - 0.1 s
+     - -3.40 mV
+     - -0.56 mV
+     - -0.56 mV
+     - -0.56 mV
+     - -0.44 mV
+
+The same runs add the kit's ps2dn diode from vss to a well, inside a copy of the extracted cell, as
+a stand-in for the well's junction to the substrate, which the extraction leaves out. The element
+pair's well on et measures 233 um2 with a perimeter of 103 um on the layout, and the reset switch's
+well on vcm 30 um2. Neither moves ca_out: at ff and 85 C the diode on et carries 106 pA out of a
+node of 30 nA and moves ca_out by less than 0.1 mV, and at ss and -40 C it carries less than the
+simulator's gmin.
+
+.. list-table:: ca_out - vcm in the .op with a well diode
+   :header-rows: 1
+
+   * - corner
+     - gmin
+     - no diode
+     - diode on et
+     - diode on vcm
+   * - ss, -40 C
+     - 1e-15 S
+     - -0.51 mV
+     - -0.51 mV
+     - -0.51 mV
+   * - ff, 85 C
+     - 1e-15 S
+     - -10.47 mV
+     - -10.53 mV
+     - -10.50 mV
+   * - ss, -40 C
+     - 1e-12 S
+     - -26.95 mV
+     - -26.96 mV
+     - -26.95 mV
+   * - ff, 85 C
+     - 1e-12 S
+     - -988 mV
+     - -1070 mV
+     - -989 mV
+
+The rows at the default gmin show why every run is at 1e-15 S: 1 pS across each junction of the
+picoamp nodes is of the order of the element's own conductance and upsets its divider.
+
+**Large swing.** The element's halves cancel at any amplitude only as far as they are alike. The
+element study of the same script drives ``out`` with a sine around vcm, holds ``in`` at vcm, and
+finds the offset of ``out`` at which the element's mean current is zero. It moves with amplitude
+by the figures below, which a baseline of ca reaches over the element's time constant of 17 to
+60 ms and which ca_baseline_step, three periods long, does not see. For ca they are harmless,
+because the gain stage takes ca_out through Cin. The gain stage, whose element sees 1.04 V, has to
+hold its own baseline rows.
+
+.. list-table:: Offset of out at zero mean current, element alone
+   :header-rows: 1
+
+   * - corner
+     - 1 mV sine
+     - 214.5 mV sine
+     - 1.04 V sine
+   * - tt, 27 C
+     - -4.26 mV
+     - -4.44 mV
+     - -5.18 mV
+   * - ss, -40 C
+     - -0.16 mV
+     - 0.23 mV
+     - 10.42 mV
+   * - ff, 85 C
+     - -7.91 mV
+     - -12.79 mV
+     - -18.52 mV
 
 Open items
 ----------
 
 The capacitor corners move Cf by about 11 % by the plan's figure (``waspik:crossing:cap_corners``), the bias is an ideal
 current source in the testbenches until the bias cell exists, and Cf is drawn with the PDK's
-generator until ``waspik tile`` replaces it.
+generator until ``waspik tile`` replaces it. The element's amplitude-dependent offset at 1.04 V is
+for the gain stage to meet under ``waspik:cell:gain``.

@@ -298,8 +298,8 @@ figures.
      - The pseudo-resistor is replaced by a transconductor whose two matched halves return equal
        and opposite currents of picoamps, divided from a designed tail current, so the element is
        odd and bounded at any swing. Every simulation of gyro_fe runs at gmin 1e-15 S.
-     - Rows ca_dc (0.5 to 10.4 mV against 100 mV), ca_highpass (2.6 to 9.6 Hz against 1 to 25 Hz)
-       and ca_baseline_step (0.09 to 0.22 mV against 1 mV) after extraction at every corner, and
+     - Rows ca_dc (0.5 to 10.5 mV against 100 mV), ca_highpass (2.6 to 9.6 Hz against 1 to 25 Hz)
+       and ca_baseline_step (0.08 to 0.22 mV against 1 mV) after extraction at every corner, and
        the 200 s transient and well-junction runs on the charge amplifier page. The gain stage is
        to be held by rows of the same form, not built yet.
    * - F2
@@ -307,10 +307,11 @@ figures.
      - At ss, -40 C and 3.0 V the tail unit kept 0.121 V of Vsd against a Vdsat of 0.267 V, the
        tail fell from 18.9 to 12.4 uA and vdd to ca_out at 1 kHz fell from 70 to 40 dB.
      - moderate
-     - The pair is 24 um by 0.5 um a device, which lowers its Vsg, with PMOS cascodes that restore
+     - The pair is 26 um by 0.5 um a device, which lowers its Vsg, with PMOS cascodes that restore
        the gain that the short length loses. The tail units are 32 um by 1 um at the same ratio.
-     - The tail's Vsd printed by ca_noise, 0.238 V at ss, -40 C and 3.0 V after extraction against
-       a Vdsat of 0.073 V, 0.165 V of margin.
+     - The tail's Vsd printed by ca_noise, 0.241 V at ss, -40 C and 3.0 V after extraction against
+       the model's Vdsat of 0.073 V, 0.169 V of margin, and the sizing's law, which picks the
+       pair's width for 0.15 V.
    * - F3
      - reset kick on the floating well
      - rst_n rising coupled into the pseudo-resistor's well: 1.647 V before release, 1.858 V after,

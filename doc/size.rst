@@ -43,8 +43,9 @@ quantity, an unknown device or passive, and a kit other than sky130A each stop t
 Laws
 ----
 
-Each law is a function of ``src/laws.rs`` with a test against a hand calculation at one point,
-and a case just past each limit where the law has one.
+Each law is a function of ``src/laws.rs``, and the search for the pair's finger one of
+``src/size.rs``. Each has a test against a hand calculation at one point, and a case just past
+each limit where the law has one.
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +54,9 @@ and a case just past each limit where the law has one.
      - form
    * - charge amplifier amplitude
      - dCs Vb / Cf, with the closed-loop factor 1 / (1 + 1 / (a0 beta))
+   * - charge amplifier DC gain
+     - gm1 / (g_out + gds3), with g_out = gds1 gds_c / (gm_c + gds_c + gds1) the conductance of
+       the pair under its cascodes
    * - noise gain
      - 1 + (Cs + Cgg + Cp) / Cf
    * - thermal noise of the pair
@@ -60,16 +64,20 @@ and a case just past each limit where the law has one.
    * - output noise of the pair
      - noise gain x sqrt(2 (n In1^2 + In3^2)) / gm1, with In1 and In3 the drain noise of a finger
        and of a load device over the band
+   * - noise of the DC element
+     - a current density into ``in`` over (2 pi f Cf)^2, integrated over the band,
+       S / (2 pi Cf)^2 x (1 / f_low - 1 / f_high), with S = 2 q I_out for each of the element's
+       four picoamp devices, added in power to the pair's noise
    * - tail headroom
      - vdd - vcm - Vsg(pair) - Vdsat(tail), with Vdsat = 2 / (gm/ID) and at least 4 UT, the
        tail's gm/ID read at the Vsd that the pair leaves it
    * - pair finger
-     - the narrowest whole-um finger whose Vsg at ss and -40 C leaves the tail 0.15 V of headroom
-       at the lowest crossing supply
+     - the narrowest whole-um finger whose Vsg at ss and -40 C, read at the 0.29 V of Vsd that the
+       cascodes leave the pair, leaves the tail 0.15 V of headroom at the lowest crossing supply
    * - DC element
-     - conductance G = gm_side x I_out / I_side and corner G / (2 pi Cf), with gm_side the gm of
-       one element pair device at half the element's tail current and I_out / I_side the
-       divider's current ratio
+     - conductance G = gm_side x dI_out / dI_side and corner G / (2 pi Cf), with gm_side the gm
+       of one element pair device at half the element's tail current and dI_out / dI_side the
+       divider's small-signal ratio
    * - units of Cf
      - the most units n for which n / (n - 1) exceeds the width of the gain window, five for
        7.2 to 8.8 mV/fF
@@ -100,41 +108,91 @@ and a case just past each limit where the law has one.
 Sizing of the front end
 -----------------------
 
-**Charge amplifier.** Cf is 1 pF in five units, the most that the gain window allows. Its full-scale
-swing is 215 mV by dCs Vb / Cf and 207 mV with the loop gain, under the 0.3 V of the plan. The unit side of 9.56 um leaves room for the 55.7 fF
-of edge and wiring capacitance that extraction adds (the figure of the charge amplifier page).
+The figures of this section are those of ``sizing/gyro_10k.toml`` and ``sizing/allpass_10k.toml``
+as ``make size`` writes them on commit 5f4fda1, where they equal the committed files.
+
+**Charge amplifier.** Cf is 1 pF in five units, the most that the gain window allows. The unit
+side of 9.56 um leaves room for the 55.7 fF of edge and wiring capacitance that the sizing takes
+from an extraction of ca (*Charge amplifier (ca)*, Hand sizing), so Cf is 0.9985 pF. The full-scale
+swing is then 214.8 mV by dCs Vb / Cf and 214.3 mV with the loop gain, under the 0.3 V of the plan,
+and the gain is 1.648 mV/fF.
+
+.. list-table:: Amplifier of ca
+   :header-rows: 1
+
+   * - devices
+     - sizing entry
+     - size
+     - count
+   * - XM1A to XM1D, XM2A to XM2D
+     - pair
+     - 26 um by 0.5 um
+     - 8, four a side
+   * - XK1A, XK1B, XK2A, XK2B
+     - cascode
+     - 16 um by 0.5 um
+     - 4, two a side
+   * - XMB
+     - bias
+     - 32 um by 1 um
+     - 1
+   * - XMT1 to XMT4
+     - tail
+     - 32 um by 1 um
+     - 4
+   * - XMN1, XMN2
+     - load
+     - 4 um by 4 um
+     - 2
+   * - XS
+     - reset_switch
+     - 1 um by 0.5 um
+     - 1
+   * - XC1 to XC5
+     - cf_units, cf_unit_side_um
+     - 9.56 um by 9.56 um
+     - 5
 
 The input pair has four fingers a side at L = 0.5 um, the tables' shortest length. Its finger is
 the narrowest whole-um width whose Vsg at ss and -40 C, at 2.5 uA a finger, leaves the tail mirror
-0.15 V of Vsd - Vdsat at 3.0 V, the lowest crossing supply of the specification. The law reads Vsg
-with the drain at the gate's level, because the fingers on ``in`` have their drains on ``out``,
-which rests near ``in``. It gives
-16 um, where Vsg is 1.095 V, and 15 um would leave 0.147 V. The tail mirror and the bias diode are
-32 um by 1 um, a fixed choice. At 5 uA a unit this wide runs at a gm/ID of about 19 at ss and
--40 C, so its Vdsat is about 0.10 V, where the 4 um by 2 um units of the earlier design needed
-0.34 V. The load and the reset switch keep the sizes of the hand design. At tt and 27 C the pair
-has gm1 = 172 uS a side at gm/ID = 17.2, and the DC gain by the law is 41.5.
+0.15 V of Vsd - Vdsat at 3.0 V, the lowest crossing supply of the specification. The cascodes hold
+the fingers' drains 0.29 V below the tail, so the law reads Vsg at that Vsd. It gives 26 um, where
+Vsg is 1.094 V and the tail keeps 0.1505 V, 0.5 mV more than the 0.15 V asked. The tail mirror and
+the bias diode are 32 um by 1 um, a fixed choice. The law leaves the tail a Vsd of 0.256 V at
+3.0 V, where the tables give a unit this wide at 5 uA a gm/ID of about 19 and so a Vdsat of
+0.105 V by 2 / (gm/ID). The law takes this Vdsat rather than the kit model's own, which is lower.
+
+Each side of the pair drives two PMOS cascodes with their gates on the mirror diode and their
+bodies in the pair's well. The load and the reset switch keep the sizes of the hand design. At tt
+and 27 C the pair has gm1 = 179.4 uS a side at gm/ID = 17.95. The gain law reads the pair at a Vsd
+of 0.29 V and the cascodes at 0.66 V, the figures of one .op of the schematic, and the cascodes at
+VSB = 0, because the tables step VSB by 0.5 V. It gives a DC gain of 626.1.
 
 .. list-table:: Tail headroom at ss and -40 C
    :header-rows: 1
 
    * - supply
-     - law
-     - .op of the schematic
+     - tail Vsd
+     - Vsd - Vdsat
    * - 3.3 V
-     - 0.452 V
-     -
+     - 0.556 V
+     - 0.4521 V
    * - 3.0 V
-     - 0.150 V
-     - 0.154 V with 2 / (gm/ID), 0.180 V with the model's Vdsat
+     - 0.256 V
+     - 0.1505 V
 
-The sizing stops when either law figure is below 0.15 V. At 3.0 V the law meets the limit with
-0.04 mV to spare, so a change of the tables, the supply or vcm that raises the pair's Vsg moves the
-finger to 17 um. The .op is one run of ``netlist/ca.spice`` at ss and -40 C with vdd = 3.0 V, in
-the circuit of the ca_noise testbench at gmin 1e-15 S, outside the tests. It puts 0.253 V across
-the tail. The tail carries only 17.2 uA there, since the mirror loses current at that low Vsd, so
-the pair needs 1.105 V. A diode-connected finger of 16 um by 0.5 um at 2.5 uA needs 1.112 V in an
-.op at the same corner, 17 mV more than the tables, and one of 8 um by 1 um needs 1.256 V.
+The sizing stops when either figure of Vsd - Vdsat is below 0.15 V. The tail's Vsd in the table is
+vdd - vcm - Vsg(pair) with the pair's 1.094 V. No test holds the law to an .op. The headroom of the
+drawn cell, from the committed studies and with the model's Vdsat, is on the charge amplifier page
+(*Charge amplifier (ca)*, Hand sizing).
+
+The noise prediction is that of the ca_noise row, from 1 to 100 kHz with 0.66 pF on ``in``, where
+the noise gain is 1.773. The pair's and the load's drain noise, from one .noise run of each device,
+give 15.63 uV rms at the output, of which the thermal law accounts for 6.881 uV rms. The DC element
+adds its shot noise. Its four picoamp devices are the two dividers, each stack counted once, and the
+two devices of the PMOS mirror, which passes the noise of the b side's divider along with its own.
+Each puts 2 q I_out into ``in``, and over (2 pi f Cf)^2 they give 11.26 uV rms. The prediction is
+19.27 uV rms in all, against the 300 uV rms of the row.
 
 **DC element.** The element across Cf keeps the sizes of the hand design, which no law fixes. Its
 corner is predicted from them.
@@ -174,8 +232,12 @@ corner is predicted from them.
 The tables end at L = 8 um, so one .op at each of ss and -40 C, tt and 27 C and ff and 85 C stands
 in for them. Each run holds the bias diode and the element's tail on the 5 uA reference, the pair
 with both gates on vcm, the diodes of both sides, and the a side's divider and cascode with the
-cascode's drain on vcm. It gives gm_side, I_side and I_out. At tt and 27 C the tail carries
-39.6 nA, the divider 3.94 pA, and the element's conductance is 31.0 pS.
+cascode's drain on vcm. It gives gm_side, I_side and I_out. The same run then adds 0.2 nA to the a
+side's diode, 1 % of a side at tt and 27 C, and takes the change of the divider's current over the
+diode's as dI_out / dI_side. The long divider's subthreshold slope differs from that of the wide
+diodes, so this small-signal ratio is not the current ratio. At tt and 27 C the tail carries
+39.56 nA and the divider 3.936 pA, a current ratio of 1.99e-4 against a small-signal ratio of
+2.62e-4, and the element's conductance is 40.8 pS.
 
 .. list-table:: Predicted high-pass corners
    :header-rows: 1
@@ -184,17 +246,17 @@ cascode's drain on vcm. It gives gm_side, I_side and I_out. At tt and 27 C the t
      - ca, Cf = 0.9985 pF
      - gain stage, Cfb = 0.943 pF
    * - ss, -40 C
-     - 10.16 Hz
-     - 10.76 Hz
+     - 9.668 Hz
+     - 10.24 Hz
    * - tt, 27 C
-     - 4.94 Hz
-     - 5.23 Hz
+     - 6.504 Hz
+     - 6.888 Hz
    * - ff, 85 C
-     - 1.68 Hz
-     - 1.78 Hz
+     - 2.614 Hz
+     - 2.769 Hz
 
-``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to these sizes group by group, by instance
-prefix, and a device that belongs to no group of the sizing fails the test as well.
+``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to the sizes of both tables group by group,
+by instance prefix, and a device that belongs to no group of the sizing fails the test as well.
 
 **Amplifiers.** The gain stage and the all-pass use a two-stage Miller amplifier: a PMOS pair at
 gm/ID = 14 and L = 1 um, an NMOS mirror at gm/ID = 8 and L = 2 um, an NMOS common-source second stage
@@ -215,11 +277,11 @@ agree within 15 % (below).
      - phase margin
      - current
    * - gain stage
-     - 2.21 MHz, twice the 1006 kHz of 20 x gain x carrier
+     - 2.15 MHz, sized for twice the 971 kHz of 20 x gain x carrier
      - 2 pF
-     - 55,880
+     - 56,750
      - 56.7 degrees
-     - 6.3 uA
+     - 6.1 uA
    * - output buffer
      - 1.79 MHz
      - 1 pF
@@ -235,8 +297,8 @@ agree within 15 % (below).
 
 **Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
 the pair whose gain, with the loop gain of the gain stage's amplifier, comes nearest to the gain
-that the full-scale gain leaves after ca: 25 and 5 units, 5.00. With ca's 1.591 mV/fF and the
-buffer this predicts 7.92 mV/fF at full scale, 1.0 % under the nominal 8.0. The gain stage's
+that the full-scale gain leaves after ca: 24 and 5 units, 4.800. With ca's 1.648 mV/fF and the
+buffer this predicts 7.874 mV/fF at full scale, 1.6 % under the nominal 8.0. The gain stage's
 corners in the table above assume the same element across Cfb.
 
 **Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
@@ -246,7 +308,7 @@ with 0.6 um of diffusion either side). The leak comes from one .op at ff and 85 
 at the full-scale peak and the far side of each gate on vcm, so that the NMOS sits at
 Vgs = -1.65 V as the plan asks. It is 0.96 pA, almost all of it junction current, which asks for
 only 0.29 pF. C2 therefore takes the 0.5 pF that keeps the gates' charge injection small, four
-units of 0.126 pF. Cp is taken as 0.1 pF for the output buffer's input and the wiring, and
+units of 0.125 pF. Cp is taken as 0.1 pF for the output buffer's input and the wiring, and
 C1 = C3 is 49 units.
 
 **Bias.** ca's 5 uA comes from a constant-gm reference: a diode PMOS of 4 um by 4 um, a PMOS four
@@ -260,7 +322,7 @@ cell.
 
 **Supply current.** The prediction adds ca's 25 uA and the element's 40 nA, the gain stage's
 amplifier, the plan's budget for the cells not designed yet (pdet with the buffer 30 uA, ctrl 20 uA,
-bias 35 uA, logic 5 uA) and C1 A f, 121.4 uA in all.
+bias 35 uA, logic 5 uA) and C1 A f, 121.2 uA in all.
 
 **All-pass.** C1 is five units of 1 pF. R2 is a 1 um wide res_xhigh_po of 1502.5 um for 90 degrees
 at 10 kHz, and R1 = R3 are 200 kOhm. Its amplifier is the two-stage one above at 5 MHz.
@@ -270,12 +332,13 @@ Predictions against ngspice
 
 ``tests/size_sim.rs`` holds each prediction against one ngspice run of the sized parts at tt and
 27 C. The charge amplifier runs on ``netlist/ca.spice`` at gmin 1e-15 S, where its DC element sets
-the DC point, with the 55.7 fF of wiring across Cf that the schematic lacks. Its corner is measured
-as in the ca_ac testbench, the rotor driving ``in`` through 0.53 pF with 2 pF on ``out``, at the
-frequency where the gain is 3 dB below its value at 10 kHz. The gain stage and the all-pass run
-around an ideal amplifier, the hold capacitors with transmission gates of 5 V devices. The figures
-come from ``cargo test --release --test size_sim -- --nocapture`` on commit 4da18dd with the
-changes that this page describes.
+the DC point, with no stand-in resistor across Cf and with the 55.7 fF of wiring that the
+schematic lacks. Its corner is measured as in the ca_ac testbench, the rotor driving ``in`` through
+0.53 pF with 2 pF on ``out``, at the frequency where the gain is 3 dB below its value at 10 kHz.
+The gain stage and the all-pass run around an ideal amplifier, the hold capacitors with
+transmission gates of 5 V devices. The figures come from
+``cargo test --release --test size_sim -- --nocapture`` on commit 5f4fda1, with the sizing that
+``make size`` writes on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -286,44 +349,44 @@ changes that this page describes.
      - apart
      - limit
    * - ca amplitude at 130 fF, AC
-     - 206.8 mV
-     - 201.5 mV
-     - +2.6 %
+     - 214.3 mV
+     - 212.7 mV
+     - +0.8 %
      - 3 %
    * - ca high-pass corner, AC
-     - 4.94 Hz
-     - 6.29 Hz
-     - -21.6 %
-     - 30 %
+     - 6.504 Hz
+     - 6.467 Hz
+     - +0.6 %
+     - 10 %
    * - ca output noise, 1 to 100 kHz, 0.66 pF
-     - 16.54 uV rms
-     - 17.75 uV rms
-     - -6.8 %
+     - 19.27 uV rms
+     - 17.68 uV rms
+     - +9.0 %
      - 10 %
    * - ca thermal output density at 1 MHz
      - 21.9 nV/rtHz
-     - 21.7 nV/rtHz
-     - +1.1 %
+     - 22.8 nV/rtHz
+     - -4.1 %
      - 15 %
    * - gain stage gain at 10 kHz, amplifier of the predicted DC gain
-     - 4.999
-     - 4.9995
-     - -0.01 %
+     - 4.800
+     - 4.7995
+     - +0.01 %
      - 1 %
    * - gain stage amplifier, DC gain, open loop
-     - 55,880
-     - 48,880
-     - +14.3 %
+     - 56,750
+     - 49,620
+     - +14.4 %
      - 30 %
    * - gain stage amplifier, unity-gain frequency
-     - 2.208 MHz
-     - 1.993 MHz
-     - +10.8 %
+     - 2.147 MHz
+     - 1.943 MHz
+     - +10.5 %
      - 20 %
    * - gain stage amplifier, phase margin
      - 56.7 degrees
-     - 56.5 degrees
-     - 0.2 degrees
+     - 56.4 degrees
+     - 0.3 degrees
      - 10 degrees
    * - output buffer, DC gain, open loop at 2.1 V
      - 221.6
@@ -366,9 +429,9 @@ changes that this page describes.
      - +7.8 %
      - 10 %
    * - recharge current at full scale
-     - 63.24 nA
-     - 63.24 nA
-     - -0.002 %
+     - 62.89 nA
+     - 62.87 nA
+     - +0.03 %
      - 5 %
    * - all-pass phase at 10 kHz
      - 90.0 degrees
@@ -376,45 +439,37 @@ changes that this page describes.
      - -0.8 degrees
      - 1 degree
 
-The element's law reads the corner low at tt and 27 C. It takes the divider's small-signal ratio
-equal to its current ratio, but the wide diodes run at a lower gm/ID than the long divider, so a
-change of the side current moves the divider's current by a larger fraction. An AC run of the
-element alone at tt and 27 C, with ``out`` driven and ``in`` held at vcm, gives 41.3 pS, 1.34 times
-the law's figure from the same run's .op, whose diodes sit at gm/ID = 17.6. The limit of 30 % still
-fails a prediction half or twice the simulated corner. The same corner deck at the two other
-corners, run outside the tests, gives 9.30 Hz at ss and -40 C, where the law's 10.16 Hz reads 9 %
-high, and 2.60 Hz at ff and 85 C, where the law's 1.68 Hz reads 35 % low. The law's error thus
-grows with temperature, and at ff and 85 C it is past the 30 % that the test holds at tt and 27 C.
+The element's law and the corner run agree to 0.6 % at tt and 27 C. The limit of 10 % fails a
+prediction half or twice the simulated corner, which ``tests/size_sim.rs`` checks as well. No test
+runs the corner deck at ss and -40 C or at ff and 85 C.
 
-The law reads the amplitude 2.6 % high, against 1.1 % with the pair of 8 um by 1 um. An .op of the
-ca_ac circuit at tt and 27 C gives each finger 3.4 fF of gate-drain overlap, 14 fF across Cf for
-the four fingers on ``in``, which the law leaves out. The same .op gives a DC gain of 38.4
-(gm1 = 170 uS over 4.36 uS of the pair and 0.08 uS of the load), 8 % under the law's 41.5. The law
-reads the pair's gds at 1.85 V, while the finger on ``out`` sits at about 0.94 V. The law
-for the noise leaves out the DC element, which the runs now include, and the part that the element
-adds was not broken down. The all-pass lags 0.8 degrees more than the law, which leaves out the
-capacitance from R2's long body to the substrate. The bias current reads 7.8 % high in the law. The
-tables are of 5 um wide devices, while the kit's model gives other widths somewhat different
-currents per um (4 % more for a 16 um NMOS than for a 5 um one at one bias here), and the NMOS
-mirror's drains sit at different voltages.
+The noise law, with the element's shot noise, reads 9.0 % high, near the limit of 10 %. The thermal
+law reads the density at 1 MHz 4.1 % low, since some of the pair's flicker noise remains there and
+the law leaves it out.
+
+No test holds ca's DC gain. The law reads the cascodes at VSB = 0 and so leaves out their body
+transconductance.
+
+The all-pass lags 0.8 degrees more than the law, which leaves out the capacitance from R2's long
+body to the substrate. The bias current reads 7.8 % high in the law. The tables are of 5 um wide
+devices, while the kit's model gives other widths somewhat different currents per um (4 % more for
+a 16 um NMOS than for a 5 um one at one bias here), and the NMOS mirror's drains sit at different
+voltages.
 
 Open points
 -----------
 
 - **Bias.** The reference's spread of 1.94 to 13.2 uA over the corners (above) is not acceptable
   for ca's tail, and a scheme with less spread is for the bias cell to find.
-- **Tail headroom.** The law meets the 0.15 V at 3.0 V with 0.04 mV to spare, and no test holds
-  it to an .op. The one .op above gives 0.154 V by the same form of Vdsat.
-- **Element law.** The corner law reads 22 % low at tt and 27 C and 35 % low at ff and 85 C
-  (above). A law with the divider's small-signal ratio, the ratio of the divider's and the diodes'
-  gm, would follow the AC run more closely. It is not built, and only the corner at tt and 27 C is
-  held by a test.
-- **Amplitude.** The amplitude sits 2.6 % from the law against a limit of 3 %, since the law leaves
-  out the pair's gate-drain overlap across Cf.
+- **Tail headroom.** The law leaves the tail 0.1505 V at 3.0 V, 0.5 mV over the 0.15 V, and no
+  test holds the law to an .op. The headroom of the drawn cell is on the charge amplifier page
+  (*Charge amplifier (ca)*, Hand sizing).
+- **High-pass corners.** Only the corner at tt and 27 C is held by a test.
+- **DC gain.** The law for ca's DC gain has no test.
 
 **The plan's recharge figures.** The plan (section 2.1, and design review F4) gives the recharge
 term C1 A f as 62 uA for C1 = 6 pF and 218 uA for 21 pF, and the capture path's peak current as
 0.4 mA. With C1 A f = 6 pF x 1.04 V x 10 kHz the term is 62.4 nA, a thousand times less, and the
 peak current is 0.39 uA. For the sized C1 the recharge law and its transient above agree on
-63.2 nA. The supply budget of the plan is therefore not at risk from this term, with or without
+62.9 nA. The supply budget of the plan is therefore not at risk from this term, with or without
 the output buffer.

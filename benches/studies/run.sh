@@ -212,6 +212,11 @@ for corner_temperature in ss:-40 ff:85; do
     done
 done
 prepare_run diode_units_tt_27 diode_units.sp "" tt 27
+for corner_temperature in tt:-40 tt:27 tt:85 ff:85; do
+    corner=${corner_temperature%%:*}
+    temperature=${corner_temperature#*:}
+    prepare_run "junction_leak_${corner}_${temperature/-/m}" junction_leak.sp "" "$corner" "$temperature"
+done
 for corner_temperature in ss:-40 tt:27; do
     corner=${corner_temperature%%:*}
     temperature=${corner_temperature#*:}

@@ -5,8 +5,8 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 (charge amplifier, gain stage, sampled peak detector with ping-pong hold capacitors). The second is
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
-The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, three
-testbenches and its sign-off under `signoff run`. Of the Rust tool, `waspik lut` sweeps both 5 V
+The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, four
+testbenches and its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. Of the Rust tool, `waspik lut` sweeps both 5 V
 devices at every corner into gm/ID, fT and gds tables (doc/lut.rst), and `waspik size` sizes ca,
 the gain stage, the bias reference, the hold capacitors with their buffer and the all-pass from
 them, with a prediction of each figure (doc/size.rst). The other commands (`tile`, `net`, `check`) and the other
@@ -55,7 +55,7 @@ absent.
 | sizing/ | the sizing of each specification, written by `waspik size` |
 | netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use |
 | layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and in benches/studies/ the decks and script of runs made once outside CI |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | specs/ | the locked specifications |
 | doc/ | reference pages of the cells and the design review |
