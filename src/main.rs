@@ -4,7 +4,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
-use waspik::{lut, pdk, size};
+use waspik::{layout_check, lut, pdk, size, tile};
 
 #[derive(Parser)]
 #[command(name = "waspik", version, about = "Sizing tool and array compiler for capacitive-sensor readout")]
@@ -45,6 +45,63 @@ enum Command {
         #[arg(long, default_value = "build/size")]
         out: PathBuf,
     },
+    /// Tile arrays of unit devices
+    Tile {
+        #[command(subcommand)]
+        kind: TileKind,
+    },
+    /// Check guard rings, dummies and centroids of the drawn cells
+    LayoutCheck {
+        /// cells to check, each read from GDS/CELL.gds
+        #[arg(required = true)]
+        cells: Vec<String>,
+        /// the folder of the GDS files
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+        /// the sizing whose [caparray.*] names the arrays
+        #[arg(long, default_value = "sizing/gyro_10k.toml")]
+        sizing: PathBuf,
+    },
+}
+
+#[derive(Subcommand)]
+enum TileKind {
+    /// An array of cap_mim_m3_1 units with rings of dummies and a substrate guard ring
+    Caparray {
+        /// the array, a [caparray.CELL] of the sizing
+        #[arg(long)]
+        cell: String,
+        /// columns x rows of active units, overriding the sizing's choice
+        #[arg(long, value_parser = parse_units)]
+        units: Option<(u32, u32)>,
+        /// centroid, interdigitated or plain
+        #[arg(long)]
+        pattern: Option<String>,
+        /// rings of dummy units around the active units
+        #[arg(long)]
+        dummies: Option<u32>,
+        /// the sizing that holds [caparray.CELL]
+        #[arg(long, default_value = "sizing/gyro_10k.toml")]
+        sizing: PathBuf,
+        /// CELL.gds goes here
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+        /// CELL.lef goes here
+        #[arg(long, default_value = "lef")]
+        lef: PathBuf,
+        /// CELL.spice goes here
+        #[arg(long, default_value = "netlist")]
+        netlist: PathBuf,
+        /// CELL.txt, the placement and centroid report, goes here
+        #[arg(long, default_value = "build/tile")]
+        report: PathBuf,
+    },
+}
+
+fn parse_units(text: &str) -> std::result::Result<(u32, u32), String> {
+    let (columns, rows) = text.split_once('x').ok_or_else(|| format!("{text:?} is not COLUMNSxROWS"))?;
+    let number = |part: &str| part.trim().parse::<u32>().ok().filter(|n| *n > 0).ok_or_else(|| format!("{text:?} is not COLUMNSxROWS of positive whole numbers"));
+    Ok((number(columns)?, number(rows)?))
 }
 
 fn lut_command(kit: &str, dev: &[String], jobs: Option<usize>, out: &PathBuf) -> Result<()> {
@@ -76,6 +133,15 @@ fn main() -> ExitCode {
                 println!("size: wrote {}", path.display());
             }
         }),
+        Command::Tile { kind: TileKind::Caparray { cell, units, pattern, dummies, sizing, gds, lef, netlist, report } } => {
+            let options = tile::CapArrayOptions { cell: cell.clone(), units: *units, pattern: pattern.clone(), dummies: *dummies };
+            tile::caparray(&options, sizing, gds, lef, netlist, report).map(|written| {
+                for path in written {
+                    println!("tile: wrote {}", path.display());
+                }
+            })
+        }
+        Command::LayoutCheck { cells, gds, sizing } => layout_check::run(cells, gds, sizing),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,
