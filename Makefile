@@ -3,6 +3,7 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = gyro_fe allpass
 CELLS = ca
+ARRAYS = cf cin cfb c1 c3 c2
 WASPIK = build/cargo/release/waspik
 LUT_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
 LUT_CORNERS = tt_m40 tt_27 tt_85 ss_m40 ss_27 ss_85 ff_m40 ff_27 ff_85
@@ -33,12 +34,21 @@ build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
 
 build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/tile/%.txt)
+
+# ca places the Cf array, so its layout waits for the array
+build/gds/ca.gds: build/tile/cf.txt
 
 build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	@mkdir -p build/gds
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || (tail -n 20 build/$*.layout.log; exit 1)
 	@test -s $@
+
+# each capacitor array from the committed sizing, into build/gds, build/lef, build/netlist and
+# last its report in build/tile; signoff's rebuilt check holds the LEF and the netlist equal to the
+# committed lef/ and netlist/
+$(ARRAYS:%=build/tile/%.txt): build/tile/%.txt: sizing/gyro_10k.toml $(WASPIK)
+	$(WASPIK) tile caparray --cell $* --lef build/lef --netlist build/netlist
 
 # signoff exits 0 on PASS, OPEN and PARTIAL, 1 on FAIL and 2 on ERROR
 signoff: layout lut size

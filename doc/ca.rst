@@ -11,8 +11,10 @@ Design
 ------
 
 The amplifier is a single-stage OTA of pfet_g5v0d10v5 and nfet_g5v0d10v5 devices. A PMOS input
-pair with PMOS cascodes and an NMOS current-mirror load drives the output directly. Cf is five
-cap_mim_m3_1 units between ``in`` and ``out``, with the top plates on ``in``. A DC element across
+pair with PMOS cascodes and an NMOS current-mirror load drives the output directly. Cf is the
+array cf of ``waspik tile caparray``, five cap_mim_m3_1 units between ``in`` and ``out`` with the
+top plates on ``in``, in a ring of dummy units and a guard ring of its own (see the page on the
+capacitor arrays). A DC element across
 Cf sets the DC level of the output, and a PMOS reset switch across Cf closes while rst_n is low.
 The schematic is netlist/ca.spice and the layout script is layout/ca.tcl.
 
@@ -89,8 +91,8 @@ devices at equal drain voltages, so that the two halves match.
    * - XS
      - reset switch, in its own well on vcm
      - W = 1 um, L = 0.5 um
-   * - XC1 to XC5
-     - Cf
+   * - Xcf
+     - Cf, the array cf: five units and 16 dummies on vss
      - 9.56 um x 9.56 um each
 
 Hand sizing
@@ -214,8 +216,10 @@ device generators draw each transistor and each Cf unit, and the script places t
 wires them on met1 strips and met2 buses. A channel of eleven met1 tracks on the left joins the
 rows. From the bottom, the rows are the NMOS load, the input pair with its cascodes, the tail
 mirror with the element's tail, the element pair, the element diodes, the element dividers with
-their NMOS cascodes, the element mirror with its PMOS cascodes, and the reset switch. The five Cf
-units are above them.
+their NMOS cascodes, the element mirror with its PMOS cascodes, and the reset switch. The array cf
+is above them, read from the tiler's GDS. Its met4 port joins the ``in`` track through a met4
+strap and a via stack, its met3 port the ``out`` track through a met3 strap, and its guard ring the
+vss track through a met2 strap. layout/ca.tcl reads the ports' places from the array's LEF.
 
 The input pair stands in one row in the order A B B A A B B A, so both devices have their centroid
 at the row's centre, with a dummy at each end whose terminals are all on tail. The cascodes follow
@@ -224,8 +228,8 @@ by an n-tap ring, and a p+ substrate ring at vss surrounds that well. The tail m
 vdd with the same two rings, in the order T T B T T and then the element's tail. The element pair
 has its own well tied to the element's tail et, the element mirror a well on vdd, and the reset
 switch a well of its own on vcm. Every NMOS row has a p+ substrate ring. The cell's bounding box
-measures 21295 um2, four times that of the earlier draft, mostly for the 20 um long devices of the
-element and the 32 um wide tail units.
+measures 24461 um2, mostly for the 20 um long devices of the element, the 32 um wide tail units and
+the ring of dummies around Cf.
 
 Every port is labelled on metal in the top cell, and so is the element's tail et, which ca_sense
 probes. The generated device cells are renamed to fixed names, because the generator gives them

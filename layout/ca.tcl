@@ -94,24 +94,41 @@ set y [row pfet $row_x0 $y [list \
     [list ms $switch_w $switch_l in out rst_n none] \
 ] {vss vcm in out} {rst_n} {{mvnsd mvnsc vcm} {mvpsd mvpsc vss}}]
 
-# feedback capacitor units, top plates on in and bottom plates on out
-set y_cap [expr {$y + 6.5}]
-set cap_pitch [expr {$cf_side + 2.8}]
-set cap_x0 [expr {$row_x0 + 6.0}]
-for {set u 0} {$u < $cf_units} {incr u} {
-    set xc [expr {$cap_x0 + $u * $cap_pitch}]
-    place sky130_fd_pr__cap_mim_m3_1 cf$u $xc $y_cap w $cf_side l $cf_side
-    # tab from the top plate up to the in bus
-    rect metal4 [expr {$xc - 1.5}] [expr {$y_cap + 4.0}] [expr {$xc}] [expr {$y_cap + 6.3}]
+# Cf, the array that waspik tile caparray draws, top plates on in and bottom plates on out
+set cf_lef [lef_pins build/lef/cf.lef]
+gds read build/gds/cf.gds
+load $top_cell -silent
+set cf_x0 $row_x0
+set cf_y0 [expr {$y + 3.0}]
+box [i $cf_x0] [i $cf_y0] [i $cf_x0] [i $cf_y0]
+getcell cf child 0 0
+# the top plates' port on met4 joins the in track on met4
+lassign [lindex [dict get $cf_lef cf] 0] px1 py1 px2 py2
+set y_in [expr {$cf_y0 + ($py1 + $py2) / 2.0}]
+rect metal4 [expr {$track(in) - 0.25}] [expr {$y_in - 0.5}] [expr {$cf_x0 + $px2}] [expr {$y_in + 0.5}]
+via_stack 3 $track(in) $y_in
+track_point in $y_in
+# the bottom plates' port on met3 joins the out track on met3
+lassign [lindex [dict get $cf_lef cf_bottom] 0] px1 py1 px2 py2
+set y_out [expr {$cf_y0 + ($py1 + $py2) / 2.0}]
+rect metal3 [expr {$track(out) - 0.225}] [expr {$cf_y0 + $py1}] [expr {$cf_x0 + $px1 + 1.0}] [expr {$cf_y0 + $py2}]
+via_stack 2 $track(out) $y_out
+track_point out $y_out
+# the array's guard ring joins the vss track on met2, low on the ring's left side and so clear of
+# the in strap's via stack
+set left {}
+foreach piece [dict get $cf_lef vss] {
+    if {$left eq "" || [lindex $piece 0] < [lindex $left 0] || ([lindex $piece 0] == [lindex $left 0] && [lindex $piece 3] - [lindex $piece 1] > [lindex $left 3] - [lindex $left 1])} {
+        set left $piece
+    }
 }
-set cap_x_end [expr {$cap_x0 + ($cf_units - 1) * $cap_pitch + 5.9}]
-rect metal3 [expr {$cap_x0 - 5.9}] [expr {$y_cap - 5.1}] $cap_x_end [expr {$y_cap + 5.1}]
-rect metal4 $track(in) [expr {$y_cap + 5.7}] $cap_x_end [expr {$y_cap + 6.3}]
-rect metal3 $track(out) [expr {$y_cap - 0.5}] [expr {$cap_x0 - 5.8}] [expr {$y_cap + 0.5}]
-via_stack 3 $track(in) [expr {$y_cap + 6.0}]
-via_stack 2 $track(out) $y_cap
-track_point in [expr {$y_cap + 6.0}]
-track_point out $y_cap
+lassign $left px1 py1 px2 py2
+set x_ring [expr {$cf_x0 + ($px1 + $px2) / 2.0}]
+set y_vss [expr {$cf_y0 + $py1 + 4.0}]
+bus [expr {$track(vss) - 0.16}] [expr {$x_ring + 0.16}] $y_vss
+via1 $track(vss) $y_vss
+via1 $x_ring $y_vss
+track_point vss $y_vss
 
 # tracks
 draw_tracks

@@ -120,12 +120,26 @@ proc ring {diff contact x1 y1 x2 y2} {
         rect $layer $ox1 $oy1 $x1 $oy2
         rect $layer $x2 $oy1 $ox2 $oy2
     }
-    set c 0.085
+    # Contacts stand every 2 um, not in a solid row, because every cut becomes a node of the RC
+    # extraction, and thousands of them on vss slow every transient of the cell.
     set m [expr {$t / 2.0}]
-    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy1 + $m + $c}]
-    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy2 - $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy2 - $m + $c}]
-    rect $contact [expr {$ox1 + $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox1 + $m + $c}] [expr {$oy2 - $m + $c}]
-    rect $contact [expr {$ox2 - $m - $c}] [expr {$oy1 + $m - $c}] [expr {$ox2 - $m + $c}] [expr {$oy2 - $m + $c}]
+    set pitch 2.0
+    set xa [expr {$ox1 + $m}]
+    set xb [expr {$ox2 - $m}]
+    set ya [expr {$oy1 + $m}]
+    set yb [expr {$oy2 - $m}]
+    set steps [expr {max(1, int(ceil(($xb - $xa) / $pitch)))}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {$xa + ($xb - $xa) * $k / double($steps)}]
+        square $contact $x $ya 0.085
+        square $contact $x $yb 0.085
+    }
+    set steps [expr {max(1, int(ceil(($yb - $ya) / $pitch)))}]
+    for {set k 1} {$k < $steps} {incr k} {
+        set y [expr {$ya + ($yb - $ya) * $k / double($steps)}]
+        square $contact $xa $y 0.085
+        square $contact $xb $y 0.085
+    }
 }
 
 proc track_point {net y} { lappend ::track_y($net) $y }
@@ -252,4 +266,25 @@ proc port_label {net index} {
     box [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
     label $net c $layer
     port make $index
+}
+
+# The pins of a LEF macro, as a dict of pin name to its list of rectangles {x1 y1 x2 y2} in um.
+proc lef_pins {path} {
+    set handle [open $path]
+    set pins [dict create]
+    set pin ""
+    foreach line [split [read $handle] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            PIN { set pin [lindex $words 1] }
+            END { if {[lindex $words 1] eq $pin} { set pin "" } }
+            OBS { set pin "" }
+            RECT {
+                if {$pin ne ""} { dict lappend pins $pin [lrange $words 1 4] }
+            }
+        }
+    }
+    close $handle
+    if {[dict size $pins] == 0} { error "no pins in $path" }
+    return $pins
 }

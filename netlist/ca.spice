@@ -53,10 +53,6 @@ XECO in vcm px vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 * reset switch across Cf, in its own well on vcm
 XS in rst_n out vcm sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 
-* Cf, five units of 0.2 pF with their extracted edge capacitance, top plate on in
-XC1 in out sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-XC2 in out sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-XC3 in out sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-XC4 in out sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
-XC5 in out sky130_fd_pr__cap_mim_m3_1 w=9.56 l=9.56
+* Cf, the array of five units that waspik tile caparray draws, top plates on in
+Xcf in out vss cf
 .ends ca

@@ -1,5 +1,5 @@
-//! netlist/ca.spice follows sizing/gyro_10k.toml: every device of ca has the sized width, length
-//! and count.
+//! netlist/ca.spice follows sizing/gyro_10k.toml: every device of ca, and every unit of the Cf
+//! array that ca instantiates, has the sized width, length and count.
 
 use std::path::PathBuf;
 
@@ -43,7 +43,7 @@ fn check(sizing: &toml::Table, netlist: &[(String, f64, f64)]) -> Vec<String> {
         device("element_cascode", &["XEC"]),
         device("element_mirror", &["XEM"]),
         device("reset_switch", &["XS"]),
-        ("cf", &["XC"], (side, side), number(&ca["cf_units"])),
+        ("cf", &["Xcf_"], (side, side), number(&ca["cf_units"])),
     ];
     let mut differences = Vec::new();
     for (name, prefixes, size, count) in groups {
@@ -76,8 +76,19 @@ fn sizing() -> toml::Table {
     toml::from_str(&std::fs::read_to_string(root().join("sizing/gyro_10k.toml")).unwrap()).unwrap()
 }
 
+/// ca's netlist with its instance of the Cf array replaced by the array's active units, whose
+/// plates are on in and out; the array's dummies have both plates on vss and are left out.
 fn netlist_text() -> String {
-    std::fs::read_to_string(root().join("netlist/ca.spice")).unwrap()
+    let ca = std::fs::read_to_string(root().join("netlist/ca.spice")).unwrap();
+    let array = std::fs::read_to_string(root().join("netlist/cf.spice")).unwrap();
+    let instance = "Xcf in out vss cf";
+    assert_eq!(ca.lines().filter(|line| *line == instance).count(), 1, "netlist/ca.spice has no {instance:?}");
+    let units: String = array
+        .lines()
+        .filter(|line| line.starts_with("Xcf_"))
+        .map(|line| line.replacen(" cf cf_bottom ", " in out ", 1) + "\n")
+        .collect();
+    ca.replacen(&format!("{instance}\n"), &units, 1)
 }
 
 fn without(text: &str, instance: &str) -> String {
@@ -93,7 +104,7 @@ fn a_changed_device_is_found() {
     let wider = text.replacen(finger, &finger.replacen(" w=", " w=1", 1), 1);
     assert_ne!(wider, text);
     assert_eq!(check(&sizing, &devices(&wider)).len(), 1);
-    assert_eq!(check(&sizing, &devices(&without(&text, "XC5"))), vec!["cf: 4 devices in the netlist, 5 in the sizing".to_string()]);
+    assert_eq!(check(&sizing, &devices(&without(&text, "Xcf_5_1"))), vec!["cf: 4 devices in the netlist, 5 in the sizing".to_string()]);
 }
 
 #[test]

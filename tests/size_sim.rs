@@ -57,14 +57,14 @@ fn mim_units(prefix: &str, top: &str, bottom: &str, units: u32, side: f64) -> St
 fn charge_amplifier_amplitude() {
     // the sensor's swing as an AC source: dCs from a node at Vb in AC to in, Cs from ground to in
     let gyro = sizing("gyro_10k");
-    let netlist = root().join("netlist/ca.spice");
+    let netlist = ca_netlist();
     // the schematic has no wiring, so the 55.7 fF of edge and wiring that the sizing adds to Cf
     // for the extracted cell sits across Cf here
     let body = format!(
         ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 1.65\nibias ibias 0 5u\nvrst rst_n 0 3.3\nvswing swing 0 dc 0 ac 1.65\n\
          cdcs swing in 130f\ncs in 0 0.53p\ncwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
          .control\nset num_threads=1\nac lin 1 10k 10k\nlet amplitude = mag(v(out))\necho \"amplitude = $&amplitude\"\n.endc",
-        netlist.display()
+        netlist
     );
     let values = simulate("ca_amplitude", &body);
     within("ca amplitude at 130 fF", values["amplitude"] * 1e3, predicted(&gyro, "ca_amplitude_mv"), 3.0);
@@ -77,8 +77,13 @@ fn noise_deck(analysis: &str) -> String {
         ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 dc 1.65 ac 1\nibias ibias 0 5u\nvrst rst_n 0 3.3\ncs in 0 0.66p\n\
          cwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
          .control\nset num_threads=1\n{analysis}\n.endc",
-        root().join("netlist/ca.spice").display()
+        ca_netlist()
     )
+}
+
+/// The include lines of ca and of the Cf array that it instantiates.
+fn ca_netlist() -> String {
+    format!("{}\n.include {}", root().join("netlist/ca.spice").display(), root().join("netlist/cf.spice").display())
 }
 
 #[test]
@@ -91,7 +96,7 @@ fn charge_amplifier_highpass() {
          csensor rotor in 0.53p\ncwiring in out 55.7f\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
          .control\nset num_threads=1\nac dec 20 0.01 1e5\nlet gain = mag(v(out))\nmeas ac pass find gain at=1e4\n\
          let corner_level = pass / sqrt(2)\nmeas ac corner when gain=corner_level rise=1\necho \"corner = $&corner\"\n.endc",
-        root().join("netlist/ca.spice").display()
+        ca_netlist()
     );
     let values = simulate("ca_highpass", &body);
     within("ca high-pass corner at tt and 27 C", values["corner"], predicted(&gyro, "ca_highpass_tt_27_hz"), 10.0);

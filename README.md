@@ -6,12 +6,14 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
 The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, four
-testbenches and its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. Of the Rust tool, `waspik lut` sweeps both 5 V
-devices at every corner into gm/ID, fT and gds tables (doc/lut.rst), and `waspik size` sizes ca,
-the gain stage, the bias reference, the hold capacitors with their buffer and the all-pass from
-them, with a prediction of each figure (doc/size.rst). The other commands (`tile`, `net`, `check`) and the other
-cells are not built yet. `signoff/pending` lists every row, cell,
-view and fault that is still open, and CI prints it.
+testbenches and its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. Of the
+Rust tool, `waspik lut` sweeps both 5 V devices at every corner into gm/ID, fT and gds tables
+(doc/lut.rst), and `waspik size` sizes ca, the gain stage, the bias reference, the hold capacitors
+with their buffer and the all-pass from them, with a prediction of each figure (doc/size.rst).
+`waspik tile caparray` draws the six capacitor arrays of the front end, each signed off as a cell,
+and `waspik layout-check` checks the guard rings, dummies and centroids of the arrays and of ca's
+input pair (doc/tile.rst). The other commands (`net`, `check`) and the other cells are not built
+yet. `signoff/pending` lists every row, cell, view and fault that is still open, and CI prints it.
 
 ## Commands
 
@@ -51,9 +53,10 @@ absent.
 | path | contents |
 |---|---|
 | Cargo.toml, Cargo.lock, src/ | the `waspik` tool |
-| examples/ | programs that made figures of the docs (`lut_speed`, `lut_plots`) |
+| examples/ | programs that made figures of the docs (`lut_speed`, `lut_plots`, `tile_speed`) |
 | sizing/ | the sizing of each specification, written by `waspik size` |
-| netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use |
+| netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use; the arrays' files are written by `waspik tile` |
+| lef/ | the LEF abstracts of the capacitor arrays, written by `waspik tile` |
 | layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
 | benches/ | ngspice testbenches, and in benches/studies/ the decks and script of runs made once outside CI |
 | signoff/ | sign-off configurations, locked limits and the list of open items |
