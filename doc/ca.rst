@@ -108,7 +108,7 @@ Cf = 1.65 V / 1.65 mV/fF = 1.0 pF. At 130 fF the output amplitude is then
 so that one missing unit raises the gain by 25 %, more than the 22 % width of the gain window. The
 model of cap_mim_m3_1 gives 2 fF/um2 x (w + 0.15 um)^2 per unit, and the extracted layout adds the
 plate edges and the wiring between ``in`` and ``out``, 55.7 fF in the earlier layout of commit
-9d7d1d5 and 64 fF in this one (Results). A unit of 9.56 um gives 5 x 188.6 fF + 55.7 fF = 998.5 fF. In a signoff run of an earlier draft with units of 9.85 um, the
+9d7d1d5, 64 fF at commit 5f4fda1 and 61 fF with the tiled array of commit dde0f79. A unit of 9.56 um gives 5 x 188.6 fF + 55.7 fF = 998.5 fF. In a signoff run of an earlier draft with units of 9.85 um, the
 side that gives 0.2 pF from the area alone, the extracted Cf was 1.058 pF and the amplitude fell to
 0.924 of the hand figure.
 
@@ -179,8 +179,8 @@ drives a stack of two 0.42 um by 20 um devices, which passes 3.94 pA, a current 
 The stack's subthreshold slope is shallower than the diode's, so its small-signal ratio is larger,
 2.62e-4 in the same run for 0.2 nA added to the diode. The element's conductance is gm_side times
 that ratio, 40.8 pS, and the element study below finds 41.2 pS as the slope of its mean current at
-tt and 27 C. With Cf of 0.943 pF from the units and 64 fF of extracted wiring between in and out,
-the corner is 40.8 pS / (2 pi x 1.007 pF) = 6.4 Hz, and ca_ac measures 6.35 Hz at tt and 27 C after
+tt and 27 C. With Cf of 0.943 pF from the units and 61 fF of extracted wiring between in and out,
+the corner is 40.8 pS / (2 pi x 1.004 pF) = 6.5 Hz, and ca_ac measures 6.37 Hz at tt and 27 C after
 extraction. The corner falls with temperature, from 9.6 Hz at -40 C to 2.6 Hz at ff and 85 C,
 because the divider's ratio does, and the process corners move it little. Every point stays inside
 the 1 to 25 Hz of the row ca_highpass.
@@ -203,7 +203,7 @@ drains of the NMOS cascodes, one on ``in`` at 1.65 V and one on the mirror node 
 The junction runs of benches/studies/run.sh give such a drain, of the extracted 0.29 um2, 160 fA at
 85 C, and no more than the simulator's own 1.65 fA of gmin at 27 and -40 C. A p+ drain in the vdd
 well gives 9 fA at 85 C. At ff and 85 C the element's conductance is 16.8 pS, so 160 fA left
-unbalanced would move ca_out by 10 mV. ca_dc reads 10.5 mV there and 0.5 to 0.6 mV at -40 C, which
+unbalanced would move ca_out by 10 mV. ca_dc reads 10.8 mV there and 0.4 to 0.6 mV at -40 C, which
 fits leakage that grows with temperature, far inside the row's 100 mV. The reset switch's junctions
 on ``in`` sit in a well on vcm, at zero bias. The element pair's well is tied to the element's tail,
 so its junction to the substrate draws from a node of 30 to 50 nA and not from ``in``.
@@ -234,12 +234,15 @@ the ring of dummies around Cf.
 Every port is labelled on metal in the top cell, and so is the element's tail et, which ca_sense
 probes. The generated device cells are renamed to fixed names, because the generator gives them
 random suffixes. A gate pad is at most 2 um wide, because a wider pad is large metal, which must
-keep 0.28 um from the source and drain metal of a narrow device.
+keep 0.28 um from the source and drain metal of a narrow device. The tap rings have a contact every 2 um
+rather than a solid row of them, because every cut is a node of the RC extraction. With solid rows
+and cf's dense ring, the extracted cell held about 3000 resistors on vss, and one ca_sense run took
+56 s instead of 33 s.
 
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit 5f4fda1 with an empty HOME,
+The figures below come from ``make test`` on a clean clone of commit dde0f79 with an empty HOME,
 on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
 every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
 Magic) and LVS.
@@ -256,64 +259,63 @@ Magic) and LVS.
    * - ca_noise (specification)
      - ca_noise.vn_uv
      - 300 uV rms or less
-     - 17.34
-     - 19.69
+     - 17.48
+     - 19.85
      - ff, 85 C
    * - cap_resolution (stretch)
      - ca_noise.cn_af
      - 0.5 aF/rtHz or less
-     - 0.0457
-     - 0.0525
+     - 0.0461
+     - 0.0530
      - ff, 85 C
    * - ca_amplitude (project)
      - ca_sense.amp_ratio
      - 0.95 to 1.05
-     - 0.9785
-     - 0.9800
+     - 0.9812
+     - 0.9828
      - ff, 85 C
    * - ca_phase (project)
      - ca_sense.phase_deg
      - -5 to 5 degrees
-     - -0.224
-     - -0.199
+     - -0.226
+     - -0.201
      - ff, 85 C
    * - ca_highpass (project)
      - ca_ac.highpass_hz
      - 1 to 25 Hz
-     - 2.64
-     - 9.62
+     - 2.65
+     - 9.65
      - ff, 85 C (low end)
    * - ca_dc (project)
      - ca_noise.dc_mv
      - 100 mV or less
-     - 0.51
-     - 10.48
+     - 0.44
+     - 10.80
      - ff, 85 C
    * - ca_baseline_step (project)
      - ca_step.baseline_step_mv
      - 1 mV or less
-     - 0.084
-     - 0.219
+     - 0.088
+     - 0.222
      - ff, 85 C
 
 The sensor of the ca_sense testbench is the behavioural source of the plan, section 4.1, at
 130 fF. The hand figure is 130 fF x 1.65 V / 1 pF = 214.5 mV, and the simulated amplitude is
-0.979 to 0.980 of it. The extracted Cf is the five units' 943 fF and 64 fF of wiring between in and
-out, 1.007 pF, which accounts for 0.7 % of the shortfall, and the loop gain for 0.3 %. The sizing
-still allows 55.7 fF of wiring, the figure of the earlier layout, so the new layout's longer in and
-out nets cost about 0.9 % of amplitude against it. ca_out lags dCs
-by 0.20 to 0.22 degrees, so it is in phase as the plan expects (design review R1). Two planted
+0.981 to 0.983 of it. The extracted Cf is the five units' 943 fF and 61 fF of wiring between in and
+out, 1.004 pF, which accounts for 0.4 % of the shortfall, and the loop gain for 0.3 %. The rest was
+not broken down. ca_out lags dCs
+by 0.20 to 0.23 degrees, so it is in phase as the plan expects (design review R1). Two planted
 faults in the testbench show that these rows catch a broken sensor: with the sensor's charge
 doubled the amplitude row fails, and with its sign reversed the phase row fails.
 
 ca_step steps the sensor from 10 to 130 fF at a rising zero crossing and compares ca_out's mean
 over the period before the step with its mean over the third period after it. A linear high-pass
 corner fc leaves a tail of about dCs Vb / Cf x fc / f, which is 0.47 mV at 25 Hz (the testbench
-case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.084 to 0.219 mV is the
+case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.088 to 0.222 mV is the
 amplifier's own second-order distortion at 214 mV of swing.
 
 ca_sense also prints the element's tail node et against in, 1 us before the release of rst_n and
-200 us after it. It moves by 0.03 to 0.63 mV at the nine points, where the earlier
+200 us after it. It moves by 0.07 to 0.67 mV at the nine points, where the earlier
 pseudo-resistor's well rose by 211 mV (design review F3).
 
 The measurements in the four testbenches have cases of their own in tests/bench_cases.py, which
@@ -324,17 +326,22 @@ lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, the 
 feedback resistor alone (4kT/R integrated across Cf), the DC point at 99 and 101 mV above vcm and
 101 mV below it, and the baseline move at 0.9 and 1.1 mV by the hand figure of a high-pass tail
 (0.897 and 1.092 mV measured). A cell file without ca and a garbled one must each make every
-testbench fail. All 27 cases pass in ``make test`` on a clean clone of commit 5f4fda1.
+testbench fail. All 27 cases pass in ``make test`` on a clean clone of commit dde0f79.
 
 .. list-table:: Run times
    :header-rows: 1
 
    * - run
      - time
-   * - whole ``.ci/run``, 8 cores, clean clone of 5f4fda1
+   * - whole ``.ci/run``, 8 cores, clean clone of 5f4fda1, before ca placed the tiled cf
      - 425 s
-   * - signoff run of ca's layout checks and rows, 8 cores, in the working tree of 5f4fda1
-     - 2 min 8 s
+   * - whole ``.ci/run``, 8 cores, clean clone of dde0f79
+     - 715 s
+   * - the planted faults of that run, six, run one after another
+     - 387 s
+   * - ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``, three runs at once, on the layout of
+       dde0f79
+     - 37 s
 
 Special cases
 -------------

@@ -8,9 +8,11 @@ the plan unless another document is named.
 Only the charge amplifier ``ca`` is built today. It has a hand-written netlist, a Magic layout that
 is clean in DRC and LVS, and four testbenches (ca_noise, ca_sense, ca_ac and ca_step) that run on
 its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. Of the Rust tool, ``waspik
-lut`` and ``waspik size`` are built, with the planted fault lut_axis. The gain stage, bias, ctrl,
-pdet, the capacitor arrays, gyro_fe, allpass, the rest of the Rust tool with ``waspik measure`` and
-the other planted faults of the plan are not built yet. Where a row below names one of them, its
+lut``, ``waspik size``, ``waspik tile caparray`` and ``waspik layout-check`` are built, with the
+planted faults lut_axis, guard_ring_removed, tile_dummy and centroid_swap. The six capacitor arrays
+are signed off as cells, and ca places cf. The gain stage, bias, ctrl, pdet, gyro_fe, allpass, the
+rest of the Rust tool with ``waspik measure`` and the other planted faults of the plan are not
+built yet. Where a row below names one of them, its
 test is named and marked as not built yet.
 
 First review
@@ -298,8 +300,9 @@ figures.
      - The pseudo-resistor is replaced by a transconductor whose two matched halves return equal
        and opposite currents of picoamps, divided from a designed tail current, so the element is
        odd and bounded at any swing. Every simulation of gyro_fe runs at gmin 1e-15 S.
-     - Rows ca_dc (0.5 to 10.5 mV against 100 mV), ca_highpass (2.6 to 9.6 Hz against 1 to 25 Hz)
-       and ca_baseline_step (0.08 to 0.22 mV against 1 mV) after extraction at every corner, and
+     - Rows ca_dc (0.4 to 10.8 mV against 100 mV), ca_highpass (2.6 to 9.6 Hz against 1 to 25 Hz)
+       and ca_baseline_step (0.09 to 0.22 mV against 1 mV) after extraction at every corner in the
+       CI run of commit dde0f79, and
        the 200 s transient and well-junction runs on the charge amplifier page. The gain stage is
        to be held by rows of the same form, not built yet.
    * - F2
@@ -309,7 +312,8 @@ figures.
      - moderate
      - The pair is 26 um by 0.5 um a device, which lowers its Vsg, with PMOS cascodes that restore
        the gain that the short length loses. The tail units are 32 um by 1 um at the same ratio.
-     - The tail's Vsd printed by ca_noise, 0.241 V at ss, -40 C and 3.0 V after extraction against
+     - The tail's Vsd printed by ca_noise, 0.241 V at ss, -40 C and 3.0 V after extraction at
+       commit 5f4fda1 against
        the model's Vdsat of 0.073 V, 0.169 V of margin, and the sizing's law, which picks the
        pair's width for 0.15 V.
    * - F3

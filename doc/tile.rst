@@ -41,8 +41,7 @@ where psdm ends.
 
 .. figure:: tile_cf.png
 
-   The array cf, drawn by ``waspik tile caparray --cell cf`` in the working tree on commit
-   4fad8e7 and rendered by ``$PYTHON_EXE doc/tile_png.py build/gds/cf.gds doc/tile_cf.png``, with the kit's layer
+   The array cf, drawn by ``waspik tile caparray --cell cf`` on commit dde0f79 and rendered by ``$PYTHON_EXE doc/tile_png.py build/gds/cf.gds doc/tile_cf.png``, with the kit's layer
    properties and without the boundary layer. The met4 bus of cf is on the left, the met3 bus of
    cf_bottom at the bottom, and the met2 strips of the dummies cross the array to the guard ring.
 
@@ -246,10 +245,12 @@ Arrays of the front end
 -----------------------
 
 The figures come from the array rule of ``make layout`` and from
-``signoff run signoff/gyro_fe.toml --only drc,lvs,lef,rebuilt,pex``, both in the working tree on
-commit 4fad8e7. The value at tt is that of the report. The extracted
-figures are the wiring capacitances that signoff's pex check takes from Magic with
-parasitics = "c", between the two plates and from each plate to vss.
+``signoff run signoff/gyro_fe.toml --only drc,lvs,lef,rebuilt,pex`` in the working tree that
+became commit dde0f79, before the ring's contacts were made sparse. The value at tt is that of the
+report. The extracted figures are the wiring capacitances that signoff's pex check takes from Magic
+with parasitics = "c", between the two plates and from each plate to vss. The CI run of commit
+dde0f79, with the sparse contacts, reports the same sums as CELL.wiring_fF, 100.4 fF for cf and
+cfb, 351.4 fF for cin, 490.5 fF for c1 and c3 and 57.6 fF for c2.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +412,7 @@ Speed
 dummy ring five times, and then places the same 1024 units on the same pitch through the kit's
 generator in Magic, with examples/tile_speed.tcl calling ``magic::gencell
 sky130::sky130_fd_pr__cap_mim_m3_1`` once for each unit, as layout/ca.tcl placed the units of Cf
-on commit 4fad8e7. Both run as
+before ca placed the array. Both run as
 processes in one session on this machine, which has 8 cores, each on one thread.
 
 .. list-table::
@@ -420,20 +421,21 @@ processes in one session on this machine, which has 8 cores, each on one thread.
    * - run
      - time
    * - waspik tile caparray, 32 x 32, no dummies, median of five runs
-     - 0.430 s
+     - 0.429 s
    * - the same, slowest of five runs
-     - 0.470 s
+     - 0.489 s
    * - the same with one ring of dummies, 34 x 34, median of five runs
-     - 0.498 s
+     - 0.546 s
    * - Magic, the whole process
-     - 82.3 s
+     - 78.9 s
    * - Magic, the 1024 placements alone
-     - 81.7 s
+     - 78.2 s
    * - ratio of the process times
-     - 191
+     - 184
 
-The figures come from one run of ``tile_speed`` in the working tree on commit 4fad8e7. The tiler
-draws the tracks, buses, guard ring and every via3 and writes a flat GDS of 39.9 MB, the LEF, the
+The figures come from one run of ``tile_speed`` on commit dde0f79, while a CI run of the same
+commit used other cores of the machine. The tiler draws the tracks, buses, guard ring and every
+via3 and writes a flat GDS of 39.6 MB, the LEF, the
 netlist and the report. Magic's script draws only the units, unwired, and writes one unit cell
 placed 1024 times, so the ratio understates the work that the tiler saves.
 
