@@ -25,8 +25,9 @@ Normal operation
    * - ``build/size/NAME.rst``
      - the predictions as a table, each with its law
    * - ``build/size/gyro_10k.tcl``
-     - the sizes of ca in um, which ``layout/ca.tcl`` sources, with the count of Cf units and of
-       the element's diodes a side
+     - the sizes of ca's devices in um, which ``layout/ca.tcl`` sources, with the count of the
+       element's diodes a side. Cf is the array of ``waspik tile caparray``, which reads the
+       sizing itself.
 
 ``make`` writes the sizing into ``build/sizing`` and signoff's rebuilt check holds it equal to the
 committed ``sizing/``, so a change of the tool, the tables or the specification shows up as a

@@ -700,14 +700,7 @@ impl Extraction {
 }
 
 fn magic() -> Result<PathBuf> {
-    let path = std::env::var_os("PATH").unwrap_or_default();
-    for folder in std::env::split_paths(&path) {
-        let candidate = folder.join("magic");
-        if candidate.is_file() {
-            return Ok(candidate);
-        }
-    }
-    bail!("magic is not on PATH");
+    crate::on_path("magic")
 }
 
 /// Run Magic on the GDS in a temporary folder: read it, flatten `cell`, extract it and read the

@@ -975,11 +975,9 @@ fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
         ("element_mirror_l", ca.element_mirror.l_um),
         ("switch_w", ca.reset_switch.w_um),
         ("switch_l", ca.reset_switch.l_um),
-        ("cf_side", ca.cf_unit_side_um),
     ] {
         text += &format!("set {name} {value}\n");
     }
-    text += &format!("set cf_units {}\n", ca.cf_units);
     text += &format!("# element diodes a side\nset element_diode_count {}\n", ca.element_diode.count / 2);
     text
 }

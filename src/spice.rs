@@ -9,14 +9,7 @@ use std::sync::Mutex;
 
 /// The ngspice on PATH.
 pub fn ngspice() -> Result<PathBuf> {
-    let path = std::env::var_os("PATH").unwrap_or_default();
-    for folder in std::env::split_paths(&path) {
-        let candidate = folder.join("ngspice");
-        if candidate.is_file() {
-            return Ok(candidate);
-        }
-    }
-    bail!("ngspice is not on PATH");
+    crate::on_path("ngspice")
 }
 
 /// The settings of the sky130A ngspice initialisation file, and one thread, with no progress
