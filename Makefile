@@ -13,9 +13,9 @@ comma = ,
 
 SPECS = gyro_10k allpass_10k
 
-.PHONY: all lut size layout signoff test clean FORCE
+.PHONY: all lut size net layout signoff test clean FORCE
 
-all: lut size layout signoff
+all: lut size net layout signoff
 
 # cargo decides whether the binary is out of date, and leaves it untouched when it is not
 $(WASPIK): FORCE
@@ -34,6 +34,15 @@ build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
 
 build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
+# the cells whose generators exist, each with the cells below it; gyro_fe joins once gain, bias,
+# ctrl and pdet have theirs. signoff's rebuilt check holds the committed netlist/ equal to build/net.
+NETLISTS = $(CELLS) $(ARRAYS)
+
+net: $(NETLISTS:%=build/net/%.spice)
+
+$(NETLISTS:%=build/net/%.spice) &: sizing/gyro_10k.toml $(WASPIK)
+	$(WASPIK) net $(NETLISTS:%=--top %) --sizing sizing/gyro_10k.toml --out build/net
+
 layout: $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/tile/%.txt)
 
 # ca places the Cf array, so its layout waits for the array
@@ -44,14 +53,13 @@ build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || (tail -n 20 build/$*.layout.log; exit 1)
 	@test -s $@
 
-# each capacitor array from the committed sizing, into build/gds, build/lef, build/netlist and
-# last its report in build/tile; signoff's rebuilt check holds the LEF and the netlist equal to the
-# committed lef/ and netlist/
+# each capacitor array from the committed sizing, into build/gds, build/lef and last its report in
+# build/tile; signoff's rebuilt check holds the LEF equal to the committed lef/
 $(ARRAYS:%=build/tile/%.txt): build/tile/%.txt: sizing/gyro_10k.toml $(WASPIK)
-	$(WASPIK) tile caparray --cell $* --lef build/lef --netlist build/netlist
+	$(WASPIK) tile caparray --cell $* --lef build/lef
 
 # signoff exits 0 on PASS, OPEN and PARTIAL, 1 on FAIL and 2 on ERROR
-signoff: layout lut size
+signoff: layout lut size net
 	@for block in $(BLOCKS); do \
 	    echo "== signoff run signoff/$$block.toml"; \
 	    signoff run signoff/$$block.toml || exit 1; \

@@ -16,7 +16,8 @@ array cf of ``waspik tile caparray``, five cap_mim_m3_1 units between ``in`` and
 top plates on ``in``, in a ring of dummy units and a guard ring of its own (see the page on the
 capacitor arrays). A DC element across
 Cf sets the DC level of the output, and a PMOS reset switch across Cf closes while rst_n is low.
-The schematic is netlist/ca.spice and the layout script is layout/ca.tcl.
+The schematic is netlist/ca.spice, which ``waspik net`` writes from the sizing (see the netlister's
+page), and the layout script is layout/ca.tcl.
 
 The DC element is a transconductor. A PMOS pair senses ``out`` against ``in`` with a tail current
 of about 40 nA taken from the bias mirror. Each of its drain currents enters an NMOS diode, and a

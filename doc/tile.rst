@@ -4,7 +4,8 @@ Capacitor arrays (waspik tile caparray)
 ``waspik tile caparray`` draws an array of sky130_fd_pr__cap_mim_m3_1 units for one capacitor,
 or for two that must match, with rings of dummy units and a substrate guard ring. It reads the
 unit side and the capacitors from ``[caparray.CELL]`` of the sizing and writes the GDS, the LEF
-abstract, the schematic and a report of the placement. Each of the six arrays of the front end
+abstract and a report of the placement. The schematic comes from ``waspik net``, whose generator of
+the arrays uses the same placement (see the netlister's page). Each of the six arrays of the front end
 (cf, cin, cfb, c1, c3 and c2) is a cell of the sign-off of gyro_fe.
 
 Design
@@ -185,7 +186,7 @@ Normal operation
    waspik tile caparray --cell cf
 
 The command reads ``[caparray.cf]`` of sizing/gyro_10k.toml, tiles it with the centroid pattern
-and one ring of dummies, prints the report and writes four files.
+and one ring of dummies, prints the report and writes three files.
 
 .. list-table:: Outputs
    :header-rows: 1
@@ -197,13 +198,11 @@ and one ring of dummies, prints the report and writes four files.
    * - ``lef/CELL.lef``
      - the abstract, CLASS BLOCK, a PIN for each port and OBS over the grid on met3 and met4,
        the ring on li1 and the strips on met2; committed
-   * - ``netlist/CELL.spice``
-     - the schematic; committed
    * - ``build/tile/CELL.txt``
      - the report of the grid, the assignment, each capacitor's value at tt by the kit's model
        and its centroid error
 
-The LEF and the netlist begin with a comment that names the command that made them. Options
+The LEF begins with a comment that names the command that made it. Options
 given on the command line override the sizing for exploration, and the command in that comment
 names them too. The signed-off build uses the sizing alone.
 
@@ -225,9 +224,9 @@ names them too. The signed-off build uses the sizing alone.
    * - ``--sizing``
      - sizing/gyro_10k.toml
      - the sizing that holds ``[caparray.CELL]``
-   * - ``--gds``, ``--lef``, ``--netlist``, ``--report``
-     - build/gds, lef, netlist, build/tile
-     - the folders of the four files
+   * - ``--gds``, ``--lef``, ``--report``
+     - build/gds, lef, build/tile
+     - the folders of the three files
 
 The value at tt is the kit's law for cap_mim_m3_1, C = ca (w + dw) (l + dw), read from the
 model of the device and from the capacitor parameters that the tt section of the kit's model
@@ -236,10 +235,9 @@ gives the edge part, so a unit is carea w l + cperi 2 (w + l) + carea dw^2 with 
 2 fF/um2 and cperi = ca dw / 2 of 0.15 fF/um.
 
 ``make`` tiles the six arrays of ARRAYS in the Makefile with the sizing alone, writing the LEF
-and the netlist into build/lef and build/netlist. signoff's rebuilt check holds them equal to the
-committed lef/ and netlist/ files, so a change of the tool or of the sizing shows as a
-difference until the new files are committed. netlist/ca.spice is written by hand and is not in
-that check.
+into build/lef, and ``waspik net`` writes their netlists into build/net. signoff's rebuilt check
+holds them equal to the committed lef/ and netlist/ files, so a change of the tool or of the
+sizing shows as a difference until the new files are committed.
 
 Arrays of the front end
 -----------------------
@@ -435,8 +433,8 @@ processes in one session on this machine, which has 8 cores, each on one thread.
 
 The figures come from one run of ``tile_speed`` on commit dde0f79, while a CI run of the same
 commit used other cores of the machine. The tiler draws the tracks, buses, guard ring and every
-via3 and writes a flat GDS of 39.6 MB, the LEF, the
-netlist and the report. Magic's script draws only the units, unwired, and writes one unit cell
+via3 and wrote a flat GDS of 39.6 MB, the LEF, the netlist and the report at that commit. The
+netlist has since moved to ``waspik net``, and the figures were not measured again. Magic's script draws only the units, unwired, and writes one unit cell
 placed 1024 times, so the ratio understates the work that the tiler saves.
 
 Layout check

@@ -39,7 +39,7 @@ fn tiler(out: &Path, sizing: &Path, dummies: u32) -> Result<Vec<f64>> {
     for _ in 0..TILER_RUNS {
         let mut command = Command::new("build/cargo/release/waspik");
         command.args(["tile", "caparray", "--cell", "speed", "--dummies", &dummies.to_string(), "--sizing"]).arg(sizing);
-        for folder in ["gds", "lef", "netlist", "report"] {
+        for folder in ["gds", "lef", "report"] {
             command.arg(format!("--{folder}")).arg(out);
         }
         times.push(timed(&mut command)?.0);

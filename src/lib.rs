@@ -1,5 +1,6 @@
 pub mod laws;
 pub mod lut;
+pub mod net;
 pub mod pdk;
 pub mod size;
 pub mod spec;

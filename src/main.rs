@@ -4,7 +4,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
-use waspik::{layout_check, lut, pdk, size, tile};
+use waspik::{layout_check, lut, net, pdk, size, tile};
 
 #[derive(Parser)]
 #[command(name = "waspik", version, about = "Sizing tool and array compiler for capacitive-sensor readout")]
@@ -50,6 +50,18 @@ enum Command {
         #[command(subcommand)]
         kind: TileKind,
     },
+    /// Write the schematic of each top cell and of every cell below it, one subcircuit a file
+    Net {
+        /// a cell to write with the cells below it; give it again for more
+        #[arg(long, required = true)]
+        top: Vec<String>,
+        /// the sizing that the generators read
+        #[arg(long, default_value = net::DEFAULT_SIZING)]
+        sizing: PathBuf,
+        /// CELL.spice goes here
+        #[arg(long, default_value = "build/net")]
+        out: PathBuf,
+    },
     /// Check guard rings, dummies and centroids of the drawn cells
     LayoutCheck {
         /// cells to check, each read from GDS/CELL.gds
@@ -89,9 +101,6 @@ enum TileKind {
         /// CELL.lef goes here
         #[arg(long, default_value = "lef")]
         lef: PathBuf,
-        /// CELL.spice goes here
-        #[arg(long, default_value = "netlist")]
-        netlist: PathBuf,
         /// CELL.txt, the placement and centroid report, goes here
         #[arg(long, default_value = "build/tile")]
         report: PathBuf,
@@ -133,14 +142,19 @@ fn main() -> ExitCode {
                 println!("size: wrote {}", path.display());
             }
         }),
-        Command::Tile { kind: TileKind::Caparray { cell, units, pattern, dummies, sizing, gds, lef, netlist, report } } => {
+        Command::Tile { kind: TileKind::Caparray { cell, units, pattern, dummies, sizing, gds, lef, report } } => {
             let options = tile::CapArrayOptions { cell: cell.clone(), units: *units, pattern: pattern.clone(), dummies: *dummies };
-            tile::caparray(&options, sizing, gds, lef, netlist, report).map(|written| {
+            tile::caparray(&options, sizing, gds, lef, report).map(|written| {
                 for path in written {
                     println!("tile: wrote {}", path.display());
                 }
             })
         }
+        Command::Net { top, sizing, out } => net::run(top, sizing, out).map(|written| {
+            for path in written {
+                println!("net: wrote {}", path.display());
+            }
+        }),
         Command::LayoutCheck { cells, gds, sizing } => layout_check::run(cells, gds, sizing),
     };
     match result {

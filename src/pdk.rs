@@ -25,10 +25,23 @@ impl Device {
     }
 }
 
+/// A device of the kit that a netlist instantiates: the name of its subcircuit without the
+/// library's prefix, its terminals in order, and the parameters that it takes.
+#[derive(Debug)]
+pub struct Primitive {
+    pub name: &'static str,
+    pub terminals: &'static [&'static str],
+    pub parameters: &'static [&'static str],
+}
+
 #[derive(Debug)]
 pub struct Kit {
     pub name: &'static str,
     pub devices: &'static [Device],
+    /// the subcircuits of the kit that `waspik net` writes
+    pub primitives: &'static [Primitive],
+    /// the prefix of every subcircuit of the kit's devices
+    pub prefix: &'static str,
     /// the model library below PDK_ROOT, with one section per process corner
     pub model_library: &'static str,
     pub processes: &'static [&'static str],
@@ -40,6 +53,13 @@ pub const SKY130A: Kit = Kit {
         Device { name: "nfet_g5v0d10v5", polarity: Polarity::N },
         Device { name: "pfet_g5v0d10v5", polarity: Polarity::P },
     ],
+    primitives: &[
+        Primitive { name: "nfet_g5v0d10v5", terminals: &["d", "g", "s", "b"], parameters: &["w", "l"] },
+        Primitive { name: "pfet_g5v0d10v5", terminals: &["d", "g", "s", "b"], parameters: &["w", "l"] },
+        Primitive { name: "cap_mim_m3_1", terminals: &["c0", "c1"], parameters: &["w", "l"] },
+        Primitive { name: "res_xhigh_po", terminals: &["r0", "r1", "sub"], parameters: &["w", "l"] },
+    ],
+    prefix: "sky130_fd_pr__",
     model_library: "sky130A/libs.tech/combined/sky130.lib.spice",
     processes: &["tt", "ss", "ff"],
 };
@@ -66,6 +86,17 @@ impl Kit {
             None => {
                 let known: Vec<&str> = self.devices.iter().map(|device| device.name).collect();
                 bail!("--dev {name}: unknown device in kit {} (known: {})", self.name, known.join(", "))
+            }
+        }
+    }
+
+    pub fn primitive(&self, name: &str) -> Result<&'static Primitive> {
+        let primitives: &'static [Primitive] = self.primitives;
+        match primitives.iter().find(|primitive| primitive.name == name) {
+            Some(primitive) => Ok(primitive),
+            None => {
+                let known: Vec<&str> = self.primitives.iter().map(|primitive| primitive.name).collect();
+                bail!("device {name}: not a device of kit {} that waspik net writes (known: {})", self.name, known.join(", "))
             }
         }
     }

@@ -26,7 +26,7 @@ fn tile(name: &str, arguments: &[&str], environment: &[(&str, Option<&str>)]) ->
     let out = scratch(name);
     let mut command = Command::new(env!("CARGO_BIN_EXE_waspik"));
     command.current_dir(root()).args(["tile", "caparray"]).args(arguments);
-    for folder in ["gds", "lef", "netlist", "report"] {
+    for folder in ["gds", "lef", "report"] {
         command.arg(format!("--{folder}")).arg(&out);
     }
     for (key, value) in environment {

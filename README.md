@@ -5,21 +5,21 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 (charge amplifier, gain stage, sampled peak detector with ping-pong hold capacitors). The second is
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
-The first cell, the charge amplifier `ca`, is built: its netlist, its Magic layout, four
+The first cell, the charge amplifier `ca`, is built: its generated netlist, its Magic layout, four
 testbenches and its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. Of the
 Rust tool, `waspik lut` sweeps both 5 V devices at every corner into gm/ID, fT and gds tables
 (doc/lut.rst), and `waspik size` sizes ca, the gain stage, the bias reference, the hold capacitors
 with their buffer and the all-pass from them, with a prediction of each figure (doc/size.rst).
 `waspik tile caparray` draws the six capacitor arrays of the front end, each signed off as a cell,
 and `waspik layout-check` checks the guard rings, dummies and centroids of the arrays and of ca's
-input pair (doc/tile.rst). The other commands (`net`, `check`) and the other cells are not built
-yet. `signoff/pending` lists every row, cell, view and fault that is still open, and CI prints it.
+input pair (doc/tile.rst). `waspik net` writes the schematics of ca and the arrays from the sizing,
+one subcircuit per file (doc/net.rst). `waspik check` and the other cells are not built yet. `signoff/pending` lists every row, cell, view and fault that is still open, and CI prints it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds `waspik` in release mode, makes the device tables under build/lut and the sizing under build/sizing, draws every layout into build/gds and runs `signoff run` on both blocks |
+| `make` | builds `waspik` in release mode, makes the device tables under build/lut, the sizing under build/sizing and the netlists under build/net, draws every layout into build/gds and runs `signoff run` on both blocks |
 | `make test` | the same, then runs `cargo test --release` and the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
 
 Both run from the project's root. Everything they make goes under build/, which is never
@@ -55,7 +55,7 @@ absent.
 | Cargo.toml, Cargo.lock, src/ | the `waspik` tool |
 | examples/ | programs that made figures of the docs (`lut_speed`, `lut_plots`, `tile_speed`) |
 | sizing/ | the sizing of each specification, written by `waspik size` |
-| netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use; the arrays' files are written by `waspik tile` |
+| netlist/ | one subcircuit per file, the schematic that LVS and the testbenches use, written by `waspik net` |
 | lef/ | the LEF abstracts of the capacitor arrays, written by `waspik tile` |
 | layout/ | Magic Tcl scripts, one per cell, and the drawing procedures they share |
 | benches/ | ngspice testbenches, and in benches/studies/ the decks and script of runs made once outside CI |
