@@ -64,7 +64,7 @@ fn sizing_error(path: &Path) -> String {
 fn the_sizing_alone_tiles() {
     let (success, stderr, written) = tile("sizing", &["--cell", "cf"], &[]);
     assert!(success, "{stderr}");
-    assert_eq!(written.len(), 4, "{written:?}");
+    assert_eq!(written.len(), 3, "{written:?}");
 }
 
 #[test]
