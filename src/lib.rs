@@ -1,5 +1,7 @@
+pub mod check;
 pub mod laws;
 pub mod lut;
+pub mod measure;
 pub mod net;
 pub mod pdk;
 pub mod size;

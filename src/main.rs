@@ -4,7 +4,7 @@ use indicatif::{ProgressBar, ProgressStyle};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
-use waspik::{layout_check, lut, net, pdk, size, tile};
+use waspik::{check, layout_check, lut, measure, net, pdk, size, tile};
 
 #[derive(Parser)]
 #[command(name = "waspik", version, about = "Sizing tool and array compiler for capacitive-sensor readout")]
@@ -61,6 +61,37 @@ enum Command {
         /// CELL.spice goes here
         #[arg(long, default_value = "build/net")]
         out: PathBuf,
+    },
+    /// Run signoff on each block and print its specification rows from signoff's report
+    Check {
+        /// one block of signoff/, or every block when left out
+        block: Option<String>,
+        /// with --schematic BLOCK BENCH, run one testbench on the schematic through signoff sim
+        #[arg(long, num_args = 2, value_names = ["BLOCK", "BENCH"], conflicts_with = "block")]
+        schematic: Option<Vec<String>>,
+        /// the corner for --schematic
+        #[arg(long, requires = "schematic")]
+        corner: Option<String>,
+    },
+    /// Figures of a transient testbench from the waveform file that it wrote with wrdata
+    Measure {
+        /// the waveform file, in $SIGNOFF_DIR when the path is relative and that is set
+        file: PathBuf,
+        /// the figures to print, each as "name = value"
+        #[arg(required = true)]
+        figures: Vec<String>,
+        /// the specification that gives the carrier, the levels and the nominal gain
+        #[arg(long, default_value = "specs/gyro_10k.toml")]
+        spec: PathBuf,
+        /// the carrier, overriding the specification's (for the 50 kHz testbench)
+        #[arg(long)]
+        carrier_hz: Option<f64>,
+        /// the supply for logic thresholds (default: $SIGNOFF_VDD, else the specification's)
+        #[arg(long)]
+        vdd: Option<f64>,
+        /// the frequency of the supply ripple for psrr_db
+        #[arg(long, default_value_t = 1e3)]
+        ripple_hz: f64,
     },
     /// Check guard rings, dummies and centroids of the drawn cells
     LayoutCheck {
@@ -155,6 +186,13 @@ fn main() -> ExitCode {
                 println!("net: wrote {}", path.display());
             }
         }),
+        Command::Check { block, schematic, corner } => match schematic {
+            Some(pair) => check::schematic(&pair[0], &pair[1], corner.as_deref()),
+            None => check::run(block.as_deref()),
+        },
+        Command::Measure { file, figures, spec, carrier_hz, vdd, ripple_hz } => {
+            measure::run(&measure::Options { file: file.clone(), figures: figures.clone(), spec: spec.clone(), carrier_hz: *carrier_hz, vdd: *vdd, ripple_hz: *ripple_hz })
+        }
         Command::LayoutCheck { cells, gds, sizing } => layout_check::run(cells, gds, sizing),
     };
     match result {
