@@ -13,9 +13,9 @@ comma = ,
 
 SPECS = gyro_10k allpass_10k
 
-.PHONY: all lut size net layout signoff test clean FORCE
+.PHONY: all lut size net layout check test clean FORCE
 
-all: lut size net layout signoff
+all: lut size net layout check
 
 # cargo decides whether the binary is out of date, and leaves it untouched when it is not
 $(WASPIK): FORCE
@@ -58,33 +58,18 @@ build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 $(ARRAYS:%=build/tile/%.txt): build/tile/%.txt: sizing/gyro_10k.toml $(WASPIK)
 	$(WASPIK) tile caparray --cell $* --lef build/lef
 
-# signoff exits 0 on PASS, OPEN and PARTIAL, 1 on FAIL and 2 on ERROR
-signoff: layout lut size net
-	@for block in $(BLOCKS); do \
-	    echo "== signoff run signoff/$$block.toml"; \
-	    signoff run signoff/$$block.toml || exit 1; \
-	done
+# waspik check runs signoff on every block of signoff/, prints each block's rows and its counts of
+# passed, failed and open items, and exits as signoff does: 0 on PASS, OPEN and PARTIAL, 1 on FAIL
+# and 2 on ERROR
+check: layout lut size net
+	$(WASPIK) check
 
-# the count of items in each report, open items apart
-test: signoff
+test: layout lut size net
 	@echo "== cargo test"
 	cargo test --release
-	@echo "== measurement cases of the ca testbenches"
-	python3 tests/bench_cases.py
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending
-	@for block in $(BLOCKS); do \
-	    python3 -c 'import json, sys; \
-	    report = json.load(open(sys.argv[1])); \
-	    items = [i for c in report["checks"].values() for i in c["items"]]; \
-	    passed = sum(i["status"] == "pass" for i in items); \
-	    failed = sum(i["status"] == "fail" and not i.get("pending") for i in items); \
-	    opened = sum(i["status"] == "fail" and bool(i.get("pending")) for i in items); \
-	    verdict = report["verdict"]; \
-	    print(f"{sys.argv[2]}: {opened} items open on signoff/pending, verdict {verdict}"); \
-	    print(f"{sys.argv[2]}: {passed} passed, {failed} failed")' \
-	    build/signoff/$$block/report.json $$block || exit 1; \
-	done
+	$(WASPIK) check
 
 clean:
 	rm -rf build

@@ -319,15 +319,15 @@ ca_sense also prints the element's tail node et against in, 1 us before the rele
 200 us after it. It moves by 0.07 to 0.67 mV at the nine points, where the earlier
 pseudo-resistor's well rose by 211 mV (design review F3).
 
-The measurements in the four testbenches have cases of their own in tests/bench_cases.py, which
-``make test`` runs. Each case runs a testbench on the ideal stand-in of
+The measurements in the four testbenches have cases of their own in tests/bench_cases.rs, which
+``cargo test`` runs. Each case runs a testbench on the ideal stand-in of
 tests/cases/ca_standin.spice, whose parameters give a known figure, and compares the printed figure
-with the hand figure. The cases put the amplitude ratio at 1.06 and 0.94, the phase at 6 degrees of
-lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 1 Hz, the noise at that of the
-feedback resistor alone (4kT/R integrated across Cf), the DC point at 99 and 101 mV above vcm and
-101 mV below it, and the baseline move at 0.9 and 1.1 mV by the hand figure of a high-pass tail
-(0.897 and 1.092 mV measured). A cell file without ca and a garbled one must each make every
-testbench fail. All 27 cases pass in ``make test`` on a clean clone of commit dde0f79.
+with the hand figure. The cases put the amplitude ratio at 1.06, 1.04, 0.96 and 0.94, the phase at 4
+and 6 degrees of lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 0.96, 1 and
+1.04 Hz, the noise at that of the feedback resistor alone (4kT/R integrated across Cf), the DC point
+at 99 and 101 mV above and below vcm, and the baseline move at 0.9 and 1.1 mV by the hand figure of
+a high-pass tail (0.897 and 1.092 mV measured). A cell file without ca and a garbled one must each
+make every testbench fail.
 
 .. list-table:: Run times
    :header-rows: 1

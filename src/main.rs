@@ -186,10 +186,20 @@ fn main() -> ExitCode {
                 println!("net: wrote {}", path.display());
             }
         }),
-        Command::Check { block, schematic, corner } => match schematic {
-            Some(pair) => check::schematic(&pair[0], &pair[1], corner.as_deref()),
-            None => check::run(block.as_deref()),
-        },
+        Command::Check { block, schematic, corner } => {
+            // the exit code follows signoff's: 0 on PASS, OPEN and PARTIAL, 1 on FAIL, 2 on ERROR
+            let result = match schematic {
+                Some(pair) => check::schematic(&pair[0], &pair[1], corner.as_deref()),
+                None => check::run(block.as_deref()),
+            };
+            return match result {
+                Ok(code) => ExitCode::from(code),
+                Err(error) => {
+                    eprintln!("waspik: {error:#}");
+                    ExitCode::FAILURE
+                }
+            };
+        }
         Command::Measure { file, figures, spec, carrier_hz, vdd, ripple_hz } => {
             measure::run(&measure::Options { file: file.clone(), figures: figures.clone(), spec: spec.clone(), carrier_hz: *carrier_hz, vdd: *vdd, ripple_hz: *ripple_hz })
         }

@@ -13,14 +13,17 @@ with their buffer and the all-pass from them, with a prediction of each figure (
 `waspik tile caparray` draws the six capacitor arrays of the front end, each signed off as a cell,
 and `waspik layout-check` checks the guard rings, dummies and centroids of the arrays and of ca's
 input pair (doc/tile.rst). `waspik net` writes the schematics of ca and the arrays from the sizing,
-one subcircuit per file (doc/net.rst). `waspik check` and the other cells are not built yet. `signoff/pending` lists every row, cell, view and fault that is still open, and CI prints it.
+one subcircuit per file (doc/net.rst). `waspik check` runs signoff on each block and prints its
+specification rows, and `waspik measure` gives the figures of the transient testbenches from their
+waveform files (doc/check.rst). The other cells are not built yet. `signoff/pending` lists every
+row, cell, view and fault that is still open, and CI prints it.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds `waspik` in release mode, makes the device tables under build/lut, the sizing under build/sizing and the netlists under build/net, draws every layout into build/gds and runs `signoff run` on both blocks |
-| `make test` | the same, then runs `cargo test --release` and the measurement cases of the testbenches (tests/bench_cases.py), prints the open items and a count of passed and failed items; CI runs this |
+| `make` | builds `waspik` in release mode, makes the device tables under build/lut, the sizing under build/sizing and the netlists under build/net, draws every layout into build/gds and runs `waspik check`, which runs `signoff run` on both blocks and prints their rows |
+| `make test` | builds the same, runs `cargo test --release`, prints the open items and then runs `waspik check`, whose tables end with each block's count of passed, failed and open items; CI runs this |
 
 Both run from the project's root. Everything they make goes under build/, which is never
 committed.
@@ -34,7 +37,7 @@ committed.
 | ngspice | every testbench in benches/, and the device sweeps of `waspik lut` |
 | netgen, KLayout | called by signoff for LVS and DRC |
 | `signoff` | the project's sign-off: DRC, LVS, RC extraction, the specification's rows over corners, the planted faults and the lock of the specification |
-| GNU make, Python 3, patch | the Makefile and signoff's fault runs |
+| GNU make, patch | the Makefile, and signoff's fault runs |
 
 The PDK is read from `$PDK_ROOT` (sky130A). The tools and the PDK come with the machine; `.ci/run`
 installs the Debian packages among them that are missing and stops when an EDA tool or cargo is
@@ -46,7 +49,7 @@ absent.
 `signoff/NAME.limits.toml` and `specs/`. Its last line is the verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 `signoff/pending`, which is the state of both blocks today. `SIGNOFF FAIL` and `SIGNOFF ERROR` stop
-`make test` and CI.
+`make test` and CI, because `waspik check` exits with signoff's code.
 
 ## Layout of the repository
 
@@ -62,6 +65,7 @@ absent.
 | signoff/ | sign-off configurations, locked limits and the list of open items |
 | specs/ | the locked specifications |
 | doc/ | reference pages of the cells and the design review |
-| tests/ | the tool's integration tests (`cargo test`) and the measurement cases of the testbenches |
+| tests/ | the tool's integration tests (`cargo test`), among them the measurement cases of the ca testbenches |
 | tests/cases/ | inputs the project writes for its own tests |
+| tests/fixtures/ | files from elsewhere, such as reports of signoff runs that the tests of `waspik check` read |
 | tests/faults/ | planted faults, as patches that signoff applies to a copy of the project |
