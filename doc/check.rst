@@ -19,6 +19,14 @@ Normal operation
    waspik check --schematic gyro_fe ca_noise      # one testbench on the schematic, while designing
    waspik check --schematic gyro_fe ca_noise --corner ss
 
+``waspik check`` runs on what ``make`` has built and builds nothing itself. Before the first
+signoff run it reads each block's configuration and looks for every file under build/ that the
+sign-off reads, which are each cell's layout and the built counterpart of every committed view that
+a ``[[rebuilt]]`` entry names. When one is missing, as on a fresh clone, it stops at once, names
+each missing file and says that ``make`` builds them and then runs the check, or that ``make lut
+size net layout`` builds them alone. The files are only looked for, so one that is present but out
+of date is the concern of ``make``.
+
 signoff's own output is the progress, one line for each check as it ends. The tables follow, one a
 block, with the block's counts of items last. ``make`` and ``make test`` run ``waspik check``, so
 these counts end the CI log. ``--schematic BLOCK BENCH`` calls ``signoff sim signoff/BLOCK.toml
@@ -45,7 +53,8 @@ BENCH --schematic`` and passes its output and exit code through.
      - the distance from the worst value to the nearer bound in the row's unit, negative outside
    * - standing
      - met, FAILED, open with the reason on signoff/pending, stretch with signoff's word (met, not
-       measured and so on), or not run in a partial run
+       measured and so on), ERROR with signoff's words where it could not judge the row, or not run
+       in a partial run
 
 The table below is ``waspik check gyro_fe`` read from the report of the CI run of commit 941bfec,
 which tests/fixtures/check/gyro_fe_open.json keeps. Open rows are shortened here.
@@ -72,15 +81,19 @@ Exit status and errors
 The exit code is the greatest of signoff's over the blocks: 0 on PASS, OPEN and PARTIAL, 1 on FAIL
 and 2 on ERROR. ``waspik check`` also exits with 1, and prints no table for that block, when the
 report is missing or is not signoff's JSON, when it has no spec section, when a row of a whole run
-has no item or a stretch row no note, when an item has a status other than pass, fail or na, when a
+has no item or a stretch row no note, when an item has a status other than pass, fail, na or error, when a
 met row states a worst value that cannot be read, or when signoff's exit code and the report's
 verdict disagree. In a partial run, or in a run of some rows alone such as a fault's, the rows left
-out show as not run.
+out show as not run. A row whose item has signoff's status error, such as a row whose testbench gave
+no value because a layout was missing, stays a row of the table with the standing ERROR and
+signoff's words, and counts as failed. The verdict of such a run is FAIL and the exit code 1.
 
 tests/check.rs holds these cases against the reports of the CI run of commit 941bfec (the whole run
-of gyro_fe and of allpass, and the fault run of sensor_doubled, which fails ca_amplitude) and a
-stand-in signoff in tests/cases/check, which copies a report into place and exits with a given
-code.
+of gyro_fe and of allpass, and the fault run of sensor_doubled, which fails ca_amplitude), the
+report of a signoff run on a fresh clone of commit 8df27b2 with nothing built, whose ca rows are in
+error (tests/fixtures/check/gyro_fe_unbuilt.json), and a stand-in signoff in tests/cases/check,
+which copies a report into place and exits with a given code. A stand-in project with one layout
+and one netlist missing from build/ stops before the stand-in signoff starts.
 
 Measured figures
 ----------------

@@ -173,6 +173,8 @@ pub enum Standing {
     Stretch(String),
     /// left out of a partial run
     NotRun,
+    /// signoff could not judge the row, with its words
+    Error(String),
 }
 
 impl Standing {
@@ -183,6 +185,7 @@ impl Standing {
             Standing::Open(reason) => format!("open: {reason}"),
             Standing::Stretch(word) => format!("stretch, {word}"),
             Standing::NotRun => "not run".to_string(),
+            Standing::Error(text) => format!("ERROR: {text}"),
         }
     }
 }
@@ -272,6 +275,7 @@ pub fn read_report(block: &str, rows: &[SpecRow], path: &Path) -> Result<BlockRe
             ("pass", _) => Standing::Met,
             ("fail", Some(reason)) => Standing::Open(reason.clone()),
             ("fail", None) => Standing::Failed,
+            ("error", _) => Standing::Error(item.text.clone()),
             (status, _) => bail!("{}: row {} has the status {status:?}", path.display(), row.name),
         };
         // a met row always states its worst value; anything else is a report this cannot read
@@ -282,7 +286,7 @@ pub fn read_report(block: &str, rows: &[SpecRow], path: &Path) -> Result<BlockRe
     }
     let items: Vec<&Item> = report.checks.values().flat_map(|check| check.items.iter()).collect();
     for item in &items {
-        if !matches!(item.status.as_str(), "pass" | "fail" | "na") {
+        if !matches!(item.status.as_str(), "pass" | "fail" | "na" | "error") {
             bail!("{}: item {} has the status {:?}", path.display(), item.name, item.status);
         }
     }
@@ -292,7 +296,7 @@ pub fn read_report(block: &str, rows: &[SpecRow], path: &Path) -> Result<BlockRe
         not_run: report.not_run.clone(),
         rows: table,
         passed: items.iter().filter(|item| item.status == "pass").count(),
-        failed: items.iter().filter(|item| item.status == "fail" && item.pending.is_none()).count(),
+        failed: items.iter().filter(|item| (item.status == "fail" && item.pending.is_none()) || item.status == "error").count(),
         open: items.iter().filter(|item| item.status == "fail" && item.pending.is_some()).count(),
     })
 }
@@ -369,6 +373,78 @@ fn report_name(config: &Path, block: &str) -> Result<String> {
     }
 }
 
+/// The files under build/ that a block's sign-off reads: each cell's layout, and the built
+/// counterpart of every committed view that a [[rebuilt]] entry names.
+pub fn built_inputs(root: &Path, config: &Path) -> Result<Vec<PathBuf>> {
+    let text = std::fs::read_to_string(root.join(config)).with_context(|| format!("cannot read the configuration {}", config.display()))?;
+    let table: toml::Table = toml::from_str(&text).map_err(|error| anyhow!("{} is not readable TOML: {error}", config.display()))?;
+    let text_at = |value: Option<&toml::Value>, key: &str| -> Result<Option<String>> {
+        match value {
+            None => Ok(None),
+            Some(toml::Value::String(text)) => Ok(Some(text.clone())),
+            Some(other) => bail!("{}: {key} = {other} is not a path", config.display()),
+        }
+    };
+    let library = table.get("library").and_then(toml::Value::as_table);
+    let layout = text_at(library.and_then(|library| library.get("layout")), "library.layout")?;
+    let mut inputs = Vec::new();
+    for cell in table.get("cell").and_then(toml::Value::as_array).map(Vec::as_slice).unwrap_or_default() {
+        let name = text_at(cell.get("name"), "cell.name")?.ok_or_else(|| anyhow!("{}: a [[cell]] has no name", config.display()))?;
+        let pattern = text_at(cell.get("layout"), "cell.layout")?.or_else(|| layout.clone());
+        // an analog cell with no layout yet is only noted by signoff
+        if let Some(pattern) = pattern.filter(|pattern| !pattern.is_empty()) {
+            inputs.push(PathBuf::from(pattern.replace("{cell}", &name)));
+        }
+    }
+    for rebuilt in table.get("rebuilt").and_then(toml::Value::as_array).map(Vec::as_slice).unwrap_or_default() {
+        let committed = text_at(rebuilt.get("committed"), "rebuilt.committed")?.ok_or_else(|| anyhow!("{}: a [[rebuilt]] has no committed", config.display()))?;
+        let built = text_at(rebuilt.get("built"), "rebuilt.built")?.ok_or_else(|| anyhow!("{}: a [[rebuilt]] has no built", config.display()))?;
+        for stem in glob_stems(root, &committed).with_context(|| format!("{}: rebuilt.committed", config.display()))? {
+            inputs.push(PathBuf::from(built.replacen('*', &stem, 1)));
+        }
+    }
+    Ok(inputs)
+}
+
+/// The parts that the one `*` of `pattern` stands for in the names of the files that match it.
+fn glob_stems(root: &Path, pattern: &str) -> Result<Vec<String>> {
+    let (folder, name) = pattern.rsplit_once('/').unwrap_or(("", pattern));
+    let Some((prefix, suffix)) = name.split_once('*') else {
+        return Ok(match root.join(pattern).is_file() {
+            true => vec![String::new()],
+            false => Vec::new(),
+        });
+    };
+    if folder.contains('*') || suffix.contains('*') {
+        bail!("{pattern}: only one * in the file's name is read");
+    }
+    let mut stems = Vec::new();
+    if let Ok(entries) = std::fs::read_dir(root.join(folder)) {
+        for entry in entries {
+            let file_name = entry?.file_name().to_string_lossy().to_string();
+            if let Some(stem) = file_name.strip_prefix(prefix).and_then(|rest| rest.strip_suffix(suffix)) {
+                stems.push(stem.to_string());
+            }
+        }
+    }
+    stems.sort();
+    Ok(stems)
+}
+
+/// Stops before signoff runs when a file that its sign-off reads is not built, naming each one
+/// and the command that makes it.
+pub fn require_built(root: &Path, config: &Path) -> Result<()> {
+    let missing: Vec<String> = built_inputs(root, config)?.into_iter().filter(|path| !root.join(path).is_file()).map(|path| path.display().to_string()).collect();
+    if !missing.is_empty() {
+        bail!(
+            "the sign-off of {} reads files that are not built: {}. `make` builds them and then runs waspik check; `make lut size net layout` builds them alone",
+            config.display(),
+            missing.join(", ")
+        );
+    }
+    Ok(())
+}
+
 /// `waspik check [BLOCK]`: signoff run on each block with its own output as the progress, then
 /// the table of each. The exit code is signoff's greatest, and 1 where a report cannot be read.
 pub fn run(block: Option<&str>) -> Result<u8> {
@@ -377,13 +453,18 @@ pub fn run(block: Option<&str>) -> Result<u8> {
         Some(block) => vec![block.to_string()],
         None => blocks(Path::new("."))?,
     };
-    let mut code = 0u8;
-    let mut tables = Vec::new();
+    // every block's inputs before the first run, which takes minutes
     for block in &blocks {
         let config = PathBuf::from(format!("signoff/{block}.toml"));
         if !config.is_file() {
             bail!("no configuration {}", config.display());
         }
+        require_built(Path::new("."), &config)?;
+    }
+    let mut code = 0u8;
+    let mut tables = Vec::new();
+    for block in &blocks {
+        let config = PathBuf::from(format!("signoff/{block}.toml"));
         println!("== signoff run {}", config.display());
         let status = Command::new(&signoff).arg("run").arg(&config).status().with_context(|| format!("cannot start {}", signoff.display()))?;
         let exit = status.code().map(|code| code.clamp(0, 255) as u8).unwrap_or(1);

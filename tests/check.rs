@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use waspik::check::{read_report, spec_rows, table, BlockReport, Standing};
+use waspik::check::{built_inputs, read_report, spec_rows, table, BlockReport, Standing};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -94,6 +94,26 @@ fn a_failed_row_of_a_partial_run() {
 }
 
 #[test]
+fn a_row_that_signoff_could_not_judge_stays_a_row_of_the_table() {
+    // signoff's report on a fresh clone of 8df27b2 run with nothing built
+    let report = report("gyro_fe", &fixture("gyro_fe_unbuilt.json")).unwrap();
+    let text = table(&report);
+    println!("{text}");
+    assert_eq!(report.verdict, "FAIL");
+    let words = "9 of 9 runs gave no value: at tt temp=-40, layout of ca: there is no file build/gds/ca.gds";
+    for name in ["ca_noise", "ca_amplitude", "ca_phase", "ca_highpass", "ca_dc", "ca_baseline_step"] {
+        assert_eq!(row(&report, name).standing, Standing::Error(words.to_string()), "{name}");
+        assert!(row(&report, name).measured.is_none());
+        assert!(text.lines().any(|line| line.starts_with(&format!("{name} ")) && line.ends_with(&format!("ERROR: {words}"))), "{name}");
+    }
+    assert_eq!(row(&report, "nonlinearity").standing, Standing::Open("the front end and its transient bench are not built yet".to_string()));
+    assert_eq!(row(&report, "cap_resolution").standing, Standing::Stretch("not measured".to_string()));
+    // an item in error counts as failed
+    assert_eq!((report.passed, report.failed, report.open), (5, 36, 10));
+    assert!(text.contains("gyro_fe: 5 passed, 36 failed"));
+}
+
+#[test]
 fn an_open_run_of_the_allpass() {
     let report = report("allpass", &fixture("allpass_open.json")).unwrap();
     assert_eq!(report.rows.len(), 3);
@@ -135,6 +155,11 @@ fn stand_in(name: &str, report: Option<&str>, exit: u8) -> (PathBuf, Command) {
     std::fs::create_dir_all(folder.join("signoff")).unwrap();
     for file in ["gyro_fe.toml", "gyro_fe.limits.toml"] {
         std::fs::copy(root().join("signoff").join(file), folder.join("signoff").join(file)).unwrap();
+    }
+    // the layouts that the configuration names, as empty files
+    std::fs::create_dir_all(folder.join("build/gds")).unwrap();
+    for cell in ["ca", "cf", "cin", "cfb", "c1", "c3", "c2"] {
+        std::fs::write(folder.join(format!("build/gds/{cell}.gds")), "").unwrap();
     }
     let mut command = Command::new(env!("CARGO_BIN_EXE_waspik"));
     let path = format!("{}:{}", root().join("tests/cases/check").display(), std::env::var("PATH").unwrap_or_default());
@@ -190,6 +215,41 @@ fn the_exit_code_follows_signoff() {
     let (code, _, stderr) = outcome(command);
     assert_eq!(code, 1);
     assert!(stderr.contains("no configuration signoff/noblock.toml"), "{stderr}");
+}
+
+#[test]
+fn a_missing_build_stops_before_signoff_runs() {
+    let (folder, mut command) = stand_in("unbuilt", Some("gyro_fe_open.json"), 0);
+    std::fs::remove_file(folder.join("build/gds/ca.gds")).unwrap();
+    std::fs::create_dir_all(folder.join("netlist")).unwrap();
+    std::fs::write(folder.join("netlist/ca.spice"), "").unwrap();
+    command.arg("check");
+    let (code, stdout, stderr) = outcome(command);
+    println!("{stdout}{stderr}");
+    assert_eq!(code, 1);
+    assert!(stderr.contains("reads files that are not built: build/gds/ca.gds, build/net/ca.spice."), "{stderr}");
+    assert!(stderr.contains("`make` builds them"), "{stderr}");
+    assert!(!stdout.contains("stand-in signoff"), "signoff ran: {stdout}");
+}
+
+#[test]
+fn the_built_inputs_of_each_block() {
+    let inputs = built_inputs(&root(), Path::new("signoff/gyro_fe.toml")).unwrap();
+    for path in ["build/gds/ca.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
+        assert!(inputs.contains(&PathBuf::from(path)), "{path} is not among {inputs:?}");
+    }
+    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 7);
+    assert!(built_inputs(&root(), Path::new("signoff/allpass.toml")).unwrap().is_empty());
+    // a missing, garbled or unreadable configuration
+    assert!(format!("{:#}", built_inputs(&root(), Path::new("signoff/none.toml")).unwrap_err()).contains("cannot read the configuration"));
+    let folder = scratch("garbled_configuration");
+    std::fs::create_dir_all(folder.join("signoff")).unwrap();
+    std::fs::write(folder.join("signoff/a.toml"), "[library\n").unwrap();
+    assert!(format!("{:#}", built_inputs(&folder, Path::new("signoff/a.toml")).unwrap_err()).contains("is not readable TOML"));
+    std::fs::write(folder.join("signoff/b.toml"), "[[rebuilt]]\ncommitted = \"*/x/*.lef\"\nbuilt = \"build/*.lef\"\n").unwrap();
+    assert!(format!("{:#}", built_inputs(&folder, Path::new("signoff/b.toml")).unwrap_err()).contains("only one * in the file's name"));
+    std::fs::write(folder.join("signoff/c.toml"), "[library]\nlayout = 3\n[[cell]]\nname = \"a\"\n").unwrap();
+    assert!(format!("{:#}", built_inputs(&folder, Path::new("signoff/c.toml")).unwrap_err()).contains("library.layout = 3 is not a path"));
 }
 
 #[test]
