@@ -209,7 +209,11 @@ Speed
 The whole grid of one device and corner sits in one deck, so loading the models, about 4 s of CPU
 in each run, is paid once per file rather than once per length. ``cargo run --release --example lut_speed --
 JOBS`` times the 18 files against the same grid and tables with one ngspice run per length
-(180 runs), both with the same number of jobs, in one process on this machine.
+(180 runs), both with the same number of jobs, in one process on this machine. The baseline reads
+each run's sweep into a table but does not write the table to a file, which waspik lut does, so
+its wall time leaves out that step. The CPU times count only the ngspice processes, read from the
+example's own record of its children, so the CPU ratio leaves out the table building and writing
+of both sides.
 
 .. list-table::
    :header-rows: 1

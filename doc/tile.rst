@@ -406,36 +406,54 @@ Tests
 Speed
 -----
 
-``cargo run --release --example tile_speed`` tiles an array of 32 x 32 units of 9.56 um with no
-dummy ring five times, and then places the same 1024 units on the same pitch through the kit's
-generator in Magic, with examples/tile_speed.tcl calling ``magic::gencell
-sky130::sky130_fd_pr__cap_mim_m3_1`` once for each unit, as layout/ca.tcl placed the units of Cf
-before ca placed the array. Both run as
-processes in one session on this machine, which has 8 cores, each on one thread.
+The example tile_speed tiles an array of 32 x 32 units of 9.56 um and then places the same 1024
+units on the same pitch through the kit's generator in Magic, with examples/tile_speed.tcl calling
+``magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1`` once for each unit, as layout/ca.tcl placed the
+units of Cf before ca placed the array. It runs three rounds, each of one tiler run with no dummy
+ring, one with one ring and one Magic run, every run a whole process timed from start to exit. The
+ratio of a round is Magic's time over the time of that round's tiler run with no dummies, and the
+page gives its range over the rounds, because one ratio moves with whatever else the machine runs.
+
+.. code-block:: sh
+
+   cargo build --release --examples
+   taskset -c 7 build/cargo/release/examples/tile_speed
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - time
-   * - waspik tile caparray, 32 x 32, no dummies, median of five runs
-     - 0.429 s
-   * - the same, slowest of five runs
-     - 0.489 s
-   * - the same with one ring of dummies, 34 x 34, median of five runs
-     - 0.546 s
+     - least
+     - median
+     - greatest
+   * - waspik tile caparray, 32 x 32, no dummies
+     - 0.364 s
+     - 0.473 s
+     - 0.531 s
+   * - the same with one ring of dummies, 34 x 34
+     -
+     - 0.586 s
+     -
    * - Magic, the whole process
-     - 78.9 s
+     - 73.0 s
+     - 116.5 s
+     - 131.7 s
    * - Magic, the 1024 placements alone
-     - 78.2 s
-   * - ratio of the process times
-     - 184
+     -
+     - 115.5 s
+     -
+   * - ratio of the process times in one round
+     - 201
+     - 219
+     - 278
 
-The figures come from one run of ``tile_speed`` on commit dde0f79, while a CI run of the same
-commit used other cores of the machine. The tiler draws the tracks, buses, guard ring and every
-via3 and wrote a flat GDS of 39.6 MB, the LEF, the netlist and the report at that commit. The
-netlist has since moved to ``waspik net``, and the figures were not measured again. Magic's script draws only the units, unwired, and writes one unit cell
-placed 1024 times, so the ratio understates the work that the tiler saves.
+The figures come from one run of the commands above at commit 4190052, with every process on core
+7 of this 8-core machine while three other builds and simulations used the machine. Core 7 was not
+reserved, so other work also ran on it, and Magic's time spread from 73 to 132 s. An earlier single
+run at commit dde0f79 gave a ratio of 184. The tiler draws the tracks, buses, guard ring and every
+via3 and writes a flat GDS of 35.0 MB, the LEF and the report. Magic's script draws only the units,
+unwired, and writes one unit cell placed 1024 times, so the ratio understates the work that the
+tiler saves.
 
 Layout check
 ------------

@@ -32,7 +32,7 @@ committed.
 
 | tool | used for |
 |---|---|
-| Rust and cargo | the `waspik` tool, built in release mode into build/cargo; its crates come from crates.io |
+| Rust and cargo | the `waspik` tool, built in release mode into build/cargo; cargo fetches the crates of Cargo.lock from its default registry |
 | Magic with the sky130A magicrc | layouts, from the Tcl scripts in layout/ |
 | ngspice | every testbench in benches/, and the device sweeps of `waspik lut` |
 | netgen, KLayout | called by signoff for LVS and DRC |
