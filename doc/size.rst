@@ -21,7 +21,8 @@ Normal operation
      - contents
    * - ``sizing/NAME.toml``
      - the sizes, a ``[caparray.CELL]`` table for every capacitor array and a ``[predicted]``
-       table with every predicted figure, its unit and its law; committed
+       table with every predicted figure, its unit and its law; committed for each
+       specification of ``specs/``
    * - ``build/size/NAME.rst``
      - the predictions as a table, each with its law
    * - ``build/size/gyro_10k.tcl``
@@ -34,12 +35,166 @@ committed ``sizing/``, so a change of the tool, the tables or the specification 
 difference until the new sizing is committed. Predictions are rounded to four significant digits.
 
 Options ``--lut`` (default ``build/lut``), ``--sizing`` (default ``sizing``) and ``--out`` (default
-``build/size``) move the inputs and outputs. The front end needs the tables of tt and 27 C, ss and
+``build/size``) move the inputs and outputs. A specification from outside ``specs/`` has other
+defaults (below). The front end needs the tables of tt and 27 C, ss and
 -40 C and ff and 85 C, and ngspice for two noise runs, the leak run of the output gates and three
 .op runs of ca's DC element. Each run has its own folder under ``build/size/run``, one thread and
-gmin 1e-15 S. A specification is read with every field checked, and an error names the file, the key
-and the value: a missing key, a value of the wrong type, an unknown key, a negative or zero
-quantity, an unknown device or passive, and a kit other than sky130A each stop the command.
+gmin 1e-15 S.
+
+Checks of the specification
+---------------------------
+
+A specification is read with every field checked before anything is written. A missing key, a
+value of the wrong type, an unknown key, an unknown device or passive, and a kit other than sky130A
+each stop the command with an error that names the file, the key and the value.
+
+Each number must then lie in the range of its kind, both ends included. The ranges are those that
+a designer finds plausible for this readout on the kit's 5 V devices, whose supply ends at 5.5 V.
+Each holds the values of both
+locked specifications, and leaves out each of them multiplied or divided by 1000, so that a slip
+of a unit prefix stops the command:
+
+.. code-block:: text
+
+   waspik: specs/x.toml: sensor.cs_mean = 0.53 F is outside the range of a sensor capacitance, 10e-15 to 100e-12 F
+
+Two ranges hold zero, those of the temperatures and of the rotor's voltage, and a value of them
+divided by 1000 stays inside. Each element of an array takes the range of the array's key, except
+the two ends of the noise band, which have a kind each. The table is that of ``src/spec.rs``, and
+``tests/spec_ranges.rs`` holds the two equal.
+
+.. list-table:: Plausible ranges
+   :header-rows: 1
+
+   * - quantity
+     - range
+     - keys
+   * - supply voltage
+     - 1.8 to 5.5 V
+     - ``supply.vdd``, ``supply.crossing_vdd``
+   * - DC level
+     - 0.1 to 5.5 V
+     - ``drive_reference.offset_v``, ``allpass.input_offset_v``
+   * - signal amplitude
+     - 0.01 to 2.75 V
+     - ``drive_reference.amplitude_v``, ``allpass.input_amplitude_v``
+   * - sensor plate voltage
+     - -10 to 10 V
+     - ``sensor.rotor_v``
+   * - sensor capacitance
+     - 10e-15 to 100e-12 F
+     - ``sensor.cs_mean``
+   * - capacitance change
+     - 1e-15 to 5e-12 F
+     - ``sensor.dcs_min``, ``sensor.dcs_max``
+   * - load capacitance
+     - 10e-15 to 100e-12 F
+     - ``output.load_c``, ``allpass.load_c``
+   * - carrier frequency
+     - 100 to 1e6 Hz
+     - ``sensor.carrier``, ``allpass.frequency``
+   * - lower noise band edge
+     - 10 to 100e3 Hz
+     - ``limits.ca_noise_band_hz[0]``
+   * - upper noise band edge
+     - 1000 to 10e6 Hz
+     - ``limits.ca_noise_band_hz[1]``
+   * - full-scale gain
+     - 100e9 to 100e12 V/F
+     - ``output.fs_gain``
+   * - temperature
+     - -55 to 150 C
+     - ``corners.temp_c``
+   * - count of Monte Carlo runs
+     - 1 to 10e3 runs
+     - ``corners.monte_carlo_runs``
+   * - percentage limit
+     - 0.02 to 50 %
+     - ``limits.nonlinearity_pct_fs``, ``limits.gain_spread_pct``, ``limits.gain_prediction_pct``
+   * - count of carrier periods
+     - 0.5 to 500 periods
+     - ``limits.settling_periods``, ``limits.startup_periods``, ``stretch.settling_periods_at_50khz``
+   * - droop per period
+     - 10e-6 to 0.1 V
+     - ``limits.droop_v_per_period``
+   * - noise voltage
+     - 1e-6 to 0.1 V rms
+     - ``limits.ca_noise_v_rms``
+   * - supply current
+     - 1e-6 to 0.01 A
+     - ``limits.supply_current_a``
+   * - nonoverlap time
+     - 1e-9 to 10e-6 s
+     - ``limits.control_nonoverlap_s``
+   * - die area
+     - 1e-9 to 10e-6 m2
+     - ``stretch.area_m2``
+   * - supply rejection
+     - 10 to 120 dB
+     - ``stretch.psrr_db``
+   * - capacitance noise density
+     - 1e-21 to 100e-18 F/rtHz
+     - ``stretch.cap_noise_f_per_rthz``
+   * - all-pass phase
+     - 1 to 179 degrees
+     - ``allpass.phase_deg``
+   * - phase error
+     - 0.05 to 45 degrees
+     - ``limits.phase_prediction_deg``
+   * - gain error
+     - 0.01 to 10 dB
+     - ``limits.gain_db``
+
+The numbers must also agree with each other, or the command stops with an error that names the
+keys and their values.
+
+.. list-table:: Relations
+   :header-rows: 1
+
+   * - relation
+     - reason
+   * - ``sensor.dcs_min`` below ``sensor.dcs_max``
+     - the two ends of the nonlinearity row
+   * - ``sensor.dcs_max`` below ``sensor.cs_mean``
+     - a change of the capacitance smaller than the capacitance
+   * - ``limits.ca_noise_band_hz`` rising and holding ``sensor.carrier``
+     - the band of the ca_noise row around the signal
+   * - ``drive_reference.offset_v`` above ``sensor.rotor_v``
+     - the sensor's bias Vb
+   * - offset less amplitude at least 0 V and offset plus amplitude at most ``supply.vdd``, for
+       the drive reference and the all-pass input
+     - a sine inside the supply
+   * - ``drive_reference.offset_v`` + ``output.fs_gain`` x ``sensor.dcs_max`` below ``supply.vdd``
+     - pout at full scale, vcm plus the full-scale step
+   * - ``limits.control_nonoverlap_s`` below a tenth of the carrier period
+     - the three phases of a period between the gaps
+
+Specifications outside specs/
+-----------------------------
+
+The committed ``sizing/`` holds the sizings of the project's own specifications, the files of
+``specs/``, and ``waspik size`` writes into it only for one of them. Any other specification, such
+as a variant for a study, goes by default to ``build/explore``:
+
+.. code-block:: sh
+
+   waspik size --spec tests/cases/spec_allpass_20k.toml
+
+.. list-table:: Outputs of a specification outside specs/
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``build/explore/sizing/NAME.toml``
+     - the sizing
+   * - ``build/explore/size/NAME.rst``, ``build/explore/size/NAME.tcl``
+     - the predictions and, for a front end, the sizes of ca's devices
+
+A ``--sizing`` or ``--out`` in a committed sizing folder stops the command for such a
+specification, with an error that says why, and nothing is written. A committed sizing folder is
+a folder named ``sizing`` beside a folder named ``specs``, and only the files of that ``specs``
+folder size into it, whichever folder the command runs in. ``make`` gives ``--sizing build/sizing
+--out build/size`` with the files of ``specs/``, as before.
 
 Laws
 ----

@@ -38,12 +38,14 @@ enum Command {
         /// the folder of waspik lut's tables, one folder a kit below it
         #[arg(long, default_value = "build/lut")]
         lut: PathBuf,
-        /// sizing/NAME.toml goes here
-        #[arg(long, default_value = "sizing")]
-        sizing: PathBuf,
-        /// NAME.rst and NAME.tcl go here
-        #[arg(long, default_value = "build/size")]
-        out: PathBuf,
+        /// NAME.toml goes here (default: sizing for a specification of specs/, else
+        /// build/explore/sizing; only a specification of specs/ may write into sizing)
+        #[arg(long)]
+        sizing: Option<PathBuf>,
+        /// NAME.rst and NAME.tcl go here (default: build/size for a specification of specs/, else
+        /// build/explore/size)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Tile arrays of unit devices
     Tile {
@@ -168,7 +170,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match &cli.command {
         Command::Lut { kit, dev, jobs, out } => lut_command(kit, dev, *jobs, out),
-        Command::Size { spec, lut, sizing, out } => size::run(spec, lut, sizing, out).map(|written| {
+        Command::Size { spec, lut, sizing, out } => size::run(spec, lut, sizing.as_deref(), out.as_deref()).map(|written| {
             for path in written {
                 println!("size: wrote {}", path.display());
             }

@@ -137,25 +137,181 @@ pub enum Spec {
 /// The kit's passive devices that a specification may name.
 const PASSIVES: [&str; 2] = ["cap_mim_m3_1", "res_xhigh_po"];
 
+/// A kind of quantity and the range that a designer finds plausible for it in this readout on the
+/// kit's 5 V devices.
+#[derive(Clone, Copy, Debug)]
+pub struct Kind {
+    pub name: &'static str,
+    pub unit: &'static str,
+    pub low: f64,
+    pub high: f64,
+}
+
+/// The kinds of quantity, each with its range, both ends allowed. Each range holds the locked
+/// values well inside and leaves out each of them multiplied or divided by 1000, except that a
+/// division cannot leave a range that holds zero (the temperatures and the rotor's voltage).
+pub const KINDS: &[Kind] = &[
+    Kind { name: "supply voltage", unit: "V", low: 1.8, high: 5.5 },
+    Kind { name: "DC level", unit: "V", low: 0.1, high: 5.5 },
+    Kind { name: "signal amplitude", unit: "V", low: 0.01, high: 2.75 },
+    Kind { name: "sensor plate voltage", unit: "V", low: -10.0, high: 10.0 },
+    Kind { name: "sensor capacitance", unit: "F", low: 10e-15, high: 100e-12 },
+    Kind { name: "capacitance change", unit: "F", low: 1e-15, high: 5e-12 },
+    Kind { name: "load capacitance", unit: "F", low: 10e-15, high: 100e-12 },
+    Kind { name: "carrier frequency", unit: "Hz", low: 100.0, high: 1e6 },
+    Kind { name: "lower noise band edge", unit: "Hz", low: 10.0, high: 100e3 },
+    Kind { name: "upper noise band edge", unit: "Hz", low: 1e3, high: 10e6 },
+    Kind { name: "full-scale gain", unit: "V/F", low: 100e9, high: 100e12 },
+    Kind { name: "temperature", unit: "C", low: -55.0, high: 150.0 },
+    Kind { name: "count of Monte Carlo runs", unit: "runs", low: 1.0, high: 10e3 },
+    Kind { name: "percentage limit", unit: "%", low: 0.02, high: 50.0 },
+    Kind { name: "count of carrier periods", unit: "periods", low: 0.5, high: 500.0 },
+    Kind { name: "droop per period", unit: "V", low: 10e-6, high: 100e-3 },
+    Kind { name: "noise voltage", unit: "V rms", low: 1e-6, high: 100e-3 },
+    Kind { name: "supply current", unit: "A", low: 1e-6, high: 10e-3 },
+    Kind { name: "nonoverlap time", unit: "s", low: 1e-9, high: 10e-6 },
+    Kind { name: "die area", unit: "m2", low: 1e-9, high: 10e-6 },
+    Kind { name: "supply rejection", unit: "dB", low: 10.0, high: 120.0 },
+    Kind { name: "capacitance noise density", unit: "F/rtHz", low: 1e-21, high: 100e-18 },
+    Kind { name: "all-pass phase", unit: "degrees", low: 1.0, high: 179.0 },
+    Kind { name: "phase error", unit: "degrees", low: 0.05, high: 45.0 },
+    Kind { name: "gain error", unit: "dB", low: 0.01, high: 10.0 },
+];
+
+/// The kind of every number of both specifications. An array's key covers each of its elements
+/// unless an element has a key of its own, as the two ends of the noise band do.
+pub const KEYS: &[(&str, &str)] = &[
+    ("supply.vdd", "supply voltage"),
+    ("supply.crossing_vdd", "supply voltage"),
+    ("corners.temp_c", "temperature"),
+    ("corners.monte_carlo_runs", "count of Monte Carlo runs"),
+    ("sensor.cs_mean", "sensor capacitance"),
+    ("sensor.dcs_min", "capacitance change"),
+    ("sensor.dcs_max", "capacitance change"),
+    ("sensor.carrier", "carrier frequency"),
+    ("sensor.rotor_v", "sensor plate voltage"),
+    ("drive_reference.amplitude_v", "signal amplitude"),
+    ("drive_reference.offset_v", "DC level"),
+    ("output.load_c", "load capacitance"),
+    ("output.fs_gain", "full-scale gain"),
+    ("limits.nonlinearity_pct_fs", "percentage limit"),
+    ("limits.settling_periods", "count of carrier periods"),
+    ("limits.startup_periods", "count of carrier periods"),
+    ("limits.droop_v_per_period", "droop per period"),
+    ("limits.ca_noise_v_rms", "noise voltage"),
+    ("limits.ca_noise_band_hz[0]", "lower noise band edge"),
+    ("limits.ca_noise_band_hz[1]", "upper noise band edge"),
+    ("limits.gain_spread_pct", "percentage limit"),
+    ("limits.supply_current_a", "supply current"),
+    ("limits.control_nonoverlap_s", "nonoverlap time"),
+    ("limits.gain_prediction_pct", "percentage limit"),
+    ("stretch.area_m2", "die area"),
+    ("stretch.psrr_db", "supply rejection"),
+    ("stretch.settling_periods_at_50khz", "count of carrier periods"),
+    ("stretch.cap_noise_f_per_rthz", "capacitance noise density"),
+    ("allpass.frequency", "carrier frequency"),
+    ("allpass.phase_deg", "all-pass phase"),
+    ("allpass.input_offset_v", "DC level"),
+    ("allpass.input_amplitude_v", "signal amplitude"),
+    ("allpass.load_c", "load capacitance"),
+    ("limits.phase_prediction_deg", "phase error"),
+    ("limits.gain_db", "gain error"),
+];
+
+/// The kind of a key of KEYS, or of an element of an array under the array's key.
+pub fn kind_of(key: &str) -> Option<&'static Kind> {
+    let name = KEYS.iter().find(|(known, _)| *known == key).or_else(|| {
+        let array = key.split_once('[')?.0;
+        KEYS.iter().find(|(known, _)| *known == array)
+    })?;
+    KINDS.iter().find(|kind| kind.name == name.1)
+}
+
+/// A number as the specifications write it: plain from 0.01 to 10000, else with an exponent that
+/// is a multiple of three.
+pub fn engineering(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    // nine significant digits drop the last bits of a sum or a division, 530 and not 529.9999999999999
+    let value: f64 = format!("{value:.8e}").parse().unwrap_or(value);
+    if (0.01..1e4).contains(&value.abs()) {
+        return format!("{value}");
+    }
+    let exponent = (value.abs().log10() / 3.0).floor() as i32 * 3;
+    let mantissa: f64 = format!("{:.8e}", value / 10f64.powi(exponent)).parse().unwrap_or(value);
+    format!("{mantissa}e{exponent}")
+}
+
+fn article(name: &str) -> &'static str {
+    if name.starts_with(['a', 'e', 'i', 'o', 'u']) {
+        "an"
+    } else {
+        "a"
+    }
+}
+
+/// Every number of a specification's table with its key, an array's elements as key[index].
+pub fn quantities(table: &toml::Table) -> Vec<(String, f64)> {
+    fn number(value: &toml::Value) -> Option<f64> {
+        match value {
+            toml::Value::Float(number) => Some(*number),
+            toml::Value::Integer(number) => Some(*number as f64),
+            _ => None,
+        }
+    }
+    fn walk(prefix: &str, table: &toml::Table, found: &mut Vec<(String, f64)>) {
+        for (name, value) in table {
+            let key = if prefix.is_empty() { name.clone() } else { format!("{prefix}.{name}") };
+            match value {
+                toml::Value::Table(inner) => walk(&key, inner, found),
+                toml::Value::Array(items) => {
+                    for (index, item) in items.iter().enumerate() {
+                        if let Some(number) = number(item) {
+                            found.push((format!("{key}[{index}]"), number));
+                        }
+                    }
+                }
+                other => {
+                    if let Some(number) = number(other) {
+                        found.push((key, number));
+                    }
+                }
+            }
+        }
+    }
+    let mut found = Vec::new();
+    walk("", table, &mut found);
+    found
+}
+
+/// Holds every number of a specification to the range of its kind.
+pub fn check_ranges(file: &str, table: &toml::Table) -> Result<()> {
+    for (key, value) in quantities(table) {
+        let Some(kind) = kind_of(&key) else {
+            bail!("{file}: {key} = {}: waspik knows no range for this key", engineering(value));
+        };
+        if !(kind.low <= value && value <= kind.high) {
+            bail!(
+                "{file}: {key} = {} {} is outside the range of {} {}, {} to {} {}",
+                engineering(value),
+                kind.unit,
+                article(kind.name),
+                kind.name,
+                engineering(kind.low),
+                engineering(kind.high),
+                kind.unit
+            );
+        }
+    }
+    Ok(())
+}
+
 struct Checker<'a> {
     file: &'a str,
 }
 
 impl Checker<'_> {
-    fn positive(&self, key: &str, value: f64) -> Result<()> {
-        if !(value.is_finite() && value > 0.0) {
-            bail!("{}: {key} = {value}: must be a positive number", self.file);
-        }
-        Ok(())
-    }
-
-    fn finite(&self, key: &str, value: f64) -> Result<()> {
-        if !value.is_finite() {
-            bail!("{}: {key} = {value}: must be a finite number", self.file);
-        }
-        Ok(())
-    }
-
     fn kit(&self, name: &str, devices: &[String], passives: &[(&str, &str)]) -> Result<()> {
         let kit = Kit::find(name).map_err(|_| anyhow::anyhow!("{}: kit.name = {name:?}: unknown kit", self.file))?;
         if devices.is_empty() {
@@ -180,10 +336,21 @@ impl Checker<'_> {
                 bail!("{}: corners.process: {process:?} is not a process corner", self.file);
             }
         }
-        for temp in &corners.temp_c {
-            if !(-55.0..=150.0).contains(temp) {
-                bail!("{}: corners.temp_c: {temp} is outside -55 to 150 C", self.file);
-            }
+        Ok(())
+    }
+
+    /// A sine of this offset and amplitude stays between ground and the supply.
+    fn sine_inside_supply(&self, offset_key: &str, offset: f64, amplitude_key: &str, amplitude: f64, vdd: f64) -> Result<()> {
+        if !(offset - amplitude >= 0.0 && offset + amplitude <= vdd) {
+            bail!(
+                "{}: {offset_key} = {} V with {amplitude_key} = {} V swings from {} to {} V, outside 0 V to supply.vdd = {} V",
+                self.file,
+                engineering(offset),
+                engineering(amplitude),
+                engineering(offset - amplitude),
+                engineering(offset + amplitude),
+                engineering(vdd)
+            );
         }
         Ok(())
     }
@@ -194,39 +361,42 @@ impl GyroSpec {
         let check = Checker { file };
         check.kit(&self.kit.name, &self.kit.devices, &[("feedback_cap", &self.kit.feedback_cap), ("bias_resistor", &self.kit.bias_resistor)])?;
         check.corners(&self.corners)?;
-        check.positive("supply.vdd", self.supply.vdd)?;
-        for (key, value) in [
-            ("sensor.cs_mean", self.sensor.cs_mean),
-            ("sensor.dcs_min", self.sensor.dcs_min),
-            ("sensor.dcs_max", self.sensor.dcs_max),
-            ("sensor.carrier", self.sensor.carrier),
-            ("drive_reference.amplitude_v", self.drive_reference.amplitude_v),
-            ("drive_reference.offset_v", self.drive_reference.offset_v),
-            ("output.load_c", self.output.load_c),
-            ("output.fs_gain", self.output.fs_gain),
-            ("limits.nonlinearity_pct_fs", self.limits.nonlinearity_pct_fs),
-            ("limits.settling_periods", self.limits.settling_periods),
-            ("limits.startup_periods", self.limits.startup_periods),
-            ("limits.droop_v_per_period", self.limits.droop_v_per_period),
-            ("limits.ca_noise_v_rms", self.limits.ca_noise_v_rms),
-            ("limits.gain_spread_pct", self.limits.gain_spread_pct),
-            ("limits.supply_current_a", self.limits.supply_current_a),
-            ("limits.control_nonoverlap_s", self.limits.control_nonoverlap_s),
-            ("limits.gain_prediction_pct", self.limits.gain_prediction_pct),
-        ] {
-            check.positive(key, value)?;
+        let sensor = &self.sensor;
+        if sensor.dcs_min >= sensor.dcs_max {
+            bail!("{file}: sensor.dcs_min = {} F is not below sensor.dcs_max = {} F", engineering(sensor.dcs_min), engineering(sensor.dcs_max));
         }
-        check.finite("sensor.rotor_v", self.sensor.rotor_v)?;
-        if self.sensor.dcs_min >= self.sensor.dcs_max {
-            bail!("{file}: sensor.dcs_min = {} is not below sensor.dcs_max = {}", self.sensor.dcs_min, self.sensor.dcs_max);
+        if sensor.dcs_max >= sensor.cs_mean {
+            bail!("{file}: sensor.dcs_max = {} F is not below sensor.cs_mean = {} F", engineering(sensor.dcs_max), engineering(sensor.cs_mean));
         }
         let [low, high] = self.limits.ca_noise_band_hz;
-        if !(low > 0.0 && high > low) {
-            bail!("{file}: limits.ca_noise_band_hz = [{low}, {high}]: must rise from above 0");
+        if low >= high {
+            bail!("{file}: limits.ca_noise_band_hz = [{}, {}] Hz does not rise", engineering(low), engineering(high));
         }
-        let vb = self.drive_reference.offset_v - self.sensor.rotor_v;
-        if !(vb > 0.0 && self.drive_reference.offset_v < self.supply.vdd) {
-            bail!("{file}: drive_reference.offset_v = {} must lie above sensor.rotor_v and below supply.vdd", self.drive_reference.offset_v);
+        if !(low <= sensor.carrier && sensor.carrier <= high) {
+            bail!("{file}: limits.ca_noise_band_hz = [{}, {}] Hz does not hold sensor.carrier = {} Hz", engineering(low), engineering(high), engineering(sensor.carrier));
+        }
+        let drive = &self.drive_reference;
+        if drive.offset_v <= sensor.rotor_v {
+            bail!("{file}: drive_reference.offset_v = {} V is not above sensor.rotor_v = {} V, which leaves the sensor no bias", engineering(drive.offset_v), engineering(sensor.rotor_v));
+        }
+        check.sine_inside_supply("drive_reference.offset_v", drive.offset_v, "drive_reference.amplitude_v", drive.amplitude_v, self.supply.vdd)?;
+        // pout holds vcm, the drive's offset, plus the full-scale gain times dcs
+        let full_scale = drive.offset_v + self.output.fs_gain * sensor.dcs_max;
+        if full_scale >= self.supply.vdd {
+            bail!(
+                "{file}: pout at full scale, drive_reference.offset_v + output.fs_gain x sensor.dcs_max = {} V, is not below supply.vdd = {} V",
+                engineering(full_scale),
+                engineering(self.supply.vdd)
+            );
+        }
+        // the three phases of a carrier period need most of it between their gaps
+        let period = 1.0 / sensor.carrier;
+        if self.limits.control_nonoverlap_s >= period / 10.0 {
+            bail!(
+                "{file}: limits.control_nonoverlap_s = {} s is not below a tenth of the carrier period, {} s",
+                engineering(self.limits.control_nonoverlap_s),
+                engineering(period / 10.0)
+            );
         }
         Ok(())
     }
@@ -237,35 +407,25 @@ impl AllpassSpec {
         let check = Checker { file };
         check.kit(&self.kit.name, &self.kit.devices, &[("capacitor", &self.kit.capacitor), ("resistor", &self.kit.resistor)])?;
         check.corners(&self.corners)?;
-        check.positive("supply.vdd", self.supply.vdd)?;
-        for (key, value) in [
-            ("allpass.frequency", self.allpass.frequency),
-            ("allpass.input_offset_v", self.allpass.input_offset_v),
-            ("allpass.input_amplitude_v", self.allpass.input_amplitude_v),
-            ("allpass.load_c", self.allpass.load_c),
-            ("limits.phase_prediction_deg", self.limits.phase_prediction_deg),
-            ("limits.gain_db", self.limits.gain_db),
-        ] {
-            check.positive(key, value)?;
-        }
-        if !(self.allpass.phase_deg > 0.0 && self.allpass.phase_deg < 180.0) {
-            bail!("{file}: allpass.phase_deg = {}: an all-pass stage gives between 0 and 180 degrees", self.allpass.phase_deg);
-        }
-        Ok(())
+        check.sine_inside_supply("allpass.input_offset_v", self.allpass.input_offset_v, "allpass.input_amplitude_v", self.allpass.input_amplitude_v, self.supply.vdd)
     }
 }
 
 /// Reads a specification: one with a [sensor] table is a front end, one with [allpass] an all-pass.
+/// Each number must lie in the range of its kind and the numbers must agree with each other, or
+/// the error names the file, the key, the value and the range.
 pub fn load(path: &Path) -> Result<Spec> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path).with_context(|| format!("no specification {file}"))?;
     let table: toml::Table = toml::from_str(&text).map_err(|error| anyhow::anyhow!("{file}: {error}"))?;
     if table.contains_key("sensor") {
         let spec: GyroSpec = toml::from_str(&text).map_err(|error| anyhow::anyhow!("{file}: {error}"))?;
+        check_ranges(&file, &table)?;
         spec.check(&file)?;
         Ok(Spec::Gyro(spec))
     } else if table.contains_key("allpass") {
         let spec: AllpassSpec = toml::from_str(&text).map_err(|error| anyhow::anyhow!("{file}: {error}"))?;
+        check_ranges(&file, &table)?;
         spec.check(&file)?;
         Ok(Spec::Allpass(spec))
     } else {
@@ -327,11 +487,156 @@ mod tests {
     #[test]
     fn negative_capacitance() {
         let path = variant("gyro_10k.toml", "negative", "load_c = 1e-12", "load_c = -1e-12");
-        assert_eq!(error(&path), format!("{}: output.load_c = -0.000000000001: must be a positive number", path.display()));
+        assert_eq!(error(&path), format!("{}: output.load_c = -1e-12 F is outside the range of a load capacitance, 10e-15 to 100e-12 F", path.display()));
         let path = variant("allpass_10k.toml", "negative_allpass", "load_c = 2e-12", "load_c = -2e-12");
-        assert!(error(&path).contains("allpass.load_c = -0.000000000002"));
+        assert!(error(&path).contains("allpass.load_c = -2e-12 F is outside"), "{}", error(&path));
     }
 
+    #[test]
+    fn numbers_as_the_specifications_write_them() {
+        assert_eq!(engineering(0.53e-12), "530e-15");
+        assert_eq!(engineering(0.53), "0.53");
+        assert_eq!(engineering(3300.0), "3300");
+        assert_eq!(engineering(10e3), "10e3");
+        assert_eq!(engineering(-130e-15), "-130e-15");
+        assert_eq!(engineering(1e-15), "1e-15");
+        assert_eq!(engineering(8.0e12), "8e12");
+        assert_eq!(engineering(0.0), "0");
+        assert_eq!(engineering(0.009), "9e-3");
+        assert_eq!(engineering(f64::NAN), "NaN");
+    }
+
+    #[test]
+    fn each_kind_once_and_each_key_of_a_kind() {
+        for (index, kind) in KINDS.iter().enumerate() {
+            assert!(kind.low < kind.high, "{}", kind.name);
+            assert!(KINDS[..index].iter().all(|other| other.name != kind.name), "{} twice", kind.name);
+            assert!(KEYS.iter().any(|(_, name)| *name == kind.name), "no key is a {}", kind.name);
+        }
+        for (index, (key, _)) in KEYS.iter().enumerate() {
+            assert!(kind_of(key).is_some(), "{key} has no kind of KINDS");
+            assert!(KEYS[..index].iter().all(|(other, _)| other != key), "{key} twice");
+        }
+        assert_eq!(kind_of("limits.ca_noise_band_hz[1]").unwrap().name, "upper noise band edge");
+        assert_eq!(kind_of("corners.temp_c[2]").unwrap().name, "temperature");
+        assert!(kind_of("sensor.rotor_r").is_none());
+    }
+
+    #[test]
+    fn a_number_without_a_range_fails() {
+        let table: toml::Table = toml::from_str("[sensor]\nrotor_r = 5.0\n").unwrap();
+        assert_eq!(format!("{}", check_ranges("x.toml", &table).unwrap_err()), "x.toml: sensor.rotor_r = 5: waspik knows no range for this key");
+    }
+
+    #[test]
+    fn capacitance_in_farads_not_picofarads() {
+        let path = variant("gyro_10k.toml", "cs_mean", "cs_mean = 0.53e-12", "cs_mean = 0.53");
+        assert_eq!(error(&path), format!("{}: sensor.cs_mean = 0.53 F is outside the range of a sensor capacitance, 10e-15 to 100e-12 F", path.display()));
+    }
+
+    #[test]
+    fn supply_in_volts_not_millivolts() {
+        let path = variant("gyro_10k.toml", "vdd", "vdd = 3.3", "vdd = 3300");
+        assert_eq!(error(&path), format!("{}: supply.vdd = 3300 V is outside the range of a supply voltage, 1.8 to 5.5 V", path.display()));
+        let path = variant("allpass_10k.toml", "vdd_allpass", "vdd = 3.3", "vdd = 3300.0");
+        assert!(error(&path).ends_with("supply.vdd = 3300 V is outside the range of a supply voltage, 1.8 to 5.5 V"), "{}", error(&path));
+        let path = variant("gyro_10k.toml", "crossing", "crossing_vdd = [3.0, 3.6]", "crossing_vdd = [3.0, 3600.0]");
+        assert!(error(&path).ends_with("supply.crossing_vdd[1] = 3600 V is outside the range of a supply voltage, 1.8 to 5.5 V"), "{}", error(&path));
+    }
+
+    #[test]
+    fn negative_amplitude() {
+        let path = variant("gyro_10k.toml", "dcs_max", "dcs_max = 130e-15", "dcs_max = -130e-15");
+        assert_eq!(error(&path), format!("{}: sensor.dcs_max = -130e-15 F is outside the range of a capacitance change, 1e-15 to 5e-12 F", path.display()));
+    }
+
+    #[test]
+    fn not_a_number() {
+        let path = variant("gyro_10k.toml", "nan", "carrier = 10e3", "carrier = nan");
+        assert!(error(&path).ends_with("sensor.carrier = NaN Hz is outside the range of a carrier frequency, 100 to 1e6 Hz"), "{}", error(&path));
+        let path = variant("allpass_10k.toml", "inf", "frequency = 10e3", "frequency = inf");
+        assert!(error(&path).ends_with("allpass.frequency = inf Hz is outside the range of a carrier frequency, 100 to 1e6 Hz"), "{}", error(&path));
+    }
+
+    /// The locked specification with several lines replaced loads, or fails saying `says`.
+    fn relation(spec: &str, name: &str, changes: &[(&str, &str)], says: Option<&str>) {
+        let mut text = std::fs::read_to_string(root().join("specs").join(spec)).unwrap();
+        for (from, to) in changes {
+            assert!(text.contains(from), "{from:?} is not in {spec}");
+            text = text.replacen(from, to, 1);
+        }
+        let folder = std::env::temp_dir().join(format!("waspik-spec-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, text).unwrap();
+        match (load(&path), says) {
+            (Ok(_), None) => {}
+            (Ok(_), Some(says)) => panic!("{name}: loads, where it should fail saying {says:?}"),
+            (Err(error), None) => panic!("{name}: {error:#}"),
+            (Err(error), Some(says)) => {
+                let message = format!("{error:#}");
+                assert!(message.starts_with(&format!("{}: ", path.display())) && message.contains(says), "{name}: {message:?} does not say {says:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn amplitudes_in_order() {
+        let path = variant("gyro_10k.toml", "order", "dcs_min = 10e-15", "dcs_min = 140e-15");
+        assert_eq!(error(&path), format!("{}: sensor.dcs_min = 140e-15 F is not below sensor.dcs_max = 130e-15 F", path.display()));
+        relation("gyro_10k.toml", "dcs_equal", &[("dcs_min = 10e-15", "dcs_min = 130e-15")], Some("sensor.dcs_min = 130e-15 F is not below"));
+        relation("gyro_10k.toml", "dcs_just_below", &[("dcs_min = 10e-15", "dcs_min = 129e-15")], None);
+    }
+
+    #[test]
+    fn amplitude_below_the_mean() {
+        relation("gyro_10k.toml", "mean_equal", &[("cs_mean = 0.53e-12", "cs_mean = 130e-15")], Some("sensor.dcs_max = 130e-15 F is not below sensor.cs_mean = 130e-15 F"));
+        relation("gyro_10k.toml", "mean_just_above", &[("cs_mean = 0.53e-12", "cs_mean = 131e-15")], None);
+    }
+
+    #[test]
+    fn noise_band_rises_and_holds_the_carrier() {
+        relation("gyro_10k.toml", "band_flat", &[("[1e3, 100e3]", "[50e3, 50e3]")], Some("limits.ca_noise_band_hz = [50e3, 50e3] Hz does not rise"));
+        relation("gyro_10k.toml", "band_falls", &[("[1e3, 100e3]", "[2e3, 1e3]")], Some("limits.ca_noise_band_hz = [2000, 1000] Hz does not rise"));
+        relation("gyro_10k.toml", "band_from_carrier", &[("[1e3, 100e3]", "[10e3, 100e3]")], None);
+        relation("gyro_10k.toml", "band_above_carrier", &[("[1e3, 100e3]", "[10.01e3, 100e3]")], Some("does not hold sensor.carrier = 10e3 Hz"));
+        relation("gyro_10k.toml", "band_to_carrier", &[("[1e3, 100e3]", "[1e3, 10e3]")], None);
+        relation("gyro_10k.toml", "band_below_carrier", &[("[1e3, 100e3]", "[1e3, 9.99e3]")], Some("does not hold sensor.carrier = 10e3 Hz"));
+    }
+
+    #[test]
+    fn sensor_biased() {
+        relation("gyro_10k.toml", "rotor_on_offset", &[("rotor_v = 0.0", "rotor_v = 1.65")], Some("drive_reference.offset_v = 1.65 V is not above sensor.rotor_v = 1.65 V"));
+        relation("gyro_10k.toml", "rotor_below_offset", &[("rotor_v = 0.0", "rotor_v = 1.64")], None);
+    }
+
+    #[test]
+    fn drive_inside_the_supply() {
+        relation("gyro_10k.toml", "drive_to_vdd", &[("amplitude_v = 1.0", "amplitude_v = 1.65")], None);
+        relation(
+            "gyro_10k.toml",
+            "drive_past_vdd",
+            &[("amplitude_v = 1.0", "amplitude_v = 1.651")],
+            Some("drive_reference.offset_v = 1.65 V with drive_reference.amplitude_v = 1.651 V swings from -1e-3 to 3.301 V, outside 0 V to supply.vdd = 3.3 V"),
+        );
+        relation("gyro_10k.toml", "drive_to_ground", &[("offset_v = 1.65", "offset_v = 1.0")], None);
+        relation("gyro_10k.toml", "drive_past_ground", &[("offset_v = 1.65", "offset_v = 0.99")], Some("swings from -0.01 to 1.99 V, outside 0 V"));
+        relation("allpass_10k.toml", "input_to_vdd", &[("input_amplitude_v = 0.5", "input_amplitude_v = 1.65")], None);
+        relation("allpass_10k.toml", "input_past_vdd", &[("input_amplitude_v = 0.5", "input_amplitude_v = 1.651")], Some("allpass.input_offset_v = 1.65 V with allpass.input_amplitude_v = 1.651 V swings"));
+    }
+
+    #[test]
+    fn full_scale_inside_the_supply() {
+        relation("gyro_10k.toml", "full_scale_below_vdd", &[("fs_gain = 8.0e12", "fs_gain = 12.6e12")], None);
+        relation("gyro_10k.toml", "full_scale_past_vdd", &[("fs_gain = 8.0e12", "fs_gain = 12.7e12")], Some("pout at full scale, drive_reference.offset_v + output.fs_gain x sensor.dcs_max = 3.301 V, is not below supply.vdd = 3.3 V"));
+    }
+
+    #[test]
+    fn nonoverlap_inside_the_period() {
+        let carrier = ("carrier = 10e3", "carrier = 100e3");
+        relation("gyro_10k.toml", "gap_short", &[carrier, ("control_nonoverlap_s = 100e-9", "control_nonoverlap_s = 0.99e-6")], None);
+        relation("gyro_10k.toml", "gap_long", &[carrier, ("control_nonoverlap_s = 100e-9", "control_nonoverlap_s = 1.01e-6")], Some("limits.control_nonoverlap_s = 1.01e-6 s is not below a tenth of the carrier period, 1e-6 s"));
+    }
     #[test]
     fn unknown_device() {
         let path = variant("gyro_10k.toml", "device", "\"pfet_g5v0d10v5\"]", "\"pfet_nosuch\"]");
@@ -353,11 +658,5 @@ mod tests {
         let path = variant("gyro_10k.toml", "kind", "[sensor]", "[sensors]");
         assert!(error(&path).contains("neither"), "{}", error(&path));
         assert!(error(Path::new("specs/no_such.toml")).contains("no specification"));
-    }
-
-    #[test]
-    fn amplitudes_in_order() {
-        let path = variant("gyro_10k.toml", "order", "dcs_min = 10e-15", "dcs_min = 140e-15");
-        assert!(error(&path).contains("sensor.dcs_min"), "{}", error(&path));
     }
 }
