@@ -55,12 +55,21 @@ enum Command {
         /// a cell to write with the cells below it; give it again for more
         #[arg(long, required = true)]
         top: Vec<String>,
-        /// the sizing that the generators read
+        /// the sizing that the generators read; any of its [caparray.CELL] is a cell
         #[arg(long, default_value = net::DEFAULT_SIZING)]
         sizing: PathBuf,
-        /// CELL.spice goes here
-        #[arg(long, default_value = "build/net")]
-        out: PathBuf,
+        /// columns x rows of active units of each array given as --top, as waspik tile caparray draws it
+        #[arg(long, value_parser = parse_units)]
+        units: Option<(u32, u32)>,
+        /// the pattern of each array given as --top: centroid, interdigitated or plain
+        #[arg(long)]
+        pattern: Option<String>,
+        /// rings of dummy units of each array given as --top
+        #[arg(long)]
+        dummies: Option<u32>,
+        /// CELL.spice goes here [default: build/net, or build/explore/net for a run that departs from the sizing]
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Run signoff on each block and print its specification rows from signoff's report
     Check {
@@ -114,7 +123,7 @@ enum TileKind {
         /// the array, a [caparray.CELL] of the sizing
         #[arg(long)]
         cell: String,
-        /// columns x rows of active units, overriding the sizing's choice
+        /// columns x rows of active units, overriding the sizing's choice; the units keep the sizing's capacitance
         #[arg(long, value_parser = parse_units)]
         units: Option<(u32, u32)>,
         /// centroid, interdigitated or plain
@@ -126,15 +135,15 @@ enum TileKind {
         /// the sizing that holds [caparray.CELL]
         #[arg(long, default_value = "sizing/gyro_10k.toml")]
         sizing: PathBuf,
-        /// CELL.gds goes here
-        #[arg(long, default_value = "build/gds")]
-        gds: PathBuf,
-        /// CELL.lef goes here
-        #[arg(long, default_value = "lef")]
-        lef: PathBuf,
-        /// CELL.txt, the placement and centroid report, goes here
-        #[arg(long, default_value = "build/tile")]
-        report: PathBuf,
+        /// CELL.gds goes here [default: build/gds, or build/explore/gds for a run that departs from the sizing]
+        #[arg(long)]
+        gds: Option<PathBuf>,
+        /// CELL.lef goes here [default: lef, or build/explore/lef for a run that departs from the sizing]
+        #[arg(long)]
+        lef: Option<PathBuf>,
+        /// CELL.txt, the placement and centroid report, goes here [default: build/tile, or build/explore/tile]
+        #[arg(long)]
+        report: Option<PathBuf>,
     },
 }
 
@@ -175,17 +184,21 @@ fn main() -> ExitCode {
         }),
         Command::Tile { kind: TileKind::Caparray { cell, units, pattern, dummies, sizing, gds, lef, report } } => {
             let options = tile::CapArrayOptions { cell: cell.clone(), units: *units, pattern: pattern.clone(), dummies: *dummies };
-            tile::caparray(&options, sizing, gds, lef, report).map(|written| {
+            let folders = tile::OutputFolders { gds: gds.clone(), lef: lef.clone(), report: report.clone() };
+            tile::caparray(&options, sizing, &folders).map(|written| {
                 for path in written {
                     println!("tile: wrote {}", path.display());
                 }
             })
         }
-        Command::Net { top, sizing, out } => net::run(top, sizing, out).map(|written| {
-            for path in written {
-                println!("net: wrote {}", path.display());
-            }
-        }),
+        Command::Net { top, sizing, units, pattern, dummies, out } => {
+            let options = tile::CapArrayOptions { cell: String::new(), units: *units, pattern: pattern.clone(), dummies: *dummies };
+            net::run(top, sizing, out.as_deref(), &options).map(|written| {
+                for path in written {
+                    println!("net: wrote {}", path.display());
+                }
+            })
+        }
         Command::Check { block, schematic, corner } => {
             // the exit code follows signoff's: 0 on PASS, OPEN and PARTIAL, 1 on FAIL, 2 on ERROR
             let result = match schematic {

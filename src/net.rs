@@ -1,8 +1,8 @@
 //! The netlister: one subcircuit per cell, made from the sizing by the cell's generator and
 //! written one file each.
 
-use crate::pdk::Kit;
-use crate::tile::{self, CapArray, CapArrayOptions, Unit};
+use crate::pdk::{self, Kit};
+use crate::tile::{self, CapArrayOptions, MimModel, Unit};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
@@ -185,10 +185,12 @@ pub fn write(subckt: &Subckt, generator: &str, sizing: &str) -> Result<String> {
     Ok(text)
 }
 
-/// The sizing that generators read, with errors that name the file and the key.
+/// The sizing that generators read, with errors that name the file and the key, and the options
+/// of `waspik net` for its arrays.
 pub struct Sizing {
     pub file: String,
     table: toml::Table,
+    arrays: CapArrayOptions,
 }
 
 /// A device's size from the sizing.
@@ -208,11 +210,30 @@ impl Sizing {
 
     pub fn parse(text: &str, file: &str) -> Result<Sizing> {
         let table: toml::Table = toml::from_str(text).map_err(|error| anyhow!("{file} is not a readable sizing: {error}"))?;
-        Ok(Sizing { file: file.to_string(), table })
+        Ok(Sizing { file: file.to_string(), table, arrays: CapArrayOptions::default() })
     }
 
     pub fn table(&self) -> &toml::Table {
         &self.table
+    }
+
+    /// The sizing with --units, --pattern and --dummies for the arrays that net::caparray writes.
+    pub fn with_array_options(mut self, options: &CapArrayOptions) -> Sizing {
+        self.arrays = options.clone();
+        self
+    }
+
+    /// The options of the array `cell`.
+    pub fn array_options(&self, cell: &str) -> CapArrayOptions {
+        CapArrayOptions { cell: cell.to_string(), ..self.arrays.clone() }
+    }
+
+    /// The names of the [caparray.NAME] tables, each a cell that net::caparray writes.
+    pub fn arrays(&self) -> Vec<&str> {
+        match self.table.get("caparray").and_then(|value| value.as_table()) {
+            Some(arrays) => arrays.keys().map(String::as_str).collect(),
+            None => Vec::new(),
+        }
     }
 
     fn value(&self, key: &str) -> Result<&toml::Value> {
@@ -303,14 +324,21 @@ impl Walk<'_> {
         if self.built.contains_key(name) {
             return Ok(());
         }
-        let Some(cell) = self.cells.iter().find(|cell| cell.name == name) else {
-            let known: Vec<&str> = self.cells.iter().map(|cell| cell.name).collect();
-            match parent {
-                Some(parent) => bail!("{parent} instantiates {name}, which is not a cell (known: {})", known.join(", ")),
-                None => bail!("--top {name}: not a cell (known: {})", known.join(", ")),
+        // a cell of the registry, else an array of the sizing
+        let arrays = self.sizing.arrays();
+        let generator = match self.cells.iter().find(|cell| cell.name == name) {
+            Some(cell) => cell.generator,
+            None if arrays.contains(&name) => Some(("net::caparray", caparray as Generator)),
+            None => {
+                let mut known: Vec<&str> = self.cells.iter().map(|cell| cell.name).collect();
+                known.extend(arrays.iter().filter(|array| !known.contains(array)).collect::<Vec<_>>());
+                match parent {
+                    Some(parent) => bail!("{parent} instantiates {name}, which is not a cell (known: {})", known.join(", ")),
+                    None => bail!("--top {name}: not a cell (known: {})", known.join(", ")),
+                }
             }
         };
-        let Some((generator_name, generator)) = cell.generator else {
+        let Some((generator_name, generator)) = generator else {
             let parents = self.missing.entry(name.to_string()).or_default();
             parents.extend(parent.map(str::to_string));
             return Ok(());
@@ -373,14 +401,36 @@ pub fn build(tops: &[String], cells: &[Cell], sizing: &Sizing) -> Result<Vec<Gen
 pub const DEFAULT_SIZING: &str = "sizing/gyro_10k.toml";
 
 /// `waspik net`: generates the tops and the cells below them and writes OUT/CELL.spice for each.
-/// Nothing is written unless every cell is generated.
-pub fn run(tops: &[String], sizing_path: &Path, out: &Path) -> Result<Vec<PathBuf>> {
-    let sizing = Sizing::read(sizing_path)?;
+/// --units, --pattern and --dummies apply to tops that are arrays, and only such tops may take
+/// them. A run that departs from the committed sizing writes into build/explore/net unless told
+/// another folder under build/ (see tile::output_folder). Nothing is written unless every cell is
+/// generated.
+pub fn run(tops: &[String], sizing_path: &Path, out: Option<&Path>, options: &CapArrayOptions) -> Result<Vec<PathBuf>> {
+    let sizing = Sizing::read(sizing_path)?.with_array_options(options);
+    let flags = tile::option_flags(options);
+    let mut exploration = Vec::new();
+    if !flags.is_empty() {
+        for top in tops {
+            if !sizing.arrays().contains(&top.as_str()) {
+                bail!("--top {top}: not a [caparray] of {}, and {flags} applies to arrays alone", sizing.file);
+            }
+            let array = tile::array_sizing(sizing.table(), &sizing.file, top)?;
+            exploration.extend(tile::exploration(&array, &sizing.array_options(top)));
+        }
+    }
+    // options that repeat the sizing's choices make the signed-off files, headers included
+    let source = match exploration.is_empty() {
+        true => sizing.file.clone(),
+        false => format!("{} with {flags}", sizing.file),
+    };
+    exploration.extend(tile::other_sizing(sizing_path));
     let generated = build(tops, CELLS, &sizing)?;
     let texts = generated
         .iter()
-        .map(|generated| Ok((generated.subckt.name.clone(), write(&generated.subckt, generated.generator, &sizing.file)?)))
+        .map(|generated| Ok((generated.subckt.name.clone(), write(&generated.subckt, generated.generator, &source)?)))
         .collect::<Result<Vec<_>>>()?;
+    let out = tile::output_folder("--out", out, "build/net", &format!("{}/net", tile::EXPLORE_FOLDER), &exploration)?;
+    let out = out.as_path();
     std::fs::create_dir_all(out).with_context(|| format!("cannot make the folder {}", out.display()))?;
     let mut written = Vec::new();
     for (name, text) in texts {
@@ -529,11 +579,12 @@ pub fn ca(sizing: &Sizing, name: &str) -> Result<Subckt> {
     Ok(cell)
 }
 
-/// A capacitor array of [caparray.CELL], unit by unit as `waspik tile caparray` places it: every
-/// unit its own instance, top plate first, and the dummies with both plates on vss.
+/// A capacitor array of [caparray.CELL] with the sizing's array options, unit by unit as `waspik
+/// tile caparray` places it: every unit its own instance, top plate first, and the dummies with
+/// both plates on vss.
 pub fn caparray(sizing: &Sizing, name: &str) -> Result<Subckt> {
     let array_sizing = tile::array_sizing(sizing.table(), &sizing.file, name)?;
-    let array = CapArray::new(name, &array_sizing, &CapArrayOptions { cell: name.to_string(), ..Default::default() })?;
+    let array = tile::plan(name, &array_sizing, &sizing.array_options(name), || MimModel::read(&pdk::pdk_root()?, "tt"))?;
     let ports: Vec<String> = array.capacitors.iter().flat_map(|capacitor| [capacitor.top_port(), capacitor.bottom_port()]).chain(["vss".to_string()]).collect();
     let port_names: Vec<&str> = ports.iter().map(String::as_str).collect();
     let mut cell = Subckt::new(name, &port_names);

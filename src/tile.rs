@@ -10,7 +10,7 @@ use lef21::{
 use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::{Component, Path, PathBuf};
 
 /// Options of `waspik tile caparray`; a field left as None comes from the sizing.
 #[derive(Debug, Clone, Default)]
@@ -609,6 +609,8 @@ pub struct CapArray {
     pub pattern: Pattern,
     pub rings: u32,
     pub placement: Placement,
+    /// the array as the sizing gives it, before a grid of --units resizes it
+    pub sizing: ArraySizing,
 }
 
 /// The drawn array.
@@ -620,7 +622,8 @@ pub struct Layout {
 }
 
 impl CapArray {
-    /// The array of [caparray.CELL] with the options' overrides.
+    /// The array of [caparray.CELL] with the options' overrides, the capacitors' counts placed
+    /// on the grid as they are. A grid larger than the units holds dummies inside it.
     pub fn new(cell: &str, sizing: &ArraySizing, options: &CapArrayOptions) -> Result<CapArray> {
         let units: u32 = sizing.capacitors.iter().map(|capacitor| capacitor.units).sum();
         let (columns, rows) = options.units.unwrap_or_else(|| nearly_square(units));
@@ -643,8 +646,9 @@ impl CapArray {
             side_nm: sizing.side_nm,
             capacitors: sizing.capacitors.clone(),
             pattern,
-            rings: options.dummies.unwrap_or(1),
+            rings: options.dummies.unwrap_or(DEFAULT_RINGS),
             placement,
+            sizing: sizing.clone(),
         })
     }
 
@@ -898,6 +902,15 @@ impl CapArray {
                 rings => format!("{rings} rings"),
             }
         );
+        let unit = model.unit(um_f64(self.side_nm), um_f64(self.side_nm));
+        let sizing_unit = model.unit(um_f64(self.sizing.side_nm), um_f64(self.sizing.side_nm));
+        let _ = writeln!(
+            text,
+            "sizing: {} units of {} um, {:.4} pF at tt",
+            self.sizing.capacitors.iter().map(|capacitor| capacitor.units).sum::<u32>(),
+            um(self.sizing.side_nm),
+            total_capacitance(&self.sizing, model) * 1e12
+        );
         let _ = writeln!(
             text,
             "grid: {} x {} active units, {} x {} with the rings, pitch {} um by {} um, {} um by {} um in all",
@@ -923,15 +936,23 @@ impl CapArray {
                 .collect();
             let _ = writeln!(text, "  {}", line.join(" "));
         }
-        let _ = writeln!(text, "{:<12} {:>6} {:>12} {:>14} {:>14}", "capacitor", "units", "C at tt, pF", "centroid x, um", "centroid y, um");
-        let unit = model.unit(self.side_nm as f64 / 1000.0, self.side_nm as f64 / 1000.0);
-        for (capacitor, (x, y)) in self.capacitors.iter().zip(self.centroid_errors()) {
+        let _ = writeln!(
+            text,
+            "{:<12} {:>6} {:>12} {:>13} {:>13} {:>13} {:>14} {:>14}",
+            "capacitor", "units", "C at tt, pF", "sizing units", "sizing C, pF", "deviation, %", "centroid x, um", "centroid y, um"
+        );
+        for ((capacitor, sized), (x, y)) in self.capacitors.iter().zip(&self.sizing.capacitors).zip(self.centroid_errors()) {
+            let value = capacitor.units as f64 * unit;
+            let sized_value = sized.units as f64 * sizing_unit;
             let _ = writeln!(
                 text,
-                "{:<12} {:>6} {:>12.4} {:>14.3} {:>14.3}",
+                "{:<12} {:>6} {:>12.4} {:>13} {:>13.4} {:>13.4} {:>14.3} {:>14.3}",
                 capacitor.name,
                 capacitor.units,
-                capacitor.units as f64 * unit * 1e12,
+                value * 1e12,
+                sized.units,
+                sized_value * 1e12,
+                100.0 * (value / sized_value - 1.0) + 0.0,
                 x + 0.0,
                 y + 0.0
             );
@@ -1100,6 +1121,11 @@ impl MimModel {
     pub fn unit(&self, w: f64, l: f64) -> f64 {
         self.carea * w * l + self.cperi * 2.0 * (w + l) + self.carea * self.dw * self.dw
     }
+
+    /// The side in um of a square unit of `capacitance` F, from C = ca (w + dw)^2.
+    pub fn side_for(&self, capacitance: f64) -> f64 {
+        (capacitance / self.carea).sqrt() - self.dw
+    }
 }
 
 /// The nominal value of `.param NAME = {VALUE+corner_factor*DELTA} + ...`, with DELTA applied at
@@ -1121,19 +1147,33 @@ fn parameter(text: &str, name: &str) -> Result<f64> {
     Ok(number(nominal)? + delta.map(number).transpose()?.unwrap_or(0.0))
 }
 
-/// The command line that made an array, for the headers of its files.
-fn command_line(options: &CapArrayOptions, sizing: &Path) -> String {
-    let mut text = format!("waspik tile caparray --cell {}", options.cell);
+/// The flags of the options given, in the order --units, --pattern, --dummies.
+pub fn option_flags(options: &CapArrayOptions) -> String {
+    let mut flags = Vec::new();
     if let Some((columns, rows)) = options.units {
-        let _ = write!(text, " --units {columns}x{rows}");
+        flags.push(format!("--units {columns}x{rows}"));
     }
     if let Some(pattern) = &options.pattern {
-        let _ = write!(text, " --pattern {pattern}");
+        flags.push(format!("--pattern {pattern}"));
     }
     if let Some(dummies) = options.dummies {
-        let _ = write!(text, " --dummies {dummies}");
+        flags.push(format!("--dummies {dummies}"));
     }
-    if sizing != Path::new(DEFAULT_SIZING) {
+    flags.join(" ")
+}
+
+/// The command line that made an array, for the headers of its files. A run that the sizing
+/// alone makes is named by its cell, since its files are those of `--cell CELL`.
+fn command_line(options: &CapArrayOptions, sizing: &Path, explored: bool) -> String {
+    let mut text = format!("waspik tile caparray --cell {}", options.cell);
+    if !explored {
+        return text;
+    }
+    let flags = option_flags(options);
+    if !flags.is_empty() {
+        let _ = write!(text, " {flags}");
+    }
+    if !same_path(sizing, Path::new(DEFAULT_SIZING)) {
         let _ = write!(text, " --sizing {}", sizing.display());
     }
     text
@@ -1141,19 +1181,244 @@ fn command_line(options: &CapArrayOptions, sizing: &Path) -> String {
 
 pub const DEFAULT_SIZING: &str = "sizing/gyro_10k.toml";
 
+/// Rings of dummy units that the signed-off arrays have.
+pub const DEFAULT_RINGS: u32 = 1;
+
+/// The folders that the signed-off build writes and signoff's rebuilt check compares with the
+/// committed files; an explored run writes into none of them.
+pub const SIGNED_OFF_FOLDERS: [&str; 5] = ["build/gds", "build/lef", "build/net", "build/tile", "build/sizing"];
+
+/// The folder under which an explored run writes when no folder is given.
+pub const EXPLORE_FOLDER: &str = "build/explore";
+
+/// A path against the current folder with . and .. taken out, without asking the file system.
+fn lexical(path: &Path) -> PathBuf {
+    let whole = std::env::current_dir().map(|here| here.join(path)).unwrap_or_else(|_| path.to_path_buf());
+    let mut clean = PathBuf::new();
+    for component in whole.components() {
+        match component {
+            Component::CurDir => {}
+            Component::ParentDir => {
+                clean.pop();
+            }
+            other => clean.push(other),
+        }
+    }
+    clean
+}
+
+fn same_path(a: &Path, b: &Path) -> bool {
+    lexical(a) == lexical(b)
+}
+
+/// What sets a run of [caparray.CELL] apart from the signed-off build: each option given that
+/// differs from the sizing's choice. The sizing gives the most nearly square grid of its units,
+/// the centroid pattern and one ring of dummies.
+pub fn exploration(sizing: &ArraySizing, options: &CapArrayOptions) -> Vec<String> {
+    let mut found = Vec::new();
+    let units: u32 = sizing.capacitors.iter().map(|capacitor| capacitor.units).sum();
+    if let Some((columns, rows)) = options.units {
+        let (sized_columns, sized_rows) = nearly_square(units);
+        if (columns, rows) != (sized_columns, sized_rows) {
+            found.push(format!("--units {columns}x{rows}, where the sizing gives {sized_columns}x{sized_rows}"));
+        }
+    }
+    if let Some(pattern) = options.pattern.as_deref().filter(|pattern| *pattern != Pattern::Centroid.name()) {
+        found.push(format!("--pattern {pattern}, where the sizing gives {}", Pattern::Centroid.name()));
+    }
+    if let Some(dummies) = options.dummies.filter(|dummies| *dummies != DEFAULT_RINGS) {
+        found.push(format!("--dummies {dummies}, where the sizing gives {DEFAULT_RINGS}"));
+    }
+    found
+}
+
+/// The sizing as a reason of exploration, when it is not the committed one.
+pub fn other_sizing(sizing: &Path) -> Option<String> {
+    (!same_path(sizing, Path::new(DEFAULT_SIZING))).then(|| format!("--sizing {}, where the signed-off build reads {DEFAULT_SIZING}", sizing.display()))
+}
+
+/// The folder for one kind of output. A run of the sizing alone writes where it is told, by
+/// default into the signed-off build's `signed_off`. An explored run (`exploration` not empty)
+/// writes into `explored` by default, and a folder given for it must lie under build/ and outside
+/// SIGNED_OFF_FOLDERS, so that lef/, netlist/ and sizing/ and the build that signoff compares with
+/// them keep what the sizing makes.
+pub fn output_folder(flag: &str, given: Option<&Path>, signed_off: &str, explored: &str, exploration: &[String]) -> Result<PathBuf> {
+    if exploration.is_empty() {
+        return Ok(given.map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from(signed_off)));
+    }
+    let Some(given) = given else {
+        return Ok(PathBuf::from(explored));
+    };
+    let folder = lexical(given);
+    let why = exploration.join("; ");
+    let instead = format!("leave {flag} out to write into {explored}, or name another folder under build/");
+    if !folder.starts_with(lexical(Path::new("build"))) {
+        bail!(
+            "{flag} {}: this run departs from the sizing ({why}), so it writes only under build/ and leaves the committed lef/, netlist/ and sizing/ as the sizing makes them; {instead}",
+            given.display()
+        );
+    }
+    if let Some(owned) = SIGNED_OFF_FOLDERS.iter().find(|owned| folder.starts_with(lexical(Path::new(owned)))) {
+        bail!(
+            "{flag} {}: this run departs from the sizing ({why}), and {owned} holds the signed-off build, which signoff's rebuilt check compares with the committed files; {instead}",
+            given.display()
+        );
+    }
+    Ok(given.to_path_buf())
+}
+
+/// The grids that the error of a grid that cannot hold an array names.
+const GRIDS_NAMED: usize = 5;
+
+/// Why a count of units cannot hold an array's capacitors.
+enum Misfit {
+    /// the capacitors' counts in lowest terms, whose sum the count must be a multiple of
+    Ratio(Vec<u64>),
+    /// the unit side in nm that the count needs, outside the kit's range
+    Side(i64),
+}
+
+fn greatest_common_divisor(a: u64, b: u64) -> u64 {
+    match b {
+        0 => a,
+        b => greatest_common_divisor(b, a % b),
+    }
+}
+
+/// The capacitance of all units of the array at the model's corner, in F.
+pub fn total_capacitance(sizing: &ArraySizing, model: &MimModel) -> f64 {
+    let side = sizing.side_nm as f64 / 1000.0;
+    sizing.capacitors.iter().map(|capacitor| capacitor.units as f64).sum::<f64>() * model.unit(side, side)
+}
+
+/// The array of `sizing` on `count` units. Each capacitor keeps its capacitance at the model's
+/// corner and the counts keep their ratio, so that all units share one side: the kit's law
+/// solved for the total over the count and rounded to the nearest point of the 5 nm grid.
+fn fit(sizing: &ArraySizing, count: u64, model: &MimModel) -> std::result::Result<ArraySizing, Misfit> {
+    let units: Vec<u64> = sizing.capacitors.iter().map(|capacitor| capacitor.units as u64).collect();
+    let divisor = units.iter().copied().fold(0, greatest_common_divisor).max(1);
+    let lowest: Vec<u64> = units.iter().map(|units| units / divisor).collect();
+    let step: u64 = lowest.iter().sum();
+    if count == 0 || !count.is_multiple_of(step) {
+        return Err(Misfit::Ratio(lowest));
+    }
+    let side_nm = nearest_grid_point(model.side_for(total_capacitance(sizing, model) / count as f64) * 1000.0);
+    if !(SIDE_LEAST_NM..=SIDE_GREATEST_NM).contains(&side_nm) {
+        return Err(Misfit::Side(side_nm));
+    }
+    let capacitors = sizing.capacitors.iter().zip(&lowest).map(|(capacitor, lowest)| Capacitor::new(&capacitor.name, (lowest * (count / step)) as u32)).collect();
+    Ok(ArraySizing { side_nm, capacitors })
+}
+
+/// The array of [caparray.CELL] on a grid of columns x rows that active units fill. The
+/// capacitors keep the capacitance that the sizing gives them at tt, with the side that `fit`
+/// derives from the kit's law. A grid that cannot hold them stops with the grids nearest in count
+/// that can, each with its unit side.
+pub fn on_grid(cell: &str, sizing: &ArraySizing, columns: u32, rows: u32, model: &MimModel) -> Result<ArraySizing> {
+    let count = columns as u64 * rows as u64;
+    if count > u32::MAX as u64 {
+        bail!("--units {columns}x{rows}: {count} units are more than an array can count");
+    }
+    let why = match fit(sizing, count, model) {
+        Ok(array) => return Ok(array),
+        Err(Misfit::Ratio(lowest)) => {
+            let names: Vec<&str> = sizing.capacitors.iter().map(|capacitor| capacitor.name.as_str()).collect();
+            let ratio: Vec<String> = lowest.iter().map(u64::to_string).collect();
+            format!(
+                "{} of [caparray.{cell}] stand as {}, which whole units keep only on a multiple of {} units, and {columns} x {rows} holds {count}",
+                names.join(" and "),
+                ratio.join(":"),
+                lowest.iter().sum::<u64>()
+            )
+        }
+        Err(Misfit::Side(side_nm)) => format!(
+            "{:.4} pF of [caparray.{cell}] on {count} {} needs a unit side of {} um, outside the {} to {} um that the kit's cap_mim_m3_1 takes",
+            total_capacitance(sizing, model) * 1e12,
+            if count == 1 { "unit" } else { "units" },
+            um(side_nm),
+            um(SIDE_LEAST_NM),
+            um(SIDE_GREATEST_NM)
+        ),
+    };
+    let grids: Vec<String> = fitting_grids(sizing, columns, rows, model).iter().map(|(columns, rows, side_nm)| format!("{columns}x{rows} of {} um", um(*side_nm))).collect();
+    bail!("--units {columns}x{rows}: {why}; grids that fit, the nearest in count first: {}", grids.join(", "))
+}
+
+/// The counts of units nearest to the grid's that hold the array, each on the grid of that count
+/// nearest in shape to the one asked, with the unit side: at most GRIDS_NAMED of them.
+fn fitting_grids(sizing: &ArraySizing, columns: u32, rows: u32, model: &MimModel) -> Vec<(u64, u64, i64)> {
+    let asked = columns as u64 * rows as u64;
+    // the side shrinks as the count grows, so no count past that of units of the least side fits
+    let least = model.unit(um_f64(SIDE_LEAST_NM), um_f64(SIDE_LEAST_NM));
+    let last = (total_capacitance(sizing, model) / least).ceil().min(u32::MAX as f64) as u64 + 1;
+    let mut counts: Vec<(u64, i64)> = (1..=last).filter_map(|count| fit(sizing, count, model).ok().map(|array| (count, array.side_nm))).collect();
+    counts.sort_by_key(|(count, _)| (count.abs_diff(asked), *count));
+    counts.truncate(GRIDS_NAMED);
+    counts
+        .into_iter()
+        .map(|(count, side_nm)| {
+            let (columns, rows) = (columns as u64, rows as u64);
+            let shape = (1..=count)
+                .filter(|width| count.is_multiple_of(*width))
+                .map(|width| (width, count / width))
+                .min_by_key(|(width, height)| (width.abs_diff(columns) + height.abs_diff(rows), height > width, *width))
+                .expect("one grid of every count");
+            (shape.0, shape.1, side_nm)
+        })
+        .collect()
+}
+
+/// A length in nm rounded to the nearest point of the manufacturing grid.
+fn nearest_grid_point(nm: f64) -> i64 {
+    (nm / GRID_NM as f64).round() as i64 * GRID_NM
+}
+
+fn um_f64(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
+/// The array that `waspik tile caparray` draws and `waspik net` writes for [caparray.CELL] with
+/// the options. A grid of --units with another count than the sizing's is filled with active
+/// units that keep the sizing's capacitance (see `on_grid`); `model` is read only then.
+pub fn plan(cell: &str, sizing: &ArraySizing, options: &CapArrayOptions, model: impl FnOnce() -> Result<MimModel>) -> Result<CapArray> {
+    let units: u64 = sizing.capacitors.iter().map(|capacitor| capacitor.units as u64).sum();
+    let drawn = match options.units {
+        Some((columns, rows)) if columns == 0 || rows == 0 => bail!("--units {columns}x{rows}: a grid needs one column and one row or more"),
+        Some((columns, rows)) if columns as u64 * rows as u64 != units => on_grid(cell, sizing, columns, rows, &model()?)?,
+        _ => sizing.clone(),
+    };
+    let mut array = CapArray::new(cell, &drawn, options)?;
+    array.sizing = sizing.clone();
+    Ok(array)
+}
+
+/// The folders of `waspik tile caparray`'s three files; a folder left as None takes its default.
+#[derive(Debug, Clone, Default)]
+pub struct OutputFolders {
+    pub gds: Option<PathBuf>,
+    pub lef: Option<PathBuf>,
+    pub report: Option<PathBuf>,
+}
+
 /// Tile one array of [caparray.CELL] of `sizing` and write its GDS, LEF and report; its netlist
-/// is written by `waspik net` from the same placement.
-pub fn caparray(options: &CapArrayOptions, sizing: &Path, gds_dir: &Path, lef_dir: &Path, report_dir: &Path) -> Result<Vec<PathBuf>> {
+/// is written by `waspik net` from the same placement. An explored run writes under build/explore
+/// unless told another folder under build/.
+pub fn caparray(options: &CapArrayOptions, sizing: &Path, folders: &OutputFolders) -> Result<Vec<PathBuf>> {
     let array_sizing = read_sizing(sizing, &options.cell)?;
-    let array = CapArray::new(&options.cell, &array_sizing, options)?;
     let model = MimModel::read(&pdk::pdk_root()?, "tt")?;
-    let command = command_line(options, sizing);
+    let array = plan(&options.cell, &array_sizing, options, || Ok(model))?;
+    let mut exploration = exploration(&array_sizing, options);
+    exploration.extend(other_sizing(sizing));
+    let gds_dir = output_folder("--gds", folders.gds.as_deref(), "build/gds", &format!("{EXPLORE_FOLDER}/gds"), &exploration)?;
+    let lef_dir = output_folder("--lef", folders.lef.as_deref(), "lef", &format!("{EXPLORE_FOLDER}/lef"), &exploration)?;
+    let report_dir = output_folder("--report", folders.report.as_deref(), "build/tile", &format!("{EXPLORE_FOLDER}/tile"), &exploration)?;
+    let command = command_line(options, sizing, !exploration.is_empty());
     let layout = array.layout();
     let report = array.report(&model);
     let cell = &array.cell;
 
     let mut written = Vec::new();
-    for folder in [gds_dir, lef_dir, report_dir] {
+    for folder in [&gds_dir, &lef_dir, &report_dir] {
         std::fs::create_dir_all(folder).with_context(|| format!("cannot make the folder {}", folder.display()))?;
     }
     let gds_path = gds_dir.join(format!("{cell}.gds"));

@@ -1,6 +1,7 @@
 //! waspik net: every file it writes reads back into ngspice, and every bad input or hierarchy
 //! stops it with an error that names the fault and leaves no file behind.
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use waspik::net::{self, Cell, Device, Instance, Sizing, Subckt};
@@ -255,4 +256,214 @@ fn the_kit_of_a_device_is_named() {
     // the nokit case names the device and the kits that exist
     let error = build_error("nokit");
     assert!(error.contains("nokit: device M1") && error.contains("known: sky130A"), "{error}");
+}
+
+/// A scratch folder under build/, the only place where an explored run may write.
+fn build_scratch(name: &str) -> PathBuf {
+    let folder = root().join("build/test").join(format!("net-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Runs waspik from the project's root; returns whether it succeeded, its stdout and its stderr.
+fn waspik(arguments: &[&str]) -> (bool, String, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_waspik")).current_dir(root()).args(arguments).output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+type Rectangle = (i32, i32, i32, i32);
+
+/// What stands at each column and row of an array.
+type Places = BTreeMap<(usize, usize), String>;
+
+/// What stands at each column and row of a tiled array's GDS, read back with gds21: "dummy" for a
+/// unit with a via2 beside its capm, else the index of the capacitor, 0 for a unit whose met3 stub
+/// leaves its plate to the left and 1 for one whose stub leaves it to the right. Also the sides of
+/// the capm shapes.
+fn gds_units(path: &Path, cell: &str) -> (Places, BTreeSet<(i32, i32)>) {
+    use gds21::{GdsElement, GdsLibrary};
+    use waspik::tile::Layer;
+    let library = GdsLibrary::load(path).unwrap_or_else(|error| panic!("{}: {error:?}", path.display()));
+    let top = library.structs.iter().find(|found| found.name == cell).unwrap();
+    let on = |layer: Layer| -> Vec<Rectangle> {
+        top.elems
+            .iter()
+            .filter_map(|element| match element {
+                GdsElement::GdsBoundary(boundary) if (boundary.layer, boundary.datatype) == layer.gds() => {
+                    let xs: Vec<i32> = boundary.xy.iter().map(|point| point.x).collect();
+                    let ys: Vec<i32> = boundary.xy.iter().map(|point| point.y).collect();
+                    Some((*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()))
+                }
+                _ => None,
+            })
+            .collect()
+    };
+    let (capm, met3, via2) = (on(Layer::Capm), on(Layer::Met3), on(Layer::Via2));
+    let columns: BTreeSet<i32> = capm.iter().map(|shape| shape.0).collect();
+    let rows: BTreeSet<i32> = capm.iter().map(|shape| shape.1).collect();
+    let columns: Vec<i32> = columns.into_iter().collect();
+    let rows: Vec<i32> = rows.into_iter().collect();
+    let mut units = BTreeMap::new();
+    let mut sides = BTreeSet::new();
+    for unit in &capm {
+        sides.insert((unit.2 - unit.0, unit.3 - unit.1));
+        let place = (columns.binary_search(&unit.0).unwrap(), rows.binary_search(&unit.1).unwrap());
+        // the plate is the least met3 shape that holds capm
+        let plate = met3
+            .iter()
+            .filter(|shape| shape.0 <= unit.0 && shape.1 <= unit.1 && shape.2 >= unit.2 && shape.3 >= unit.3)
+            .min_by_key(|shape| (shape.2 - shape.0) as i64 * (shape.3 - shape.1) as i64)
+            .unwrap_or_else(|| panic!("{cell}: no met3 plate under the capm at {unit:?}"));
+        let beside = |shape: &&Rectangle| shape.1 >= plate.1 && shape.3 <= plate.3;
+        let dummy = via2.iter().filter(beside).any(|via| via.2 <= unit.0 && via.0 >= plate.0);
+        let left = met3.iter().filter(beside).any(|stub| stub.2 == plate.0);
+        let right = met3.iter().filter(beside).any(|stub| stub.0 == plate.2);
+        let what = match (dummy, left, right) {
+            (true, false, false) => "dummy".to_string(),
+            (false, true, false) => "0".to_string(),
+            (false, false, true) => "1".to_string(),
+            other => panic!("{cell}: the unit at {place:?} reads as {other:?}"),
+        };
+        assert!(units.insert(place, what).is_none(), "{cell}: two capm at {place:?}");
+    }
+    (units, sides)
+}
+
+/// What stands at each column and row of a netlist of an array: "dummy" for a unit with both
+/// plates on vss, else the index of its capacitor among the ports. Also each unit's w and l.
+fn netlist_units(text: &str) -> (Places, BTreeSet<(String, String)>) {
+    let (_, ports) = header(text);
+    let mut units = BTreeMap::new();
+    let mut sizes = BTreeSet::new();
+    for line in text.lines().filter(|line| line.starts_with('X')) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(fields.len(), 6, "{line:?}");
+        assert_eq!(fields[3], "sky130_fd_pr__cap_mim_m3_1", "{line:?}");
+        let mut place = fields[0].rsplitn(3, '_');
+        let row: usize = place.next().unwrap().parse().unwrap();
+        let column: usize = place.next().unwrap().parse().unwrap();
+        let what = match (fields[1], fields[2]) {
+            ("vss", "vss") => "dummy".to_string(),
+            (top, bottom) => {
+                let index = ports.iter().position(|port| port == top).unwrap_or_else(|| panic!("{line:?}: {top} is no port"));
+                assert_eq!(ports[index + 1], bottom, "{line:?}");
+                (index / 2).to_string()
+            }
+        };
+        assert!(units.insert((column, row), what).is_none(), "two units at column {column} and row {row}");
+        sizes.insert((fields[4].to_string(), fields[5].to_string()));
+    }
+    (units, sizes)
+}
+
+#[test]
+fn an_explored_array_nets_unit_for_unit_as_the_tiler_draws_it() {
+    let two = "tests/cases/tile_two.toml";
+    let cases: [(&str, &str, &[&str]); 4] = [
+        ("c1", "sizing/gyro_10k.toml", &["--units", "4x4", "--dummies", "2"]),
+        ("uneven", two, &["--units", "8x4", "--pattern", "interdigitated"]),
+        ("uneven", two, &["--units", "4x8"]),
+        ("pair", two, &["--units", "5x2", "--pattern", "plain", "--dummies", "0"]),
+    ];
+    for (cell, sizing, options) in cases {
+        let folder = build_scratch(&format!("placement_{cell}_{}", options.join("_")));
+        let text = folder.to_str().unwrap();
+        let mut tile = vec!["tile", "caparray", "--cell", cell, "--sizing", sizing, "--gds", text, "--lef", text, "--report", text];
+        tile.extend_from_slice(options);
+        let (success, _, stderr) = waspik(&tile);
+        assert!(success, "{cell} {options:?}: tile: {stderr}");
+        let mut net = vec!["net", "--top", cell, "--sizing", sizing, "--out", text];
+        net.extend_from_slice(options);
+        let (success, _, stderr) = waspik(&net);
+        assert!(success, "{cell} {options:?}: net: {stderr}");
+
+        let (drawn, sides) = gds_units(&folder.join(format!("{cell}.gds")), cell);
+        let netlist = std::fs::read_to_string(folder.join(format!("{cell}.spice"))).unwrap();
+        let (listed, sizes) = netlist_units(&netlist);
+        assert_eq!(sides.len(), 1, "{cell} {options:?}: capm of sides {sides:?}");
+        let (width, height) = *sides.iter().next().unwrap();
+        let side = format!("{}", width as f64 / 1000.0);
+        let wanted: BTreeSet<(String, String)> = [(format!("w={side}"), format!("l={}", height as f64 / 1000.0))].into();
+        assert_eq!(sizes, wanted, "{cell} {options:?}: the units' w and l against capm");
+        println!("{cell} {options:?}: {} units of {side} um, {} dummies", drawn.len(), drawn.values().filter(|what| *what == "dummy").count());
+        assert_eq!(listed, drawn, "{cell} {options:?}: the netlist's units against the GDS's");
+        assert!(netlist.lines().next().unwrap().contains(&options.join(" ")), "{cell}: the header names the options");
+    }
+}
+
+/// The bytes of every file in the folders of the signed-off build, by path.
+fn signed_off_files() -> BTreeMap<PathBuf, Vec<u8>> {
+    ["lef", "netlist", "sizing", "build/lef", "build/gds", "build/tile", "build/net"]
+        .iter()
+        .flat_map(|folder| files_under(&root().join(folder)))
+        .map(|path| {
+            let bytes = std::fs::read(&path).unwrap();
+            (path, bytes)
+        })
+        .collect()
+}
+
+#[test]
+fn the_arrays_of_another_sizing_are_cells() {
+    let before = signed_off_files();
+    let (success, stdout, stderr) = waspik(&["net", "--top", "pair", "--top", "uneven", "--sizing", "tests/cases/tile_two.toml"]);
+    assert!(success, "{stderr}");
+    for cell in ["pair", "uneven"] {
+        assert!(stdout.contains(&format!("net: wrote build/explore/net/{cell}.spice")), "{stdout}");
+    }
+    let text = std::fs::read_to_string(root().join("build/explore/net/pair.spice")).unwrap();
+    assert!(text.starts_with("* Generated by `waspik net` with the generator net::caparray from tests/cases/tile_two.toml"), "{text}");
+    assert_eq!(header(&text), ("pair".to_string(), ["ca", "ca_bottom", "cb", "cb_bottom", "vss"].map(str::to_string).to_vec()));
+    let (units, sizes) = netlist_units(&text);
+    assert_eq!(units.len(), 36);
+    assert_eq!(units.values().filter(|what| *what == "0").count(), 8);
+    assert_eq!(units.values().filter(|what| *what == "1").count(), 8);
+    assert_eq!(sizes, [("w=7.75".to_string(), "l=7.75".to_string())].into());
+    assert!(before == signed_off_files(), "an explored net changed the signed-off files");
+}
+
+#[test]
+fn an_explored_net_into_the_signed_off_folders_is_refused() {
+    let before = signed_off_files();
+    let outside = std::env::temp_dir().join(format!("waspik-net-explore-{}", std::process::id()));
+    for (arguments, says) in [
+        (vec!["--top", "c1", "--units", "4x4", "--out", "netlist"], "writes only under build/"),
+        (vec!["--top", "c1", "--dummies", "2", "--out", outside.to_str().unwrap()], "writes only under build/"),
+        (vec!["--top", "c1", "--units", "4x4", "--out", "build/net"], "build/net holds the signed-off build"),
+        (vec!["--top", "pair", "--sizing", "tests/cases/tile_two.toml", "--out", "build/net"], "build/net holds the signed-off build"),
+    ] {
+        let mut all = vec!["net"];
+        all.extend(arguments.iter().copied());
+        let (success, _, stderr) = waspik(&all);
+        println!("{arguments:?}: {}", stderr.trim());
+        assert!(!success, "{arguments:?}: exit 0");
+        assert!(stderr.contains("--out") && stderr.contains(says), "{arguments:?}: {stderr:?} does not say {says:?}");
+    }
+    assert!(!outside.exists());
+    assert!(before == signed_off_files(), "a refused net changed the signed-off files");
+}
+
+#[test]
+fn array_options_that_cannot_be_met_fail() {
+    let two = "tests/cases/tile_two.toml";
+    fails("not_an_array", &["--top", "ca", "--units", "4x4"], &["--top ca", "not a [caparray]"]);
+    fails("ratio", &["--top", "uneven", "--units", "5x5", "--sizing", two], &["multiple of 16", "grids that fit", "8x4"]);
+    fails("too_wide", &["--top", "c1", "--units", "1x1"], &["outside the 2 to 30 um", "grids that fit", "2x2"]);
+    fails("pattern", &["--top", "c1", "--pattern", "spiral"], &["unknown pattern"]);
+    fails("units", &["--top", "c1", "--units", "4by4"], &["is not COLUMNSxROWS"]);
+    fails("missing", &["--top", "pair", "--units", "4x4", "--sizing", "tests/cases/no_such_sizing.toml"], &["cannot read the sizing"]);
+    fails("garbled", &["--top", "cf", "--units", "4x4", "--sizing", "tests/cases/tile_garbled.toml"], &["is not a readable sizing"]);
+    fails("unknown", &["--top", "nocell", "--units", "4x4", "--sizing", two], &["nocell"]);
+}
+
+#[test]
+fn options_that_repeat_the_sizing_write_the_committed_netlist() {
+    let (success, stderr, written) = net("as_sized", &["--top", "c2", "--top", "cf", "--units", "2x2", "--pattern", "centroid", "--dummies", "1"]);
+    assert!(!success && stderr.contains("--units 2x2, where the sizing gives 5x1"), "cf on 2 x 2 is explored: {stderr}");
+    assert!(written.is_empty());
+    let (success, stderr, written) = net("as_sized", &["--top", "c2", "--units", "2x2", "--pattern", "centroid", "--dummies", "1"]);
+    assert!(success, "{stderr}");
+    assert_eq!(written.len(), 1);
+    assert_eq!(std::fs::read_to_string(&written[0]).unwrap(), std::fs::read_to_string(root().join("netlist/c2.spice")).unwrap());
 }

@@ -79,12 +79,13 @@ fn an_unknown_cell_fails() {
     fails("unknown cell", &["--cell", "nope"], "no [caparray.nope]");
 }
 
+/// Grids of other counts than the sizing's are explored runs, in tests/tile_explore.rs.
 #[test]
-fn more_units_than_the_grid_holds_fails() {
-    fails("grid", &["--cell", "cf", "--units", "2x2"], "5 units do not fit a grid of 2 x 2");
-    fails("row", &["--cell", "cf", "--units", "4x1"], "5 units do not fit a grid of 4 x 1");
-    let (success, stderr, _) = tile("row that holds", &["--cell", "cf", "--units", "5x1"], &[]);
+fn the_sizing_grid_named_tiles_where_it_is_told() {
+    // 5 x 1 is the grid that the sizing gives cf, so the run is the signed-off build's
+    let (success, stderr, written) = tile("row that holds", &["--cell", "cf", "--units", "5x1", "--dummies", "1"], &[]);
     assert!(success, "{stderr}");
+    assert_eq!(written.len(), 3, "{written:?}");
 }
 
 #[test]
