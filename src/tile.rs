@@ -1251,7 +1251,7 @@ pub fn output_folder(flag: &str, given: Option<&Path>, signed_off: &str, explore
     };
     let folder = lexical(given);
     let why = exploration.join("; ");
-    let instead = format!("leave {flag} out to write into {explored}, or name another folder under build/");
+    let instead = format!("give no {flag} to write into {explored}, or name another folder under build/");
     if !folder.starts_with(lexical(Path::new("build"))) {
         bail!(
             "{flag} {}: this run departs from the sizing ({why}), so it writes only under build/ and leaves the committed lef/, netlist/ and sizing/ as the sizing makes them; {instead}",
