@@ -32,7 +32,8 @@ word, so a generator that needs four equal fingers writes four instances. A ``De
 the parameters that its device in the kit takes, so m= cannot reach a kit device either.
 
 The registry ``CELLS`` lists every cell of the plan, each with its generator once the cell is
-built. ``net::build`` starts at each top cell, generates it, checks it and goes down through its
+built. A name that is not in the registry but names a ``[caparray.NAME]`` table of the sizing is
+a cell too, an array whose generator is ``net::caparray``. ``net::build`` starts at each top cell, generates it, checks it and goes down through its
 instances, so that each cell is generated once and the children come before their parents. It
 stops with an error in the following cases.
 
@@ -60,6 +61,12 @@ stops with an error in the following cases.
      - ``instance one has 1 nodes; leaf has 2 ports (a vss)``
    * - a missing or unusable key of the sizing
      - ``the generator of ca: sizing/gyro_10k.toml has no ca.pair.w_um``
+   * - ``--units``, ``--pattern`` or ``--dummies`` with a top that is not an array
+     - ``--top ca: not a [caparray] of sizing/gyro_10k.toml, and --units 4x4 applies to arrays alone``
+   * - a grid that cannot hold the array
+     - ``the generator of uneven: --units 5x5: ... grids that fit, the nearest in count first: 8x4 of 6.715 um, ...``
+   * - an explored run sent outside build/ or into the signed-off build
+     - ``--out netlist: this run departs from the sizing (--units 4x4, where the sizing gives 7x7), so it writes only under build/ ...``
 
 Every check runs before the first file is written, so a failed run leaves the output folder as
 it was.
@@ -88,9 +95,31 @@ build/net with the committed netlist/.
    * - ``--sizing``
      - sizing/gyro_10k.toml
      - the sizing that the generators read
+   * - ``--units CxR``, ``--pattern``, ``--dummies N``
+     - the sizing's choices
+     - the grid, pattern and rings of each top, which must all be arrays, as for ``waspik tile
+       caparray``
    * - ``--out``
-     - build/net
+     - build/net, or build/explore/net for an explored run
      - the folder of the files
+
+An array is explored when one of its options differs from the sizing's choice, and a run is
+explored when one of its arrays is or when ``--sizing`` names another file than
+sizing/gyro_10k.toml. The schematic of an explored array is the one that ``waspik tile caparray``
+draws with the same sizing and options, unit for unit.
+
+.. code-block:: sh
+
+   waspik net --top c1 --units 4x4 --dummies 2
+   waspik net --top pair --sizing tests/cases/tile_two.toml
+
+The first command writes build/explore/net/c1.spice, 16 units of 13.675 um and 48 dummies, and
+the second build/explore/net/pair.spice, the 8 and 8 units of 7.75 um of that sizing on its grid of
+4 x 4 with one ring. A folder given with ``--out`` for an explored run must lie under build/ and
+outside build/gds, build/lef, build/net, build/tile and build/sizing, the folders of the
+signed-off build, so that netlist/ and build/net keep what the committed sizing makes. The header
+of an explored array names its options after the sizing. Options that repeat the sizing's choices
+write the committed file, header and all.
 
 ``waspik net --top gyro_fe`` stops today. gyro_fe's generator lists its ports and one instance of
 each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and the last four have no
@@ -138,8 +167,9 @@ count must be a multiple of four, its load count two). It then builds the subcir
 The generator of ca follows the charge amplifier's page. The pair's fingers come in the order
 A A B B B B A A for two fingers a quarter, the element's divider stacks are as long as half the
 divider count, and the Cf instance must agree with ``[caparray.cf]``. The generator of an array
-places the units with the tiler's own placement (``CapArray::new`` with the sizing alone), so that
-the unit instances carry the column and row of the unit that the layout draws there. The tiler
+places the units with the tiler's own placement (``tile::plan`` with the sizing and the run's
+options, as ``waspik tile caparray`` calls it), so that the unit instances carry the column and row
+of the unit that the layout draws there. The tiler
 writes no netlist of its own.
 
 Tests
@@ -166,6 +196,25 @@ Tests
    * - tests/net.rs, a_missing_sizing_key_fails and a_count_that_the_circuit_cannot_take_fails
      - a sizing without ca.pair.w_um, without cf's unit side, missing or garbled, with six pair
        fingers, with ca.cf_units apart from the array, and with a negative width
+   * - tests/net.rs, an_explored_array_nets_unit_for_unit_as_the_tiler_draws_it
+     - c1 on 4 x 4 with two rings, uneven on 8 x 4 interdigitated and on 4 x 8, and pair on 5 x 2
+       plain with no ring, each tiled and netlisted with the same options. The GDS, read back with
+       gds21, gives each place's unit as a dummy (a via2 beside its capm) or as the first or the
+       second capacitor (its met3 stub leaves the plate to the left or to the right). The
+       netlist's devices, named by column and row, hold the same at every place, with w and l
+       equal to the capm's sides.
+   * - tests/net.rs, the_arrays_of_another_sizing_are_cells
+     - ``--top pair --top uneven --sizing tests/cases/tile_two.toml`` writes both into
+       build/explore/net, pair with its five ports, 16 units and 20 dummies of 7.75 um, and leaves
+       lef/, netlist/, sizing/ and the signed-off build's folders as they were
+   * - tests/net.rs, an_explored_net_into_the_signed_off_folders_is_refused and
+       options_that_repeat_the_sizing_write_the_committed_netlist
+     - explored runs pointed at netlist/, at a folder outside build/ and at build/net fail and
+       write nothing. c2 with ``--units 2x2 --pattern centroid --dummies 1`` writes netlist/c2.spice
+       byte for byte, and beside cf on 2 x 2 the run is explored.
+   * - tests/net.rs, array_options_that_cannot_be_met_fail
+     - options with the top ca, uneven on 5 x 5, c1 on 1 x 1, an unknown pattern, a bad grid, a
+       missing and a garbled sizing and an unknown top fail and write nothing
    * - tests/size_netlist.rs
      - netlist/ca.spice and the units of netlist/cf.spice against the sizes and counts of the
        sizing, device group by device group

@@ -199,12 +199,12 @@ and one ring of dummies, prints the report and writes three files.
      - the abstract, CLASS BLOCK, a PIN for each port and OBS over the grid on met3 and met4,
        the ring on li1 and the strips on met2; committed
    * - ``build/tile/CELL.txt``
-     - the report of the grid, the assignment, each capacitor's value at tt by the kit's model
-       and its centroid error
+     - the report of the grid, the assignment, and for each capacitor its units and its value at
+       tt by the kit's model against the sizing's, the deviation in % and its centroid error
 
-The LEF begins with a comment that names the command that made it. Options
-given on the command line override the sizing for exploration, and the command in that comment
-names them too. The signed-off build uses the sizing alone.
+The LEF begins with a comment that names the command that made it. The signed-off build uses
+the sizing alone. Options that repeat the sizing's choices, such as ``--units 5x1`` for cf, make
+the same three files as ``--cell cf`` alone, and the LEF's comment names ``--cell cf`` alone.
 
 .. list-table:: Options
    :header-rows: 1
@@ -213,8 +213,8 @@ names them too. The signed-off build uses the sizing alone.
      - default
      - meaning
    * - ``--units CxR``
-     - the most nearly square grid
-     - columns and rows of active units, at least as many places as units
+     - the most nearly square grid of the sizing's units
+     - columns and rows of active units, which fill the grid and keep the sizing's capacitance
    * - ``--pattern``
      - centroid
      - centroid, interdigitated or plain
@@ -225,7 +225,8 @@ names them too. The signed-off build uses the sizing alone.
      - sizing/gyro_10k.toml
      - the sizing that holds ``[caparray.CELL]``
    * - ``--gds``, ``--lef``, ``--report``
-     - build/gds, lef, build/tile
+     - build/gds, lef, build/tile, or build/explore/gds, build/explore/lef, build/explore/tile for
+       an explored array
      - the folders of the three files
 
 The value at tt is the kit's law for cap_mim_m3_1, C = ca (w + dw) (l + dw), read from the
@@ -238,6 +239,61 @@ gives the edge part, so a unit is carea w l + cperi 2 (w + l) + carea dw^2 with 
 into build/lef, and ``waspik net`` writes their netlists into build/net. signoff's rebuilt check
 holds them equal to the committed lef/ and netlist/ files, so a change of the tool or of the
 sizing shows as a difference until the new files are committed.
+
+Explored arrays
+---------------
+
+An array is explored when an option differs from the sizing's choice (the most nearly square grid
+of its units, the centroid pattern and one ring of dummies) or when ``--sizing`` names another
+file than sizing/gyro_10k.toml. An explored array is not a cell of the sign-off, and the command
+keeps its files out of the committed folders and out of the signed-off build.
+
+.. code-block:: sh
+
+   waspik tile caparray --cell c1 --units 4x4 --pattern centroid --dummies 1
+
+With ``--units CxR`` the grid holds C x R active units and no dummy inside it. Each capacitor
+keeps the capacitance that the sizing gives it at tt, and with two capacitors the counts keep the
+sizing's ratio in whole units. All units share one side, the kit's law solved for the total
+capacitance over C x R units and rounded to the nearest point of the 5 nm grid. The rounding moves
+each capacitance by at most 2 x 2.5 nm / (w + dw) of its value. The report's first two lines give
+the unit side and count of the drawing and of the sizing, and its table gives each capacitor's
+value against the sizing's. The command above, run on commit 3d91ea0, draws 16 units of 13.675 um
+for the 49 units of 7.75 um of c1, 6.1162 pF in both. Its deviation is 0.0000 %, because 7/4 of
+7.9 um less the growth of 0.15 um falls on the grid. The arrays big and small
+of tests/cases/tile_two.toml, 9 and 7 units of 9.56 um, become 18 and 14 units of 6.715 um on
+8 x 4, each 0.0293 % below the sizing's value.
+
+A grid that cannot hold the array stops the command before it writes a file. Two capacitors need
+a count that keeps their ratio in whole units, a multiple of 16 for 9 and 7 units and an even
+count for 8 and 8. The unit side must lie within the 2 to 30 um that the kit's generator of
+cap_mim_m3_1 takes. The error names at most five grids that fit, the nearest in count to the one
+asked first, each in the shape nearest to it and with its unit side.
+
+.. code-block:: text
+
+   waspik: --units 5x5: big and small of [caparray.uneven] stand as 9:7, which whole units keep
+   only on a multiple of 16 units, and 5 x 5 holds 25; grids that fit, the nearest in count
+   first: 8x4 of 6.715 um, 4x4 of 9.56 um, 8x6 of 5.455 um, 8x8 of 4.705 um, 10x8 of 4.19 um
+
+An explored array writes its three files into build/explore/gds, build/explore/lef and
+build/explore/tile. A folder given with ``--gds``, ``--lef`` or ``--report`` must lie under build/
+and outside the signed-off build's build/gds, build/lef, build/net, build/tile and build/sizing,
+else the command stops before it writes and says why. The LEF's comment names every option given,
+for example ``waspik tile caparray --cell c1 --units 4x4 --pattern centroid --dummies 1``.
+``waspik net`` takes the same options and writes the schematic of the same array into
+build/explore/net (see the netlister's page).
+
+The command fills the grid that ``--units`` names with active units, so it draws no dummies
+inside the grid, where earlier commits drew them on a grid larger than the units and stopped on
+one smaller than them. ``CapArray::new`` still places a count of units on a larger grid and
+the drawing still wires dummies inside the grid to the guard ring. The pattern tests and the GDS
+test of an array with dummies inside use them, and no command reaches them.
+
+Both arrays of commit 3d91ea0 named above, c1 on 4 x 4 with one ring and uneven on 8 x 4 with one
+ring, were each run once through Magic's full rules (drc(full)) with no violation, and Magic's
+extraction of each matched the schematic of ``waspik net`` with the same options in netgen with
+the kit's setup ("Circuits match uniquely"). The KLayout deck was not run on them.
 
 Arrays of the front end
 -----------------------
@@ -370,7 +426,7 @@ own ports and every dummy on vss.
 Tests
 -----
 
-``cargo test --release`` runs four files of cases for the tiler.
+``cargo test --release`` runs five files of cases for the tiler.
 
 .. list-table::
    :header-rows: 1
@@ -396,12 +452,24 @@ Tests
        capm, met3 and met4, and the three labels. A GDS short of one capm, one without the left
        side of the tap or met1 ring, a garbled and a missing file fail.
    * - tests/tile_inputs.rs
-     - A missing sizing, a garbled one, one without arrays, an unknown cell, 5 units on 2 x 2 and
-       on 4 x 1 (5 x 1 passes), an unknown pattern, bad flags, PDK_ROOT unset and a PDK_ROOT that
-       holds only the kit nokit each stop with a message and write no file. Unit sides of 2 and
+     - A missing sizing, a garbled one, one without arrays, an unknown cell, an unknown pattern,
+       bad flags, PDK_ROOT unset and a PDK_ROOT that holds only the kit nokit each stop with a
+       message and write no file. cf on 5 x 1, the sizing's grid, writes where it is told. Unit sides of 2 and
        30 um pass, 1.995 and 30.005 um and 9.562 um fail. A zero or negative count, a missing or
        textual side, an unknown key, no capacitor, a port name that is not lower case, the name
        vss, names whose ports collide and three capacitors in one array fail.
+   * - tests/tile_explore.rs
+     - c1 on 4 x 4, cf on 2 x 2, 4 x 1 and 3 x 1, and the arrays of tests/cases/tile_two.toml on
+       5 x 2, 8 x 4, 4 x 8 and 8 x 2 draw units of the side that the kit's law gives, with each
+       capacitance within the grid's rounding of the sizing's and the same ratio. uneven on 5 x 5
+       and 4 x 3, pair on 3 x 3 and c1 on 1 x 1 fail, and every grid that their errors name tiles.
+       The arrays of tests/cases/tile_limits.toml give sides of 30 and 2 um, which tile, and of
+       30.01 and 1.995 um, which fail. Explored runs with the default folders write under
+       build/explore and leave lef/, netlist/, sizing/ and the signed-off build's folders as they
+       were. Explored runs pointed at lef/, outside build/ or at build/lef, build/gds and
+       build/tile are refused. The LEF's comment names the command, and options that repeat the
+       sizing's choices give the committed LEF. A missing or garbled sizing, an unknown cell, a
+       bad grid or pattern and PDK_ROOT unset fail with a grid given.
 
 Speed
 -----
@@ -502,8 +570,9 @@ Special cases
 
 An array of more than two capacitors is assigned and reported by the pattern functions, but the
 command stops, because its plates cannot all be joined on one metal without a crossing. A grid
-that holds fewer places than units, a unit side off the 5 nm grid or outside the 2 to 30 um of
-the kit's generator, and a capacitor whose ports would collide with another port each stop the
+of ``--units`` that cannot hold the array, a unit side in the sizing off the 5 nm grid or outside
+the 2 to 30 um of the kit's generator, an explored array sent to a folder outside build/ or into
+the signed-off build, and a capacitor whose ports would collide with another port each stop the
 command before any file is written. The command needs PDK_ROOT for the kit's model of the unit.
 
 Open items
