@@ -28,6 +28,19 @@ row, cell, view and fault that is still open, and CI prints it.
 Both run from the project's root. Everything they make goes under build/, which is never
 committed.
 
+The tool itself lands at build/cargo/release/waspik (`cargo build --release`, or any make target),
+because .cargo/config.toml keeps cargo's target folder under build/. Put that folder on PATH to
+type the commands as below, from the project's root.
+
+| command | what it does |
+|---|---|
+| `waspik lut --kit sky130A --dev nfet_g5v0d10v5,pfet_g5v0d10v5` | sweeps both devices at the nine corners into build/lut |
+| `waspik size --spec specs/gyro_10k.toml` | sizes the front end from the tables into the committed sizing/ and build/size; a specification outside specs/ sizes into build/explore, and one with a value outside its plausible range stops with an error |
+| `waspik tile caparray --cell c1` | draws the array of the sizing into build/gds, build/tile and the committed lef/ |
+| `waspik tile caparray --cell c1 --units 4x4 --pattern centroid --dummies 1` | explores another grid, pattern or ring count with the sizing's capacitance, into build/explore only |
+| `waspik net --top ca` | writes the schematic of a cell and the cells below it into build/net (the same options as tile for an explored array); `--top gyro_fe` stops until every cell of the front end has a generator |
+| `waspik check` | runs signoff on both blocks and prints their rows; it needs what `make` builds and stops at once, naming the missing files, on a fresh clone |
+
 ## Tools
 
 | tool | used for |
