@@ -3,6 +3,10 @@ ca_step: charge amplifier baseline across a step from 10 to 130 fF
 * mean over the period before the step is compared with its mean over the third period after
 * it. A linear high-pass corner fc moves the mean by about dCs Vb / Cf x fc / f, 0.5 mV at 25 Hz,
 * and an element that rectifies moves it by tens of mV.
+* The sensor is that of ca_sense with its amplitude A taken in fF from vamplitude, whose ramp of
+* 1 ns is centred on the crossing so that the solver lands on both of its corners. The term
+* A' sin(2 pi f t) (V(rotor) - V(in)) is left out, because over a ramp centred on a zero crossing
+* it carries no net charge.
 .param cs_mean = 0.53p
 .param dcs_low = 10f
 .param dcs_high = 130f
@@ -13,12 +17,16 @@ vcm vcm 0 1.65
 vrotor rotor 0 0
 ibias ibias 0 5u
 vrst rst_n 0 pwl(0 0 50u 0 50.1u {vdd})
-bsensor 0 in i = ddt((cs_mean + (dcs_low + (dcs_high - dcs_low) * u(time - t_step)) * sin(2 * pi * carrier * time)) * (v(rotor) - v(in)))
+vamplitude amplitude 0 pwl(0 {dcs_low * 1e15} {t_step - 0.5n} {dcs_low * 1e15} {t_step + 0.5n} {dcs_high * 1e15})
+csensor rotor sensed {cs_mean}
+vsensed sensed in 0
+bsensor 0 in i = (time > 0) * v(amplitude) * 1e-15 * (2 * pi * carrier * cos(2 * pi * carrier * time) * (v(rotor) - v(in)) + sin(2 * pi * carrier * time) * i(vsensed) / cs_mean)
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
 .control
 set num_threads=1
-tran 0.025u 700u 0 0.025u
+* largest step from the time step study (Charge amplifier, Time step)
+tran 0.4u 700u 0 0.4u
 meas tran mean_before avg v(out) from=300u to=400u
 meas tran mean_after avg v(out) from=600u to=700u
 meas tran high_max max v(out) from=600u to=700u

@@ -3,6 +3,7 @@
 //! or noise, and compares the printed figures with the hand figures below. The broken stand-ins
 //! ca_missing.spice and ca_garbled.spice must make every testbench fail. Needs ngspice.
 
+use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -136,6 +137,69 @@ fn check(case: &str, bench: &str, parameters: &[(&str, f64)], expected: &[(&str,
     }
     assert!(problems.is_empty(), "{case} ({bench}): {}", problems.join("; "));
     println!("{case} ({bench}): {}", compared.join(", "));
+}
+
+/// The testbench with its one tran line, tran STEP STOP 0 STEP in microseconds, at `divisor`
+/// times a smaller print step and largest step.
+fn step_divided(deck: &str, divisor: f64) -> String {
+    let microseconds = |word: &str| -> f64 {
+        let number = word.strip_suffix('u').unwrap_or_else(|| panic!("{word} of the tran line is not in us"));
+        number.parse::<f64>().unwrap_or_else(|_| panic!("{word} of the tran line is not a number")) * 1e-6
+    };
+    let mut found = 0;
+    let lines: Vec<String> = deck
+        .lines()
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first() != Some(&"tran") {
+                return line.to_string();
+            }
+            found += 1;
+            assert!(words.len() == 5 && words[3] == "0" && words[1] == words[4], "the tran line '{line}' is not tran STEP STOP 0 STEP");
+            let step = microseconds(words[1]) / divisor;
+            format!("tran {step:e} {} 0 {step:e}", words[2])
+        })
+        .collect();
+    assert_eq!(found, 1, "the testbench has {found} tran lines, not one");
+    lines.join("\n") + "\n"
+}
+
+/// Each figure of `tenths` that is missing at either step or moves by its tenth or more from
+/// `whole`, the figures at the testbench's step, to `half`, those at half of it.
+fn halving_problems(whole: &BTreeMap<String, f64>, half: &BTreeMap<String, f64>, tenths: &[(&str, f64)]) -> Vec<String> {
+    let mut problems = Vec::new();
+    for &(figure, tenth) in tenths {
+        let (Some(&at_step), Some(&at_half)) = (whole.get(figure), half.get(figure)) else {
+            problems.push(format!("{figure} not printed at both steps"));
+            continue;
+        };
+        if !((at_half - at_step).abs() < tenth) {
+            problems.push(format!("{figure} moves from {at_step} to {at_half} when the step halves, not less than {tenth}"));
+        }
+    }
+    problems
+}
+
+/// Runs `bench` on the nominal stand-in at its own largest step and at half of it, and holds each
+/// figure, given with a tenth of its row's limit, to a move of less than that tenth.
+fn check_halving(case: &str, bench: &str, tenths: &[(&str, f64)]) {
+    let mut runs = Vec::new();
+    for divisor in [1.0, 2.0] {
+        let folder = scratch(&format!("{case} {divisor}"));
+        let deck = step_divided(&deck(bench, &folder, &standin(&[])), divisor);
+        spice::run(&folder, &deck).unwrap_or_else(|error| panic!("{case} ({bench}): {error:#}"));
+        runs.push(spice::printed(&folder).unwrap());
+    }
+    let problems = halving_problems(&runs[0], &runs[1], tenths);
+    let shown = |index: usize, figure: &str| runs[index].get(figure).map_or("missing".to_string(), |value| value.to_string());
+    let compared: Vec<String> = tenths.iter().map(|(figure, _)| format!("{figure} {} and {}", shown(0, figure), shown(1, figure))).collect();
+    assert!(problems.is_empty(), "{case} ({bench}): {}", problems.join("; "));
+    println!("{case} ({bench}): {}", compared.join(", "));
+}
+
+/// A set of printed figures.
+fn figures(values: &[(&str, f64)]) -> BTreeMap<String, f64> {
+    values.iter().map(|&(name, value)| (name.to_string(), value)).collect()
 }
 
 /// Runs every testbench on a broken stand-in, which must make ngspice exit non-zero or print an
@@ -328,6 +392,74 @@ fn baseline_just_inside_1_mv() {
 #[test]
 fn baseline_of_a_25_hz_corner() {
     check("baseline of a 25 Hz corner", "ca_step", &[("case_rf", feedback_resistance(25.0))], &[("baseline_step_mv", baseline_step_mv(25.0), 0.03)]);
+}
+
+#[test]
+fn sense_figures_hold_when_the_step_halves() {
+    // a tenth of the half-width of 0.95 to 1.05, and of the 0.5 degrees the plan sets for ca_phase
+    check_halving("sense figures hold when the step halves", "ca_sense", &[("amp_ratio", 0.005), ("phase_deg", 0.05)]);
+}
+
+#[test]
+fn step_figure_holds_when_the_step_halves() {
+    check_halving("step figure holds when the step halves", "ca_step", &[("baseline_step_mv", 0.1)]);
+}
+
+#[test]
+fn halving_just_past_a_tenth_fails() {
+    let tenths = [("amp_ratio", 0.005)];
+    for (whole, half) in [(0.98, 0.9851), (0.9851, 0.98)] {
+        let problems = halving_problems(&figures(&[("amp_ratio", whole)]), &figures(&[("amp_ratio", half)]), &tenths);
+        assert_eq!(problems.len(), 1, "{whole} to {half}: {problems:?}");
+    }
+}
+
+#[test]
+fn halving_just_inside_a_tenth_passes() {
+    let tenths = [("amp_ratio", 0.005)];
+    for (whole, half) in [(0.98, 0.9849), (0.9849, 0.98)] {
+        let problems = halving_problems(&figures(&[("amp_ratio", whole)]), &figures(&[("amp_ratio", half)]), &tenths);
+        assert!(problems.is_empty(), "{whole} to {half}: {problems:?}");
+    }
+}
+
+#[test]
+fn halving_with_a_figure_missing_fails() {
+    let tenths = [("phase_deg", 0.05)];
+    let printed = figures(&[("phase_deg", -0.2)]);
+    assert_eq!(halving_problems(&printed, &figures(&[]), &tenths).len(), 1);
+    assert_eq!(halving_problems(&figures(&[]), &printed, &tenths).len(), 1);
+}
+
+#[test]
+fn halving_with_a_figure_not_a_number_fails() {
+    let tenths = [("phase_deg", 0.05)];
+    let problems = halving_problems(&figures(&[("phase_deg", -0.2)]), &figures(&[("phase_deg", f64::NAN)]), &tenths);
+    assert_eq!(problems.len(), 1);
+}
+
+#[test]
+fn step_divided_halves_the_tran_line() {
+    let deck = "title\n.control\ntran 0.2u 500u 0 0.2u\n.endc\n";
+    assert_eq!(step_divided(deck, 2.0), "title\n.control\ntran 1e-7 500u 0 1e-7\n.endc\n");
+}
+
+#[test]
+#[should_panic(expected = "not tran STEP STOP 0 STEP")]
+fn step_divided_fails_on_unequal_steps() {
+    step_divided("title\ntran 0.2u 500u 0 0.1u\n", 2.0);
+}
+
+#[test]
+#[should_panic(expected = "not one")]
+fn step_divided_fails_without_a_tran_line() {
+    step_divided("title\nop\n", 2.0);
+}
+
+#[test]
+#[should_panic(expected = "not in us")]
+fn step_divided_fails_on_a_step_in_other_units() {
+    step_divided("title\ntran 200n 500u 0 200n\n", 2.0);
 }
 
 #[test]
