@@ -245,8 +245,10 @@ Results
 
 The figures below come from ``make test`` on a clean clone of commit dde0f79 with an empty HOME,
 on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
-every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
-Magic) and LVS.
+every run. Those of ca_amplitude, ca_phase and ca_baseline_step come from
+``signoff run signoff/gyro_fe.toml --only spec,faults -j 2`` on commit 01b4592, the first with the
+charge-exact sensor (Time step, below), on the layout of commit 8df27b2. Every row of ca passes at
+all nine points, and the layout is clean in DRC (KLayout and Magic) and LVS.
 
 .. list-table::
    :header-rows: 1
@@ -273,13 +275,13 @@ Magic) and LVS.
      - ca_sense.amp_ratio
      - 0.95 to 1.05
      - 0.9812
-     - 0.9828
+     - 0.9827
      - ff, 85 C
    * - ca_phase (project)
      - ca_sense.phase_deg
      - -5 to 5 degrees
-     - -0.226
-     - -0.201
+     - -0.183
+     - -0.156
      - ff, 85 C
    * - ca_highpass (project)
      - ca_ac.highpass_hz
@@ -296,28 +298,34 @@ Magic) and LVS.
    * - ca_baseline_step (project)
      - ca_step.baseline_step_mv
      - 1 mV or less
-     - 0.088
-     - 0.222
+     - 0.118
+     - 0.249
      - ff, 85 C
 
 The sensor of the ca_sense testbench is the behavioural source of the plan, section 4.1, at
-130 fF. The hand figure is 130 fF x 1.65 V / 1 pF = 214.5 mV, and the simulated amplitude is
-0.981 to 0.983 of it. The extracted Cf is the five units' 943 fF and 61 fF of wiring between in and
-out, 1.004 pF, which accounts for 0.4 % of the shortfall, and the loop gain for 0.3 %. The rest was
-not broken down. ca_out lags dCs
-by 0.20 to 0.23 degrees, so it is in phase as the plan expects (design review R1). Two planted
-faults in the testbench show that these rows catch a broken sensor: with the sensor's charge
-doubled the amplitude row fails, and with its sign reversed the phase row fails.
+130 fF, in a charge-exact form (Time step, below). The hand figure is
+130 fF x 1.65 V / 1 pF = 214.5 mV, and the simulated amplitude is 0.981 to 0.983 of it. The
+extracted Cf is the five units' 943 fF and 61 fF of wiring between in and out, 1.004 pF, which
+accounts for 0.4 % of the shortfall, and the loop gain for 0.3 %. The rest was not broken down.
+ca_out lags dCs by 0.16 to 0.18 degrees, so it is in phase as the plan expects (design review R1).
+The earlier sensor's ddt() added about 0.045 degrees of lag at its step of 0.025 us. Two planted
+faults in the testbench show that these rows catch a broken sensor: with the sensor's modulated
+charge doubled the amplitude row fails (1.960 to 1.967 of the hand figure), and with its sign
+reversed the phase row fails (179.8 degrees), both at all nine points in the signoff run of
+01b4592.
 
 ca_step steps the sensor from 10 to 130 fF at a rising zero crossing and compares ca_out's mean
 over the period before the step with its mean over the third period after it. A linear high-pass
 corner fc leaves a tail of about dCs Vb / Cf x fc / f, which is 0.47 mV at 25 Hz (the testbench
-case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.088 to 0.222 mV is the
-amplifier's own second-order distortion at 214 mV of swing.
+case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.118 to 0.249 mV is the
+amplifier's own second-order distortion at 214 mV of swing. About 0.03 mV of it is the time step
+of 0.4 us, against the same runs at 0.025 us (Time step, below).
 
 ca_sense also prints the element's tail node et against in, 1 us before the release of rst_n and
-200 us after it. It moves by 0.07 to 0.67 mV at the nine points, where the earlier
-pseudo-resistor's well rose by 211 mV (design review F3).
+200 us after it. It moves by 0.47 to 1.03 mV at the nine points in the signoff run of 01b4592,
+where the earlier pseudo-resistor's well rose by 211 mV (design review F3). The 0.07 to 0.67 mV of
+the earlier sensor moved with the time step as ca_out's mean did. With that sensor the time step
+study reads -1.93 mV at 0.2 us and 0.62 mV at 0.025 us at ff and 85 C.
 
 The measurements in the four testbenches have cases of their own in tests/bench_cases.rs, which
 ``cargo test`` runs. Each case runs a testbench on the ideal stand-in of
@@ -326,8 +334,12 @@ with the hand figure. The cases put the amplitude ratio at 1.06, 1.04, 0.96 and 
 and 6 degrees of lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 0.96, 1 and
 1.04 Hz, the noise at that of the feedback resistor alone (4kT/R integrated across Cf), the DC point
 at 99 and 101 mV above and below vcm, and the baseline move at 0.9 and 1.1 mV by the hand figure of
-a high-pass tail (0.897 and 1.092 mV measured). A cell file without ca and a garbled one must each
-make every testbench fail.
+a high-pass tail (0.906 and 1.107 mV measured). Two cases run ca_sense and ca_step on the stand-in
+at the testbench's largest step and at half of it, and hold amp_ratio, phase_deg and
+baseline_step_mv to a tenth of their limits as the time step study takes them. Further cases hold
+that comparison to fail just past a tenth and pass just inside it, in both orders, and fail with a
+figure missing or not a number. A cell file without ca and a garbled one must each make every
+testbench fail.
 
 .. list-table:: Run times
    :header-rows: 1
@@ -343,6 +355,171 @@ make every testbench fail.
    * - ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``, three runs at once, on the layout of
        dde0f79
      - 37 s
+   * - one ca_sense run at the largest step of 0.4 us, two runs at once, mean over the three points
+       of the time step study of 01b4592
+     - 3.7 s
+   * - the same at the earlier largest step of 0.025 us
+     - 41 s
+   * - the spec check of ``signoff run signoff/gyro_fe.toml --only spec,faults -j 2`` on 01b4592
+     - 60 s
+   * - the faults check of that run, six planted faults
+     - 182 s
+
+Time step
+---------
+
+The sensor's charge is (Cs + dCs(t)) (V(rotor) - V(in)) with dCs(t) = A sin(2 pi f t). In both
+transient testbenches its mean part, 0.53 pF, is a capacitor from rotor to in, and a behavioural
+current source injects the derivative of the rest, dCs' (V(rotor) - V(in)) + dCs d(V(rotor) -
+V(in))/dt. The first term is written out, and the second is the mean capacitor's current scaled by
+dCs / Cs. In ca_step a piecewise-linear source gives A, with a ramp from 10 to 130 fF of 1 ns
+centred on the zero crossing at 400 us, so that the solver lands on both of its corners. The term
+A' sin(2 pi f t) that the source leaves out carries no net charge over such a ramp. The current is
+held at zero in the operating point, where the sine has not started.
+
+The earlier sensor was one ddt() of the whole charge. ddt() lags by part of a time step, so the
+charge that it had delivered at the release of rst_n, and with it ca_out's mean, moved with the
+largest step (design review K10). The second term of the derivative is kept although in is a
+virtual ground. in moves by a fraction of a millivolt and not in phase with dCs, so that the term
+carries a net charge. Left out, it moves ca_step's baseline_move_mv by 0.21 to 0.26 mV, more than a
+tenth of the 1 mV limit, and ca_out's mean in ca_sense by 0.33 to 0.43 mV.
+
+benches/studies/time_step.sh runs both testbenches at largest steps from 3.2 us down to 0.025 us,
+each half of the one before, at tt 27 C, ss -40 C and ff 85 C, on the extracted cell that signoff
+writes, and prints each row's figure at every step and at half of it. The move on halving is held
+to a tenth of the row's limit. For ca_amplitude, whose window is 0.95 to 1.05, that is a tenth of
+the half-width, 0.005. ca_phase is held to a tenth of the 0.5 degrees to which design review T1
+tightens it, 0.05 degrees, rather than of today's 5 degrees. ca_baseline_step is held to
+0.1 mV. The figures below come from
+``benches/studies/time_step.sh build/signoff/gyro_fe.sim.ca_sense/spec/ca_sense/tt_temp_27/cells.spice``
+on commit 01b4592, with the extraction that ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``
+made of the layout of commit 8df27b2, two runs at once. The testbenches' own figures in the same
+runs equal those of the signoff run under Results.
+
+.. list-table:: Largest move of a figure when the step halves, over the three points
+   :header-rows: 1
+
+   * - largest step
+     - amp_ratio
+     - phase_deg
+     - baseline_step_mv
+     - ca_sense run
+     - ca_step run
+   * - 3.2 us
+     - 0.0048
+     - 0.142 (over)
+     - 0.195 (over)
+     - 1.5 s
+     - 1.4 s
+   * - 1.6 us
+     - 0.00075
+     - 0.044
+     - 0.087
+     - 2.2 s
+     - 2.3 s
+   * - 0.8 us
+     - 0.00028
+     - 0.0065
+     - 0.018
+     - 2.3 s
+     - 2.9 s
+   * - 0.4 us
+     - 0.00008
+     - 0.0011
+     - 0.015
+     - 3.7 s
+     - 4.7 s
+   * - 0.2 us
+     - 0.00003
+     - 0.0004
+     - 0.011
+     - 6.4 s
+     - 7.4 s
+   * - 0.1 us
+     - 0.00001
+     - 0.0007
+     - 0.005
+     - 10.6 s
+     - 14.2 s
+   * - 0.05 us
+     - 0.000003
+     - 0.0004
+     - 0.001
+     - 21.7 s
+     - 26.6 s
+   * - 0.025 us
+     -
+     -
+     -
+     - 41.3 s
+     - 53.7 s
+   * - a tenth of the limit
+     - 0.005
+     - 0.05
+     - 0.1
+     -
+     -
+
+The run times are the mean wall time of a run over the three points. Every halving from 1.6 us down
+stays inside a tenth, and from 3.2 us the phase and the baseline do not. The testbenches run at
+0.4 us. At 1.6 and 0.8 us the figures still swing from step to step: at ss and -40 C
+baseline_step_mv reads 0.045, 0.131 and 0.118 mV at 1.6, 0.8 and 0.4 us and settles at 0.089 mV.
+At 0.8 us the testbench case of a 25 Hz corner reads 0.489 mV on the stand-in against its hand
+figure of 0.474 mV, outside the case's 3 %, and at 0.4 us it reads 0.479 mV (``cargo test
+--release --test bench_cases`` on commit 01b4592, and once more with ca_step's tran line at 0.8 us). At 0.4 us each figure
+lies within 0.0001 of ratio, 0.002 degrees and 0.03 mV of its value at 0.025 us, and a run of
+ca_sense takes 3.7 s against 41 s at the earlier step of 0.025 us.
+
+.. list-table:: Mean of ca_out after the release against vcm, ca_sense at ff and 85 C
+   :header-rows: 1
+
+   * - largest step
+     - ddt() sensor, design review K10
+     - ddt() sensor, this study
+     - charge-exact sensor
+   * - 0.2 us
+     - -9.07 mV
+     - -9.059 mV
+     - -1.900 mV
+   * - 0.1 us
+     - -5.31 mV
+     - -5.318 mV
+     - -1.914 mV
+   * - 0.05 us
+     - -3.76 mV
+     - -3.766 mV
+     - -1.914 mV
+   * - 0.025 us
+     - -2.77 mV
+     - -2.765 mV
+     - -1.904 mV
+
+The study's ddt() sensor is the sensor line of the earlier ca_sense put back into the deck of
+commit 01b4592. ca_sense prints this mean as out_mean_mv, which no row judges.
+
+.. list-table:: The dV/dt term left out, at 0.4 us
+   :header-rows: 1
+
+   * - point
+     - out_mean_mv, kept
+     - out_mean_mv, left out
+     - baseline_move_mv, kept
+     - baseline_move_mv, left out
+   * - tt, 27 C
+     - -1.575
+     - -1.960
+     - 0.209
+     - -0.029
+   * - ss, -40 C
+     - -1.308
+     - -1.641
+     - 0.118
+     - -0.089
+   * - ff, 85 C
+     - -1.875
+     - -2.305
+     - 0.249
+     - -0.015
 
 Special cases
 -------------
