@@ -7,13 +7,12 @@ the plan unless another document is named.
 
 Only the charge amplifier ``ca`` is built today. It has a netlist that ``waspik net`` generates, a
 Magic layout that is clean in DRC and LVS, and four testbenches (ca_noise, ca_sense, ca_ac and
-ca_step) that run on its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. Of the Rust
-tool, ``waspik lut``, ``waspik size``, ``waspik tile caparray``, ``waspik net`` and ``waspik
-layout-check`` are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and
+ca_step) that run on its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``. The Rust
+tool's commands ``waspik lut``, ``size``, ``tile caparray``, ``net``, ``layout-check``, ``check`` and
+``measure`` are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and
 centroid_swap. The six capacitor arrays are signed off as cells, and ca places cf. The gain stage,
-bias, ctrl, pdet, gyro_fe, allpass, the rest of the Rust tool with ``waspik measure`` and the other
-planted faults of the plan are not built yet. Where a row below names one of them, its test is named
-and marked as not built yet.
+bias, ctrl, pdet, gyro_fe, allpass and the other planted faults of the plan are not built yet.
+Where a row below names one of them, its test is named and marked as not built yet.
 
 First review
 ------------
@@ -324,3 +323,33 @@ figures.
      - The reset switch sits in its own well on vcm. The new element has no floating well.
      - ca_sense prints the element's tail node against in before the release and 200 us after it.
 
+Review of the second landing
+----------------------------
+
+The findings K1 to K10 and T1 and T2 are recorded in *Design review of the plan*, in its review of
+the second landing. The plan was changed for each. The rows below are those that the built cells
+answer so far. The others stand with the cells that answer them, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K10
+     - the testbench sensor's mean depends on the time step
+     - ca_sense's sensor, a ddt() of the charge, put ca_out's mean after the release at -9.06,
+       -5.32, -3.77 and -2.77 mV at largest steps of 0.2, 0.1, 0.05 and 0.025 us (ff, 85 C), and
+       ca_step's row is a difference of such means.
+     - The sensor of ca_sense and ca_step is charge-exact. Its mean capacitance is a testbench
+       capacitor and the derivative of the rest is written out, so no ddt() remains. The largest
+       step is 0.4 us.
+     - The time step study on the charge amplifier page, run at commit 01b4592, reads -1.90 to
+       -1.91 mV at the same four steps. Halving the step from 0.4 us moves amp_ratio by 0.00008,
+       phase_deg by 0.0011 degrees and baseline_step_mv by 0.015 mV, each under a tenth of its
+       limit. Two cases of tests/bench_cases.rs hold the same comparison on the ideal stand-in in
+       every CI run.
