@@ -36,7 +36,7 @@ build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
 # the cells whose generators exist, each with the cells below it; gyro_fe joins once gain, bias,
 # ctrl and pdet have theirs. signoff's rebuilt check holds the committed netlist/ equal to build/net.
-NETLISTS = $(CELLS) $(ARRAYS)
+NETLISTS = $(CELLS) bias $(ARRAYS)
 
 net: $(NETLISTS:%=build/net/%.spice)
 

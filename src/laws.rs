@@ -185,10 +185,34 @@ pub fn xhigh_at(resistance_25c: f64, temp_c: f64) -> f64 {
     resistance_25c * (1.0 + (-1.47e-3 - 5e-7 * 2000.0) * delta + 2.7e-6 * delta * delta)
 }
 
-/// The resistor of a constant-gm reference, where the current I sets VGS1 across the diode and
-/// VGS2 across the device K times wider: R = (VGS1 - VGS2) / I.
-pub fn reference_resistance(vgs1: f64, vgs2: f64, current: f64) -> f64 {
-    (vgs1 - vgs2) / current
+/// The Vbe difference of one pnp unit against `ratio` units at equal emitter currents, ideally
+/// UT ln(ratio). The kit's pnp gives about 1 % more, because its recombination base current
+/// lowers the gain of the less dense units.
+pub fn ideal_delta_vbe(ratio: f64, temp_c: f64) -> f64 {
+    thermal_voltage(temp_c) * ratio.ln()
+}
+
+/// The PTAT current of the core, dVbe / R3.
+pub fn ptat_current(delta_vbe: f64, r3: f64) -> f64 {
+    delta_vbe / r3
+}
+
+/// The CTAT current that a pnp's Vbe drives through R1: Vbe / R1.
+pub fn ctat_current(vbe: f64, r1: f64) -> f64 {
+    vbe / r1
+}
+
+/// The bias cell's reference current, the sum of `ctat_units` copies of Vbe / R1 and
+/// `ptat_units` copies of dVbe / R3. Both currents are a voltage over res_xhigh_po, so the sum is
+/// an effective voltage over one kind of resistor.
+pub fn reference_current(vbe: f64, delta_vbe: f64, r1: f64, r3: f64, ctat_units: f64, ptat_units: f64) -> f64 {
+    ctat_units * ctat_current(vbe, r1) + ptat_units * ptat_current(delta_vbe, r3)
+}
+
+/// R1 / R3 that gives a sum of one CTAT and one PTAT current the same value at a cold and a hot
+/// point: R1 / R3 = (Vbe(cold) - Vbe(hot)) / (dVbe(hot) - dVbe(cold)).
+pub fn flat_sum_ratio(vbe_cold: f64, vbe_hot: f64, delta_cold: f64, delta_hot: f64) -> f64 {
+    (vbe_cold - vbe_hot) / (delta_hot - delta_cold)
 }
 
 /// Phase lag of the all-pass, 2 atan(2 pi f C1 R2), in degrees (ASIC paper, Fig. 4).
@@ -336,8 +360,21 @@ mod tests {
 
     #[test]
     fn bias_reference() {
-        // 100 mV across 20 kOhm is 5 uA
-        assert!(close(reference_resistance(1.0, 0.9, 5e-6), 20e3, 1e-12));
+        // 27 C: UT = 25.865 mV, ln 8 = 2.0794, so 53.78 mV across 100 kOhm is 0.5378 uA
+        let delta = ideal_delta_vbe(8.0, 27.0);
+        assert!(close(delta, 53.785e-3, 1e-4));
+        assert!(close(ptat_current(delta, 100e3), 0.53785e-6, 1e-4));
+        // 0.667 V across 900 kOhm is 0.7411 uA
+        assert!(close(ctat_current(0.667, 900e3), 0.74111e-6, 1e-4));
+        // five CTAT and two PTAT units: 3.7056 + 1.0757 = 4.781 uA
+        assert!(close(reference_current(0.667, delta, 900e3, 100e3, 5.0, 2.0), 4.7813e-6, 1e-4));
+        // Vbe falls 0.2439 V from -40 to 85 C while UT ln 8 rises 22.40 mV: R1 / R3 = 10.89
+        let (cold, hot) = (ideal_delta_vbe(8.0, -40.0), ideal_delta_vbe(8.0, 85.0));
+        assert!(close(flat_sum_ratio(0.7938, 0.5499, cold, hot), 10.889, 1e-3));
+        // with that ratio the sum is the same at both ends
+        let r3 = 100e3;
+        let r1 = flat_sum_ratio(0.7938, 0.5499, cold, hot) * r3;
+        assert!(close(reference_current(0.7938, cold, r1, r3, 1.0, 1.0), reference_current(0.5499, hot, r1, r3, 1.0, 1.0), 1e-9));
         // 85 C: 1 + (-2.47e-3) x 60 + 2.7e-6 x 3600 = 0.8615; -40 C: 1 + 0.16055 + 0.0114 = 1.1720
         assert!(close(xhigh_at(1e6, 85.0), 0.8615e6, 1e-4));
         assert!(close(xhigh_at(1e6, -40.0), 1.17196e6, 1e-4));

@@ -266,7 +266,7 @@ pub const CELLS: &[Cell] = &[
     Cell { name: "gyro_fe", generator: Some(("net::gyro_fe", gyro_fe)) },
     Cell { name: "ca", generator: Some(("net::ca", ca)) },
     Cell { name: "gain", generator: None },
-    Cell { name: "bias", generator: None },
+    Cell { name: "bias", generator: Some(("net::bias", bias)) },
     Cell { name: "ctrl", generator: None },
     Cell { name: "pdet", generator: None },
     Cell { name: "cf", generator: Some(("net::caparray", caparray)) },
@@ -529,6 +529,199 @@ pub fn ca(sizing: &Sizing, name: &str) -> Result<Subckt> {
     Ok(cell)
 }
 
+/// A resistor of the sizing as segments in series from `top` to `bottom`, named PREFIX_1 and on,
+/// with its inner nodes NODE_1 and on.
+fn segments(cell: &mut Subckt, sizing: &Sizing, key: &str, prefix: &str, node: &str, top: &str, bottom: &str) -> Result<()> {
+    let width = sizing.number(&format!("{key}.w_um"))?;
+    if (width - 0.69).abs() > 1e-9 {
+        bail!("{}: {key}.w_um = {width}, but the bias cell draws res_xhigh_po of 0.69 um", sizing.file);
+    }
+    let length = sizing.number(&format!("{key}.segment_l_um"))?;
+    let count = sizing.count(&format!("{key}.segments"))?;
+    for index in 1..=count {
+        let from = if index == 1 { top.to_string() } else { format!("{node}_{}", index - 1) };
+        let to = if index == count { bottom.to_string() } else { format!("{node}_{index}") };
+        cell.device(Device {
+            name: format!("{prefix}_{index}"),
+            kit: "sky130A".to_string(),
+            model: "res_xhigh_po_0p69".to_string(),
+            nodes: vec![from, to, "vss".to_string()],
+            parameters: vec![("l".to_string(), length)],
+        });
+    }
+    Ok(())
+}
+
+/// The bias cell: a PTAT core and a CTAT follower on the kit's pnp, the reference of five CTAT
+/// and two PTAT units with its NMOS outputs, the vcm and vcm_dump legs into res_xhigh_po, and two
+/// unity-gain buffers.
+pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
+    let mut cell = Subckt::new(name, &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "vdd", "vss"]);
+    let mirror = sizing.size("bias.mirror")?;
+    let cascode = sizing.size("bias.cascode")?;
+    let nmos = sizing.size("bias.nmos")?;
+    let amp_pair = sizing.size("bias.amp_pair")?;
+    let amp_mirror = sizing.size("bias.amp_mirror")?;
+    let follower = sizing.size("bias.follower")?;
+    let cascode_bias = sizing.size("bias.cascode_bias")?;
+    let keeper = sizing.size("bias.keeper")?;
+    let buffer_pair = sizing.size("bias.buffer_pair")?;
+    let buffer_load = sizing.size("bias.buffer_load")?;
+    let dump_pair = sizing.size("bias.dump_pair")?;
+    let dump_load = sizing.size("bias.dump_load")?;
+    let ratio = sizing.count("bias.pnp_ratio")?;
+    let ctat_units = sizing.count("bias.reference_ctat_units")?;
+    let ptat_units = sizing.count("bias.reference_ptat_units")?;
+    let reference = sizing.number("bias.current_ua")?;
+    let unit = sizing.number("bias.output_unit_ua")?;
+    let pins = ["ca", "gain", "buffer", "pdet", "ctrl"];
+    let mut outputs = BTreeMap::new();
+    for pin in pins {
+        outputs.insert(pin, sizing.count(&format!("bias.outputs.{pin}"))?);
+    }
+    let diode_units = (reference / unit).round() as u32;
+    if diode_units < 1 || (diode_units as f64 * unit - reference).abs() > 1e-9 {
+        bail!("{}: bias.current_ua = {reference} is not a whole number of {unit} uA units", sizing.file);
+    }
+
+    // counts that the topology takes
+    let ptat = 2 + 4 + 2 + 3 + ptat_units + 3;
+    let ctat = 1 + ctat_units + 3;
+    exactly("bias.mirror", mirror.count, ptat + ctat + 1 + outputs["buffer"], "the PTAT and CTAT units and the buffer pin's mirror")?;
+    exactly("bias.cascode", cascode.count, 2 + 1 + ctat_units + ptat_units + 6, "one on every cascoded unit")?;
+    let sinks: u32 = pins.iter().filter(|pin| **pin != "buffer").map(|pin| outputs[pin]).sum();
+    exactly("bias.nmos", nmos.count, diode_units + sinks + 1 + 2 + 1 + 4, "the reference diode, the outputs, the buffer pin's feed and the two buffers' tails")?;
+    exactly("bias.amp_pair", amp_pair.count, 4, "two pairs")?;
+    exactly("bias.amp_mirror", amp_mirror.count, 7, "two mirrors, the two second stages and the cascode bias's sink")?;
+    exactly("bias.follower", follower.count, 1, "one follower")?;
+    exactly("bias.cascode_bias", cascode_bias.count, 1, "one diode")?;
+    exactly("bias.buffer_pair", buffer_pair.count, 2, "one pair")?;
+    exactly("bias.buffer_load", buffer_load.count, 2, "one mirror")?;
+    exactly("bias.dump_pair", dump_pair.count, 2, "one pair")?;
+    exactly("bias.dump_load", dump_load.count, 2, "one mirror")?;
+    if ratio < 2 {
+        bail!("{}: bias.pnp_ratio = {ratio}, but the PTAT core needs at least 2", sizing.file);
+    }
+
+    let p = |name: &str, d: &str, g: &str, s: &str, size: Size| Device::sky130(name, PFET, &[d, g, s, "vdd"], size.w, size.l);
+    let n = |name: &str, d: &str, g: &str, s: &str, size: Size| Device::sky130(name, NFET, &[d, g, s, "vss"], size.w, size.l);
+    let pnp = |name: &str, emitter: &str| Device {
+        name: name.to_string(),
+        kit: "sky130A".to_string(),
+        model: "pnp_05v5_W3p40L3p40".to_string(),
+        nodes: vec!["vss".to_string(), "vss".to_string(), emitter.to_string()],
+        parameters: Vec::new(),
+    };
+    let mim = |name: &str, top: &str, side: f64| Device::sky130(name, "cap_mim_m3_1", &[top, "vss"], side, side);
+
+    cell.comment(&format!("PTAT core: one pnp on a, {ratio} on e2 under R3, equal cascoded currents"));
+    cell.device(p("PA", "pa", "pg", "vdd", mirror));
+    cell.device(p("KA", "a", "pcas", "pa", cascode));
+    cell.device(p("PB", "pb", "pg", "vdd", mirror));
+    cell.device(p("KB", "b", "pcas", "pb", cascode));
+    cell.device(pnp("Q1", "a"));
+    for index in 0..ratio {
+        cell.device(pnp(&format!("Q2{}", letter(index)?), "e2"));
+    }
+    segments(&mut cell, sizing, "bias.r3", "R3", "r3", "b", "e2")?;
+
+    cell.comment("A1: holds b on a; its tail never falls to nil, which starts the cell");
+    for index in 1..=4 {
+        cell.device(p(&format!("PT{index}"), "t1", "pg", "vdd", mirror));
+    }
+    for index in 1..=keeper.count {
+        let from = if index == 1 { "vdd".to_string() } else { format!("w{}", index - 1) };
+        let to = if index == keeper.count { "t1".to_string() } else { format!("w{index}") };
+        cell.device(Device::sky130(&format!("W{index}"), PFET, &[&to, "vss", &from, "vdd"], keeper.w, keeper.l));
+    }
+    cell.device(p("A1A", "d1", "a", "t1", amp_pair));
+    cell.device(p("A1B", "o1", "b", "t1", amp_pair));
+    cell.device(n("M1A", "d1", "d1", "vss", amp_mirror));
+    cell.device(n("M1B", "o1", "d1", "vss", amp_mirror));
+    cell.device(n("M6", "pg", "o1", "vss", amp_mirror));
+    cell.device(p("PD1", "pg", "pg", "vdd", mirror));
+    cell.device(p("PD2", "pg", "pg", "vdd", mirror));
+    cell.device(mim("C1", "o1", sizing.number("bias.a1_cap_um")?));
+
+    cell.comment("cascode bias, its current a copy of A1's second stage");
+    cell.device(n("NC", "pcas", "o1", "vss", amp_mirror));
+    cell.device(Device::sky130("PC", PFET, &["pcas", "pcas", "vdd", "vdd"], cascode_bias.w, cascode_bias.l));
+
+    cell.comment("CTAT: A2, of two stages, and the follower hold c on a, R1 from c, the cascoded diode on cg");
+    cell.device(p("CD", "pc", "cg", "vdd", mirror));
+    cell.device(p("KD", "cg", "pcas", "pc", cascode));
+    cell.device(n("F", "cg", "o3", "c", follower));
+    segments(&mut cell, sizing, "bias.r1", "R1", "r1", "c", "vss")?;
+    for index in 5..=6 {
+        cell.device(p(&format!("PT{index}"), "t2", "pg", "vdd", mirror));
+    }
+    cell.device(p("A2A", "d2", "c", "t2", amp_pair));
+    cell.device(p("A2B", "o2", "a", "t2", amp_pair));
+    cell.device(n("M2A", "d2", "d2", "vss", amp_mirror));
+    cell.device(n("M2B", "o2", "d2", "vss", amp_mirror));
+    cell.device(n("M2C", "o3", "o2", "vss", amp_mirror));
+    cell.device(p("PT7", "o3", "pg", "vdd", mirror));
+    let side = sizing.number("bias.a2_cap_um")?;
+    cell.device(Device::sky130("C2", "cap_mim_m3_1", &["o3", "o2"], side, side));
+
+    cell.comment(&format!("reference: {ctat_units} CTAT and {ptat_units} PTAT units into the NMOS diode nref"));
+    let cascoded = |cell: &mut Subckt, unit: &str, gate: &str, drain: &str| {
+        cell.device(p(&format!("P{unit}"), &format!("s{}", unit.to_ascii_lowercase()), gate, "vdd", mirror));
+        cell.device(p(&format!("K{unit}"), drain, "pcas", &format!("s{}", unit.to_ascii_lowercase()), cascode));
+    };
+    for index in 1..=ctat_units {
+        cascoded(&mut cell, &format!("RC{index}"), "cg", "nref");
+    }
+    for index in 1..=ptat_units {
+        cascoded(&mut cell, &format!("RP{index}"), "pg", "nref");
+    }
+    for index in 1..=diode_units {
+        cell.device(n(&format!("ND{index}"), "nref", "nref", "vss", nmos));
+    }
+
+    cell.comment("outputs, each drawn out of its pin; ibias_buffer is sourced by a PMOS mirror");
+    for (pin, prefix) in [("ca", "OA"), ("gain", "OG"), ("pdet", "OP"), ("ctrl", "OC")] {
+        for index in 1..=outputs[pin] {
+            cell.device(n(&format!("{prefix}{index}"), &format!("ibias_{pin}"), "nref", "vss", nmos));
+        }
+    }
+    cell.device(n("OB", "pbuf", "nref", "vss", nmos));
+    cell.device(p("BD", "pbuf", "pbuf", "vdd", mirror));
+    for index in 1..=outputs["buffer"] {
+        cell.device(p(&format!("BO{index}"), "ibias_buffer", "pbuf", "vdd", mirror));
+    }
+
+    cell.comment("vcm: one CTAT and one PTAT unit into Rv, and a unity-gain buffer");
+    cascoded(&mut cell, "VC", "cg", "vr");
+    cascoded(&mut cell, "VP", "pg", "vr");
+    segments(&mut cell, sizing, "bias.rv", "RV", "rv", "vr", "vss")?;
+    for index in 1..=2 {
+        cell.device(n(&format!("VT{index}"), "vt", "nref", "vss", nmos));
+    }
+    cell.device(n("VA", "vd", "vr", "vt", buffer_pair));
+    cell.device(n("VB", "vcm", "vcm", "vt", buffer_pair));
+    cell.device(p("VLA", "vd", "vd", "vdd", buffer_load));
+    cell.device(p("VLB", "vcm", "vd", "vdd", buffer_load));
+
+    cell.comment("vcm_dump: a leg, a tail diode and a buffer of its own, so that a dump kicks no other node");
+    cascoded(&mut cell, "WC", "cg", "vw");
+    cascoded(&mut cell, "WP", "pg", "vw");
+    segments(&mut cell, sizing, "bias.rv", "RW", "rw", "vw", "vss")?;
+    cascoded(&mut cell, "NC", "cg", "ndd");
+    cascoded(&mut cell, "NP", "pg", "ndd");
+    cell.device(n("DD", "ndd", "ndd", "vss", nmos));
+    cell.device(mim("C3", "ndd", sizing.number("bias.decoupling_cap_um")?));
+    for index in 1..=4 {
+        cell.device(n(&format!("DT{index}"), "dt", "ndd", "vss", nmos));
+    }
+    cell.device(n("DA", "dd", "vw", "dt", dump_pair));
+    cell.device(n("DB", "vcm_dump", "vcm_dump", "dt", dump_pair));
+    cell.device(p("DLA", "dd", "dd", "vdd", dump_load));
+    cell.device(p("DLB", "vcm_dump", "dd", "vdd", dump_load));
+    cell.device(mim("C4", "vcm_dump", sizing.number("bias.decoupling_cap_um")?));
+    Ok(cell)
+}
+
 /// A capacitor array of [caparray.CELL], unit by unit as `waspik tile caparray` places it: every
 /// unit its own instance, top plate first, and the dummies with both plates on vss.
 pub fn caparray(sizing: &Sizing, name: &str) -> Result<Subckt> {
@@ -561,25 +754,26 @@ pub fn caparray(sizing: &Sizing, name: &str) -> Result<Subckt> {
     Ok(cell)
 }
 
-/// The front end of the plan: its ports, and one instance of each cell. The ports of gain, bias,
-/// ctrl and pdet here are the plan's; each cell's generator settles them when it lands.
+/// The front end of the plan: its ports, and one instance of each cell. The ports of gain, ctrl
+/// and pdet here are the plan's, with the bias pins that the bias cell gives them; each cell's
+/// generator settles them when it lands.
 pub fn gyro_fe(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     let mut cell = Subckt::new(name, &["vdd", "vss", "in", "drv", "rst_n", "pout", "ca_out"]);
     let pulses = ["clk", "clk_b", "dclk", "dclk_b", "p1", "p1_b", "p2", "p2_b"];
     cell.comment("bias current references and vcm, with vcm_dump for the hold capacitors' charge");
-    cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_pdet", "vdd", "vss"]));
+    cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "vdd", "vss"]));
     cell.comment("charge amplifier and gain stage");
     cell.instance(Instance::new("ca", "ca", &["in", "ca_out", "vcm", "ibias_ca", "rst_n", "vdd", "vss"]));
     cell.instance(Instance::new("gain", "gain", &["ca_out", "amp", "vcm", "ibias_gain", "rst_n", "vdd", "vss"]));
     cell.comment("comparator on drv, non-overlap generator, divide-by-two and the gates of the pulse table");
-    let mut ctrl = vec!["drv", "vcm", "rst_n"];
+    let mut ctrl = vec!["drv", "vcm", "ibias_ctrl", "rst_n"];
     ctrl.extend(pulses);
     ctrl.extend(["vdd", "vss"]);
     cell.instance(Instance::new("ctrl", "ctrl", &ctrl));
     cell.comment("peak capture into C1 or C3, shares into C2 and the buffer to pout");
     let mut pdet = vec!["amp", "pout"];
     pdet.extend(pulses);
-    pdet.extend(["vcm_dump", "ibias_pdet", "vdd", "vss"]);
+    pdet.extend(["vcm_dump", "ibias_pdet", "ibias_buffer", "vdd", "vss"]);
     cell.instance(Instance::new("pdet", "pdet", &pdet));
     Ok(cell)
 }

@@ -58,6 +58,10 @@ pub const SKY130A: Kit = Kit {
         Primitive { name: "pfet_g5v0d10v5", terminals: &["d", "g", "s", "b"], parameters: &["w", "l"] },
         Primitive { name: "cap_mim_m3_1", terminals: &["c0", "c1"], parameters: &["w", "l"] },
         Primitive { name: "res_xhigh_po", terminals: &["r0", "r1", "sub"], parameters: &["w", "l"] },
+        // the PDK draws res_xhigh_po in fixed widths, and its extraction names the 0.69 um one so
+        Primitive { name: "res_xhigh_po_0p69", terminals: &["r0", "r1", "sub"], parameters: &["l"] },
+        // a fixed device of 3.4 um by 3.4 um of emitter, whose collector is the substrate
+        Primitive { name: "pnp_05v5_W3p40L3p40", terminals: &["c", "b", "e"], parameters: &[] },
     ],
     prefix: "sky130_fd_pr__",
     model_library: "sky130A/libs.tech/combined/sky130.lib.spice",

@@ -81,14 +81,60 @@ const DIFFUSION_UM: f64 = 0.6;
 const HOLD_CP: f64 = 0.1e-12;
 const HOLD_UNIT: f64 = 0.125e-12;
 
-/// Bias: a constant-gm reference of a diode PMOS and one four times wider over a res_xhigh_po,
-/// with an NMOS mirror, that gives ca's 5 uA at tt and 27 C. Each PMOS has its well on its own
-/// source, so the wide device sees no body effect; the tables step VSB by 0.5 V, too coarse for
-/// the few hundred mV across the resistor.
-const BIAS_PMOS_UM: (f64, f64) = (4.0, 4.0);
-const BIAS_RATIO: f64 = 4.0;
-/// Source-drain voltage of the wide device, about vdd less an NMOS VGS and the resistor's drop.
-const BIAS_VSD: f64 = 2.0;
+/// Bias: a V/R reference. A PTAT core of one pnp against BIAS_PNP_RATIO units, held at equal
+/// emitter voltages by the amplifier A1, gives UT ln(8) / R3, and the amplifier A2 with an NMOS
+/// follower puts the single pnp's Vbe across R1. Every current of the cell is a sum of cascoded
+/// PMOS unit copies of the two, so that each is an effective voltage over res_xhigh_po.
+const BIAS_PNP_RATIO: u32 = 8;
+/// The reference current at tt and 27 C is ca's, and it is made of five CTAT and two PTAT units,
+/// which gives it about half of the resistor's temperature coefficient.
+const BIAS_REFERENCE: f64 = CA_BIAS_CURRENT;
+const BIAS_REFERENCE_CTAT: u32 = 5;
+const BIAS_REFERENCE_PTAT: u32 = 2;
+/// Each output pin takes whole NMOS units of the reference diode, 1 uA each at tt and 27 C. The
+/// peak detector's capture amplifier and the comparator are not sized yet; they get 2 uA each.
+const BIAS_OUTPUT_UNIT: f64 = 1e-6;
+const BIAS_PDET_CURRENT: f64 = 2e-6;
+const BIAS_CTRL_CURRENT: f64 = 2e-6;
+/// vcm's temperature coefficient is flattened between these two temperatures, where the ends of
+/// the specification's range lie.
+const BIAS_COLD_C: f64 = -40.0;
+const BIAS_HOT_C: f64 = 85.0;
+const BIAS_VCM: f64 = 1.65;
+/// res_xhigh_po comes in fixed widths, and the PDK draws 0.69 um; each resistor is a series of
+/// equal segments of at most this length, for one array of segments.
+const BIAS_RESISTOR_W_UM: f64 = 0.69;
+const BIAS_SEGMENT_UM: f64 = 20.0;
+/// Device sizes of the hand design, which no law fixes. The PMOS unit and the NMOS unit are long
+/// for matching and output resistance, and the cascodes keep the units' Vsd equal wherever their
+/// drains sit. The cascode bias is a long diode, and four long PMOS with their gates on vss keep A1
+/// biased at zero core current, which is the cell's start-up.
+const BIAS_MIRROR_UM: (f64, f64) = (2.0, 8.0);
+const BIAS_CASCODE_UM: (f64, f64) = (4.0, 1.0);
+const BIAS_NMOS_UM: (f64, f64) = (2.0, 8.0);
+const BIAS_AMP_PAIR_UM: (f64, f64) = (8.0, 8.0);
+const BIAS_FOLLOWER_UM: (f64, f64) = (2.0, 2.0);
+const BIAS_CASCODE_BIAS_UM: (f64, f64) = (0.42, 12.0);
+const BIAS_KEEPER_UM: (f64, f64) = (0.42, 20.0);
+const BIAS_KEEPERS: u32 = 4;
+const BIAS_BUFFER_PAIR_UM: (f64, f64) = (8.0, 2.0);
+const BIAS_BUFFER_LOAD_UM: (f64, f64) = (4.0, 4.0);
+const BIAS_BUFFER_TAIL_UNITS: u32 = 2;
+const BIAS_DUMP_PAIR_UM: (f64, f64) = (20.0, 2.0);
+const BIAS_DUMP_LOAD_UM: (f64, f64) = (10.0, 4.0);
+const BIAS_DUMP_TAIL_UNITS: u32 = 4;
+/// PMOS units on the PTAT gate: the core's two, A1's tail of four and its diode load of two, A2's
+/// tail of two and its second stage's load, two in the reference, and one each in the vcm leg, the vcm_dump leg and the leg of
+/// vcm_dump's tail diode. On the CTAT gate: the cascoded diode, five in the reference and one in
+/// each of the three legs. Every unit but A1's and A2's tails and A1's load has a cascode.
+const BIAS_PTAT_UNITS: u32 = 16;
+const BIAS_CTAT_UNITS: u32 = 9;
+const BIAS_CASCODES: u32 = 16;
+/// MIM squares: A1's compensation to vss, A2's Miller capacitor, which at 25 um let A2 ring at ss and
+/// 85 C after a supply ramp, and the decoupling of vcm_dump and of its tail's diode.
+const BIAS_A1_CAP_UM: f64 = 30.0;
+const BIAS_A2_CAP_UM: f64 = 40.0;
+const BIAS_DECOUPLING_UM: f64 = 20.0;
 
 /// Amplifiers: the input pair at gm/ID 14 and L = 1 um, mirrors and current sources at gm/ID 8
 /// and L = 2 um for matching and output resistance, a Miller capacitor of 1 pF, and the output
@@ -209,10 +255,39 @@ pub struct Follower {
 #[derive(Debug, Serialize)]
 pub struct BiasSizing {
     pub current_ua: f64,
-    pub diode: Device,
-    pub wide: Device,
-    pub ratio: f64,
-    pub resistor: Resistor,
+    pub output_unit_ua: f64,
+    pub pnp_ratio: u32,
+    pub reference_ctat_units: u32,
+    pub reference_ptat_units: u32,
+    /// NMOS units of each output pin, and the PMOS units of ibias_buffer
+    pub outputs: BTreeMap<String, u32>,
+    pub mirror: Device,
+    pub cascode: Device,
+    pub nmos: Device,
+    pub amp_pair: Device,
+    pub amp_mirror: Device,
+    pub follower: Device,
+    pub cascode_bias: Device,
+    pub keeper: Device,
+    pub buffer_pair: Device,
+    pub buffer_load: Device,
+    pub dump_pair: Device,
+    pub dump_load: Device,
+    pub r1: SegmentedResistor,
+    pub r3: SegmentedResistor,
+    pub rv: SegmentedResistor,
+    pub a1_cap_um: f64,
+    pub a2_cap_um: f64,
+    pub decoupling_cap_um: f64,
+}
+
+/// A res_xhigh_po of equal segments in series, and its resistance at the typical sheet.
+#[derive(Debug, Serialize)]
+pub struct SegmentedResistor {
+    pub w_um: f64,
+    pub segment_l_um: f64,
+    pub segments: u32,
+    pub ohm: f64,
 }
 
 #[derive(Debug, Serialize)]
@@ -751,8 +826,15 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "capture_peak_current_ua", laws::capture_peak_current(c1, amplitude, spec.sensor.carrier), "uA", "C1 2 pi f A at full scale");
     let ca_current = CA_BIAS_CURRENT * (1 + CA_TAIL_UNITS) as f64 + element_tail;
     let gain_current = amplifier_current(&amplifier);
-    let supply = ca_current + gain_current + BUDGET_PDET + BUDGET_CTRL + BUDGET_BIAS + BUDGET_LOGIC + recharge;
-    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias, tail and element tail, the gain stage's amplifier, the plan's budget for the other cells, and C1 A f");
+    let (bias, bias_point) = size_bias(runs, &mut predicted, amplifier.tail_current_ua * 1e-6, buffer.tail_current_ua * 1e-6)?;
+    // every cell's current follows the reference, so the supply is taken at its greatest
+    let scale = bias_point.greatest / bias_point.typical;
+    let followers = ca_current + gain_current + BUDGET_PDET + BUDGET_CTRL + bias_point.supply;
+    if scale * bias_point.supply > BUDGET_BIAS {
+        bail!("the bias cell draws {:.1} uA at its greatest reference current, more than the plan's {:.0} uA", scale * bias_point.supply * 1e6, BUDGET_BIAS * 1e6);
+    }
+    let supply = scale * followers + BUDGET_LOGIC + recharge;
+    predict(&mut predicted, "supply_current_ua", supply, "uA", "ca's bias, tail and element tail, the gain stage's amplifier, the bias cell and the plan's budget for pdet and ctrl, all at the reference's greatest current, with the logic's budget and C1 A f");
 
     let mut caparray = BTreeMap::new();
     caparray.insert("cf".to_string(), CapArray { unit_side_um: unit_side, capacitors: BTreeMap::from([("cf".to_string(), CA_CF_UNITS)]) });
@@ -763,7 +845,6 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     }
     caparray.insert("c2".to_string(), CapArray { unit_side_um: hold_side, capacitors: BTreeMap::from([("c2".to_string(), c2_units)]) });
 
-    let bias = size_bias(tables, &mut predicted)?;
     let device = |size: (f64, f64), count: u32| Device { w_um: size.0, l_um: size.1, count };
     Ok(GyroSizing {
         bias,
@@ -792,62 +873,185 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     })
 }
 
-/// Current of the constant-gm reference with resistor `r` at one corner: the current at which
-/// VSG of the diode equals VSG of the wide device plus I R.
-fn reference_current(table: &Table, r: f64) -> Result<f64> {
-    let (w, l) = BIAS_PMOS_UM;
-    let excess = |current: f64| -> Result<f64> {
-        let vgs1 = vgs_for_current(table, w, l, current, 0.0, 0.0, true)?;
-        let vgs2 = vgs_for_current(table, w * BIAS_RATIO, l, current, BIAS_VSD - current * r, 0.0, false)?;
-        Ok(vgs1 - vgs2 - current * r)
-    };
-    // the diode's VSG outgrows the wide device's and the resistor's drop only below the answer
-    let (mut low, mut high) = (0.1e-6, (1.0 / r).min(50e-6));
-    if !(excess(low)? > 0.0 && excess(high)? < 0.0) {
-        bail!("the reference with {r:.0} ohm has no current between {low} and {high} A");
+/// Vbe of one pnp unit and its difference from that of BIAS_PNP_RATIO units, all at an emitter
+/// current that is `current` at 27 C and proportional to absolute temperature, as the PTAT core
+/// drives them, at each of `temps`. The tables hold no bipolar device, so one ngspice run with an
+/// .op at each temperature stands in for them.
+fn pnp_vbe(folder: &Path, current: f64, temps: &[f64]) -> Result<Vec<(f64, f64)>> {
+    let library = crate::pdk::SKY130A.library(&crate::pdk::pdk_root()?)?;
+    let mut deck = format!("Vbe of the pnp units\n.lib {} tt\n.temp 27\n.option gmin=1e-15\nione 0 one {current}\nimany 0 many {current}\nxone 0 0 one sky130_fd_pr__{BIAS_PNP}\n", library.display());
+    for index in 0..BIAS_PNP_RATIO {
+        deck += &format!("xmany{index} 0 0 many sky130_fd_pr__{BIAS_PNP}\n");
     }
-    for _ in 0..60 {
-        let middle = (low * high).sqrt();
-        if excess(middle)? > 0.0 {
-            low = middle;
-        } else {
-            high = middle;
-        }
+    deck += ".control\nset num_threads=1\n";
+    for (index, temp) in temps.iter().enumerate() {
+        let scaled = current * (temp + 273.15) / (27.0 + 273.15);
+        deck += &format!(
+            "option temp={temp}\nalter ione dc={scaled}\nalter imany dc={scaled}\nop\nlet vbe{index} = v(one)\nlet delta{index} = v(one) - v(many)\n\
+             echo \"vbe{index} = $&vbe{index}\"\necho \"delta{index} = $&delta{index}\"\n"
+        );
     }
-    Ok((low * high).sqrt())
+    deck += ".endc\n.end\n";
+    let run = folder.join("bias_vbe");
+    crate::spice::run(&run, &deck)?;
+    vbe_from_printed(&crate::spice::printed(&run)?, temps.len())
 }
 
-fn size_bias(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>) -> Result<BiasSizing> {
-    let (w, l) = BIAS_PMOS_UM;
-    let tt = tables.get(PFET, "tt_27")?.clone();
-    let vgs1 = vgs_for_current(&tt, w, l, CA_BIAS_CURRENT, 0.0, 0.0, true)?;
-    let vgs2 = vgs_for_current(&tt, w * BIAS_RATIO, l, CA_BIAS_CURRENT, BIAS_VSD, 0.0, false)?;
-    let r = laws::reference_resistance(vgs1, vgs2, CA_BIAS_CURRENT);
-    // a 1 um wide body, its length at 27 C
-    let length = laws::xhigh_length(XHIGH_WIDTH_UM, r / laws::xhigh_at(1.0, 27.0), XHIGH_SHEET);
-    let r25 = laws::xhigh_resistance(XHIGH_WIDTH_UM, length, XHIGH_SHEET);
-    predict(predicted, "bias_current_ua", reference_current(&tt, laws::xhigh_at(r25, 27.0))?, "uA", "constant-gm reference: VGS1 = VGS2 + I R, from the tables at tt and 27 C");
-    let (mut least, mut greatest) = (f64::MAX, f64::MIN);
-    for process in ["tt", "ss", "ff"] {
-        for (name, temp) in [("m40", -40.0), ("27", 27.0), ("85", 85.0)] {
-            let table = tables.get(PFET, &format!("{process}_{name}"))?.clone();
-            for sheet in [XHIGH_SHEET - XHIGH_SHEET_SPREAD, XHIGH_SHEET, XHIGH_SHEET + XHIGH_SHEET_SPREAD] {
-                let resistance = laws::xhigh_at(laws::xhigh_resistance(XHIGH_WIDTH_UM, length, sheet), temp);
-                let current = reference_current(&table, resistance)?;
-                least = least.min(current);
-                greatest = greatest.max(current);
+/// The bias cell's pnp unit as the kit names it.
+const BIAS_PNP: &str = "pnp_05v5_W3p40L3p40";
+
+/// The Vbe and dVbe figures of the pnp run, coldest first. A missing one, a Vbe outside 0.2 to
+/// 1.2 V or one that does not fall as the temperature rises, or a dVbe outside 10 to 200 mV is an
+/// error.
+fn vbe_from_printed(values: &BTreeMap<String, f64>, count: usize) -> Result<Vec<(f64, f64)>> {
+    let mut points: Vec<(f64, f64)> = Vec::new();
+    for index in 0..count {
+        let figure = |name: &str| values.get(&format!("{name}{index}")).copied().with_context(|| format!("the pnp run printed no {name}{index}"));
+        let (vbe, delta) = (figure("vbe")?, figure("delta")?);
+        if !(0.2..=1.2).contains(&vbe) {
+            bail!("the pnp run printed vbe{index} = {vbe} V, outside 0.2 to 1.2 V");
+        }
+        if !(0.01..=0.2).contains(&delta) {
+            bail!("the pnp run printed delta{index} = {delta} V, outside 10 to 200 mV");
+        }
+        if let Some(&(last, _)) = points.last() {
+            if !(vbe < last) {
+                bail!("the pnp run printed vbe{index} = {vbe} V, not below the {last} V of the colder point");
             }
         }
+        points.push((vbe, delta));
     }
-    predict(predicted, "bias_current_least_ua", least, "uA", "the same at every process corner and temperature with the sheet resistance at 1700, 2000 and 2300 ohm");
-    predict(predicted, "bias_current_greatest_ua", greatest, "uA", "the same, the greatest");
-    Ok(BiasSizing {
-        current_ua: CA_BIAS_CURRENT * 1e6,
-        diode: Device { w_um: w, l_um: l, count: 1 },
-        wide: Device { w_um: w * BIAS_RATIO, l_um: l, count: 1 },
-        ratio: BIAS_RATIO,
-        resistor: Resistor { w_um: XHIGH_WIDTH_UM, l_um: length, ohm: rounded(r25) },
-    })
+    Ok(points)
+}
+
+/// A resistor of `ohm` as equal segments of at most BIAS_SEGMENT_UM at the typical sheet.
+fn segmented(ohm: f64) -> SegmentedResistor {
+    let longest = laws::xhigh_resistance(BIAS_RESISTOR_W_UM, BIAS_SEGMENT_UM, XHIGH_SHEET);
+    let segments = (ohm / longest).ceil().max(1.0) as u32;
+    let segment_l_um = laws::xhigh_length(BIAS_RESISTOR_W_UM, ohm / segments as f64, XHIGH_SHEET);
+    let drawn = segments as f64 * laws::xhigh_resistance(BIAS_RESISTOR_W_UM, segment_l_um, XHIGH_SHEET);
+    SegmentedResistor { w_um: BIAS_RESISTOR_W_UM, segment_l_um, segments, ohm: rounded(drawn) }
+}
+
+fn resistance(resistor: &SegmentedResistor) -> f64 {
+    resistor.segments as f64 * laws::xhigh_resistance(resistor.w_um, resistor.segment_l_um, XHIGH_SHEET)
+}
+
+/// The reference current of the bias cell at its typical point and at its least and greatest over
+/// temperature, and the bias cell's own supply current at the typical point.
+#[derive(Debug, Clone, Copy)]
+struct BiasPoint {
+    typical: f64,
+    greatest: f64,
+    supply: f64,
+}
+
+/// Whole output units for a pin that takes `current`, at least one.
+fn output_units(current: f64) -> u32 {
+    ((current / BIAS_OUTPUT_UNIT) - 1e-9).ceil().max(1.0) as u32
+}
+
+fn size_bias(runs: &Path, predicted: &mut BTreeMap<String, Prediction>, gain_tail: f64, buffer_tail: f64) -> Result<(BiasSizing, BiasPoint)> {
+    let (ctat_units, ptat_units) = (BIAS_REFERENCE_CTAT as f64, BIAS_REFERENCE_PTAT as f64);
+    let temps = [BIAS_COLD_C, 27.0, BIAS_HOT_C];
+    // R1 / R3 flattens one CTAT unit plus one PTAT unit between the cold and the hot end, and R3
+    // sets the reference; Vbe depends on the PTAT current, so the two are found together
+    let mut ptat = 0.6e-6;
+    let (mut r1, mut r3, mut points) = (0.0, 0.0, Vec::new());
+    for _ in 0..3 {
+        points = pnp_vbe(runs, ptat, &temps)?;
+        let (cold, hot) = (points[0], points[2]);
+        let flat = laws::flat_sum_ratio(cold.0, hot.0, cold.1, hot.1);
+        r3 = (ctat_units * points[1].0 / flat + ptat_units * points[1].1) / BIAS_REFERENCE;
+        r1 = flat * r3;
+        ptat = laws::ptat_current(points[1].1, r3);
+    }
+    let (r1, r3) = (segmented(r1), segmented(r3));
+    let (r1_ohm, r3_ohm) = (resistance(&r1), resistance(&r3));
+    // vcm is one CTAT and one PTAT unit into Rv, centred between its least and greatest
+    let legs: Vec<f64> = points.iter().map(|&(vbe, delta)| laws::reference_current(vbe, delta, r1_ohm, r3_ohm, 1.0, 1.0)).collect();
+    let (leg_least, leg_greatest) = legs.iter().fold((f64::MAX, f64::MIN), |(least, greatest), &value| (least.min(value), greatest.max(value)));
+    let rv = segmented(2.0 * BIAS_VCM / (leg_least + leg_greatest));
+    let rv_ohm = resistance(&rv);
+    let currents: Vec<f64> = points.iter().map(|&(vbe, delta)| laws::reference_current(vbe, delta, r1_ohm, r3_ohm, ctat_units, ptat_units)).collect();
+    let typical = currents[1];
+    let least = currents.iter().copied().fold(f64::MAX, f64::min);
+    let greatest = currents.iter().copied().fold(f64::MIN, f64::max);
+    let ptat_27 = laws::ptat_current(points[1].1, r3_ohm);
+    let ctat_27 = laws::ctat_current(points[1].0, r1_ohm);
+    let vbe = points.iter().map(|point| point.0).collect::<Vec<f64>>();
+    let law = "5 Vbe / R1 + 2 dVbe / R3, Vbe of one pnp unit and dVbe against eight at the PTAT current from one .op";
+    predict(predicted, "bias_current_ua", typical, "uA", &format!("{law}, at tt and 27 C"));
+    predict(predicted, "bias_current_cold_ua", currents[0], "uA", "the same at -40 C, with the kit's resistor, which ngspice holds flat");
+    predict(predicted, "bias_current_hot_ua", currents[2], "uA", "the same at 85 C");
+    predict(predicted, "bias_current_least_ua", least, "uA", "the least of the three");
+    predict(predicted, "bias_current_greatest_ua", greatest, "uA", "the greatest of the three, which the supply prediction takes");
+    predict(predicted, "bias_ptat_ua", ptat_27, "uA", "dVbe / R3 at 27 C, one PTAT unit");
+    predict(predicted, "bias_delta_vbe_mv", points[1].1, "mV", "one pnp unit against eight at the PTAT current, 27 C, from the .op, where UT ln(8) is 53.78 mV");
+    predict(predicted, "bias_ctat_ua", ctat_27, "uA", "Vbe / R1 at 27 C, one CTAT unit");
+    predict(predicted, "bias_vbe_v", vbe[1], "V", "one pnp unit at the PTAT current, 27 C, from the .op");
+    predict(predicted, "vcm_v", rv_ohm * legs[1], "V", "Rv (Vbe / R1 + dVbe / R3) at 27 C");
+    predict(predicted, "vcm_cold_v", rv_ohm * legs[0], "V", "the same at -40 C");
+    predict(predicted, "vcm_hot_v", rv_ohm * legs[2], "V", "the same at 85 C");
+
+    // the pins: ca's current, the gain stage's and the output buffer's tails in whole units, and
+    // the plan's figures for the two cells not sized yet
+    let outputs = BTreeMap::from([
+        ("ca".to_string(), output_units(CA_BIAS_CURRENT)),
+        ("gain".to_string(), output_units(gain_tail)),
+        ("buffer".to_string(), output_units(buffer_tail)),
+        ("pdet".to_string(), output_units(BIAS_PDET_CURRENT)),
+        ("ctrl".to_string(), output_units(BIAS_CTRL_CURRENT)),
+    ]);
+    let unit = typical / (BIAS_REFERENCE / BIAS_OUTPUT_UNIT);
+    for (pin, units) in &outputs {
+        predict(predicted, &format!("bias_{pin}_ua"), *units as f64 * unit, "uA", "whole units of the reference diode, 1 uA each by design");
+    }
+
+    // the cell's own supply: every PMOS unit of the two families and the buffer's mirror, the
+    // cascode bias, the two buffers' tails and the keeper's current taken as nil
+    let (ptat_legs, ctat_legs) = (BIAS_PTAT_UNITS, BIAS_CTAT_UNITS);
+    let supply = ptat_legs as f64 * ptat_27
+        + ctat_legs as f64 * ctat_27
+        + (1 + outputs["buffer"]) as f64 * unit
+        + 2.0 * ptat_27
+        + BIAS_BUFFER_TAIL_UNITS as f64 * unit
+        + BIAS_DUMP_TAIL_UNITS as f64 * (ptat_27 + ctat_27);
+    predict(predicted, "bias_supply_ua", supply, "uA", "the PTAT and CTAT units, the buffer pin's mirror, the cascode bias and the two buffers' tails at 27 C");
+
+    let device = |size: (f64, f64), count: u32| Device { w_um: size.0, l_um: size.1, count };
+    // the reference diode, the NMOS outputs and the unit that feeds the buffer pin's PMOS diode,
+    // the vcm buffer's tail, and the vcm_dump buffer's diode and tail
+    let diode_units = (BIAS_REFERENCE / BIAS_OUTPUT_UNIT).round() as u32;
+    let sinks: u32 = outputs.iter().filter(|(pin, _)| pin.as_str() != "buffer").map(|(_, units)| units).sum();
+    let nmos_units = diode_units + sinks + 1 + BIAS_BUFFER_TAIL_UNITS + 1 + BIAS_DUMP_TAIL_UNITS;
+    let sizing = BiasSizing {
+        current_ua: rounded(BIAS_REFERENCE * 1e6),
+        output_unit_ua: rounded(BIAS_OUTPUT_UNIT * 1e6),
+        pnp_ratio: BIAS_PNP_RATIO,
+        reference_ctat_units: BIAS_REFERENCE_CTAT,
+        reference_ptat_units: BIAS_REFERENCE_PTAT,
+        mirror: device(BIAS_MIRROR_UM, ptat_legs + ctat_legs + 1 + outputs["buffer"]),
+        cascode: device(BIAS_CASCODE_UM, BIAS_CASCODES),
+        nmos: device(BIAS_NMOS_UM, nmos_units),
+        amp_pair: device(BIAS_AMP_PAIR_UM, 4),
+        amp_mirror: device(BIAS_NMOS_UM, 7),
+        follower: device(BIAS_FOLLOWER_UM, 1),
+        cascode_bias: device(BIAS_CASCODE_BIAS_UM, 1),
+        keeper: device(BIAS_KEEPER_UM, BIAS_KEEPERS),
+        buffer_pair: device(BIAS_BUFFER_PAIR_UM, 2),
+        buffer_load: device(BIAS_BUFFER_LOAD_UM, 2),
+        dump_pair: device(BIAS_DUMP_PAIR_UM, 2),
+        dump_load: device(BIAS_DUMP_LOAD_UM, 2),
+        outputs,
+        r1,
+        r3,
+        rv,
+        a1_cap_um: BIAS_A1_CAP_UM,
+        a2_cap_um: BIAS_A2_CAP_UM,
+        decoupling_cap_um: BIAS_DECOUPLING_UM,
+    };
+    Ok((sizing, BiasPoint { typical, greatest, supply }))
 }
 
 pub fn size_allpass(spec: &AllpassSpec, tables: &mut Tables) -> Result<AllpassSizing> {
@@ -1055,6 +1259,61 @@ mod tests {
         assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 0.0, 157e-9)).is_err());
         assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, -1e-30, 157e-9)).is_err());
         assert!(element_from_printed(&printed(39.6e-9, 19.8e-9, 1e-30, 157e-9)).is_ok());
+    }
+
+    fn pnp_printed(points: &[(f64, f64)]) -> BTreeMap<String, f64> {
+        let mut values = BTreeMap::new();
+        for (index, (vbe, delta)) in points.iter().enumerate() {
+            values.insert(format!("vbe{index}"), *vbe);
+            values.insert(format!("delta{index}"), *delta);
+        }
+        values
+    }
+
+    #[test]
+    fn pnp_figures() {
+        let points = [(0.794, 0.0463), (0.667, 0.0544), (0.557, 0.0614)];
+        assert_eq!(vbe_from_printed(&pnp_printed(&points), 3).unwrap(), points.to_vec());
+        // each figure missing, and a Vbe that does not fall with temperature, in either place
+        for name in ["vbe1", "delta2"] {
+            let mut values = pnp_printed(&points);
+            values.remove(name);
+            assert!(vbe_from_printed(&values, 3).is_err(), "{name} missing was read");
+        }
+        assert!(vbe_from_printed(&pnp_printed(&[(0.667, 0.0544), (0.794, 0.0463), (0.557, 0.0614)]), 3).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.794, 0.0463), (0.557, 0.0614), (0.667, 0.0544)]), 3).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.794, 0.0463), (0.794, 0.0544), (0.557, 0.0614)]), 3).is_err());
+        // just past each bound of Vbe and of dVbe, and a figure that is not a number
+        assert!(vbe_from_printed(&pnp_printed(&[(1.2001, 0.05)]), 1).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(1.2, 0.05)]), 1).is_ok());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.1999, 0.05)]), 1).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.7, 0.0099)]), 1).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.7, 0.01)]), 1).is_ok());
+        assert!(vbe_from_printed(&pnp_printed(&[(0.7, 0.2001)]), 1).is_err());
+        assert!(vbe_from_printed(&pnp_printed(&[(f64::NAN, 0.05)]), 1).is_err());
+    }
+
+    #[test]
+    fn output_units_of_a_pin() {
+        assert_eq!(output_units(5e-6), 5);
+        assert_eq!(output_units(1.743e-6), 2);
+        // just past a whole unit needs one more, and a tiny current still takes one
+        assert_eq!(output_units(2.0001e-6), 3);
+        assert_eq!(output_units(2e-6), 2);
+        assert_eq!(output_units(1e-9), 1);
+    }
+
+    #[test]
+    fn segments_of_a_resistor() {
+        // 891 kOhm of 0.69 um res_xhigh_po in segments of at most 20 um: 63.27 kOhm a segment of
+        // 20 um, so 15 segments of 59.4 kOhm, 18.83 um each
+        let resistor = segmented(891e3);
+        assert_eq!((resistor.segments, resistor.segment_l_um), (15, 18.83));
+        assert!((resistance(&resistor) / 891e3 - 1.0).abs() < 1e-3);
+        // one just within a segment, and one just past it
+        let longest = laws::xhigh_resistance(BIAS_RESISTOR_W_UM, BIAS_SEGMENT_UM, XHIGH_SHEET);
+        assert_eq!(segmented(longest * 0.999).segments, 1);
+        assert_eq!(segmented(longest * 1.001).segments, 2);
     }
 
     #[test]

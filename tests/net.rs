@@ -42,7 +42,7 @@ fn fails(name: &str, arguments: &[&str], says: &[&str]) {
     assert!(written.is_empty(), "{name}: wrote {written:?}");
 }
 
-const TOPS: [&str; 6] = ["ca", "cin", "cfb", "c1", "c3", "c2"];
+const TOPS: [&str; 7] = ["ca", "bias", "cin", "cfb", "c1", "c3", "c2"];
 
 fn top_arguments() -> Vec<&'static str> {
     TOPS.iter().flat_map(|top| ["--top", *top]).collect()
@@ -61,7 +61,7 @@ fn every_file_reads_back_into_ngspice() {
     let (success, stderr, written) = net("read_back", &top_arguments());
     assert!(success, "waspik net failed: {stderr}");
     let names: Vec<String> = written.iter().map(|path| path.file_stem().unwrap().to_string_lossy().to_string()).collect();
-    assert_eq!(names, ["c1", "c2", "c3", "ca", "cf", "cfb", "cin"], "files written");
+    assert_eq!(names, ["bias", "c1", "c2", "c3", "ca", "cf", "cfb", "cin"], "files written");
     let library = pdk::SKY130A.library(&pdk::pdk_root().unwrap()).unwrap();
     let includes: String = written.iter().map(|path| format!(".include {}\n", path.display())).collect();
     for path in &written {
@@ -110,7 +110,7 @@ fn no_multiplier_on_any_instance() {
 
 #[test]
 fn the_front_end_names_each_missing_generator() {
-    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for", "bias (in gyro_fe)", "ctrl (in gyro_fe)", "gain (in gyro_fe)", "pdet (in gyro_fe)", "nothing written"]);
+    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for ctrl (in gyro_fe), gain (in gyro_fe), pdet (in gyro_fe); nothing written"]);
     // a cell with a generator beside it is not written either
     fails("gyro_fe_and_ca", &["--top", "ca", "--top", "gyro_fe"], &["no generator yet for", "gain (in gyro_fe)"]);
     fails("gain", &["--top", "gain"], &["no generator yet for gain;"]);
@@ -149,6 +149,14 @@ fn a_count_that_the_circuit_cannot_take_fails() {
     fails("cf_apart", &["--top", "ca", "--sizing", path.to_str().unwrap()], &["ca.cf_units = 4, but [caparray.cf] holds 5 units"]);
     let path = sizing_variant("half_width", "[ca.pair]\nw_um = 26.0\n", "[ca.pair]\nw_um = -26.0\n");
     fails("half_width", &["--top", "ca", "--sizing", path.to_str().unwrap()], &["ca.pair.w_um = -26.0 is not a positive number"]);
+    // the bias cell: a PMOS unit short of its legs, a cascode over, and a resistor of a width the
+    // PDK does not draw
+    let path = sizing_variant("bias_mirror", "[bias.mirror]\nw_um = 2.0\nl_um = 8.0\ncount = 28\n", "[bias.mirror]\nw_um = 2.0\nl_um = 8.0\ncount = 27\n");
+    fails("bias_mirror", &["--top", "bias", "--sizing", path.to_str().unwrap()], &["bias.mirror.count = 27, but the circuit has 28"]);
+    let path = sizing_variant("bias_cascode", "[bias.cascode]\nw_um = 4.0\nl_um = 1.0\ncount = 16\n", "[bias.cascode]\nw_um = 4.0\nl_um = 1.0\ncount = 17\n");
+    fails("bias_cascode", &["--top", "bias", "--sizing", path.to_str().unwrap()], &["bias.cascode.count = 17, but the circuit has 16"]);
+    let path = sizing_variant("bias_resistor", "[bias.r1]\nw_um = 0.69\n", "[bias.r1]\nw_um = 1.0\n");
+    fails("bias_resistor", &["--top", "bias", "--sizing", path.to_str().unwrap()], &["bias.r1.w_um = 1, but the bias cell draws res_xhigh_po of 0.69 um"]);
 }
 
 /// A registry of made-up cells for the hierarchy's faults, each with a generator below.

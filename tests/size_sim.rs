@@ -194,23 +194,20 @@ fn droop_through_the_output_gates() {
 
 #[test]
 fn bias_reference_current() {
-    // the sized constant-gm reference, each PMOS in its own well on its source, with an NMOS
-    // mirror of 4 um by 4 um devices; the mirror's unequal drain voltages are what the law leaves out
+    // the generated bias cell at tt and 27 C, each sink pin on a 2.3 V source as a cell's PMOS
+    // diode would hold it and ibias_buffer on 1 V; ca's pin carries five units of the reference
     let gyro = sizing("gyro_10k");
     let body = format!(
-        "vdd vdd 0 3.3\nxm1 p1 p1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={} l={}\nxm2 p2 p1 s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w={} l={}\n\
-         xr vdd s2 0 sky130_fd_pr__res_xhigh_po w={} l={}\nvmeter p1 m1 0\n\
-         xn1 m1 p2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\nxn2 p2 p2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4\n\
-         .nodeset v(p1)=2.2 v(p2)=1 v(s2)=3.2\n.control\nset num_threads=1\nop\nlet current = i(vmeter)\necho \"current = $&current\"\n.endc",
-        number(&gyro, "bias.diode.w_um"),
-        number(&gyro, "bias.diode.l_um"),
-        number(&gyro, "bias.wide.w_um"),
-        number(&gyro, "bias.wide.l_um"),
-        number(&gyro, "bias.resistor.w_um"),
-        number(&gyro, "bias.resistor.l_um"),
+        ".include {}\nvdd vdd 0 3.3\nvca ca 0 2.3\nvgain gain 0 2.3\nvbuffer buffer 0 1.0\nvpdet pdet 0 2.3\nvctrl ctrl 0 2.3\n\
+         xbias vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias\n\
+         .control\nset num_threads=1\nop\nlet current = -i(vca)\nlet supply = -i(vdd)\nlet level = v(vcm)\n\
+         echo \"current = $&current\"\necho \"supply = $&supply\"\necho \"level = $&level\"\n.endc",
+        root().join("netlist/bias.spice").display()
     );
     let values = simulate("bias", &body);
-    within("bias current at tt and 27 C", values["current"] * 1e6, predicted(&gyro, "bias_current_ua"), 10.0);
+    within("ca's bias current at tt and 27 C", values["current"] * 1e6, predicted(&gyro, "bias_ca_ua"), 10.0);
+    within("the bias cell's supply current at tt and 27 C", values["supply"] * 1e6, predicted(&gyro, "bias_supply_ua"), 10.0);
+    within("vcm at tt and 27 C", values["level"], predicted(&gyro, "vcm_v"), 1.0);
 }
 
 /// A sized amplifier of the sizing, open in loop for AC: 1 GOhm from the output to the inverting
