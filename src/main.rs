@@ -92,6 +92,9 @@ enum Command {
         /// the frequency of the supply ripple for psrr_db
         #[arg(long, default_value_t = 1e3)]
         ripple_hz: f64,
+        /// the bias testbench's run at tt and 27 C, for current_ratio
+        #[arg(long)]
+        typical: Option<PathBuf>,
     },
     /// Check guard rings, dummies and centroids of the drawn cells
     LayoutCheck {
@@ -200,9 +203,15 @@ fn main() -> ExitCode {
                 }
             };
         }
-        Command::Measure { file, figures, spec, carrier_hz, vdd, ripple_hz } => {
-            measure::run(&measure::Options { file: file.clone(), figures: figures.clone(), spec: spec.clone(), carrier_hz: *carrier_hz, vdd: *vdd, ripple_hz: *ripple_hz })
-        }
+        Command::Measure { file, figures, spec, carrier_hz, vdd, ripple_hz, typical } => measure::run(&measure::Options {
+            file: file.clone(),
+            figures: figures.clone(),
+            spec: spec.clone(),
+            carrier_hz: *carrier_hz,
+            vdd: *vdd,
+            ripple_hz: *ripple_hz,
+            typical: typical.clone(),
+        }),
         Command::LayoutCheck { cells, gds, sizing } => layout_check::run(cells, gds, sizing),
     };
     match result {

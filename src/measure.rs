@@ -14,6 +14,8 @@ pub struct Options {
     pub carrier_hz: Option<f64>,
     pub vdd: Option<f64>,
     pub ripple_hz: f64,
+    /// the bias testbench's run at tt and 27 C, against which current_ratio is taken
+    pub typical: Option<PathBuf>,
 }
 
 /// Two rows of dcs within this many fF belong to one level.
@@ -34,6 +36,21 @@ pub const LEAST_AMPLITUDE_V: f64 = 1e-9;
 /// The highest PSRR that the command reports, in dB.
 pub const PSRR_CAP_DB: f64 = 200.0;
 
+/// The bias cell's output pins, as the bias testbenches name their current columns.
+pub const BIAS_OUTPUTS: [&str; 5] = ["ca", "gain", "buffer", "pdet", "ctrl"];
+
+/// The bias testbenches' figures are means over this window at the end of the file, and a file
+/// must be at least twice as long.
+pub const BIAS_WINDOW_S: f64 = 10e-6;
+
+/// vcm_dump is back when it stays within this band of its level before the dump, which is its
+/// mean over RECOVERY_LEVEL_S before the switch closes.
+pub const RECOVERY_BAND_V: f64 = 1e-3;
+pub const RECOVERY_LEVEL_S: f64 = 1e-6;
+
+/// An output current has started when it stays within this fraction of its final value.
+pub const START_BAND: f64 = 0.01;
+
 /// A length or a count of periods that comes out of floating-point arithmetic this little short
 /// of a whole number still counts as whole.
 const SLACK: f64 = 1e-9;
@@ -48,6 +65,8 @@ pub struct Setting {
     pub full_scale_gain: f64,
     pub vdd: f64,
     pub ripple_hz: f64,
+    /// the level of vcm that the specification's drive reference sits on, in V
+    pub vcm: f64,
 }
 
 impl Setting {
@@ -67,6 +86,7 @@ impl Setting {
             full_scale_gain: spec.output.fs_gain * 1e-15,
             vdd,
             ripple_hz,
+            vcm: spec.drive_reference.offset_v,
         })
     }
 
@@ -99,10 +119,17 @@ pub enum Figure {
     PeakInCapture,
     PhaseDeg,
     PsrrDb,
+    CurrentRatio,
+    VcmErrorMv,
+    DumpOffsetMv,
+    SupplyUa,
+    RecoveryUs,
+    KickMv,
+    StartUs,
 }
 
 impl Figure {
-    pub const ALL: [Figure; 10] = [
+    pub const ALL: [Figure; 17] = [
         Figure::NonlinPct,
         Figure::GainMvFf,
         Figure::IddUa,
@@ -113,6 +140,13 @@ impl Figure {
         Figure::PeakInCapture,
         Figure::PhaseDeg,
         Figure::PsrrDb,
+        Figure::CurrentRatio,
+        Figure::VcmErrorMv,
+        Figure::DumpOffsetMv,
+        Figure::SupplyUa,
+        Figure::RecoveryUs,
+        Figure::KickMv,
+        Figure::StartUs,
     ];
 
     pub fn name(self) -> &'static str {
@@ -127,6 +161,13 @@ impl Figure {
             Figure::PeakInCapture => "peak_in_capture",
             Figure::PhaseDeg => "phase_deg",
             Figure::PsrrDb => "psrr_db",
+            Figure::CurrentRatio => "current_ratio",
+            Figure::VcmErrorMv => "vcm_error_mv",
+            Figure::DumpOffsetMv => "dump_offset_mv",
+            Figure::SupplyUa => "supply_ua",
+            Figure::RecoveryUs => "recovery_us",
+            Figure::KickMv => "kick_mv",
+            Figure::StartUs => "start_us",
         }
     }
 
@@ -145,6 +186,12 @@ impl Figure {
             Figure::PeakInCapture => &["amp", "clk"],
             Figure::PhaseDeg => &["ref", "out"],
             Figure::PsrrDb => &["vdd", "pout"],
+            Figure::CurrentRatio | Figure::StartUs => &BIAS_OUTPUTS,
+            Figure::VcmErrorMv => &["vcm"],
+            Figure::DumpOffsetMv => &["vcm", "vcm_dump"],
+            Figure::SupplyUa => &["idd"],
+            Figure::RecoveryUs => &["vcm_dump", "join"],
+            Figure::KickMv => &["vcm", "join"],
         }
     }
 
@@ -161,6 +208,13 @@ impl Figure {
             Figure::PeakInCapture => 0.0,
             Figure::PhaseDeg => 180.0,
             Figure::PsrrDb => 0.0,
+            Figure::CurrentRatio => 0.0,
+            Figure::VcmErrorMv => 1000.0,
+            Figure::DumpOffsetMv => 1000.0,
+            Figure::SupplyUa => 1e6,
+            Figure::RecoveryUs => 1000.0,
+            Figure::KickMv => 1000.0,
+            Figure::StartUs => 1000.0,
         }
     }
 }
@@ -249,8 +303,29 @@ pub fn measure(figure: Figure, waveform: &Waveform, setting: &Setting) -> Result
         Figure::PeakInCapture => peak_in_capture(time, column("amp")?, column("clk")?, setting),
         Figure::PhaseDeg => phase_deg(time, column("ref")?, column("out")?, setting),
         Figure::PsrrDb => psrr_db(time, column("vdd")?, column("pout")?, setting),
+        Figure::CurrentRatio => bail!("current_ratio compares two runs; it needs the run at tt and 27 C (--typical)"),
+        Figure::VcmErrorMv => vcm_error_mv(time, column("vcm")?, setting),
+        Figure::DumpOffsetMv => dump_offset_mv(time, column("vcm")?, column("vcm_dump")?),
+        Figure::SupplyUa => supply_ua(time, column("idd")?),
+        Figure::RecoveryUs => recovery_us(time, column("vcm_dump")?, column("join")?, setting),
+        Figure::KickMv => kick_mv(time, column("vcm")?, column("join")?, setting),
+        Figure::StartUs => start_us(time, &bias_columns(waveform)?),
     };
     Ok(finite_or(value, figure.failing()))
+}
+
+/// current_ratio of a run against the run at tt and 27 C; an error only when a column that it
+/// reads is missing from either file.
+pub fn measure_against(figure: Figure, waveform: &Waveform, typical: &Waveform) -> Result<f64> {
+    if figure != Figure::CurrentRatio {
+        bail!("{} takes one run, not two", figure.name());
+    }
+    let value = current_ratio(waveform.time(), &bias_columns(waveform)?, typical.time(), &bias_columns(typical)?);
+    Ok(finite_or(value, figure.failing()))
+}
+
+fn bias_columns(waveform: &Waveform) -> Result<Vec<&[f64]>> {
+    BIAS_OUTPUTS.iter().map(|name| waveform.column(name)).collect()
 }
 
 fn control_columns(waveform: &Waveform) -> Result<Control<'_>> {
@@ -289,15 +364,35 @@ pub fn run(options: &Options) -> Result<()> {
         _ => options.file.clone(),
     };
     let waveform = Waveform::read(&path)?;
+    let typical = match &options.typical {
+        Some(file) => {
+            let path = match std::env::var_os("SIGNOFF_DIR") {
+                Some(folder) if file.is_relative() && !folder.is_empty() => PathBuf::from(folder).join(file),
+                _ => file.clone(),
+            };
+            Some(Waveform::read(&path)?)
+        }
+        None => None,
+    };
     // every column first, so that a missing one prints no figure at all
     for figure in &figures {
         for name in figure.columns() {
             waveform.column(name).with_context(|| format!("{} needs column {name}", figure.name()))?;
         }
+        if *figure == Figure::CurrentRatio {
+            let typical = typical.as_ref().ok_or_else(|| anyhow!("current_ratio needs the run at tt and 27 C (--typical FILE)"))?;
+            for name in figure.columns() {
+                typical.column(name).with_context(|| format!("{} needs column {name} in the typical run", figure.name()))?;
+            }
+        }
     }
     let mut lines = Vec::new();
     for figure in &figures {
-        lines.push(format!("{} = {}", figure.name(), format_value(measure(*figure, &waveform, &setting)?)));
+        let value = match (&typical, *figure) {
+            (Some(typical), Figure::CurrentRatio) => measure_against(*figure, &waveform, typical)?,
+            _ => measure(*figure, &waveform, &setting)?,
+        };
+        lines.push(format!("{} = {}", figure.name(), format_value(value)));
     }
     let mut stdout = std::io::stdout().lock();
     for line in lines {
@@ -814,12 +909,149 @@ pub fn psrr_db(time: &[f64], vdd: &[f64], pout: &[f64], setting: &Setting) -> f6
     finite_or((20.0 * (supply / output).log10()).min(PSRR_CAP_DB), failing)
 }
 
+/// The window of the bias figures at the end of a file, or None when the file is shorter than
+/// two windows.
+fn bias_window(time: &[f64]) -> Option<(f64, f64)> {
+    let (first, end) = (time[0], time[time.len() - 1]);
+    (end - first >= 2.0 * BIAS_WINDOW_S * (1.0 - SLACK)).then_some((end - BIAS_WINDOW_S, end))
+}
+
+/// Each output current's mean over the last window against its mean in the run at tt and 27 C,
+/// and of these ratios the one farthest from 1. A typical current that is not positive, or a file
+/// shorter than two windows, fails.
+pub fn current_ratio(time: &[f64], outputs: &[&[f64]], typical_time: &[f64], typical: &[&[f64]]) -> f64 {
+    let failing = Figure::CurrentRatio.failing();
+    let (Some((start, end)), Some((typical_start, typical_end))) = (bias_window(time), bias_window(typical_time)) else { return failing };
+    if outputs.is_empty() || outputs.len() != typical.len() {
+        return failing;
+    }
+    let mut worst: Option<f64> = None;
+    for (output, reference) in outputs.iter().zip(typical) {
+        let reference = mean(typical_time, reference, typical_start, typical_end);
+        if !(reference > 0.0) {
+            return failing;
+        }
+        let ratio = mean(time, output, start, end) / reference;
+        if !ratio.is_finite() {
+            return failing;
+        }
+        if worst.map_or(true, |worst| (ratio - 1.0).abs() > (worst - 1.0).abs()) {
+            worst = Some(ratio);
+        }
+    }
+    worst.unwrap_or(failing)
+}
+
+/// |vcm - the specification's level| over the last window, in mV.
+pub fn vcm_error_mv(time: &[f64], vcm: &[f64], setting: &Setting) -> f64 {
+    match bias_window(time) {
+        Some((start, end)) => (mean(time, vcm, start, end) - setting.vcm).abs() * 1e3,
+        None => Figure::VcmErrorMv.failing(),
+    }
+}
+
+/// |vcm_dump - vcm| over the last window, in mV.
+pub fn dump_offset_mv(time: &[f64], vcm: &[f64], vcm_dump: &[f64]) -> f64 {
+    match bias_window(time) {
+        Some((start, end)) => (mean(time, vcm_dump, start, end) - mean(time, vcm, start, end)).abs() * 1e3,
+        None => Figure::DumpOffsetMv.failing(),
+    }
+}
+
+/// The mean supply current into the cell over the last window, in uA.
+pub fn supply_ua(time: &[f64], idd: &[f64]) -> f64 {
+    match bias_window(time) {
+        Some((start, end)) => mean(time, idd, start, end) * 1e6,
+        None => Figure::SupplyUa.failing(),
+    }
+}
+
+/// Each dump as (rise, end, level): join's rise through the threshold, the end of its window at
+/// the last row before the next rise or at the end of the file, and x's level as its mean over
+/// RECOVERY_LEVEL_S up to the last row before the rise, where the switch is still open. None
+/// without a dump.
+fn dumps(time: &[f64], x: &[f64], join: &[f64], setting: &Setting) -> Option<Vec<(f64, f64, f64)>> {
+    let threshold = setting.threshold();
+    let rows: Vec<usize> = (0..time.len() - 1).filter(|&i| join[i] <= threshold && join[i + 1] > threshold).collect();
+    if rows.is_empty() {
+        return None;
+    }
+    let end = time[time.len() - 1];
+    Some(
+        rows.iter()
+            .enumerate()
+            .map(|(k, &i)| {
+                let until = rows.get(k + 1).map_or(end, |&next| time[next]);
+                (crossing(time, join, i, threshold), until, mean(time, x, time[i] - RECOVERY_LEVEL_S, time[i]))
+            })
+            .collect(),
+    )
+}
+
+/// For each dump, the time from the switch closing to the last time vcm_dump is outside
+/// RECOVERY_BAND_V of its level before the dump, and the slowest of them, in us. A dump after
+/// which vcm_dump is still outside the band when the next dump or the file ends, or a file
+/// without a dump, fails.
+pub fn recovery_us(time: &[f64], vcm_dump: &[f64], join: &[f64], setting: &Setting) -> f64 {
+    let failing = Figure::RecoveryUs.failing();
+    let Some(dumps) = dumps(time, vcm_dump, join, setting) else { return failing };
+    let mut worst: f64 = 0.0;
+    for (edge, until, level) in dumps {
+        let recovery = match last_outside(time, vcm_dump, edge, until, level, RECOVERY_BAND_V) {
+            None => 0.0,
+            Some(last) if last >= until - (until - edge) * SLACK => return failing,
+            Some(last) => last - edge,
+        };
+        worst = worst.max(recovery);
+    }
+    worst * 1e6
+}
+
+/// The largest move of vcm from its level before each dump, over the dump and what follows it
+/// up to the next, in mV; a file without a dump fails.
+pub fn kick_mv(time: &[f64], vcm: &[f64], join: &[f64], setting: &Setting) -> f64 {
+    let Some(dumps) = dumps(time, vcm, join, setting) else { return Figure::KickMv.failing() };
+    let mut worst: f64 = 0.0;
+    for (edge, until, level) in dumps {
+        let (_, values) = window(time, vcm, edge, until);
+        for value in values {
+            worst = worst.max((value - level).abs());
+        }
+    }
+    worst * 1e3
+}
+
+/// The time from the start of the file after which every output current stays within
+/// START_BAND of its final value, its mean over the last window, in us. An output whose final
+/// value is not positive, one still outside the band in the last window, or a file shorter than
+/// two windows fails.
+pub fn start_us(time: &[f64], outputs: &[&[f64]]) -> f64 {
+    let failing = Figure::StartUs.failing();
+    let Some((start, end)) = bias_window(time) else { return failing };
+    if outputs.is_empty() {
+        return failing;
+    }
+    let mut worst: f64 = 0.0;
+    for output in outputs {
+        let last = mean(time, output, start, end);
+        if !(last > 0.0) {
+            return failing;
+        }
+        match last_outside(time, output, time[0], end, last, START_BAND * last) {
+            None => {}
+            Some(moment) if moment > start => return failing,
+            Some(moment) => worst = worst.max(moment - time[0]),
+        }
+    }
+    worst * 1e6
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
 
     fn setting() -> Setting {
-        Setting { carrier_hz: 10e3, dcs_min: 10.0, dcs_max: 130.0, full_scale_gain: 8e-3, vdd: 3.3, ripple_hz: 1e3 }
+        Setting { carrier_hz: 10e3, dcs_min: 10.0, dcs_max: 130.0, full_scale_gain: 8e-3, vdd: 3.3, ripple_hz: 1e3, vcm: 1.65 }
     }
 
     fn error(text: &str) -> String {

@@ -643,9 +643,10 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     cell.device(p("PD2", "pg", "pg", "vdd", mirror));
     cell.device(mim("C1", "o1", sizing.number("bias.a1_cap_um")?));
 
-    cell.comment("cascode bias, its current a copy of A1's second stage");
+    cell.comment("cascode bias, its current a copy of A1's second stage, decoupled against a dump's kick");
     cell.device(n("NC", "pcas", "o1", "vss", amp_mirror));
     cell.device(Device::sky130("PC", PFET, &["pcas", "pcas", "vdd", "vdd"], cascode_bias.w, cascode_bias.l));
+    cell.device(mim("C5", "pcas", sizing.number("bias.decoupling_cap_um")?));
 
     cell.comment("CTAT: A2, of two stages, and the follower hold c on a, R1 from c, the cascoded diode on cg");
     cell.device(p("CD", "pc", "cg", "vdd", mirror));

@@ -131,7 +131,8 @@ const BIAS_PTAT_UNITS: u32 = 16;
 const BIAS_CTAT_UNITS: u32 = 9;
 const BIAS_CASCODES: u32 = 16;
 /// MIM squares: A1's compensation to vss, A2's Miller capacitor, which at 25 um let A2 ring at ss and
-/// 85 C after a supply ramp, and the decoupling of vcm_dump and of its tail's diode.
+/// 85 C after a supply ramp, and the decoupling of vcm_dump, of its tail's diode and of the
+/// cascode bias, without which a dump moved vcm by 3.6 mV at ss and 85 C through the cascodes.
 const BIAS_A1_CAP_UM: f64 = 30.0;
 const BIAS_A2_CAP_UM: f64 = 40.0;
 const BIAS_DECOUPLING_UM: f64 = 20.0;

@@ -1,0 +1,33 @@
+bias_dump: recovery of vcm_dump after a dump of 6.2 pC of each sign
+* vdd ramps from 0 V in 10 us with no DC operating point. At 60 us a testbench switch joins 6 pF,
+* charged to 1.04 V above 1.65 V, to vcm_dump, and at 80 us another 6 pF charged to 1.04 V below
+* it: 6.24 pC each, a hold capacitor of the peak detector at full scale. join is high while either
+* switch is closed. The pins sit as in bias_op.
+vdd vdd 0 pwl(0 0 10u {vdd})
+vca vdd ca 1
+vgain vdd gain 1
+vpdet vdd pdet 1
+vctrl vdd ctrl 1
+vbuffer buffer 0 pwl(0 0 10u 1)
+xdut vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias
+vhigh high 0 2.69
+vlow low 0 0.61
+vfill fill 0 pwl(0 3.3 59u 3.3 59.01u 0)
+vjoin1 join1 0 pwl(0 0 60u 0 60.01u 3.3 70u 3.3 70.01u 0)
+vjoin2 join2 0 pwl(0 0 80u 0 80.01u 3.3 90u 3.3 90.01u 0)
+sfill1 high hold1 fill 0 switch
+sfill2 low hold2 fill 0 switch
+sjoin1 hold1 vcm_dump join1 0 switch
+sjoin2 hold2 vcm_dump join2 0 switch
+chold1 hold1 0 6p
+chold2 hold2 0 6p
+.model switch sw vt=1.65 vh=0.1 ron=100 roff=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.02u 100u 0 0.02u uic
+let join = v(join1) + v(join2)
+wrdata bias_dump.txt vcm vcm_dump join
+.endc
+.end
