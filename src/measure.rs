@@ -305,7 +305,7 @@ pub fn measure(figure: Figure, waveform: &Waveform, setting: &Setting) -> Result
         Figure::PsrrDb => psrr_db(time, column("vdd")?, column("pout")?, setting),
         Figure::CurrentRatio => bail!("current_ratio compares two runs; it needs the run at tt and 27 C (--typical)"),
         Figure::VcmErrorMv => vcm_error_mv(time, column("vcm")?, setting),
-        Figure::DumpOffsetMv => dump_offset_mv(time, column("vcm")?, column("vcm_dump")?),
+        Figure::DumpOffsetMv => dump_offset_mv(time, column("vcm")?, column("vcm_dump")?, setting),
         Figure::SupplyUa => supply_ua(time, column("idd")?),
         Figure::RecoveryUs => recovery_us(time, column("vcm_dump")?, column("join")?, setting),
         Figure::KickMv => kick_mv(time, column("vcm")?, column("join")?, setting),
@@ -950,12 +950,20 @@ pub fn vcm_error_mv(time: &[f64], vcm: &[f64], setting: &Setting) -> f64 {
     }
 }
 
-/// |vcm_dump - vcm| over the last window, in mV.
-pub fn dump_offset_mv(time: &[f64], vcm: &[f64], vcm_dump: &[f64]) -> f64 {
-    match bias_window(time) {
-        Some((start, end)) => (mean(time, vcm_dump, start, end) - mean(time, vcm, start, end)).abs() * 1e3,
-        None => Figure::DumpOffsetMv.failing(),
+/// vcm_dump is judged against vcm only while vcm is within this of the specification's level, so
+/// that two dead outputs do not pass.
+pub const DUMP_VCM_RANGE_V: f64 = 0.1;
+
+/// |vcm_dump - vcm| over the last window, in mV; a vcm off its level by more than
+/// DUMP_VCM_RANGE_V fails.
+pub fn dump_offset_mv(time: &[f64], vcm: &[f64], vcm_dump: &[f64], setting: &Setting) -> f64 {
+    let failing = Figure::DumpOffsetMv.failing();
+    let Some((start, end)) = bias_window(time) else { return failing };
+    let level = mean(time, vcm, start, end);
+    if !((level - setting.vcm).abs() <= DUMP_VCM_RANGE_V) {
+        return failing;
     }
+    (mean(time, vcm_dump, start, end) - level).abs() * 1e3
 }
 
 /// The mean supply current into the cell over the last window, in uA.

@@ -835,18 +835,26 @@ fn binary_carrier_and_ripple() {
 
 #[test]
 fn binary_degenerate_waveform() {
-    // every column flat at 0 V: every figure fails, finite, and the exit is 0
-    let names = ["dcs", "pout", "idd", "p1", "p2", "amp", "vcm", "clk", "dclk", "rst_n", "ref", "out", "vdd"];
+    // every column flat at 0 V: every figure fails, finite, and the exit is 0; the bias figures
+    // read the same file as the run at tt and 27 C
+    let names = ["dcs", "pout", "idd", "p1", "p2", "amp", "vcm", "clk", "dclk", "rst_n", "ref", "out", "vdd", "ca", "gain", "buffer", "pdet", "ctrl", "vcm_dump", "join"];
     let zero = |_: f64| 0.0;
     let signals: Vec<Signal> = names.iter().map(|name| (*name, &zero as &dyn Fn(f64) -> f64)).collect();
     let path = write("degenerate", &sampled(grid(10.0 * PERIOD, &[]), &signals));
     let all: Vec<&str> = Figure::ALL.iter().map(|figure| figure.name()).collect();
     let mut arguments = vec![path.to_str().unwrap()];
     arguments.extend(&all);
+    arguments.extend(["--typical", path.to_str().unwrap()]);
     let lines = printed(&arguments, &[]);
     for (figure, (name, value)) in Figure::ALL.iter().zip(&lines) {
         assert_eq!(name, figure.name());
-        assert_eq!(*value, figure.failing(), "{name}");
+        // a dead vcm is 1650 mV off its level, and a dead cell draws nothing, which no row judges
+        let expected = match figure {
+            Figure::VcmErrorMv => 1650.0,
+            Figure::SupplyUa => 0.0,
+            _ => figure.failing(),
+        };
+        assert_eq!(*value, expected, "{name}");
     }
     // two rows only, one of them at 130 fF
     let path = write("two_rows", &Waveform::parse(" time dcs pout idd\n 0 130 0 0\n 1e-9 130 0 0\n", "two").unwrap());

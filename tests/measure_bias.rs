@@ -241,6 +241,13 @@ fn vcm_and_vcm_dump_just_past_their_limits() {
         let wave = op_wave(TYPICAL, QUICK, VCM, VCM + offset, 28e-6);
         near(&format!("dump_offset_mv {offset}"), figure(Figure::DumpOffsetMv, &wave), offset.abs() * 1e3, 1e-9);
     }
+    // vcm_dump beside a vcm just outside the range where it is judged, on either side
+    for off in [0.0999, -0.0999] {
+        near(&format!("dump_offset_mv at vcm {off}"), figure(Figure::DumpOffsetMv, &op_wave(TYPICAL, QUICK, VCM + off, VCM + off, 28e-6)), 0.0, 1e-9);
+    }
+    for off in [0.1001, -0.1001] {
+        assert_eq!(figure(Figure::DumpOffsetMv, &op_wave(TYPICAL, QUICK, VCM + off, VCM + off, 28e-6)), 1000.0, "vcm {off} V off");
+    }
     // 28 uA with 1 % of ripple at 1 MHz, ten whole periods in the last 10 us
     near("supply_ua", figure(Figure::SupplyUa, &op_wave(TYPICAL, QUICK, VCM, VCM, 28e-6)), 28.0, 0.01);
 }
