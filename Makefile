@@ -2,7 +2,7 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = gyro_fe allpass
-CELLS = ca
+CELLS = ca bias
 ARRAYS = cf cin cfb c1 c3 c2
 WASPIK = build/cargo/release/waspik
 LUT_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
@@ -36,7 +36,7 @@ build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
 # the cells whose generators exist, each with the cells below it; gyro_fe joins once gain, bias,
 # ctrl and pdet have theirs. signoff's rebuilt check holds the committed netlist/ equal to build/net.
-NETLISTS = $(CELLS) bias $(ARRAYS)
+NETLISTS = $(CELLS) $(ARRAYS)
 
 net: $(NETLISTS:%=build/net/%.spice)
 
@@ -47,6 +47,9 @@ layout: $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/tile/%.txt)
 
 # ca places the Cf array, so its layout waits for the array
 build/gds/ca.gds: build/tile/cf.txt
+
+# bias reads its sizes from the committed sizing
+build/gds/bias.gds: sizing/gyro_10k.toml
 
 build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	@mkdir -p build/gds

@@ -288,3 +288,65 @@ proc lef_pins {path} {
     if {[dict size $pins] == 0} { error "no pins in $path" }
     return $pins
 }
+
+# The tables of a sizing file whose names start with prefix, as a dict of table name to a dict
+# of key to value. Only the plain key = value lines that the cells read are parsed.
+proc sizing_tables {path prefix} {
+    set handle [open $path]
+    set tables [dict create]
+    set table ""
+    foreach line [split [read $handle] "\n"] {
+        set line [string trim $line]
+        if {[regexp {^\[([A-Za-z0-9_.]+)\]$} $line -> name]} {
+            set table $name
+        } elseif {[regexp {^([A-Za-z0-9_]+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            if {[string match "$prefix*" $table]} { dict set tables $table $key $value }
+        }
+    }
+    close $handle
+    if {[dict size $tables] == 0} { error "no tables $prefix in $path" }
+    return $tables
+}
+
+# A row as row draws it, where a strip net "=" joins that strip to the facing strip of the
+# neighbouring device with a met1 jumper across the gap, so that a source and its cascode need
+# no bus. Records the row's ring box in row_bands, the heights where the routing channel holds
+# no bus.
+proc linked_row {kind x0 y0 devices bottom_nets top_nets rings} {
+    global row_bands
+    set plain {}
+    foreach d $devices {
+        lassign $d name w l left right gate tie
+        if {$left eq "="} { set left - }
+        if {$right eq "="} { set right - }
+        lappend plain [list $name $w $l $left $right $gate $tie]
+    }
+    set top [row $kind $x0 $y0 $plain $bottom_nets $top_nets $rings]
+
+    # positions, as row computes them
+    set gap 1.1
+    set margin 1.0
+    set ring_step 2.4
+    set nrings [llength $rings]
+    set wmax 0
+    foreach d $devices { set wmax [expr {max($wmax, [lindex $d 1])}] }
+    set outer [expr {0.6 + $margin + ($nrings - 1) * $ring_step}]
+    set yc [expr {$y0 + 0.7 + 0.8 * ([llength $bottom_nets] - 1) + 0.7 + $outer + $wmax / 2.0}]
+    set cursor [expr {$x0 + $outer}]
+    set previous {}
+    foreach d $devices {
+        lassign $d name w l left right gate tie
+        set x [expr {$cursor + $l / 2.0 + 0.29}]
+        if {$left eq "="} {
+            lassign $previous px pw pl
+            set half [expr {min($w, $pw) / 2.0 - 0.1}]
+            rect metal1 [expr {$px + $pl / 2.0 + 0.03}] [expr {$yc - $half}] \
+                [expr {$x - $l / 2.0 - 0.03}] [expr {$yc + $half}]
+        }
+        set previous [list $x $w $l]
+        set cursor [expr {$x + $l / 2.0 + 0.29 + $gap}]
+    }
+    set reach [expr {$margin + ($nrings - 1) * $ring_step + 0.6}]
+    lappend row_bands [list [expr {$yc - $wmax / 2.0 - $reach}] [expr {$yc + $wmax / 2.0 + 0.4 + $reach}]]
+    return $top
+}
