@@ -591,7 +591,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     exactly("bias.cascode", cascode.count, 2 + 1 + ctat_units + ptat_units + 6, "one on every cascoded unit")?;
     let sinks: u32 = pins.iter().filter(|pin| **pin != "buffer").map(|pin| outputs[pin]).sum();
     exactly("bias.nmos", nmos.count, diode_units + sinks + 1 + 2 + 1 + 4, "the reference diode, the outputs, the buffer pin's feed and the two buffers' tails")?;
-    exactly("bias.amp_pair", amp_pair.count, 4, "two pairs")?;
+    exactly("bias.amp_pair", amp_pair.count, 8, "two pairs of two devices a side, for a common centroid")?;
     exactly("bias.amp_mirror", amp_mirror.count, 7, "two mirrors, the two second stages and the cascode bias's sink")?;
     exactly("bias.follower", follower.count, 1, "one follower")?;
     exactly("bias.cascode_bias", cascode_bias.count, 1, "one diode")?;
@@ -634,8 +634,10 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
         let to = if index == keeper.count { "t1".to_string() } else { format!("w{index}") };
         cell.device(Device::sky130(&format!("W{index}"), PFET, &[&to, "vss", &from, "vdd"], keeper.w, keeper.l));
     }
-    cell.device(p("A1A", "d1", "a", "t1", amp_pair));
-    cell.device(p("A1B", "o1", "b", "t1", amp_pair));
+    for index in 1..=2 {
+        cell.device(p(&format!("A1A{index}"), "d1", "a", "t1", amp_pair));
+        cell.device(p(&format!("A1B{index}"), "o1", "b", "t1", amp_pair));
+    }
     cell.device(n("M1A", "d1", "d1", "vss", amp_mirror));
     cell.device(n("M1B", "o1", "d1", "vss", amp_mirror));
     cell.device(n("M6", "pg", "o1", "vss", amp_mirror));
@@ -656,14 +658,18 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     for index in 5..=6 {
         cell.device(p(&format!("PT{index}"), "t2", "pg", "vdd", mirror));
     }
-    cell.device(p("A2A", "d2", "c", "t2", amp_pair));
-    cell.device(p("A2B", "o2", "a", "t2", amp_pair));
+    for index in 1..=2 {
+        cell.device(p(&format!("A2A{index}"), "d2", "c", "t2", amp_pair));
+        cell.device(p(&format!("A2B{index}"), "o2", "a", "t2", amp_pair));
+    }
     cell.device(n("M2A", "d2", "d2", "vss", amp_mirror));
     cell.device(n("M2B", "o2", "d2", "vss", amp_mirror));
     cell.device(n("M2C", "o3", "o2", "vss", amp_mirror));
     cell.device(p("PT7", "o3", "pg", "vdd", mirror));
+    // the Miller capacitor as two units, since the PDK draws cap_mim_m3_1 up to 30 um a side
     let side = sizing.number("bias.a2_cap_um")?;
-    cell.device(Device::sky130("C2", "cap_mim_m3_1", &["o3", "o2"], side, side));
+    cell.device(Device::sky130("C2A", "cap_mim_m3_1", &["o3", "o2"], side, side));
+    cell.device(Device::sky130("C2B", "cap_mim_m3_1", &["o3", "o2"], side, side));
 
     cell.comment(&format!("reference: {ctat_units} CTAT and {ptat_units} PTAT units into the NMOS diode nref"));
     let cascoded = |cell: &mut Subckt, unit: &str, gate: &str, drain: &str| {
