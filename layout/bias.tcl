@@ -16,15 +16,17 @@ load $top_cell -silent
 source [file join [file dirname [info script]] rows.tcl]
 
 # routing channel on the left, one met1 track per net that joins two parts of the cell
-set tracks {vss vdd pg cg pcas pbuf nref ndd a b e2 c o1 o2 o3 d1 d2 t1 t2 pa pb pc
-    src1 src2 src3 src4 src5 srp1 srp2 svc svp swc swp snc snp vr vw vt vd dt dd
-    vcm vcm_dump ibias_ca ibias_gain ibias_pdet ibias_ctrl ibias_buffer}
+# vcm_dump and the nets of its buffer sit at the left, behind vss, as their buses do in each row, and vcm and its reference at
+# the right, behind vdd, so that a dump's swing couples into neither
+set tracks {vcm_dump dd dt ndd vw vss pg cg pcas pbuf nref a b e2 c o1 o2 o3 d1 d2 t1 t2 pa pb pc
+    src1 src2 src3 src4 src5 srp1 srp2 svc svp swc swp snc snp ibias_ca ibias_gain ibias_pdet
+    ibias_ctrl ibias_buffer vdd vt vd vr vcm}
 set k 0
 foreach net $tracks {
     set track($net) [expr {1.0 + 0.8 * $k}]
     incr k
 }
-set row_x0 [expr {$track(ibias_buffer) + 4.0}]
+set row_x0 [expr {$track(vcm) + 4.0}]
 set pmos_rings {{mvnsd mvnsc vdd} {mvpsd mvpsc vss}}
 set nmos_rings {{mvpsd mvpsc vss}}
 
@@ -97,7 +99,7 @@ set y [row pfet $row_x0 $y [list \
     [list vlb $bias_buffer_load_w $bias_buffer_load_l vdd vcm vd none] \
     [list dla $bias_dump_load_w $bias_dump_load_l vdd - dd right] \
     [list dlb $bias_dump_load_w $bias_dump_load_l vdd vcm_dump dd none] \
-] {vss vdd w1 w2 w3 t1 vcm vcm_dump} {vss pcas vd dd} $pmos_rings]
+] {vcm_dump vss vdd w1 w2 w3 t1 vcm} {dd vss vd pcas} $pmos_rings]
 
 # NMOS units: the reference diode and the output pins
 proc nunit {name drain gate} {
@@ -129,7 +131,7 @@ set y [row nfet $row_x0 $y [list \
     [nunit vt1 vt nref] [nunit vt2 vt nref] \
     [nunit dd - ndd] [nunit dt1 dt ndd] [nunit dt2 dt ndd] [nunit dt3 dt ndd] [nunit dt4 dt ndd] \
     [dummy nm1 $bias_nmos_w $bias_nmos_l vss] \
-] {vss pg pcas o1 o2 o3 vt dt} {d1 d2 o1 o2 nref ndd} $nmos_rings]
+] {dt vss pg pcas o1 o2 o3 vt} {ndd vss d1 d2 o1 o2 nref} $nmos_rings]
 
 # the follower of A2 and the two buffers' pairs
 set y [row nfet $row_x0 $y [list \
@@ -138,7 +140,7 @@ set y [row nfet $row_x0 $y [list \
     [list vb $bias_buffer_pair_w $bias_buffer_pair_l vt - vcm right] \
     [list da $bias_dump_pair_w $bias_dump_pair_l dt dd vw none] \
     [list db $bias_dump_pair_w $bias_dump_pair_l dt - vcm_dump right] \
-] {vss c cg vt vd dt dd} {o3 vr vcm vw vcm_dump} $nmos_rings]
+] {dt dd vss c cg vt vd} {vcm_dump vss vw o3 vr vcm} $nmos_rings]
 
 # A net's met2 bus at y from x_right to its track, and its place on the track.
 proc to_track {net x_right y} {
@@ -168,13 +170,28 @@ for {set row_index 0} {$row_index < 3} {incr row_index} {
         rect locali [expr {$x + 0.15}] [expr {$y_cell + 3.0}] [expr {$x + 1.3}] [expr {$y_cell + 3.7}]
     }
 }
-# emitters: the outer eight on a met2 frame through their pads, the middle one up to met3
+# the collector rings of neighbouring units joined on li across the gaps between them, so that
+# all of them are one piece of vss and not only joined through the substrate
+for {set row_index 0} {$row_index < 3} {incr row_index} {
+    for {set column 0} {$column < 3} {incr column} {
+        set x [expr {$pnp_x0 + $column * $pnp_pitch}]
+        set y_cell [expr {$pnp_y0 + $row_index * $pnp_pitch}]
+        if {$column < 2} {
+            rect locali [expr {$x + 6.3}] [expr {$y_cell + 2.0}] [expr {$x + $pnp_pitch + 0.4}] [expr {$y_cell + 5.0}]
+        }
+        if {$row_index < 2} {
+            rect locali [expr {$x + 2.0}] [expr {$y_cell + 6.3}] [expr {$x + 5.0}] [expr {$y_cell + $pnp_pitch + 0.4}]
+        }
+    }
+}
+# emitters: the outer eight on a met2 frame through their pads, open at the top right so that the
+# RC extraction sees no loop, and the middle one up to met3
 set frame_low [expr {$pnp_x0 + 0.5 * $pnp_pitch}]
 set frame_high [expr {$pnp_x0 + 2.5 * $pnp_pitch}]
 set frame_bottom [expr {$pnp_y0 + 0.5 * $pnp_pitch}]
 set frame_top [expr {$pnp_y0 + 2.5 * $pnp_pitch}]
 rect metal2 [expr {$frame_low - 0.2}] [expr {$frame_bottom - 0.2}] [expr {$frame_high + 0.2}] [expr {$frame_bottom + 0.2}]
-rect metal2 [expr {$frame_low - 0.2}] [expr {$frame_top - 0.2}] [expr {$frame_high + 0.2}] [expr {$frame_top + 0.2}]
+rect metal2 [expr {$frame_low - 0.2}] [expr {$frame_top - 0.2}] [expr {$pnp_centre_x + 0.2}] [expr {$frame_top + 0.2}]
 rect metal2 [expr {$frame_low - 0.2}] [expr {$frame_bottom - 0.2}] [expr {$frame_low + 0.2}] [expr {$frame_top + 0.2}]
 rect metal2 [expr {$frame_high - 0.2}] [expr {$frame_bottom - 0.2}] [expr {$frame_high + 0.2}] [expr {$frame_top + 0.2}]
 foreach {px py} [list $frame_low $frame_bottom $pnp_centre_x $frame_bottom $frame_high $frame_bottom \
@@ -189,14 +206,24 @@ rect metal3 [expr {$pnp_centre_x - 0.25}] [expr {$pnp_centre_y - 0.25}] [expr {$
 rect metal3 [expr {$track(a) - 0.25}] [expr {$y_a - 0.25}] [expr {$pnp_centre_x + 0.25}] [expr {$y_a + 0.25}]
 via_stack 2 $track(a) $y_a
 track_point a $y_a
-# the collector rings to vss on met1, from the array's bottom edge
+# each unit's collector ring to vss on met1: a line along the bottom of each row of units with a
+# contact on every ring, the lines joined at the left and taken down to the vss bus
+set x_join [expr {$pnp_x0 - 0.5}]
+for {set row_index 0} {$row_index < 3} {incr row_index} {
+    set y_line [expr {$pnp_y0 + $row_index * $pnp_pitch + 0.45}]
+    rect metal1 [expr {$x_join - 0.15}] [expr {$y_line - 0.15}] [expr {$pnp_x0 + 3 * $pnp_pitch - 0.5}] [expr {$y_line + 0.15}]
+    for {set column 0} {$column < 3} {incr column} {
+        square mcon [expr {$pnp_x0 + ($column + 0.5) * $pnp_pitch}] $y_line 0.085
+    }
+}
+rect metal1 [expr {$x_join - 0.15}] [expr {$pnp_y0 - 1.66}] [expr {$x_join + 0.15}] [expr {$pnp_y0 + 2 * $pnp_pitch + 0.6}]
 for {set column 0} {$column < 3} {incr column} {
     set x [expr {$pnp_x0 + ($column + 0.5) * $pnp_pitch}]
-    square mcon $x [expr {$pnp_y0 + 0.35}] 0.085
     square mcon $x [expr {$pnp_y0 - 1.3}] 0.085
     rect metal1 [expr {$x - 0.15}] [expr {$pnp_y0 - 1.5}] [expr {$x + 0.15}] [expr {$pnp_y0 + 0.5}]
     via1 $x [expr {$pnp_y0 - 1.5}]
 }
+via1 $x_join [expr {$pnp_y0 - 1.5}]
 to_track vss [expr {$pnp_x0 + 2.5 * $pnp_pitch + 0.2}] [expr {$pnp_y0 - 1.5}]
 # a p+ guard ring around the array, on vss
 ring mvpsd mvpsc [expr {$pnp_x0 - 1.0}] [expr {$pnp_y0 - 1.0}] [expr {$pnp_x0 + 3 * $pnp_pitch + 1.0}] [expr {$pnp_y0 + 3 * $pnp_pitch + 1.0}]
@@ -245,12 +272,13 @@ proc stub {x y_pad y} {
     via1 $x $y
 }
 
+# R1 stands between Rv and Rw, so that vcm_dump's leg does not couple into vcm's
 set res_y0 [expr {$y + 6.0}]
 set res_x [expr {$row_x0 + 4.0}]
 set arrays {}
 foreach {name l count top bottom} [list \
-        r1 $bias_r1_l $bias_r1_segments c vss \
         rv $bias_rv_l $bias_rv_segments vr vss \
+        r1 $bias_r1_l $bias_r1_segments c vss \
         rw $bias_rv_l $bias_rv_segments vw vss \
         r3 $bias_r3_l $bias_r3_segments b e2] {
     set drawn [resistor_array $name $l $count $top $bottom $res_x $res_y0]
@@ -266,7 +294,8 @@ foreach array $arrays {
 }
 set bus_below(vss) [expr {$res_y0 - 1.5}]
 set level 0
-foreach net {c vr vw b e2 vss} {
+# vw's bus beside vss's only, away from vr and from the core's b and e2
+foreach net {vr c b e2 vss vw} {
     set bus_above($net) [expr {$y_top_max + 1.5 + 0.8 * $level}]
     incr level
 }
@@ -285,7 +314,7 @@ foreach array $arrays {
         stub $x $pad_bottom_y $bus_below(vss)
     }
 }
-foreach net {c vr vw b e2 vss} { to_track $net $res_right $bus_above($net) }
+foreach net {vr c b e2 vss vw} { to_track $net $res_right $bus_above($net) }
 to_track vss $res_right $bus_below(vss)
 # a p+ guard ring around the arrays, tied to the vss bus below them
 set ring_bottom [expr {$res_y0 - 3.0}]
@@ -297,13 +326,15 @@ set y [expr {$bus_above(vss) + 3.0}]
 
 # MIM capacitors side by side, each top plate by a met4 tab up to a met4 bus and each bottom
 # plate by a met3 strap down to a met3 bus, every bus at a level of its own
+# vcm's capacitor first and vcm_dump's last, so that the buses of the two are far apart
 set caps [list \
+    [list c6 $bias_decoupling_cap vcm vss] \
     [list c1 $bias_a1_cap o1 vss] \
     [list c2a $bias_a2_cap o3 o2] \
     [list c2b $bias_a2_cap o3 o2] \
+    [list c5 $bias_decoupling_cap pcas vss] \
     [list c3 $bias_decoupling_cap ndd vss] \
     [list c4 $bias_decoupling_cap vcm_dump vss] \
-    [list c5 $bias_decoupling_cap pcas vss] \
 ]
 set cap_height 0
 foreach cap $caps { set cap_height [expr {max($cap_height, [lindex $cap 1])}] }

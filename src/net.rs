@@ -698,7 +698,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
         cell.device(p(&format!("BO{index}"), "ibias_buffer", "pbuf", "vdd", mirror));
     }
 
-    cell.comment("vcm: one CTAT and one PTAT unit into Rv, and a unity-gain buffer");
+    cell.comment("vcm: one CTAT and one PTAT unit into Rv, and a unity-gain buffer, decoupled against the wiring's coupling from vcm_dump");
     cascoded(&mut cell, "VC", "cg", "vr");
     cascoded(&mut cell, "VP", "pg", "vr");
     segments(&mut cell, sizing, "bias.rv", "RV", "rv", "vr", "vss")?;
@@ -709,6 +709,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     cell.device(n("VB", "vcm", "vcm", "vt", buffer_pair));
     cell.device(p("VLA", "vd", "vd", "vdd", buffer_load));
     cell.device(p("VLB", "vcm", "vd", "vdd", buffer_load));
+    cell.device(mim("C6", "vcm", sizing.number("bias.decoupling_cap_um")?));
 
     cell.comment("vcm_dump: a leg, a tail diode and a buffer of its own, so that a dump kicks no other node");
     cascoded(&mut cell, "WC", "cg", "vw");
