@@ -158,7 +158,7 @@ fn stand_in(name: &str, report: Option<&str>, exit: u8) -> (PathBuf, Command) {
     }
     // the layouts that the configuration names, as empty files
     std::fs::create_dir_all(folder.join("build/gds")).unwrap();
-    for cell in ["ca", "cf", "cin", "cfb", "c1", "c3", "c2"] {
+    for cell in ["ca", "bias", "cf", "cin", "cfb", "c1", "c3", "c2"] {
         std::fs::write(folder.join(format!("build/gds/{cell}.gds")), "").unwrap();
     }
     let mut command = Command::new(env!("CARGO_BIN_EXE_waspik"));
@@ -238,7 +238,7 @@ fn the_built_inputs_of_each_block() {
     for path in ["build/gds/ca.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
         assert!(inputs.contains(&PathBuf::from(path)), "{path} is not among {inputs:?}");
     }
-    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 7);
+    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 8);
     assert!(built_inputs(&root(), Path::new("signoff/allpass.toml")).unwrap().is_empty());
     // a missing, garbled or unreadable configuration
     assert!(format!("{:#}", built_inputs(&root(), Path::new("signoff/none.toml")).unwrap_err()).contains("cannot read the configuration"));
