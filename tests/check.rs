@@ -21,8 +21,17 @@ fn fixture(name: &str) -> PathBuf {
     root().join("tests/fixtures/check").join(name)
 }
 
+/// The configuration that the fixture reports were made with: gyro_fe's of commit 8df27b2, and
+/// the project's own for allpass, which has not changed since.
+fn configuration(block: &str) -> PathBuf {
+    match block {
+        "gyro_fe" => root().join("tests/fixtures/check/signoff/gyro_fe.toml"),
+        _ => root().join(format!("signoff/{block}.toml")),
+    }
+}
+
 fn report(block: &str, path: &Path) -> anyhow::Result<BlockReport> {
-    read_report(block, &spec_rows(&root().join(format!("signoff/{block}.toml"))).unwrap(), path)
+    read_report(block, &spec_rows(&configuration(block)).unwrap(), path)
 }
 
 /// A fixture report with one piece of its text replaced, in a scratch file.
@@ -51,8 +60,8 @@ fn rows_of_the_configuration() {
     let names: Vec<&str> = rows.iter().map(|row| row.name.as_str()).collect();
     // the locked rows first, then the project's own
     assert_eq!(names[0], "nonlinearity");
-    assert_eq!(names.last(), Some(&"ca_baseline_step"));
-    assert_eq!(rows.len(), 20);
+    assert_eq!(names.last(), Some(&"vcm_dump_recovery_hot"));
+    assert_eq!(rows.len(), 32);
     assert!(rows.iter().find(|row| row.name == "psrr").unwrap().stretch);
     assert_eq!(rows.iter().find(|row| row.name == "ca_noise").unwrap().figure, "ca_noise.vn_uv");
 }
@@ -154,11 +163,11 @@ fn stand_in(name: &str, report: Option<&str>, exit: u8) -> (PathBuf, Command) {
     let folder = scratch(name);
     std::fs::create_dir_all(folder.join("signoff")).unwrap();
     for file in ["gyro_fe.toml", "gyro_fe.limits.toml"] {
-        std::fs::copy(root().join("signoff").join(file), folder.join("signoff").join(file)).unwrap();
+        std::fs::copy(root().join("tests/fixtures/check/signoff").join(file), folder.join("signoff").join(file)).unwrap();
     }
     // the layouts that the configuration names, as empty files
     std::fs::create_dir_all(folder.join("build/gds")).unwrap();
-    for cell in ["ca", "bias", "cf", "cin", "cfb", "c1", "c3", "c2"] {
+    for cell in ["ca", "cf", "cin", "cfb", "c1", "c3", "c2"] {
         std::fs::write(folder.join(format!("build/gds/{cell}.gds")), "").unwrap();
     }
     let mut command = Command::new(env!("CARGO_BIN_EXE_waspik"));
