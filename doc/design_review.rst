@@ -242,8 +242,9 @@ Cases and their rows
      - ``waspik:cell:gain``
    * - 5
      - share charge on the clock threshold
-     - not built yet
-     - ``waspik:cell:bias``, ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+     - vcm_dump built in the bias cell, with its recovery row; pdet and the control sequence inside
+       gyro_fe not built yet
+     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
 
 Found while sizing
 ------------------
@@ -324,3 +325,43 @@ figures.
      - The reset switch sits in its own well on vcm. The new element has no floating well.
      - ca_sense prints the element's tail node against in before the release and 200 us after it.
 
+
+Review of the second landing: the bias reference
+------------------------------------------------
+
+Two findings of *Design review of the plan* concern the bias cell, which is now built (see the bias
+cell's page). The other findings of that review belong to cells not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K5
+     - res_xhigh_po has no temperature coefficient in ngspice
+     - A one-resistor .op at -40, 27 and 85 C gives the same current each time, since the model's
+       tc1 = -2.47e-3 and tc2 = 2.7e-6 do not take; a flat voltage across the resistor would give
+       0.849 to 1.155 of the typical current on silicon.
+     - serious
+     - The reference is five CTAT and two PTAT units, an effective voltage that falls at about half
+       of the resistor's coefficient. vcm is a ratio of resistors and depends on neither.
+     - Row bias_current (0.926 to 1.082 after extraction at the nine points, commit fd23985), and
+       the study benches/studies/bias_tc.sh with a stand-in resistor that carries the coefficients
+       (0.915 to 1.076), both on the bias cell's page. The all-pass half of the study is open under
+       ``waspik:study:resistor_tc``.
+   * - K7
+     - constant-gm reference spreads 6.5 to 1
+     - The sized constant-gm reference gave 1.80 to 11.75 uA over process, temperature and sheet
+       resistance, and the supply scaled from it reached 302 uA at ss, 85 C and the low sheet corner.
+     - serious
+     - A V/R reference on the kit's pnp: Vbe / R1 and dVbe / R3, both over res_xhigh_po. The sizing's
+       supply prediction takes every cell at the reference's greatest current over temperature.
+     - Rows bias_current and its cold and hot rows in CI; the sizing's law against ngspice
+       (``tests/size_sim.rs``, 1.0 % apart); the supply prediction of 123.6 uA. The sheet corners
+       scale every current alike and are for the crossing runs (``waspik:study:crossings``);
+       ``gyro_fe:spec:supply_current`` waits for the front end.

@@ -46,7 +46,7 @@ stops with an error in the following cases.
    * - an instance of a cell that is not in the registry
      - ``stranger instantiates nocell, which is not a cell``
    * - a cell whose generator is not written yet
-     - ``no generator yet for gain (in gyro_fe), ...; nothing written``
+     - ``no generator yet for ctrl (in gyro_fe), gain (in gyro_fe), ...; nothing written``
    * - a cell that contains itself, directly or further down
      - ``the hierarchy loops: looping -> back -> looping``
    * - two instances whose names are equal without regard to case
@@ -93,10 +93,17 @@ build/net with the committed netlist/.
      - the folder of the files
 
 ``waspik net --top gyro_fe`` stops today. gyro_fe's generator lists its ports and one instance of
-each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and the last four have no
+each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and gain, ctrl and pdet have no
 generator yet. The command exits non-zero with a message that names each of them and writes
-nothing. The ports of those four instances are the plan's, and each cell's generator settles them
-when it lands. The message shrinks by one cell each time.
+nothing. The ports of those three instances are the plan's with the bias pins that the bias cell
+gives them (ibias_ctrl to ctrl, ibias_pdet and ibias_buffer to pdet), and each cell's generator
+settles them when it lands. The message shrinks by one cell each time.
+
+The bias cell's generator, ``net::bias``, writes the circuit of the bias cell's page from the
+[bias] table of the sizing. It checks each count against the topology, as ca's does, and refuses a
+res_xhigh_po of any width but the 0.69 um that the PDK's generator draws. Each resistor is a series
+of equal segments, and the pnp units and the segments are written with the kit's names
+``pnp_05v5_W3p40L3p40`` and ``res_xhigh_po_0p69``, which Magic's extraction gives them.
 
 File layout
 -----------

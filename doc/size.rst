@@ -312,18 +312,25 @@ only 0.29 pF. C2 therefore takes the 0.5 pF that keeps the gates' charge injecti
 units of 0.125 pF. Cp is taken as 0.1 pF for the output buffer's input and the wiring, and
 C1 = C3 is 49 units.
 
-**Bias.** ca's 5 uA comes from a constant-gm reference: a diode PMOS of 4 um by 4 um, a PMOS four
-times wider whose source sits on a res_xhigh_po, and an NMOS mirror. Each PMOS has its well on its
-own source, so the wide device sees no body effect. The tables give the resistor, 56.3 kOhm, a 1 um
-wide body of 26.54 um. Over the nine corners with the sheet resistance at 1700, 2000 and 2300 ohm
-the law gives 1.94 to 13.2 uA. Most of that spread comes from the resistor, whose value falls by
-0.25 % per kelvin and moves by 15 % with the process. A bias of such a spread does not suit ca's tail
-or the supply budget, so the bias cell needs another scheme or a trim, and this stays open with the
-cell.
+**Bias.** The bias cell's reference is five CTAT units Vbe / R1 and two PTAT units dVbe / R3 of
+the kit's pnp, 5 uA at tt and 27 C (see the bias cell's page). The tables hold no bipolar device, so
+one ngspice run of one pnp unit and of eight, at an emitter current proportional to absolute
+temperature, gives Vbe and dVbe at -40, 27 and 85 C; three passes settle the PTAT current on which
+both depend. R1 / R3 makes one CTAT plus one PTAT unit equal at -40 and 85 C, which flattens vcm,
+R3 sets the reference, and Rv centres vcm between its least and greatest. Each resistor is a series
+of 0.69 um segments of at most 20 um. The law gives R1 = 891 kOhm, R3 = 86.8 kOhm and Rv = 1.20 MOhm,
+a reference of 4.999 uA at 27 C and 4.621 to 5.405 uA from -40 to 85 C with the kit's flat
+resistor, and vcm of 1.648 to 1.651 V. Each pin takes whole units of 1 uA: ca 5, the gain stage and
+the output buffer their tails of 1.743 and 1.257 uA in whole units, 2 each, and the peak detector and
+the comparator 2 uA each until they are sized. ``tests/size_sim.rs`` holds the generated netlist at
+tt and 27 C to the law: 5.050 uA on ca's pin against 4.999 uA, 28.82 uA of supply against 28.53 uA,
+and vcm 1.653 V against 1.651 V.
 
-**Supply current.** The prediction adds ca's 25 uA and the element's 40 nA, the gain stage's
-amplifier, the plan's budget for the cells not designed yet (pdet with the buffer 30 uA, ctrl 20 uA,
-bias 35 uA, logic 5 uA) and C1 A f, 121.2 uA in all.
+**Supply current.** Every cell's current follows the reference, so the prediction takes each at
+5.405 / 4.999 of its typical value: ca's 25 uA and the element's 40 nA, the gain stage's amplifier,
+the bias cell's own 28.5 uA and the plan's budget for pdet with the buffer (30 uA) and ctrl
+(20 uA), with the logic's 5 uA and C1 A f unscaled, 123.6 uA in all. The sizing stops if the bias
+cell at its greatest current exceeds the plan's 35 uA.
 
 **All-pass.** C1 is five units of 1 pF. R2 is a 1 um wide res_xhigh_po of 1502.5 um for 90 degrees
 at 10 kHz, and R1 = R3 are 200 kOhm. Its amplifier is the two-stage one above at 5 MHz.
@@ -424,11 +431,21 @@ transmission gates of 5 V devices. The figures come from
      - 0.1590 mV
      - +0.9 %
      - 20 %
-   * - bias current at tt and 27 C, .op
-     - 4.973 uA
-     - 4.615 uA
-     - +7.8 %
+   * - bias cell, ca's pin at tt and 27 C, .op of the generated netlist
+     - 4.999 uA
+     - 5.050 uA
+     - -1.0 %
      - 10 %
+   * - bias cell, supply current at tt and 27 C
+     - 28.53 uA
+     - 28.82 uA
+     - -1.0 %
+     - 10 %
+   * - bias cell, vcm at tt and 27 C
+     - 1.651 V
+     - 1.653 V
+     - -0.1 %
+     - 1 %
    * - recharge current at full scale
      - 62.89 nA
      - 62.87 nA
@@ -452,16 +469,13 @@ No test holds ca's DC gain. The law reads the cascodes at VSB = 0 and so leaves 
 transconductance.
 
 The all-pass lags 0.8 degrees more than the law, which leaves out the capacitance from R2's long
-body to the substrate. The bias current reads 7.8 % high in the law. The tables are of 5 um wide
-devices, while the kit's model gives other widths somewhat different currents per um (4 % more for
-a 16 um NMOS than for a 5 um one at one bias here), and the NMOS mirror's drains sit at different
-voltages.
+body to the substrate. The bias cell's law reads 1.0 % low; it takes the mirrors as exact.
 
 Open points
 -----------
 
-- **Bias.** The reference's spread of 1.94 to 13.2 uA over the corners (above) is not acceptable
-  for ca's tail, and a scheme with less spread is for the bias cell to find.
+- **Bias.** The law covers temperature and not process, which moves the bias cell's currents by
+  less than 0.1 % in its nine-point runs (bias cell's page).
 - **Tail headroom.** The law leaves the tail 0.1505 V at 3.0 V, 0.5 mV over the 0.15 V, and no
   test holds the law to an .op. The headroom of the drawn cell is on the charge amplifier page
   (*Charge amplifier (ca)*, Hand sizing).

@@ -1,6 +1,7 @@
 //! waspik check: the table of rows read from signoff's report.json, and the exit code that
-//! follows signoff's verdict. Runs against reports of CI runs kept in tests/fixtures/check and a
-//! stand-in signoff in tests/cases/check.
+//! follows signoff's verdict. Runs against reports of CI runs kept in tests/fixtures/check, with
+//! the configurations of the commit that made them in tests/fixtures/check/signoff, and a stand-in
+//! signoff in tests/cases/check.
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -21,8 +22,9 @@ fn fixture(name: &str) -> PathBuf {
     root().join("tests/fixtures/check").join(name)
 }
 
+/// A report read with the rows of the configuration that the fixtures' run had.
 fn report(block: &str, path: &Path) -> anyhow::Result<BlockReport> {
-    read_report(block, &spec_rows(&root().join(format!("signoff/{block}.toml"))).unwrap(), path)
+    read_report(block, &spec_rows(&fixture(&format!("signoff/{block}.toml"))).unwrap(), path)
 }
 
 /// A fixture report with one piece of its text replaced, in a scratch file.
@@ -51,8 +53,9 @@ fn rows_of_the_configuration() {
     let names: Vec<&str> = rows.iter().map(|row| row.name.as_str()).collect();
     // the locked rows first, then the project's own
     assert_eq!(names[0], "nonlinearity");
-    assert_eq!(names.last(), Some(&"ca_baseline_step"));
-    assert_eq!(rows.len(), 20);
+    assert_eq!(names.last(), Some(&"vcm_dump_recovery_hot"));
+    assert_eq!(rows.len(), 32);
+    assert_eq!(rows.iter().find(|row| row.name == "bias_current_cold").unwrap().figure, "bias_op.current_ratio");
     assert!(rows.iter().find(|row| row.name == "psrr").unwrap().stretch);
     assert_eq!(rows.iter().find(|row| row.name == "ca_noise").unwrap().figure, "ca_noise.vn_uv");
 }
@@ -148,13 +151,13 @@ fn a_missing_or_garbled_report_fails() {
     assert!(error("gyro_fe", &path).contains("is not a report of signoff"));
 }
 
-/// A project folder with the configurations and a stand-in signoff on PATH that copies REPORT
-/// into build/signoff/BLOCK/report.json and exits with EXIT.
+/// A project folder with the configurations of the fixtures' run and a stand-in signoff on PATH
+/// that copies REPORT into build/signoff/BLOCK/report.json and exits with EXIT.
 fn stand_in(name: &str, report: Option<&str>, exit: u8) -> (PathBuf, Command) {
     let folder = scratch(name);
     std::fs::create_dir_all(folder.join("signoff")).unwrap();
     for file in ["gyro_fe.toml", "gyro_fe.limits.toml"] {
-        std::fs::copy(root().join("signoff").join(file), folder.join("signoff").join(file)).unwrap();
+        std::fs::copy(fixture("signoff").join(file), folder.join("signoff").join(file)).unwrap();
     }
     // the layouts that the configuration names, as empty files
     std::fs::create_dir_all(folder.join("build/gds")).unwrap();
@@ -235,10 +238,10 @@ fn a_missing_build_stops_before_signoff_runs() {
 #[test]
 fn the_built_inputs_of_each_block() {
     let inputs = built_inputs(&root(), Path::new("signoff/gyro_fe.toml")).unwrap();
-    for path in ["build/gds/ca.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
+    for path in ["build/gds/ca.gds", "build/gds/bias.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice", "build/net/bias.spice"] {
         assert!(inputs.contains(&PathBuf::from(path)), "{path} is not among {inputs:?}");
     }
-    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 7);
+    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 8);
     assert!(built_inputs(&root(), Path::new("signoff/allpass.toml")).unwrap().is_empty());
     // a missing, garbled or unreadable configuration
     assert!(format!("{:#}", built_inputs(&root(), Path::new("signoff/none.toml")).unwrap_err()).contains("cannot read the configuration"));
