@@ -241,8 +241,9 @@ Cases and their rows
      - ``waspik:cell:gain``
    * - 5
      - share charge on the clock threshold
-     - not built yet
-     - ``waspik:cell:bias``, ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+     - vcm_dump built in the bias cell, with its recovery row; pdet and the control sequence inside
+       gyro_fe not built yet
+     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
 
 Found while sizing
 ------------------
@@ -328,7 +329,8 @@ Review of the second landing
 
 The findings K1 to K10 and T1 and T2 are recorded in *Design review of the plan*, in its review of
 the second landing. The plan was changed for each. The rows below are those that the built cells
-answer so far. The others stand with the cells that answer them, which are not built yet.
+answer so far, K5 and K7 by the bias cell (see the bias cell's page) and K10 by the testbenches of
+ca. The others stand with the cells that answer them, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +342,29 @@ answer so far. The others stand with the cells that answer them, which are not b
      - severity
      - fix
      - covered by
+   * - K5
+     - res_xhigh_po has no temperature coefficient in ngspice
+     - A one-resistor .op at -40, 27 and 85 C gives the same current each time, since the model's
+       tc1 = -2.47e-3 and tc2 = 2.7e-6 do not take; a flat voltage across the resistor would give
+       0.849 to 1.155 of the typical current on silicon.
+     - serious
+     - The reference is five CTAT and two PTAT units, an effective voltage that falls at about half
+       of the resistor's coefficient. vcm is a ratio of resistors and depends on neither.
+     - Row bias_current (0.926 to 1.082 after extraction at the nine points, commit fd23985), and
+       the study benches/studies/bias_tc.sh with a stand-in resistor that carries the coefficients
+       (0.915 to 1.076), both on the bias cell's page. The all-pass half of the study is open under
+       ``waspik:study:resistor_tc``.
+   * - K7
+     - constant-gm reference spreads 6.5 to 1
+     - The sized constant-gm reference gave 1.80 to 11.75 uA over process, temperature and sheet
+       resistance, and the supply scaled from it reached 302 uA at ss, 85 C and the low sheet corner.
+     - serious
+     - A V/R reference on the kit's pnp: Vbe / R1 and dVbe / R3, both over res_xhigh_po. The sizing's
+       supply prediction takes every cell at the reference's greatest current over temperature.
+     - Rows bias_current and its cold and hot rows in CI; the sizing's law against ngspice
+       (``tests/size_sim.rs``, 1.0 % apart); the supply prediction of 123.6 uA. The sheet corners
+       scale every current alike and are for the crossing runs (``waspik:study:crossings``);
+       ``gyro_fe:spec:supply_current`` waits for the front end.
    * - K10
      - the testbench sensor's mean depends on the time step
      - ca_sense's sensor, a ddt() of the charge, put ca_out's mean after the release at -9.06,
