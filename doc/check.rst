@@ -93,8 +93,9 @@ of gyro_fe and of allpass, and the fault run of sensor_doubled, which fails ca_a
 report of a signoff run on a fresh clone of commit 8df27b2 with nothing built, whose ca rows are in
 error (tests/fixtures/check/gyro_fe_unbuilt.json), and a stand-in signoff in tests/cases/check,
 which copies a report into place and exits with a given code. The rows of those reports are read
-against gyro_fe's configuration of commit 8df27b2, kept beside them in tests/fixtures/check/signoff. A stand-in project with one layout
-and one netlist missing from build/ stops before the stand-in signoff starts.
+against gyro_fe's configuration of commit 8df27b2, kept beside them in
+tests/fixtures/check/signoff. A stand-in project with one layout and one netlist missing from
+build/ stops before the stand-in signoff starts.
 
 Measured figures
 ----------------
