@@ -321,8 +321,8 @@ moves by 13 mV over temperature with the stand-in, because its heads take the bo
 where the kit's heads have one of their own; with the kit's models it moves by 4 mV.
 
 **Mismatch.** No mismatch run is made. A1's input offset reaches vcm about fifteen times, because
-dVbe is 54 mV of a PTAT part near 0.8 V, so a random offset of 0.5 mV, which a pair of 8 um by 8 um
-devices a side may well have, moves vcm by about 8 mV; the mirrors' unit mismatch adds to it. vcm's
+dVbe is 54 mV of a PTAT part near 0.8 V, so a random offset of 0.5 mV at A1's input would move vcm by about 8 mV, an estimate from that
+factor and not from a run; the mirrors' unit mismatch adds to it. vcm's
 10 mV is met by the systematic figures above, not by a trimmed design.
 
 **Resistance extraction.** The cell's rows are signed off on a capacitance extraction (Layout).
