@@ -5,8 +5,9 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 (charge amplifier, gain stage, sampled peak detector with ping-pong hold capacitors). The second is
 `allpass`, the drive loop's all-pass phase shifter. Both use the 5 V devices of sky130A at 3.3 V.
 
-The first cell, the charge amplifier `ca`, is built: its generated netlist, its Magic layout, four
-testbenches and its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. Of the
+The charge amplifier `ca` is built: its generated netlist, its Magic layout, four testbenches and
+its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. So is the bias cell, a V/R
+reference on the kit's pnp with vcm and vcm_dump (doc/bias.rst). Of the
 Rust tool, `waspik lut` sweeps both 5 V devices at every corner into gm/ID, fT and gds tables
 (doc/lut.rst), and `waspik size` sizes ca, the gain stage, the bias reference, the hold capacitors
 with their buffer and the all-pass from them, with a prediction of each figure (doc/size.rst).
