@@ -1,14 +1,15 @@
 bias_dump: recovery of vcm_dump after a dump of 6.2 pC of each sign
-* vdd ramps from 0 V in 10 us with no DC operating point. At 60 us a testbench switch joins 6 pF,
-* charged to 1.04 V above 1.65 V, to vcm_dump, and at 80 us another 6 pF charged to 1.04 V below
-* it: 6.24 pC each, a hold capacitor of the peak detector at full scale. join is high while either
-* switch is closed. The pins sit as in bias_op.
-vdd vdd 0 pwl(0 0 10u {vdd})
+* The run starts from the DC operating point, because vcm's filter takes milliseconds to settle
+* after a supply ramp, and bias_op and bias_start cover the start. At 60 us a testbench switch
+* joins 6 pF, charged to 1.04 V above 1.65 V, to vcm_dump, and at 80 us another 6 pF charged to
+* 1.04 V below it: 6.24 pC each, a hold capacitor of the peak detector at full scale. join is high
+* while either switch is closed. The pins sit as in bias_op.
+vdd vdd 0 {vdd}
 vca vdd ca 1
 vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1
-vbuffer buffer 0 pwl(0 0 10u 1)
+vbuffer buffer 0 1
 xdut vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias
 vhigh high 0 2.69
 vlow low 0 0.61
@@ -26,7 +27,8 @@ chold2 hold2 0 6p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.02u 100u 0 0.02u uic
+* a step of 0.05 us moves the recovery by 0.003 us from a step of 0.02 us, at ff and -40 C
+tran 0.05u 100u 0 0.05u
 let join = v(join1) + v(join2)
 wrdata bias_dump.txt vcm vcm_dump join
 .endc

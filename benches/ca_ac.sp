@@ -2,13 +2,17 @@ ca_ac: high-pass corner of the charge amplifier
 * An AC source on the rotor drives in through the mean sensor capacitance. The pass band is read
 * at 10 kHz and the corner where the gain has fallen by 3 dB below it.
 vdd vdd 0 {vdd}
-vcm vcm 0 1.65
 vrotor rotor 0 dc 0 ac 1
-ibias ibias 0 5u
 vrst rst_n 0 {vdd}
 csensor rotor in 0.53p
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
+* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them
+xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd 0 bias
+vgain vdd gain 1
+vpdet vdd pdet 1
+vctrl vdd ctrl 1
+vbuffer buffer 0 1
 .control
 set num_threads=1
 ac dec 20 1e-3 1e5

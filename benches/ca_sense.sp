@@ -14,15 +14,19 @@ ca_sense: charge amplifier driven by the behavioural sensor at 130 fF
 .param dcs = 130f
 .param carrier = 10k
 vdd vdd 0 {vdd}
-vcm vcm 0 1.65
 vrotor rotor 0 0
-ibias ibias 0 5u
 vrst rst_n 0 pwl(0 0 50u 0 50.1u {vdd})
 csensor rotor sensed {cs_mean}
 vsensed sensed in 0
 bsensor 0 in i = (time > 0) * dcs * (2 * pi * carrier * cos(2 * pi * carrier * time) * (v(rotor) - v(in)) + sin(2 * pi * carrier * time) * i(vsensed) / cs_mean)
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
+* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them
+xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd 0 bias
+vgain vdd gain 1
+vpdet vdd pdet 1
+vctrl vdd ctrl 1
+vbuffer buffer 0 1
 .control
 set num_threads=1
 * largest step from the time step study (Charge amplifier, Time step)

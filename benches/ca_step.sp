@@ -13,9 +13,7 @@ ca_step: charge amplifier baseline across a step from 10 to 130 fF
 .param carrier = 10k
 .param t_step = 400u
 vdd vdd 0 {vdd}
-vcm vcm 0 1.65
 vrotor rotor 0 0
-ibias ibias 0 5u
 vrst rst_n 0 pwl(0 0 50u 0 50.1u {vdd})
 vamplitude amplitude 0 pwl(0 {dcs_low * 1e15} {t_step - 0.5n} {dcs_low * 1e15} {t_step + 0.5n} {dcs_high * 1e15})
 csensor rotor sensed {cs_mean}
@@ -23,6 +21,12 @@ vsensed sensed in 0
 bsensor 0 in i = (time > 0) * v(amplitude) * 1e-15 * (2 * pi * carrier * cos(2 * pi * carrier * time) * (v(rotor) - v(in)) + sin(2 * pi * carrier * time) * i(vsensed) / cs_mean)
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
+* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them
+xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd 0 bias
+vgain vdd gain 1
+vpdet vdd pdet 1
+vctrl vdd ctrl 1
+vbuffer buffer 0 1
 .control
 set num_threads=1
 * largest step from the time step study (Charge amplifier, Time step)

@@ -20,7 +20,7 @@ source [file join [file dirname [info script]] rows.tcl]
 # the right, behind vdd, so that a dump's swing couples into neither
 set tracks {vcm_dump dd dt ndd vw vss pg cg pcas pbuf nref a b e2 c o1 o2 o3 d1 d2 t1 t2 pa pb pc
     src1 src2 src3 src4 src5 srp1 srp2 svc svp swc swp snc snp ibias_ca ibias_gain ibias_pdet
-    ibias_ctrl ibias_buffer vdd vt vd vr vcm}
+    ibias_ctrl ibias_buffer vdd vt vd vf vr vcm}
 set k 0
 foreach net $tracks {
     set track($net) [expr {1.0 + 0.8 * $k}]
@@ -136,11 +136,11 @@ set y [row nfet $row_x0 $y [list \
 # the follower of A2 and the two buffers' pairs
 set y [row nfet $row_x0 $y [list \
     [list f $bias_follower_w $bias_follower_l c cg o3 none] \
-    [list va $bias_buffer_pair_w $bias_buffer_pair_l vt vd vr none] \
+    [list va $bias_buffer_pair_w $bias_buffer_pair_l vt vd vf none] \
     [list vb $bias_buffer_pair_w $bias_buffer_pair_l vt - vcm right] \
     [list da $bias_dump_pair_w $bias_dump_pair_l dt dd vw none] \
     [list db $bias_dump_pair_w $bias_dump_pair_l dt - vcm_dump right] \
-] {dt dd vss c cg vt vd} {vcm_dump vss vw o3 vr vcm} $nmos_rings]
+] {dt dd vss c cg vt vd} {vcm_dump vss vw o3 vf vcm} $nmos_rings]
 
 # A net's met2 bus at y from x_right to its track, and its place on the track.
 proc to_track {net x_right y} {
@@ -280,7 +280,8 @@ foreach {name l count top bottom} [list \
         rv $bias_rv_l $bias_rv_segments vr vss \
         r1 $bias_r1_l $bias_r1_segments c vss \
         rw $bias_rv_l $bias_rv_segments vw vss \
-        r3 $bias_r3_l $bias_r3_segments b e2] {
+        r3 $bias_r3_l $bias_r3_segments b e2 \
+        rf $bias_rf_l $bias_rf_segments vr vf] {
     set drawn [resistor_array $name $l $count $top $bottom $res_x $res_y0]
     lappend arrays [list $name $top $bottom {*}$drawn]
     set res_x [expr {[lindex $drawn 0 end] + 0.345 + 2.0}]
@@ -293,9 +294,11 @@ foreach array $arrays {
     set y_top_max [expr {max($y_top_max, [lindex $array 5])}]
 }
 set bus_below(vss) [expr {$res_y0 - 1.5}]
+# Rf ends at its bottom pads when its count is odd, on a bus of its own below vss's
+set bus_below(vf) [expr {$res_y0 - 2.3}]
 set level 0
 # vw's bus beside vss's only, away from vr and from the core's b and e2
-foreach net {vr c b e2 vss vw} {
+foreach net {vf vr c b e2 vss vw} {
     set bus_above($net) [expr {$y_top_max + 1.5 + 0.8 * $level}]
     incr level
 }
@@ -314,15 +317,16 @@ foreach array $arrays {
         stub $x $pad_bottom_y $bus_below(vss)
     }
 }
-foreach net {vr c b e2 vss vw} { to_track $net $res_right $bus_above($net) }
+foreach net {vf vr c b e2 vss vw} { to_track $net $res_right $bus_above($net) }
 to_track vss $res_right $bus_below(vss)
+to_track vf $res_right $bus_below(vf)
 # a p+ guard ring around the arrays, tied to the vss bus below them
-set ring_bottom [expr {$res_y0 - 3.0}]
+set ring_bottom [expr {$res_y0 - 3.8}]
 ring mvpsd mvpsc [expr {$row_x0 + 2.5}] $ring_bottom [expr {$res_right}] [expr {$y_top_max + 0.5}]
 square mcon [expr {$res_right - 1.0}] [expr {$ring_bottom - 0.3}] 0.085
 rect metal1 [expr {$res_right - 1.15}] [expr {$ring_bottom - 0.45}] [expr {$res_right - 0.85}] [expr {$bus_below(vss) + 0.16}]
 via1 [expr {$res_right - 1.0}] $bus_below(vss)
-set y [expr {$bus_above(vss) + 3.0}]
+set y [expr {$bus_above(vw) + 3.0}]
 
 # MIM capacitors side by side, each top plate by a met4 tab up to a met4 bus and each bottom
 # plate by a met3 strap down to a met3 bus, every bus at a level of its own
@@ -363,6 +367,53 @@ foreach cap $caps {
     set cap_x [expr {$xc + $half + 4.0}]
     incr level
 }
+
+# vcm's filter bank above the capacitor row. The generator joins the plates of each column; every
+# column's top plates go by a met4 tab up to vf's met4 bus, and its bottom plates by a met3 tab
+# down to a met3 bus on vss.
+set bank_side $bias_filter_cap
+set bank_bottom_bus [expr {$cap_centre_y + $cap_height / 2.0 + 3.0 + 1.2 * $level + 1.5}]
+set bank_x [expr {$row_x0 + 4.0}]
+place sky130_fd_pr__cap_mim_m3_1 filter 0 0 w $bank_side l $bank_side nx $bias_filter_columns ny $bias_filter_rows bconnect 1 tconnect 1
+select cell filter
+set whole [box values]
+set definition [cellname list celldef]
+load $definition -silent
+select top cell
+set definition_box [box values]
+select area mimcap
+set plates [select bbox]
+load $top_cell -silent
+# the capacitor layer's extent in the top cell, from its place in the generated cell
+set dx [expr {[lindex $whole 0] - [lindex $definition_box 0]}]
+set dy [expr {[lindex $whole 1] - [lindex $definition_box 1]}]
+set plates_left [expr {([lindex $plates 0] + $dx) / 200.0}]
+set plates_bottom [expr {([lindex $plates 1] + $dy) / 200.0}]
+set plates_right [expr {([lindex $plates 2] + $dx) / 200.0}]
+set plates_top [expr {([lindex $plates 3] + $dy) / 200.0}]
+# move the bank so that its plates start at bank_x and 2 um above the bottom bus
+set shift_x [expr {$bank_x - $plates_left}]
+set shift_y [expr {$bank_bottom_bus + 2.0 - $plates_bottom}]
+select cell filter
+move [i $shift_x] [i $shift_y]
+select clear
+set plates_left [expr {$plates_left + $shift_x}]
+set plates_right [expr {$plates_right + $shift_x}]
+set plates_bottom [expr {$plates_bottom + $shift_y}]
+set plates_top [expr {$plates_top + $shift_y}]
+set bank_pitch [expr {$bias_filter_columns > 1 ? ($plates_right - $plates_left - $bank_side) / ($bias_filter_columns - 1) : 0}]
+set bank_top_bus [expr {$plates_top + 3.0}]
+for {set column 0} {$column < $bias_filter_columns} {incr column} {
+    set xc [expr {$plates_left + $bank_side / 2.0 + $column * $bank_pitch}]
+    rect metal4 [expr {$xc - 1.5}] [expr {$plates_top - 1.0}] $xc [expr {$bank_top_bus + 0.3}]
+    rect metal3 [expr {$xc - 1.5}] [expr {$bank_bottom_bus - 0.3}] $xc [expr {$plates_bottom + 1.0}]
+}
+rect metal4 [expr {$track(vf) - 0.3}] [expr {$bank_top_bus - 0.3}] [expr {$plates_right - $bank_side / 2.0}] [expr {$bank_top_bus + 0.3}]
+via_stack 3 $track(vf) $bank_top_bus
+track_point vf $bank_top_bus
+rect metal3 [expr {$track(vss) - 0.3}] [expr {$bank_bottom_bus - 0.3}] [expr {$plates_right - $bank_side / 2.0}] [expr {$bank_bottom_bus + 0.3}]
+via_stack 2 $track(vss) $bank_bottom_bus
+track_point vss $bank_bottom_bus
 
 # tracks
 draw_tracks

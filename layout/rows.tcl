@@ -45,6 +45,7 @@ proc place {gencell name x y args} {
     # the generator names its cells with a random suffix, so give each a fixed name
     set short [string map {sky130_fd_pr__ {}} $gencell]
     set fixed [string map {. p} "${::top_cell}_${short}_w[dict get $args w]_l[dict get $args l]"]
+    if {[dict exists $args nx]} { append fixed "_nx[dict get $args nx]_ny[dict get $args ny]" }
     if {$definition ne $fixed} {
         cellname rename $definition $fixed
         set definition $fixed

@@ -215,6 +215,16 @@ pub fn flat_sum_ratio(vbe_cold: f64, vbe_hot: f64, delta_cold: f64, delta_hot: f
     (vbe_cold - vbe_hot) / (delta_hot - delta_cold)
 }
 
+/// Corner of a first-order RC low-pass, 1 / (2 pi R C).
+pub fn filter_corner(resistance: f64, capacitance: f64) -> f64 {
+    1.0 / (2.0 * PI * resistance * capacitance)
+}
+
+/// R of a first-order RC low-pass with its corner at `corner` over `capacitance`.
+pub fn filter_resistance(corner: f64, capacitance: f64) -> f64 {
+    1.0 / (2.0 * PI * corner * capacitance)
+}
+
 /// Phase lag of the all-pass, 2 atan(2 pi f C1 R2), in degrees (ASIC paper, Fig. 4).
 pub fn allpass_phase_deg(frequency: f64, c1: f64, r2: f64) -> f64 {
     2.0 * (2.0 * PI * frequency * c1 * r2).atan().to_degrees()
@@ -320,6 +330,14 @@ mod tests {
         // a window just wider than 5/4 allows only four
         assert_eq!(max_units_for_window(1.0, 1.2501), 4);
         assert_eq!(max_units_for_window(1.0, 1.2499), 5);
+    }
+
+    #[test]
+    fn filter() {
+        // 18.24 Mohm on 21.82 pF: 1 / (2 pi x 18.24e6 x 21.82e-12) = 399.9 Hz
+        assert!(close(filter_corner(18.24e6, 21.82e-12), 399.9, 1e-3));
+        assert!(close(filter_resistance(400.0, 21.82e-12), 18.235e6, 1e-3));
+        assert!(close(filter_corner(filter_resistance(250.0, 5e-12), 5e-12), 250.0, 1e-12));
     }
 
     #[test]

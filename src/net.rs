@@ -748,14 +748,20 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
         cell.device(p(&format!("BO{index}"), "ibias_buffer", "pbuf", "vdd", mirror));
     }
 
-    cell.comment("vcm: one CTAT and one PTAT unit into Rv, and a unity-gain buffer, decoupled against the wiring's coupling from vcm_dump");
+    cell.comment("vcm: one CTAT and one PTAT unit into Rv, a low-pass of Rf and a MIM bank, and a unity-gain buffer, decoupled against the wiring's coupling from vcm_dump");
     cascoded(&mut cell, "VC", "cg", "vr");
     cascoded(&mut cell, "VP", "pg", "vr");
     segments(&mut cell, sizing, "bias.rv", "RV", "rv", "vr", "vss")?;
+    segments(&mut cell, sizing, "bias.rf", "RF", "rf", "vr", "vf")?;
+    let filter_side = sizing.number("bias.filter.side_um")?;
+    let filter_units = sizing.count("bias.filter.columns")? * sizing.count("bias.filter.rows")?;
+    for index in 1..=filter_units {
+        cell.device(mim(&format!("CF{index}"), "vf", filter_side));
+    }
     for index in 1..=2 {
         cell.device(n(&format!("VT{index}"), "vt", "nref", "vss", nmos));
     }
-    cell.device(n("VA", "vd", "vr", "vt", buffer_pair));
+    cell.device(n("VA", "vd", "vf", "vt", buffer_pair));
     cell.device(n("VB", "vcm", "vcm", "vt", buffer_pair));
     cell.device(p("VLA", "vd", "vd", "vdd", buffer_load));
     cell.device(p("VLB", "vcm", "vd", "vdd", buffer_load));

@@ -136,6 +136,17 @@ const BIAS_CASCODES: u32 = 16;
 const BIAS_A1_CAP_UM: f64 = 30.0;
 const BIAS_A2_CAP_UM: f64 = 30.0;
 const BIAS_DECOUPLING_UM: f64 = 20.0;
+/// vcm's filter: a res_xhigh_po Rf from vr to vf and a bank of MIM squares on vf, before the vcm
+/// buffer. The reference's own noise reaches vcm about fifteen times over through the PTAT units,
+/// 566 uV rms from 1 to 100 kHz at vcm with no filter, and ca's input carries vcm's noise to its
+/// output with its noise gain. A corner of 400 Hz takes it to about 50 uV rms at vcm. Rf carries
+/// no DC current, so vf equals vr; vcm settles with a time constant of 0.4 ms after power-up.
+const BIAS_FILTER_HZ: f64 = 400.0;
+const BIAS_FILTER_CAP_UM: f64 = 30.0;
+const BIAS_FILTER_COLUMNS: u32 = 6;
+const BIAS_FILTER_ROWS: u32 = 2;
+/// Rf's segments are longer than the others', so that its array stays as wide as the cell.
+const BIAS_FILTER_SEGMENT_UM: f64 = 60.0;
 
 /// Amplifiers: the input pair at gm/ID 14 and L = 1 um, mirrors and current sources at gm/ID 8
 /// and L = 2 um for matching and output resistance, a Miller capacitor of 1 pF, and the output
@@ -277,9 +288,20 @@ pub struct BiasSizing {
     pub r1: SegmentedResistor,
     pub r3: SegmentedResistor,
     pub rv: SegmentedResistor,
+    pub rf: SegmentedResistor,
     pub a1_cap_um: f64,
     pub a2_cap_um: f64,
     pub decoupling_cap_um: f64,
+    pub filter: FilterBank,
+}
+
+/// vcm's filter capacitor, a bank of equal MIM squares in columns and rows.
+#[derive(Debug, Serialize)]
+pub struct FilterBank {
+    pub side_um: f64,
+    pub columns: u32,
+    pub rows: u32,
+    pub pf: f64,
 }
 
 /// A res_xhigh_po of equal segments in series, and its resistance at the typical sheet.
@@ -927,7 +949,12 @@ fn vbe_from_printed(values: &BTreeMap<String, f64>, count: usize) -> Result<Vec<
 
 /// A resistor of `ohm` as equal segments of at most BIAS_SEGMENT_UM at the typical sheet.
 fn segmented(ohm: f64) -> SegmentedResistor {
-    let longest = laws::xhigh_resistance(BIAS_RESISTOR_W_UM, BIAS_SEGMENT_UM, XHIGH_SHEET);
+    segmented_within(ohm, BIAS_SEGMENT_UM)
+}
+
+/// A resistor of `ohm` as equal segments of at most `longest_um` at the typical sheet.
+fn segmented_within(ohm: f64, longest_um: f64) -> SegmentedResistor {
+    let longest = laws::xhigh_resistance(BIAS_RESISTOR_W_UM, longest_um, XHIGH_SHEET);
     let segments = (ohm / longest).ceil().max(1.0) as u32;
     let segment_l_um = laws::xhigh_length(BIAS_RESISTOR_W_UM, ohm / segments as f64, XHIGH_SHEET);
     let drawn = segments as f64 * laws::xhigh_resistance(BIAS_RESISTOR_W_UM, segment_l_um, XHIGH_SHEET);
@@ -995,6 +1022,13 @@ fn size_bias(runs: &Path, predicted: &mut BTreeMap<String, Prediction>, gain_tai
     predict(predicted, "vcm_cold_v", rv_ohm * legs[0], "V", "the same at -40 C");
     predict(predicted, "vcm_hot_v", rv_ohm * legs[2], "V", "the same at 85 C");
 
+    // vcm's filter: the bank's capacitance at tt and Rf for the corner
+    let units = BIAS_FILTER_COLUMNS * BIAS_FILTER_ROWS;
+    let filter_c = units as f64 * laws::mim_unit(BIAS_FILTER_CAP_UM);
+    let rf = segmented_within(laws::filter_resistance(BIAS_FILTER_HZ, filter_c), BIAS_FILTER_SEGMENT_UM);
+    let filter_hz = laws::filter_corner(resistance(&rf), filter_c);
+    predict(predicted, "bias_filter_hz", filter_hz, "Hz", &format!("1 / (2 pi Rf C) with Rf as drawn and {units} MIM squares of {BIAS_FILTER_CAP_UM} um at 2 fF/um2"));
+
     // the pins: ca's current, the gain stage's and the output buffer's tails in whole units, and
     // the plan's figures for the two cells not sized yet
     let outputs = BTreeMap::from([
@@ -1048,9 +1082,11 @@ fn size_bias(runs: &Path, predicted: &mut BTreeMap<String, Prediction>, gain_tai
         r1,
         r3,
         rv,
+        rf,
         a1_cap_um: BIAS_A1_CAP_UM,
         a2_cap_um: BIAS_A2_CAP_UM,
         decoupling_cap_um: BIAS_DECOUPLING_UM,
+        filter: FilterBank { side_um: BIAS_FILTER_CAP_UM, columns: BIAS_FILTER_COLUMNS, rows: BIAS_FILTER_ROWS, pf: rounded(filter_c * 1e12) },
     };
     Ok((sizing, BiasPoint { typical, greatest, supply }))
 }
@@ -1263,10 +1299,11 @@ fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
     ] {
         text += &format!("set bias_{name}_w {}\nset bias_{name}_l {}\n", device.w_um, device.l_um);
     }
-    for (name, resistor) in [("r1", &bias.r1), ("r3", &bias.r3), ("rv", &bias.rv)] {
+    for (name, resistor) in [("r1", &bias.r1), ("r3", &bias.r3), ("rv", &bias.rv), ("rf", &bias.rf)] {
         text += &format!("set bias_{name}_l {}\nset bias_{name}_segments {}\n", resistor.segment_l_um, resistor.segments);
     }
     text += &format!("set bias_a1_cap {}\nset bias_a2_cap {}\nset bias_decoupling_cap {}\n", bias.a1_cap_um, bias.a2_cap_um, bias.decoupling_cap_um);
+    text += &format!("set bias_filter_cap {}\nset bias_filter_columns {}\nset bias_filter_rows {}\n", bias.filter.side_um, bias.filter.columns, bias.filter.rows);
     text += &format!("set bias_pnp_ratio {}\nset bias_ctat_units {}\nset bias_ptat_units {}\n", bias.pnp_ratio, bias.reference_ctat_units, bias.reference_ptat_units);
     text += &format!("set bias_diode_units {}\n", (bias.current_ua / bias.output_unit_ua).round() as u32);
     for (pin, units) in &bias.outputs {

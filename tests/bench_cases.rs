@@ -1,6 +1,7 @@
 //! The measurement cases of the ca testbenches. Each case runs one testbench in ngspice on the ideal
 //! stand-in of tests/cases/ca_standin.spice, whose parameters give a known amplitude, phase, corner
-//! or noise, and compares the printed figures with the hand figures below. The broken stand-ins
+//! or noise, and compares the printed figures with the hand figures below. The bias cell beside
+//! ca is the ideal stand-in of tests/cases/bias_standin.spice. The broken stand-ins
 //! ca_missing.spice and ca_garbled.spice must make every testbench fail. Needs ngspice.
 
 use std::collections::BTreeMap;
@@ -98,15 +99,16 @@ fn standin(parameters: &[(&str, f64)]) -> String {
     lines.join("\n") + "\n"
 }
 
-/// Writes `cell` into `folder` and returns the testbench with the supply and the cell put in
-/// after its title line.
+/// Writes `cell` into `folder` and returns the testbench with the supply, the bias cell's ideal
+/// stand-in and the cell put in after its title line.
 fn deck(bench: &str, folder: &Path, cell: &str) -> String {
     let cell_path = folder.join("cell.spice");
     std::fs::write(&cell_path, cell).unwrap();
     let text = std::fs::read_to_string(root().join("benches").join(format!("{bench}.sp"))).unwrap();
     let mut lines = text.lines();
     let title = lines.next().unwrap_or_else(|| panic!("benches/{bench}.sp is empty"));
-    let mut body = vec![title.to_string(), ".param vdd = 3.3".to_string(), format!(".include {}", cell_path.display())];
+    let bias = root().join("tests/cases/bias_standin.spice");
+    let mut body = vec![title.to_string(), ".param vdd = 3.3".to_string(), format!(".include {}", bias.display()), format!(".include {}", cell_path.display())];
     body.extend(lines.map(str::to_string));
     body.join("\n") + "\n"
 }

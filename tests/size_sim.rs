@@ -210,6 +210,25 @@ fn bias_reference_current() {
     within("vcm at tt and 27 C", values["level"], predicted(&gyro, "vcm_v"), 1.0);
 }
 
+#[test]
+fn bias_filter_corner() {
+    // vcm's filter as the generator writes it, Rf's segments and the MIM bank lifted out of the
+    // cell, driven at vr by an AC source: the corner where vf is 3 dB down
+    let gyro = sizing("gyro_10k");
+    let netlist = std::fs::read_to_string(root().join("netlist/bias.spice")).unwrap();
+    let filter: String = netlist.lines().filter(|line| line.starts_with("XRF_") || line.starts_with("XCF")).map(|line| format!("{line}\n")).collect();
+    let units = (number(&gyro, "bias.filter.columns") * number(&gyro, "bias.filter.rows")) as usize;
+    assert_eq!(filter.lines().filter(|line| line.starts_with("XCF")).count(), units, "the netlist's bank against the sizing");
+    assert_eq!(filter.lines().filter(|line| line.starts_with("XRF_")).count() as f64, number(&gyro, "bias.rf.segments"));
+    let body = format!(
+        "vr vr 0 dc 1.65 ac 1\nvss vss 0 0\n{filter}\
+         .control\nset num_threads=1\nac dec 100 1 1e5\nlet level = mag(v(vf))\n\
+         meas ac corner when level=0.70711 fall=1\necho \"corner = $&corner\"\n.endc"
+    );
+    let values = simulate("bias_filter", &body);
+    within("vcm's filter corner at tt and 27 C", values["corner"], predicted(&gyro, "bias_filter_hz"), 10.0);
+}
+
 /// A sized amplifier of the sizing, open in loop for AC: 1 GOhm from the output to the inverting
 /// input and 1 F from there to ground hold the DC point and leave the loop open above a nanohertz.
 /// Tails and current sources mirror ideal currents through diodes of their own size.
