@@ -1,6 +1,6 @@
 bias_dump: recovery of vcm_dump after a dump of 6.2 pC of each sign
-* The run starts from the DC operating point, because vcm's filter takes milliseconds to settle
-* after a supply ramp, and bias_op and bias_start cover the start. At 60 us a testbench switch
+* The run starts from the DC operating point with rst_n high, and bias_op and bias_start cover
+* the start. At 60 us a testbench switch
 * joins 6 pF, charged to 1.04 V above 1.65 V, to vcm_dump, and at 80 us another 6 pF charged to
 * 1.04 V below it: 6.24 pC each, a hold capacitor of the peak detector at full scale. join is high
 * while either switch is closed. The pins sit as in bias_op.
@@ -10,7 +10,7 @@ vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1
 vbuffer buffer 0 1
-xdut vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias
+xdut vcm vcm_dump ca gain buffer pdet ctrl vdd vdd 0 bias
 vhigh high 0 2.69
 vlow low 0 0.61
 vfill fill 0 pwl(0 3.3 59u 3.3 59.01u 0)

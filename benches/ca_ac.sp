@@ -7,8 +7,9 @@ vrst rst_n 0 {vdd}
 csensor rotor in 0.53p
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
-* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them
-xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd 0 bias
+* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them and its
+* reset released, so that vcm sits at its settled level from the operating point
+xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd vdd 0 bias
 vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1

@@ -21,8 +21,9 @@ vsensed sensed in 0
 bsensor 0 in i = (time > 0) * v(amplitude) * 1e-15 * (2 * pi * carrier * cos(2 * pi * carrier * time) * (v(rotor) - v(in)) + sin(2 * pi * carrier * time) * i(vsensed) / cs_mean)
 cload out 0 2p
 xdut in out vcm ibias rst_n vdd 0 ca
-* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them
-xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd 0 bias
+* the bias cell beside ca, its unused outputs held where a cell's mirror would hold them and its
+* reset released, so that vcm sits at its settled level from the operating point
+xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd vdd 0 bias
 vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1

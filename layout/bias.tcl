@@ -20,7 +20,7 @@ source [file join [file dirname [info script]] rows.tcl]
 # the right, behind vdd, so that a dump's swing couples into neither
 set tracks {vcm_dump dd dt ndd vw vss pg cg pcas pbuf nref a b e2 c o1 o2 o3 d1 d2 t1 t2 pa pb pc
     src1 src2 src3 src4 src5 srp1 srp2 svc svp swc swp snc snp ibias_ca ibias_gain ibias_pdet
-    ibias_ctrl ibias_buffer vdd vt vd vf vr vcm}
+    ibias_ctrl ibias_buffer rst_n vdd vt vd vf vr vcm}
 set k 0
 foreach net $tracks {
     set track($net) [expr {1.0 + 0.8 * $k}]
@@ -88,7 +88,10 @@ set y [row pfet $row_x0 $y [list \
     [dummy ad3 $bias_amp_pair_w $bias_amp_pair_l vdd] \
 ] {vss vdd t1 t2 d1 o1 d2 o2} {a b c} $pmos_rings]
 
-# the start-up's keepers in series from vdd to t1, the cascode bias diode and the two buffers' loads
+# the start-up's keepers in series from vdd to t1, the cascode bias diode, the two buffers' loads
+# and the switch that charges vcm's filter from vcm_dump during reset
+# rst_n's bus sits next to the ring and vss's, because its 3.3 V edge on the top bus kicked the
+# next row's pbuf bus and moved ibias_buffer by 16 % for 0.15 us
 set y [row pfet $row_x0 $y [list \
     [list w1 $bias_keeper_w $bias_keeper_l vdd w1 vss none] \
     [list w2 $bias_keeper_w $bias_keeper_l w1 w2 vss none] \
@@ -99,7 +102,8 @@ set y [row pfet $row_x0 $y [list \
     [list vlb $bias_buffer_load_w $bias_buffer_load_l vdd vcm vd none] \
     [list dla $bias_dump_load_w $bias_dump_load_l vdd - dd right] \
     [list dlb $bias_dump_load_w $bias_dump_load_l vdd vcm_dump dd none] \
-] {vcm_dump vss vdd w1 w2 w3 t1 vcm} {dd vss vd pcas} $pmos_rings]
+    [list fs $bias_filter_switch_w $bias_filter_switch_l vcm_dump vf rst_n none] \
+] {vcm_dump vss vdd w1 w2 w3 t1 vcm vf} {rst_n vss dd vd pcas} $pmos_rings]
 
 # NMOS units: the reference diode and the output pins
 proc nunit {name drain gate} {
@@ -420,7 +424,7 @@ draw_tracks
 
 # ports, in the order of the schematic
 set port_index 1
-foreach net {vcm vcm_dump ibias_ca ibias_gain ibias_buffer ibias_pdet ibias_ctrl vdd vss} {
+foreach net {vcm vcm_dump ibias_ca ibias_gain ibias_buffer ibias_pdet ibias_ctrl rst_n vdd vss} {
     port_label $net $port_index
     incr port_index
 }

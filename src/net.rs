@@ -606,7 +606,7 @@ fn segments(cell: &mut Subckt, sizing: &Sizing, key: &str, prefix: &str, node: &
 /// and two PTAT units with its NMOS outputs, the vcm and vcm_dump legs into res_xhigh_po, and two
 /// unity-gain buffers.
 pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
-    let mut cell = Subckt::new(name, &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "vdd", "vss"]);
+    let mut cell = Subckt::new(name, &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "rst_n", "vdd", "vss"]);
     let mirror = sizing.size("bias.mirror")?;
     let cascode = sizing.size("bias.cascode")?;
     let nmos = sizing.size("bias.nmos")?;
@@ -619,6 +619,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     let buffer_load = sizing.size("bias.buffer_load")?;
     let dump_pair = sizing.size("bias.dump_pair")?;
     let dump_load = sizing.size("bias.dump_load")?;
+    let filter_switch = sizing.size("bias.filter_switch")?;
     let ratio = sizing.count("bias.pnp_ratio")?;
     let ctat_units = sizing.count("bias.reference_ctat_units")?;
     let ptat_units = sizing.count("bias.reference_ptat_units")?;
@@ -758,6 +759,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     for index in 1..=filter_units {
         cell.device(mim(&format!("CF{index}"), "vf", filter_side));
     }
+    cell.device(p("FS", "vf", "rst_n", "vcm_dump", filter_switch));
     for index in 1..=2 {
         cell.device(n(&format!("VT{index}"), "vt", "nref", "vss", nmos));
     }
@@ -826,7 +828,7 @@ pub fn gyro_fe(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     let mut cell = Subckt::new(name, &["vdd", "vss", "in", "drv", "rst_n", "pout", "ca_out"]);
     let pulses = ["clk", "clk_b", "dclk", "dclk_b", "p1", "p1_b", "p2", "p2_b"];
     cell.comment("bias current references and vcm, with vcm_dump for the hold capacitors' charge");
-    cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "vdd", "vss"]));
+    cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "rst_n", "vdd", "vss"]));
     cell.comment("charge amplifier and gain stage");
     cell.instance(Instance::new("ca", "ca", &["in", "ca_out", "vcm", "ibias_ca", "rst_n", "vdd", "vss"]));
     cell.instance(Instance::new("gain", "gain", &["ca_out", "amp", "vcm", "ibias_gain", "rst_n", "vdd", "vss"]));

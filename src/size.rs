@@ -147,6 +147,10 @@ const BIAS_FILTER_COLUMNS: u32 = 6;
 const BIAS_FILTER_ROWS: u32 = 2;
 /// Rf's segments are longer than the others', so that its array stays as wide as the cell.
 const BIAS_FILTER_SEGMENT_UM: f64 = 60.0;
+/// A PMOS switch across Rf, on while rst_n is low, so that vf follows vr at power-up and the front
+/// end does not wait for the filter's time constant; it opens with Vds near nil, so it passes no
+/// step into vf.
+const BIAS_FILTER_SWITCH_UM: (f64, f64) = (4.0, 0.5);
 
 /// Amplifiers: the input pair at gm/ID 14 and L = 1 um, mirrors and current sources at gm/ID 8
 /// and L = 2 um for matching and output resistance, a Miller capacitor of 1 pF, and the output
@@ -285,6 +289,7 @@ pub struct BiasSizing {
     pub buffer_load: Device,
     pub dump_pair: Device,
     pub dump_load: Device,
+    pub filter_switch: Device,
     pub r1: SegmentedResistor,
     pub r3: SegmentedResistor,
     pub rv: SegmentedResistor,
@@ -1078,6 +1083,7 @@ fn size_bias(runs: &Path, predicted: &mut BTreeMap<String, Prediction>, gain_tai
         buffer_load: device(BIAS_BUFFER_LOAD_UM, 2),
         dump_pair: device(BIAS_DUMP_PAIR_UM, 2),
         dump_load: device(BIAS_DUMP_LOAD_UM, 2),
+        filter_switch: device(BIAS_FILTER_SWITCH_UM, 1),
         outputs,
         r1,
         r3,
@@ -1296,6 +1302,7 @@ fn magic_parameters(sizing: &GyroSizing, spec: &Path) -> String {
         ("buffer_load", &bias.buffer_load),
         ("dump_pair", &bias.dump_pair),
         ("dump_load", &bias.dump_load),
+        ("filter_switch", &bias.filter_switch),
     ] {
         text += &format!("set bias_{name}_w {}\nset bias_{name}_l {}\n", device.w_um, device.l_um);
     }

@@ -199,7 +199,7 @@ fn bias_reference_current() {
     let gyro = sizing("gyro_10k");
     let body = format!(
         ".include {}\nvdd vdd 0 3.3\nvca ca 0 2.3\nvgain gain 0 2.3\nvbuffer buffer 0 1.0\nvpdet pdet 0 2.3\nvctrl ctrl 0 2.3\n\
-         xbias vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias\n\
+         xbias vcm vcm_dump ca gain buffer pdet ctrl vdd vdd 0 bias\n\
          .control\nset num_threads=1\nop\nlet current = -i(vca)\nlet supply = -i(vdd)\nlet level = v(vcm)\n\
          echo \"current = $&current\"\necho \"supply = $&supply\"\necho \"level = $&level\"\n.endc",
         root().join("netlist/bias.spice").display()

@@ -8,7 +8,7 @@ vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1
 vbuffer buffer 0 pwl(0 0 10u 1)
-xdut vcm vcm_dump ca gain buffer pdet ctrl vdd 0 bias
+xdut vcm vcm_dump ca gain buffer pdet ctrl vdd vdd 0 bias
 .control
 set num_threads=1
 tran 0.1u 80u 0 0.1u uic
