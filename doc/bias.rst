@@ -30,8 +30,29 @@ ibias_buffer is sourced by a PMOS mirror.
 
 **vcm.** One CTAT and one PTAT unit flow into Rv, a string of res_xhigh_po. R1 / R3 is chosen so
 that this sum is the same at -40 and 85 C, a bandgap of about 1.2 V scaled to 1.65 V by Rv / R1,
-so vcm depends on resistor ratios and not on the sheet resistance. A unity-gain buffer of an NMOS
-pair and a PMOS mirror drives vcm, with 0.8 pF of MIM on it.
+so vcm depends on resistor ratios and not on the sheet resistance. The reference node ``vr`` feeds
+a low-pass filter of Rf, 18.2 MOhm of res_xhigh_po, and a bank of twelve MIM squares, 21.8 pF,
+with its corner at 400 Hz. A unity-gain buffer of an NMOS pair and a PMOS mirror copies the
+filtered node ``vf`` to vcm, with 0.8 pF of MIM on it.
+
+The filter is there for ca's noise. The reference's own noise reaches vr about fifteen times over,
+because dVbe is 54 mV of a PTAT part near 0.8 V, and it is mostly the flicker and thermal noise of
+A1's pair and mirror and of Q1. ca's input follows vcm, so vcm's noise appears at ca's output with
+ca's noise gain. Without the filter vcm carried 566 uV rms from 1 to 100 kHz at tt and 27 C (a
+.noise run of the schematic with ca beside it), and ca_noise read 897 to 1034 uV rms at the nine
+points against 300 uV rms allowed (``signoff sim signoff/gyro_fe.toml ca_noise`` on the extraction
+of commit 5c414ac, with ca's testbenches taking the bias cell). Rf carries no DC current, because it ends on
+a gate, so vf equals vr.
+
+The filter's time constant of about 0.4 ms is longer than the front end may wait after its
+reset. With the filter alone, vcm would start to rise only when the reference starts, 25 to 45 us
+into the supply ramp, and by the time constant it would still be more than a volt low when the
+reset ends at 50 us. A PMOS switch FS therefore joins vf to vcm_dump while rst_n is low, so that
+vcm_dump's buffer, whose leg is a copy of vr's and has no filter, charges the bank while the front
+end is held in reset. When rst_n rises the switch opens with vf and vcm_dump within a few
+millivolts of each other, and vf then moves to vr's level with the filter's time constant
+(Special cases). A first draft joined vf to vr instead, and vr's leg of 1.4 uA could not charge
+the bank in time: vcm was 4.7 mV above ground at 50 us in a schematic run at tt and 27 C.
 
 **vcm_dump.** vcm_dump has a leg of its own into Rw, equal to Rv, a tail diode of its own and a
 buffer with a four-unit tail, so that the swing of a dump reaches no node of vcm or of the
@@ -74,6 +95,9 @@ layout script is layout/bias.tcl.
    * - ibias_ctrl
      - bias
      - 2 uA drawn out of the comparator's diode, the sizing's figure until that cell is sized
+   * - rst_n
+     - digital in
+     - the front end's reset, low to charge vcm's filter from vcm_dump
    * - vdd, vss
      - supply
      - 3.3 V and ground; vss also ties the substrate and the pnp collectors
@@ -90,6 +114,9 @@ layout script is layout/bias.tcl.
    * - R3_1, R3_2; R1_1 to R1_15; RV_1 to RV_20; RW_1 to RW_20
      - res_xhigh_po of 0.69 um: R3 86.8 kOhm, R1 891 kOhm, Rv and Rw 1.20 MOhm
      - segments of 13.76, 18.83 and 19.02 um
+   * - RF_1 to RF_97
+     - res_xhigh_po of 0.69 um: Rf, 18.2 MOhm, vcm's filter
+     - segments of 59.6 um
    * - PA, PB, PT1 to PT7, PD1, PD2, PRP1, PRP2, PVP, PWP, PNP
      - PTAT units on pg: the core, A1's tail and diode load, A2's tail and second-stage load, the
        reference, the vcm, vcm_dump and tail-diode legs
@@ -121,6 +148,12 @@ layout script is layout/bias.tcl.
    * - C1; C2A, C2B; C3 to C6
      - A1's compensation; A2's Miller capacitor; decoupling of ndd, vcm_dump, pcas and vcm
      - MIM squares of 30, 30 and 20 um
+   * - CF1 to CF12
+     - vcm's filter capacitor on vf, 21.8 pF
+     - MIM squares of 30 um
+   * - FS
+     - the switch from vcm_dump to vf, gate on rst_n
+     - 4 um by 0.5 um
 
 Sizing
 ------
@@ -134,7 +167,9 @@ schematic. R1 / R3 flattens one CTAT plus one PTAT unit between -40 and 85 C, R3
 reference, and Rv centres vcm between its least and greatest. The law predicts 4.999 uA for ca's pin
 at tt and 27 C, and ngspice on the generated netlist gives 5.050 uA, 1.0 % apart; the cell's
 supply current is predicted at 28.53 uA against 28.82 uA, and vcm at 1.651 V against 1.653 V
-(``tests/size_sim.rs``). Over temperature the law gives 4.621 to 5.405 uA, and the sizing's
+(``tests/size_sim.rs``). The filter's corner is 1 / (2 pi Rf C) with Rf as drawn and C of the
+twelve squares at 2 fF/um2, 400.0 Hz; an AC run of Rf's segments and the bank lifted out of the
+generated netlist puts the corner at 397.9 Hz (the same test file). Over temperature the law gives 4.621 to 5.405 uA, and the sizing's
 supply prediction takes every cell's current at 5.405 / 4.999 of its typical value: 123.6 uA
 against the 300 uA row.
 
@@ -153,15 +188,24 @@ for the PMOS rows. The nine pnp units stand three by three with Q1 in the middle
 surrounds them, and each unit's collector ring joins its neighbours on li and the vss track on met1.
 The resistors stand in arrays of 0.69 um segments at a pitch of 1.17 um, in series by met1 bridges
 between alternate ends, with a dummy on vss at each end of each array and R1 between Rv and Rw, all
-in one p+ ring. A2's Miller capacitor is two squares of 30 um, the largest that the PDK's generator
-draws.
+in one p+ ring. Rf stands beside them in the same ring, with segments three times as long, so that
+the row stays as wide as the cell; its ends reach vr's bus above the arrays and a bus of vf's
+below. A2's Miller capacitor is two squares of 30 um, the largest that the PDK's generator
+draws. vcm's filter bank stands above the capacitor row, six columns by two rows of 30 um squares
+that the generator joins column by column; each column's top plates reach vf's met4 bus above it
+and its bottom plates a met3 bus on vss below it.
 
 The nets of vcm_dump's buffer (vcm_dump, dd, dt, ndd, vw) have their tracks at the left of the
 channel, behind vss, and vcm and its reference (vcm, vr, vd, vt) theirs at the right, behind vdd;
 in each row their buses are ordered the same way, and vcm's and vcm_dump's capacitors stand at the
 two ends of the capacitor row. In the first extracted layout the tracks of vcm and vcm_dump stood
 side by side, 15.8 fF apart against 8.6 fF from vcm to vss, and a dump moved vcm by 245 mV and took
-up to 5.06 us to recover at ss and 85 C. The cell measures 77591 um2.
+up to 5.06 us to recover at ss and 85 C. vf's track stands between vd and vr, on the side of vcm.
+rst_n's bus in the row of the keepers sits next to the row's ring and vss's bus. On the row's top
+bus, next to the following row's pbuf bus, its edge moved ibias_buffer by 16 % for 0.15 us when
+rst_n rose.
+
+The cell measures 106297 um2, 28706 um2 more than before vcm's filter, its switch and rst_n.
 
 The cell is extracted with capacitance only (``parasitics = "c"``). Magic's resistance extraction
 leaves the substrate collector of two of the nine pnp units on a node of its own with no resistor
@@ -171,11 +215,13 @@ resistance is not expected to move its figures; no run checks this.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/gyro_fe.toml BENCH --corner P --at temp=T`` at
-each of the nine points, one run at a time, on the capacitance extraction of commit fd23985, at
-gmin 1e-15 S. Each testbench ramps vdd from 0 V in 10 us with no DC operating point, so every
-figure also follows a start-up. In CI the rows run at tt and 27 C, ss and -40 C, and ff and 85 C,
-one row each (bias_current, bias_current_cold, bias_current_hot and likewise).
+The figures below come from ``signoff sim signoff/gyro_fe.toml BENCH --corner P --at temp=-40,27,85``
+at tt, ss and ff, on the capacitance extraction of commit 0b096b7, at gmin 1e-15 S. bias_op and
+bias_start ramp vdd from 0 V in 10 us with no DC operating point and hold rst_n low until 50 us, so
+their figures also follow a start-up; bias_op's figures are taken 3 ms after the ramp began.
+bias_dump starts from the DC operating point with rst_n high. In CI the rows run at tt and 27 C, ss and
+-40 C, and ff and 85 C, one row each (bias_current, bias_current_cold, bias_current_hot and
+likewise).
 
 .. list-table:: Rows
    :header-rows: 1
@@ -195,20 +241,20 @@ one row each (bias_current, bias_current_cold, bias_current_hot and likewise).
    * - vcm
      - bias_op.vcm_error_mv
      - 10 mV or less
-     - 0.019
-     - 3.363
+     - 0.023
+     - 3.360
      - ss, 27 C
    * - vcm_dump
      - bias_op.dump_offset_mv
      - 5 mV or less
-     - 0.015
-     - 0.063
-     - ff, 85 C
+     - 0.012
+     - 0.068
+     - ss, 85 C
    * - vcm_dump_recovery
      - bias_dump.recovery_us, the slower of the two dumps
      - 5 us or less
-     - 1.903
-     - 2.009
+     - 1.988
+     - 2.089
      - ss, 85 C
 
 .. list-table:: Printed figures
@@ -223,12 +269,12 @@ one row each (bias_current, bias_current_cold, bias_current_hot and likewise).
      - 29.54
      - the cell's own vdd current, with ibias_buffer's 2 uA; the plan's budget is 35 uA
    * - bias_dump.kick_mv
-     - 7.61
-     - 11.11
-     - the largest move of vcm during and after the dumps, ss and 85 C the worst
+     - 1.42
+     - 1.47
+     - the largest move of vcm during and after the dumps, ff and -40 C the worst
    * - bias_start.start_us, at -40 and 85 C
-     - 31.85
-     - 44.93
+     - 32.48
+     - 45.63
      - from the start of the ramp until every output stays within 1 % of its final value,
        ss and -40 C the slowest
 
@@ -325,11 +371,18 @@ dVbe is 54 mV of a PTAT part near 0.8 V, so a random offset of 0.5 mV at A1's in
 factor and not from a run; the mirrors' unit mismatch adds to it. vcm's
 10 mV is met by the systematic figures above, not by a trimmed design.
 
+**Power-up.** In bias_op's runs above, vcm is within 4.1 mV of its final level when rst_n rises at
+50 us, at each of the nine points, and moves by at most 4.2 mV after it (ss and 85 C) as vf leaves
+vcm_dump's level for vr's. 500 us after the release, five carrier periods, it is within 1.4 mV of
+its final level. The rest settles with the filter's time constant of 0.45 ms (tt and 27 C, from
+the same waveform).
+
 **Resistance extraction.** The cell's rows are signed off on a capacitance extraction (Layout).
 
 Open items
 ----------
 
-ca's testbenches still take an ideal 5 uA and an ideal 1.65 V; taking both from this cell placed
-beside ca is the next step. A dump still moves vcm by 7.6 to 11.1 mV through the extracted wiring,
-which the comparator of ctrl is to tolerate or a later layout is to reduce.
+A dump moves vcm by 1.42 to 1.47 mV through the extracted wiring, against 7.6 to 11.1 mV before
+vcm's filter, and the comparator of ctrl is to tolerate it. vcm's last millivolt after the reset
+(Special cases) is for the start-up row of gyro_fe (fe_start) to allow for. No mismatch run is made
+(Special cases).

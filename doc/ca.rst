@@ -170,8 +170,12 @@ and the 130 fF of full scale. The input-referred thermal noise of the pair and l
 100 kHz. The flicker part of the kit's model dominates, and the sizing takes it from one .noise run
 of each device, 15.6 uV rms for the amplifier in all. The element adds the shot noise 2 q I of its
 four picoamp devices into ``in``, 4 x 2 q x 3.94 pA = 5.0e-30 A2/Hz, which over (2 pi f Cf)^2 gives
-11.3 uV rms over the band, so the sizing predicts 19.3 uV rms. signoff measures 17.3 to 19.7 uV rms
-after extraction (Results), against 300 uV rms allowed.
+11.3 uV rms over the band, so the sizing predicts 19.3 uV rms for the amplifier alone. In the
+testbenches vcm comes from the bias cell, and vcm's own noise reaches ``out`` through the same
+noise gain. After the bias cell's filter vcm carries about 50 uV rms over the band, so signoff
+measures 85.95 to 99.90 uV rms after extraction (Results), against 300 uV rms allowed. With an ideal
+vcm the figure was 17.3 to 19.7 uV rms, and with the bias cell before its filter 897 to 1034 uV rms
+(see the bias cell's page).
 
 **DC element.** The element's tail XET, 1 um by 8 um, sits at the Vsg of the 32 um by 1 um bias
 diode. The sizing's .op of the element's bias and divider at tt and 27 C gives it 39.6 nA, so each
@@ -243,12 +247,12 @@ and cf's dense ring, the extracted cell held about 3000 resistors on vss, and on
 Results
 -------
 
-The figures below come from ``make test`` on a clean clone of commit dde0f79 with an empty HOME,
-on the RC-extracted layout at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
-every run. Those of ca_amplitude, ca_phase and ca_baseline_step come from
-``signoff run signoff/gyro_fe.toml --only spec,faults -j 2`` on commit 01b4592, the first with the
-charge-exact sensor (Time step, below), on the layout of commit 8df27b2. Every row of ca passes at
-all nine points, and the layout is clean in DRC (KLayout and Magic) and LVS.
+The figures below come from ``.ci/run`` on a clean clone of commit 0b096b7 with an empty HOME, on
+the RC-extracted layout of ca and the capacitance extraction of the bias cell, which every
+testbench places beside ca, at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
+every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
+Magic) and LVS. The paragraphs after the table give figures of the earlier runs that they name,
+made with an ideal vcm and an ideal 5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -262,44 +266,44 @@ all nine points, and the layout is clean in DRC (KLayout and Magic) and LVS.
    * - ca_noise (specification)
      - ca_noise.vn_uv
      - 300 uV rms or less
-     - 17.48
-     - 19.85
+     - 85.95
+     - 99.90
      - ff, 85 C
    * - cap_resolution (stretch)
      - ca_noise.cn_af
      - 0.5 aF/rtHz or less
-     - 0.0461
-     - 0.0530
+     - 0.1452
+     - 0.1790
      - ff, 85 C
    * - ca_amplitude (project)
      - ca_sense.amp_ratio
      - 0.95 to 1.05
-     - 0.9812
-     - 0.9827
-     - ff, 85 C
+     - 0.9818
+     - 0.9844
+     - ff, -40 C
    * - ca_phase (project)
      - ca_sense.phase_deg
      - -5 to 5 degrees
-     - -0.183
-     - -0.156
+     - -0.191
+     - -0.147
      - ff, 85 C
    * - ca_highpass (project)
      - ca_ac.highpass_hz
      - 1 to 25 Hz
-     - 2.65
-     - 9.65
+     - 2.48
+     - 9.90
      - ff, 85 C (low end)
    * - ca_dc (project)
      - ca_noise.dc_mv
      - 100 mV or less
-     - 0.44
-     - 10.80
+     - 0.41
+     - 10.91
      - ff, 85 C
    * - ca_baseline_step (project)
      - ca_step.baseline_step_mv
      - 1 mV or less
-     - 0.118
-     - 0.249
+     - 0.103
+     - 0.261
      - ff, 85 C
 
 The sensor of the ca_sense testbench is the behavioural source of the plan, section 4.1, at
@@ -394,7 +398,7 @@ tightens it, 0.05 degrees, rather than of today's 5 degrees. ca_baseline_step is
 ``benches/studies/time_step.sh build/signoff/gyro_fe.sim.ca_sense/spec/ca_sense/tt_temp_27/cells.spice``
 on commit 01b4592, with the extraction that ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``
 made of the layout of commit 8df27b2, two runs at once. The testbenches' own figures in the same
-runs equal those of the signoff run under Results.
+runs equal those of the signoff run of commit 01b4592, made with an ideal vcm and an ideal 5 uA.
 
 .. list-table:: Largest move of a figure when the step halves, over the three points
    :header-rows: 1
@@ -534,6 +538,27 @@ its own well on vcm, so its gate couples into no node of the element.
 **Noise analysis.** rst_n is high in ca_noise, so the reset switch is off. The switch is a PMOS,
 so the kit's negative thermal noise of a fully-on nfet_g5v0d10v5 does not arise. The element adds
 the shot noise of its four picoamp devices, about 11 uV rms over the band by the sizing's law.
+The sensor capacitance of 0.66 pF sits between ``in`` and a rotor held at 0 V, whose source is the
+noise run's input, since vcm is no longer a source of the testbench. The density at 10 kHz for
+cap_resolution is the 51st point of the same noise run, because each noise run repeats the .op.
+
+**The bias cell beside ca.** Every ca testbench places the bias cell beside ca, takes ibias and vcm
+from it, holds its other outputs where a cell's mirror would and releases its reset, so that vcm
+sits at its settled level from the operating point. The testbench cases of ``tests/bench_cases.rs``
+use an ideal stand-in for the bias cell (tests/cases/bias_standin.spice). The operating point of
+ca and the bias cell together is found only by gmin stepping, and at ff and -40 C the Newton steps
+of the first stepping ran a node of the bias cell out of range in the fault run sensor_doubled of
+the CI run of commit 9ae8251, which voided the run. Each testbench therefore gives starting values (.nodeset) for the bias cell's main nodes, vcm,
+``in`` and ``out``. On the schematics, with no starting values, the operating point at tt and
+-40 C was not found at all, and ngspice's transient fallback left the bias cell off.
+
+**Overload and vcm.** The reset switch's well is on vcm, so with ``out`` or ``in`` more than a
+diode drop above vcm its drain junction pushes current into vcm, which the bias cell's buffer
+sinks only up to its tail current. A transient of ca and the bias cell from zero with rst_n high
+throughout, at tt and -40 C on the schematics, had ``out`` at the rail and vcm at 2.77 V after
+300 us.
+In gyro_fe rst_n is low while the supply rises, which holds ``in`` on ``out``; the start-up row of
+gyro_fe is to show that this suffices.
 
 **Baseline long after reset.** The runs of benches/studies/run.sh, made once outside CI on the
 extraction of commit 5f4fda1, hold ca from reset to 200 s with no carrier and 0.66 pF on in, at
@@ -649,7 +674,6 @@ hold its own baseline rows.
 Open items
 ----------
 
-The capacitor corners move Cf by about 11 % by the plan's figure (``waspik:crossing:cap_corners``), the bias is an ideal
-current source in the testbenches until the bias cell exists, and Cf is drawn with the PDK's
-generator until ``waspik tile`` replaces it. The element's amplitude-dependent offset at 1.04 V is
-for the gain stage to meet under ``waspik:cell:gain``.
+The capacitor corners move Cf by about 11 % by the plan's figure (``waspik:crossing:cap_corners``).
+The element's amplitude-dependent offset at 1.04 V is for the gain stage to meet under
+``waspik:cell:gain``. The overload path into vcm (Special cases) is for the start-up row of gyro_fe.

@@ -352,7 +352,7 @@ ca. The others stand with the cells that answer them, which are not built yet.
      - serious
      - The reference is five CTAT and two PTAT units, an effective voltage that falls at about half
        of the resistor's coefficient. vcm is a ratio of resistors and depends on neither.
-     - Row bias_current (0.926 to 1.082 after extraction at the nine points, commit fd23985), and
+     - Row bias_current (0.926 to 1.082 after extraction at the nine points, commit 0b096b7), and
        the study benches/studies/bias_tc.sh with a stand-in resistor that carries the coefficients
        (0.915 to 1.076), both on the bias cell's page. The all-pass half of the study is open under
        ``waspik:study:resistor_tc``.

@@ -139,17 +139,19 @@ const BIAS_DECOUPLING_UM: f64 = 20.0;
 /// vcm's filter: a res_xhigh_po Rf from vr to vf and a bank of MIM squares on vf, before the vcm
 /// buffer. The reference's own noise reaches vcm about fifteen times over through the PTAT units,
 /// 566 uV rms from 1 to 100 kHz at vcm with no filter, and ca's input carries vcm's noise to its
-/// output with its noise gain. A corner of 400 Hz takes it to about 50 uV rms at vcm. Rf carries
-/// no DC current, so vf equals vr; vcm settles with a time constant of 0.4 ms after power-up.
+/// output with its noise gain. A corner of 400 Hz takes it to about 50 uV rms at vcm, by that
+/// spectrum through the filter's response. Rf carries no DC current, so vf equals vr. The switch
+/// below charges the bank during reset, because the filter's time constant of 0.4 ms is longer
+/// than the front end may wait after it.
 const BIAS_FILTER_HZ: f64 = 400.0;
 const BIAS_FILTER_CAP_UM: f64 = 30.0;
 const BIAS_FILTER_COLUMNS: u32 = 6;
 const BIAS_FILTER_ROWS: u32 = 2;
 /// Rf's segments are longer than the others', so that its array stays as wide as the cell.
 const BIAS_FILTER_SEGMENT_UM: f64 = 60.0;
-/// A PMOS switch across Rf, on while rst_n is low, so that vf follows vr at power-up and the front
-/// end does not wait for the filter's time constant; it opens with Vds near nil, so it passes no
-/// step into vf.
+/// A PMOS switch from vcm_dump to vf, on while rst_n is low. vcm_dump's leg copies vr's and has
+/// no filter, and its buffer charges the bank in a few microseconds; the switch opens with vf and
+/// vcm_dump millivolts apart.
 const BIAS_FILTER_SWITCH_UM: (f64, f64) = (4.0, 0.5);
 
 /// Amplifiers: the input pair at gm/ID 14 and L = 1 um, mirrors and current sources at gm/ID 8
