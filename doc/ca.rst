@@ -251,8 +251,9 @@ The figures below come from ``.ci/run`` on a clean clone of commit 0b096b7 with 
 the RC-extracted layout of ca and the capacitance extraction of the bias cell, which every
 testbench places beside ca, at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
 every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
-Magic) and LVS. The paragraphs after the table give figures of the earlier runs that they name,
-made with an ideal vcm and an ideal 5 uA.
+Magic) and LVS. The row ca_biased came after that run, and its figures are the tail_vsd_v that
+ca_noise printed in it. The paragraphs after the table give figures of the earlier runs that they
+name, made with an ideal vcm and an ideal 5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +300,12 @@ made with an ideal vcm and an ideal 5 uA.
      - 0.41
      - 10.91
      - ff, 85 C
+   * - ca_biased (project)
+     - ca_noise.tail_vsd_v
+     - 0.3 to 1.5 V
+     - 0.533
+     - 0.888
+     - ss, -40 C (low end)
    * - ca_baseline_step (project)
      - ca_step.baseline_step_mv
      - 1 mV or less
@@ -549,8 +556,11 @@ use an ideal stand-in for the bias cell (tests/cases/bias_standin.spice). The op
 ca and the bias cell together is found only by gmin stepping, and at ff and -40 C the Newton steps
 of the first stepping ran a node of the bias cell out of range in the fault run sensor_doubled of
 the CI run of commit 9ae8251, which voided the run. Each testbench therefore gives starting values (.nodeset) for the bias cell's main nodes, vcm,
-``in`` and ``out``. On the schematics, with no starting values, the operating point at tt and
--40 C was not found at all, and ngspice's transient fallback left the bias cell off.
+``in`` and ``out``. On the schematics the operating point at tt and -40 C is not found, with or
+without them, and ngspice's transient fallback leaves the bias cell off. ca_noise then reads
+2.5 uV rms and ca_dc 41 mV, both inside their limits, so the row ca_biased holds the tail mirror's
+Vsd between 0.3 and 1.5 V; it read 2.51 V in that run. The extracted cells converge at all nine
+points.
 
 **Overload and vcm.** The reset switch's well is on vcm, so with ``out`` or ``in`` more than a
 diode drop above vcm its drain junction pushes current into vcm, which the bias cell's buffer

@@ -356,6 +356,26 @@ fn output_on_vcm() {
     check("output on vcm", "ca_noise", &[], &[("dc_mv", 0.0, 0.0), ("tail_vsd_v", 0.3, 0.001)]);
 }
 
+/// The upper resistor of the stand-in's tail divider that puts the tail `vsd` below a 3.3 V vdd.
+fn tail_resistance(vsd: f64) -> f64 {
+    10.0 * vsd / (3.3 - vsd)
+}
+
+#[test]
+fn tail_just_inside_1_5_v() {
+    check("tail just inside 1.5 V", "ca_noise", &[("case_rtail", tail_resistance(1.49))], &[("tail_vsd_v", 1.49, 0.001)]);
+}
+
+#[test]
+fn tail_just_past_1_5_v() {
+    check("tail just past 1.5 V", "ca_noise", &[("case_rtail", tail_resistance(1.51))], &[("tail_vsd_v", 1.51, 0.001)]);
+}
+
+#[test]
+fn tail_just_below_0_3_v() {
+    check("tail just below 0.3 V", "ca_noise", &[("case_rtail", tail_resistance(0.29))], &[("tail_vsd_v", 0.29, 0.001)]);
+}
+
 #[test]
 fn output_just_past_100_mv_above_vcm() {
     check("output just past 100 mV above vcm", "ca_noise", &[("case_offset", 0.101)], &[("dc_mv", 101.0, 0.001)]);
