@@ -1,9 +1,8 @@
 bias_dump: recovery of vcm_dump after a dump of 6.2 pC of each sign
 * The run starts from the DC operating point with rst_n high, and bias_op and bias_start cover
-* the start. At 60 us a testbench switch
-* joins 6 pF, charged to 1.04 V above 1.65 V, to vcm_dump, and at 80 us another 6 pF charged to
-* 1.04 V below it: 6.24 pC each, a hold capacitor of the peak detector at full scale. join is high
-* while either switch is closed. The pins sit as in bias_op.
+* the start. At 60 us a testbench switch joins 6 pF, charged to 1.04 V above 1.65 V, to vcm_dump,
+* and at 80 us another 6 pF charged to 1.04 V below it: 6.24 pC each, a hold capacitor of the peak
+* detector at full scale. join is high while either switch is closed. The pins sit as in bias_op.
 vdd vdd 0 {vdd}
 vca vdd ca 1
 vgain vdd gain 1

@@ -26,7 +26,7 @@ op
 * the DC point that the element across Cf sets, against vcm
 let dc = abs(v(out) - v(vcm)) * 1000
 echo "dc_mv = $&dc"
-* source-drain voltage of the tail mirror, for its headroom at low supply
+* source-drain voltage of the tail mirror, for its headroom at low supply and for ca_biased
 let tail_vsd = v(vdd) - v(xdut.tail)
 echo "tail_vsd_v = $&tail_vsd"
 noise v(out) vrotor dec 50 1e3 1e5

@@ -603,8 +603,8 @@ fn segments(cell: &mut Subckt, sizing: &Sizing, key: &str, prefix: &str, node: &
 }
 
 /// The bias cell: a PTAT core and a CTAT follower on the kit's pnp, the reference of five CTAT
-/// and two PTAT units with its NMOS outputs, the vcm and vcm_dump legs into res_xhigh_po, and two
-/// unity-gain buffers.
+/// and two PTAT units with its NMOS outputs, the vcm and vcm_dump legs into res_xhigh_po, vcm's
+/// filter with the switch that charges it during reset, and two unity-gain buffers.
 pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     let mut cell = Subckt::new(name, &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "rst_n", "vdd", "vss"]);
     let mirror = sizing.size("bias.mirror")?;
@@ -649,6 +649,7 @@ pub fn bias(sizing: &Sizing, name: &str) -> Result<Subckt> {
     exactly("bias.buffer_pair", buffer_pair.count, 2, "one pair")?;
     exactly("bias.buffer_load", buffer_load.count, 2, "one mirror")?;
     exactly("bias.dump_pair", dump_pair.count, 2, "one pair")?;
+    exactly("bias.filter_switch", filter_switch.count, 1, "one switch")?;
     exactly("bias.dump_load", dump_load.count, 2, "one mirror")?;
     if ratio < 2 {
         bail!("{}: bias.pnp_ratio = {ratio}, but the PTAT core needs at least 2", sizing.file);
