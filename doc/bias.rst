@@ -280,9 +280,23 @@ likewise).
 
 bias_op's post-step (benches/bias_op.sh) runs the same testbench on the same cells with the kit's
 tt section at 27 C, and ``waspik measure --typical`` takes each pin against that run. bias_dump
-joins 6 pF charged to 1.65 V plus 1.04 V to vcm_dump through a testbench switch at 60 us, and 6 pF
-at 1.65 V minus 1.04 V at 80 us, 6.24 pC each. ``waspik measure`` takes vcm_dump's level over the
-microsecond before each dump and the last time that it is more than 1 mV from it.
+joins 6 pF charged to 1.65 V plus 1.04 V to vcm_dump through a testbench switch at 10 us, and 6 pF
+at 1.65 V minus 1.04 V at 30 us, 6.24 pC each. ``waspik measure`` takes vcm_dump's level over the
+microsecond before each dump and the last time that it is more than 1 mV from it. In the runs of
+0b096b7 above the dumps came at 60 and 80 us; the earlier dumps give the same recovery and kick at
+tt and -40, 27 and 85 C to the last printed digit, in a third of the run time.
+
+.. list-table:: Run times
+   :header-rows: 1
+
+   * - run, tt and 27 C, one run alone on one core, extraction of ac16368
+     - time
+   * - bias_op, the testbench and the post-step's typical run, each
+     - 5.8 s
+   * - bias_dump, dumps at 60 and 80 us
+     - 19.7 s
+   * - bias_dump, dumps at 10 and 30 us
+     - 8.8 s
 
 The measurements are in src/measure.rs with cases in ``tests/measure_bias.rs``: each figure just
 past its limit on both sides, the worst dump and the worst pin first and last, dead, short,

@@ -361,6 +361,13 @@ testbench fail.
      - 425 s
    * - whole ``.ci/run``, 8 cores, clean clone of dde0f79
      - 715 s
+   * - whole ``.ci/run``, 8 cores, clean clone of ac16368, the bias cell beside ca in every testbench
+     - 541 s
+   * - whole ``.ci/run``, 2 cores (taskset -c 0,1), clean clone of 0b096b7
+     - 981 s
+   * - one run at tt and 27 C, alone on one core, extraction of ac16368: ca_noise, ca_ac, ca_sense,
+       ca_step
+     - 2.3 s, 1.9 s, 10.1 s, 15.6 s
    * - the planted faults of that run, six, run one after another
      - 387 s
    * - ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``, three runs at once, on the layout of
