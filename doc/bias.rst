@@ -291,7 +291,7 @@ tt and -40, 27 and 85 C to the last printed digit, in a third of the run time.
 
    * - run, tt and 27 C, one run alone on one core, extraction of ac16368
      - time
-   * - bias_op, the testbench and the post-step's typical run, each
+   * - bias_op, the testbench alone; the post-step runs it once more at tt and 27 C
      - 5.8 s
    * - bias_dump, dumps at 60 and 80 us
      - 19.7 s

@@ -363,7 +363,8 @@ testbench fail.
      - 715 s
    * - whole ``.ci/run``, 8 cores, clean clone of ac16368, the bias cell beside ca in every testbench
      - 541 s
-   * - whole ``.ci/run``, 2 cores (taskset -c 0,1), clean clone of 0b096b7
+   * - whole ``.ci/run``, 2 cores (taskset -c 0,1), clean clone of 0b096b7, with other runs on
+       the remaining cores
      - 981 s
    * - one run at tt and 27 C, alone on one core, extraction of ac16368: ca_noise, ca_ac, ca_sense,
        ca_step
