@@ -252,7 +252,10 @@ the RC-extracted layout of ca and the capacitance extraction of the bias cell, w
 testbench places beside ca, at tt, ss and ff, 3.3 V, at -40, 27 and 85 C, with gmin 1e-15 S in
 every run. Every row of ca passes at all nine points, and the layout is clean in DRC (KLayout and
 Magic) and LVS. The row ca_biased came after that run, and its figures are the tail_vsd_v that
-ca_noise printed in it. The paragraphs after the table give figures of the earlier runs that they
+ca_noise printed in it. ca_phase's limit was 5 degrees in that run and is 0.5 degrees since (design
+review T1), which its figures meet. ca_range's figures come from
+``signoff sim signoff/gyro_fe.toml ca_range --corner P`` at tt, ss and ff on the extraction of
+commit @RANGE@. The paragraphs after the table give figures of the earlier runs that they
 name, made with an ideal vcm and an ideal 5 uA.
 
 .. list-table::
@@ -284,7 +287,7 @@ name, made with an ideal vcm and an ideal 5 uA.
      - ff, -40 C
    * - ca_phase (project)
      - ca_sense.phase_deg
-     - -5 to 5 degrees
+     - -0.5 to 0.5 degrees
      - -0.191
      - -0.147
      - ff, 85 C
@@ -306,6 +309,12 @@ name, made with an ideal vcm and an ideal 5 uA.
      - 0.533
      - 0.888
      - ss, -40 C (low end)
+   * - ca_range (project)
+     - ca_range.range_ratio
+     - 0.99 to 1.01
+     - 0.9954
+     - 1.0059
+     - ff, -40 C
    * - ca_baseline_step (project)
      - ca_step.baseline_step_mv
      - 1 mV or less
@@ -332,6 +341,15 @@ case below) and 0.13 mV at the 6.4 Hz of tt and 27 C. The rest of the 0.118 to 0
 amplifier's own second-order distortion at 214 mV of swing. About 0.03 mV of it is the time step
 of 0.4 us, against the same runs at 0.025 us (Time step, below).
 
+ca_range releases rst_n at a zero crossing of dCs, at a crest (25 us) and at a trough (75 us),
+three runs from the same operating point, and takes ca_out's amplitude over the third period after
+each against the first. Released at a crest or a trough, Cf keeps the sensor charge of that moment,
+so ca_out swings about vcm less or more 211 mV (the printed crest_centre_mv and trough_centre_mv),
+as it will in gyro_fe when rst_n rises away from a crossing and the gain stage samples the offset
+away. The amplitude falls by 0.4 to 0.5 % with the swing below vcm and rises by 0.07 to 0.6 % with
+it above, ca's own second-order distortion; the figure is the ratio farther from 1. ca's mismatch
+offset, -43.7 to +34.7 mV in one draw of 40 runs, is not added in this testbench.
+
 ca_sense also prints the element's tail node et against in, 1 us before the release of rst_n and
 200 us after it. It moves by 0.47 to 1.03 mV at the nine points in the signoff run of 01b4592,
 where the earlier pseudo-resistor's well rose by 211 mV (design review F3). The 0.07 to 0.67 mV of
@@ -345,7 +363,10 @@ with the hand figure. The cases put the amplitude ratio at 1.06, 1.04, 0.96 and 
 and 6 degrees of lag and of lead and at 180 degrees, the corner at 24 and 26 Hz and at 0.96, 1 and
 1.04 Hz, the noise at that of the feedback resistor alone (4kT/R integrated across Cf), the DC point
 at 99 and 101 mV above and below vcm, and the baseline move at 0.9 and 1.1 mV by the hand figure of
-a high-pass tail (0.906 and 1.107 mV measured). Two cases run ca_sense and ca_step on the stand-in
+a high-pass tail (0.906 and 1.107 mV measured). For ca_range the stand-in's output carries second and third-order terms
+and a switch across Cf stands for the reset; the cases put the range ratio at 0.989, 0.991, 1.009
+and 1.011 by the hand figure of a cubic, and put the worse of the two ratios at the trough and at
+the crest in turn. The tail mirror's Vsd is put at 0.29, 1.49 and 1.51 V. Two cases run ca_sense and ca_step on the stand-in
 at the testbench's largest step and at half of it, and hold amp_ratio, phase_deg and
 baseline_step_mv to a tenth of their limits as the time step study takes them. Further cases hold
 that comparison to fail just past a tenth and pass just inside it, in both orders, and fail with a
@@ -408,7 +429,7 @@ each half of the one before, at tt 27 C, ss -40 C and ff 85 C, on the extracted 
 writes, and prints each row's figure at every step and at half of it. The move on halving is held
 to a tenth of the row's limit. For ca_amplitude, whose window is 0.95 to 1.05, that is a tenth of
 the half-width, 0.005. ca_phase is held to a tenth of the 0.5 degrees to which design review T1
-tightens it, 0.05 degrees, rather than of today's 5 degrees. ca_baseline_step is held to
+tightens it, 0.05 degrees. ca_baseline_step is held to
 0.1 mV. The figures below come from
 ``benches/studies/time_step.sh build/signoff/gyro_fe.sim.ca_sense/spec/ca_sense/tt_temp_27/cells.spice``
 on commit 01b4592, with the extraction that ``signoff sim signoff/gyro_fe.toml ca_sense --corner tt``

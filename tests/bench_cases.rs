@@ -14,7 +14,7 @@ const FOUR_KT: f64 = 4.0 * 1.380649e-23 * 300.15;
 const LEAD_LAG_DEG: f64 = 6.0;
 const LEAD_LAG_INSIDE_DEG: f64 = 4.0;
 const NOMINAL_RF: f64 = 1.59e11;
-const BENCHES: [&str; 4] = ["ca_sense", "ca_ac", "ca_noise", "ca_step"];
+const BENCHES: [&str; 5] = ["ca_sense", "ca_ac", "ca_noise", "ca_step", "ca_range"];
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -354,6 +354,72 @@ fn noise_of_a_tenth_of_the_resistor() {
 #[test]
 fn output_on_vcm() {
     check("output on vcm", "ca_noise", &[], &[("dc_mv", 0.0, 0.0), ("tail_vsd_v", 0.3, 0.001)]);
+}
+
+/// ca_range's crest and trough ratios for the stand-in's output u + q u^2 + k u^3, u in volts
+/// from vcm. The swing a = 130 fF x 1.65 V / 1 pF sits on -a after a release at a crest and on +a
+/// after one at a trough, so the amplitudes are (f(0) - f(-2a)) / 2 and (f(2a) - f(0)) / 2, and
+/// the zero-crossing amplitude is (f(a) - f(-a)) / 2 = a + k a^3.
+fn range_ratios(square: f64, cube: f64) -> (f64, f64) {
+    let a = 130e-15 * 1.65 / 1e-12;
+    let zero = 1.0 + cube * a * a;
+    ((1.0 - 2.0 * square * a + 4.0 * cube * a * a) / zero, (1.0 + 2.0 * square * a + 4.0 * cube * a * a) / zero)
+}
+
+/// The third-order term that puts both of ca_range's ratios at `ratio`, with no second-order term.
+fn range_cube(ratio: f64) -> f64 {
+    let a = 130e-15 * 1.65 / 1e-12;
+    (ratio - 1.0) / ((4.0 - ratio) * a * a)
+}
+
+/// Runs ca_range on the stand-in with its feedback resistor at 1e16 ohm, because the default corner
+/// of 1 Hz lets the release offset decay by 0.13 mV over the measured period, which moves a ratio by
+/// 3e-4, and the hand figures hold the offset still.
+fn check_range(case: &str, square: f64, cube: f64, worst: f64) {
+    let (crest, trough) = range_ratios(square, cube);
+    let parameters = [("case_square", square), ("case_cube", cube), ("case_rf", 1e16)];
+    check(case, "ca_range", &parameters, &[("crest_ratio", crest, 2e-4), ("trough_ratio", trough, 2e-4), ("range_ratio", worst, 2e-4)]);
+}
+
+#[test]
+fn range_of_a_linear_output() {
+    check_range("range of a linear output", 0.0, 0.0, 1.0);
+}
+
+#[test]
+fn range_just_below_0_99() {
+    check_range("range just below 0.99", 0.0, range_cube(0.989), 0.989);
+}
+
+#[test]
+fn range_just_inside_0_99() {
+    check_range("range just inside 0.99", 0.0, range_cube(0.991), 0.991);
+}
+
+#[test]
+fn range_just_above_1_01() {
+    check_range("range just above 1.01", 0.0, range_cube(1.011), 1.011);
+}
+
+#[test]
+fn range_just_inside_1_01() {
+    check_range("range just inside 1.01", 0.0, range_cube(1.009), 1.009);
+}
+
+#[test]
+fn range_worst_at_the_trough() {
+    // the second-order term lifts the trough's ratio and lowers the crest's; the third-order term
+    // lifts both, so the trough's is farther from 1
+    let (crest, trough) = range_ratios(0.02, 0.05);
+    assert!((trough - 1.0).abs() > (crest - 1.0).abs());
+    check_range("range worst at the trough", 0.02, 0.05, trough);
+}
+
+#[test]
+fn range_worst_at_the_crest() {
+    let (crest, trough) = range_ratios(-0.02, 0.05);
+    assert!((crest - 1.0).abs() > (trough - 1.0).abs());
+    check_range("range worst at the crest", -0.02, 0.05, crest);
 }
 
 /// The upper resistor of the stand-in's tail divider that puts the tail `vsd` below a 3.3 V vdd.
