@@ -255,7 +255,7 @@ Magic) and LVS. The row ca_biased came after that run, and its figures are the t
 ca_noise printed in it. ca_phase's limit was 5 degrees in that run and is 0.5 degrees since (design
 review T1), which its figures meet. ca_range's figures come from
 ``signoff sim signoff/gyro_fe.toml ca_range --corner P`` at tt, ss and ff on the extraction of
-commit @RANGE@. The paragraphs after the table give figures of the earlier runs that they
+commit de02789. The paragraphs after the table give figures of the earlier runs that they
 name, made with an ideal vcm and an ideal 5 uA.
 
 .. list-table::
