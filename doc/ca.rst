@@ -588,8 +588,15 @@ the CI run of commit 9ae8251, which voided the run. Each testbench therefore giv
 ``in`` and ``out``. On the schematics the operating point at tt and -40 C is not found, with or
 without them, and ngspice's transient fallback leaves the bias cell off. ca_noise then reads
 2.5 uV rms and ca_dc 41 mV, both inside their limits, so the row ca_biased holds the tail mirror's
-Vsd between 0.3 and 1.5 V; it read 2.51 V in that run. The extracted cells converge at all nine
-points.
+Vsd between 0.3 and 1.5 V; it read 2.51 V in that run.
+
+The operating point after extraction is not robust either. Magic writes the same layout with its
+nets in a different order from one run of the layout script to the next, and ngspice's stepping
+takes a different path on each order. The CI runs named on this page converged at all nine points,
+but a later extraction of the same commit's layout left the bias cell off at ss and -40 C, and with
+gminfactor 2 at ss and 27 C instead, and ngspice's KLU solver failed at ff and -40 C. ca_biased
+fails every such run, so CI can fail on a clean clone until the operating point is found by
+another route, such as starting values taken from a transient of the start-up.
 
 **Overload and vcm.** The reset switch's well is on vcm, so with ``out`` or ``in`` more than a
 diode drop above vcm its drain junction pushes current into vcm, which the bias cell's buffer

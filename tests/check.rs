@@ -60,8 +60,8 @@ fn rows_of_the_configuration() {
     let names: Vec<&str> = rows.iter().map(|row| row.name.as_str()).collect();
     // the locked rows first, then the project's own
     assert_eq!(names[0], "nonlinearity");
-    assert_eq!(names.last(), Some(&"vcm_dump_recovery_hot"));
-    assert_eq!(rows.len(), 34);
+    assert_eq!(names.last(), Some(&"control_in_fe"));
+    assert_eq!(rows.len(), 40);
     assert!(rows.iter().find(|row| row.name == "psrr").unwrap().stretch);
     assert_eq!(rows.iter().find(|row| row.name == "ca_noise").unwrap().figure, "ca_noise.vn_uv");
 }
