@@ -10,11 +10,6 @@ xdut in out vcm ibias rst_n vdd 0 ca
 * the bias cell beside ca, its unused outputs held where a cell's mirror would hold them and its
 * reset released, so that vcm sits at its settled level from the operating point
 xbias vcm vcm_dump ibias gain buffer pdet ctrl vdd vdd 0 bias
-* starting values for the operating point: without them the Newton steps of the first gmin
-* stepping ran a node of the bias cell out of range at ff and -40 C, which voids the run
-.nodeset v(xbias.pg)=1.9 v(xbias.cg)=1.9 v(xbias.pcas)=0.8 v(xbias.nref)=1.1 v(xbias.o1)=1.1
-.nodeset v(xbias.o3)=1.8 v(xbias.vr)=1.65 v(xbias.vf)=1.65 v(xbias.vw)=1.65 v(vcm)=1.65
-.nodeset v(vcm_dump)=1.65 v(in)=1.65 v(out)=1.65
 vgain vdd gain 1
 vpdet vdd pdet 1
 vctrl vdd ctrl 1

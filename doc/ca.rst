@@ -581,22 +581,27 @@ cap_resolution is the 51st point of the same noise run, because each noise run r
 **The bias cell beside ca.** Every ca testbench places the bias cell beside ca, takes ibias and vcm
 from it, holds its other outputs where a cell's mirror would and releases its reset, so that vcm
 sits at its settled level from the operating point. The testbench cases of ``tests/bench_cases.rs``
-use an ideal stand-in for the bias cell (tests/cases/bias_standin.spice). The operating point of
-ca and the bias cell together is found only by gmin stepping, and at ff and -40 C the Newton steps
-of the first stepping ran a node of the bias cell out of range in the fault run sensor_doubled of
-the CI run of commit 9ae8251, which voided the run. Each testbench therefore gives starting values (.nodeset) for the bias cell's main nodes, vcm,
-``in`` and ``out``. On the schematics the operating point at tt and -40 C is not found, with or
-without them, and ngspice's transient fallback leaves the bias cell off. ca_noise then reads
-2.5 uV rms and ca_dc 41 mV, both inside their limits, so the row ca_biased holds the tail mirror's
-Vsd between 0.3 and 1.5 V; it read 2.51 V in that run.
+use an ideal stand-in for the bias cell (tests/cases/bias_standin.spice).
 
-The operating point after extraction is not robust either. Magic writes the same layout with its
-nets in a different order from one run of the layout script to the next, and ngspice's stepping
-takes a different path on each order. The CI runs named on this page converged at all nine points,
-but a later extraction of the same commit's layout left the bias cell off at ss and -40 C, and with
-gminfactor 2 at ss and 27 C instead, and ngspice's KLU solver failed at ff and -40 C. ca_biased
-fails every such run, so CI can fail on a clean clone until the operating point is found by
-another route, such as starting values taken from a transient of the start-up.
+**Operating point.** ca and the bias cell together have no operating point that ngspice finds
+reliably from its own starting guess at gmin 1e-15 S. With a few .nodeset lines for the bias
+cell's main nodes, the first gmin stepping ran a node of the bias cell out of range at ff and
+-40 C in the fault run sensor_doubled of the CI run of commit 9ae8251, which voided the run. On the
+schematics the operating point at tt and -40 C was not found at all, and ngspice's transient
+fallback left the bias cell off (ca_noise 2.5 uV rms, ca_dc 41 mV, both inside their limits). After
+extraction the outcome followed Magic's net order, which differs from one run of the layout script
+to the next: one extraction of the same layout left the bias cell off at ss and -40 C.
+
+The ca testbenches therefore run through benches/starting_values.sh, a command of the testbench
+entries in signoff/gyro_fe.toml. It solves the bias cell alone and ca alone first, each in a deck
+of benches/starting with ideal sources where the other cell would be, and writes every node
+voltage of those runs that no source drives as a .nodeset line of the testbench, whose operating
+point then converges in Newton's first pass at every point tried. With it the schematic
+operating point at tt and -40 C is found (ca_noise 90.15 uV rms, tail Vsd 0.588 V, from ``signoff
+sim signoff/gyro_fe.toml ca_noise --corner tt --schematic --at temp=-40``), and the five ca
+testbenches ran at the nine points on the extraction of commit 76444f7's layout without a single gmin step. The row
+ca_biased stays: it holds the tail mirror's Vsd between 0.3 and 1.5 V, which the dead state
+(2.51 V) fails.
 
 **Overload and vcm.** The reset switch's well is on vcm, so with ``out`` or ``in`` more than a
 diode drop above vcm its drain junction pushes current into vcm, which the bias cell's buffer

@@ -1,0 +1,2 @@
+* no models: the divider needs none
+.option gmin=1e-15
