@@ -51,6 +51,30 @@ pub const RECOVERY_LEVEL_S: f64 = 1e-6;
 /// An output current has started when it stays within this fraction of its final value.
 pub const START_BAND: f64 = 0.01;
 
+/// The gain testbench's columns besides time.
+pub const GAIN_COLUMNS: [&str; 6] = ["ca_out", "amp", "vcm", "reset", "cin_i", "cfb_i"];
+
+/// amp's level at an opening is fitted over each capture from this long after the opening, when
+/// the switch's charge has settled, to this long before the reset closes.
+pub const GAIN_FIT_SKIP_S: f64 = 5e-6;
+
+/// The fewest samples in a capture's fit.
+pub const GAIN_FIT_SAMPLES: usize = 20;
+
+/// A capture whose sample of ca_out is this far from the one before follows the testbench's DC
+/// move, and gain_rejection compares its peak with the one before.
+pub const GAIN_MOVE_LEAST_V: f64 = 0.025;
+
+/// The stage has settled after a move in reset when amp stays within this fraction of the move.
+pub const GAIN_SETTLE_BAND: f64 = 0.01;
+
+/// amp's move is read up to this long before the opening, clear of the switch's charge.
+pub const GAIN_SETTLE_GUARD_S: f64 = 0.1e-6;
+
+/// amp must have held within the band for this long before the opening, so that a slow tail is
+/// not judged against its own end.
+pub const GAIN_SETTLE_HOLD_S: f64 = 10e-6;
+
 /// A length or a count of periods that comes out of floating-point arithmetic this little short
 /// of a whole number still counts as whole.
 const SLACK: f64 = 1e-9;
@@ -126,10 +150,14 @@ pub enum Figure {
     RecoveryUs,
     KickMv,
     StartUs,
+    GainRatio,
+    GainOffsetMv,
+    GainRejectionMv,
+    GainSettleUs,
 }
 
 impl Figure {
-    pub const ALL: [Figure; 17] = [
+    pub const ALL: [Figure; 21] = [
         Figure::NonlinPct,
         Figure::GainMvFf,
         Figure::IddUa,
@@ -147,6 +175,10 @@ impl Figure {
         Figure::RecoveryUs,
         Figure::KickMv,
         Figure::StartUs,
+        Figure::GainRatio,
+        Figure::GainOffsetMv,
+        Figure::GainRejectionMv,
+        Figure::GainSettleUs,
     ];
 
     pub fn name(self) -> &'static str {
@@ -168,6 +200,10 @@ impl Figure {
             Figure::RecoveryUs => "recovery_us",
             Figure::KickMv => "kick_mv",
             Figure::StartUs => "start_us",
+            Figure::GainRatio => "gain_ratio",
+            Figure::GainOffsetMv => "gain_offset_mv",
+            Figure::GainRejectionMv => "gain_rejection_mv",
+            Figure::GainSettleUs => "gain_settle_us",
         }
     }
 
@@ -192,6 +228,7 @@ impl Figure {
             Figure::SupplyUa => &["idd"],
             Figure::RecoveryUs => &["vcm_dump", "join"],
             Figure::KickMv => &["vcm", "join"],
+            Figure::GainRatio | Figure::GainOffsetMv | Figure::GainRejectionMv | Figure::GainSettleUs => &GAIN_COLUMNS,
         }
     }
 
@@ -215,6 +252,10 @@ impl Figure {
             Figure::RecoveryUs => 1000.0,
             Figure::KickMv => 1000.0,
             Figure::StartUs => 1000.0,
+            Figure::GainRatio => 0.0,
+            Figure::GainOffsetMv => 1000.0,
+            Figure::GainRejectionMv => 1000.0,
+            Figure::GainSettleUs => 1000.0,
         }
     }
 }
@@ -310,6 +351,15 @@ pub fn measure(figure: Figure, waveform: &Waveform, setting: &Setting) -> Result
         Figure::RecoveryUs => recovery_us(time, column("vcm_dump")?, column("join")?, setting),
         Figure::KickMv => kick_mv(time, column("vcm")?, column("join")?, setting),
         Figure::StartUs => start_us(time, &bias_columns(waveform)?),
+        Figure::GainRatio | Figure::GainOffsetMv | Figure::GainRejectionMv | Figure::GainSettleUs => {
+            let columns = gain_columns(waveform)?;
+            match figure {
+                Figure::GainRatio => gain_ratio(time, &columns, setting),
+                Figure::GainOffsetMv => gain_offset_mv(time, &columns, setting),
+                Figure::GainRejectionMv => gain_rejection_mv(time, &columns, setting),
+                _ => gain_settle_us(time, &columns, setting),
+            }
+        }
     };
     Ok(finite_or(value, figure.failing()))
 }
@@ -326,6 +376,17 @@ pub fn measure_against(figure: Figure, waveform: &Waveform, typical: &Waveform) 
 
 fn bias_columns(waveform: &Waveform) -> Result<Vec<&[f64]>> {
     BIAS_OUTPUTS.iter().map(|name| waveform.column(name)).collect()
+}
+
+fn gain_columns(waveform: &Waveform) -> Result<Gain<'_>> {
+    Ok(Gain {
+        ca_out: waveform.column("ca_out")?,
+        amp: waveform.column("amp")?,
+        vcm: waveform.column("vcm")?,
+        reset: waveform.column("reset")?,
+        cin_i: waveform.column("cin_i")?,
+        cfb_i: waveform.column("cfb_i")?,
+    })
 }
 
 fn control_columns(waveform: &Waveform) -> Result<Control<'_>> {
@@ -1052,6 +1113,215 @@ pub fn start_us(time: &[f64], outputs: &[&[f64]]) -> f64 {
         }
     }
     worst * 1e6
+}
+
+/// The gain testbench's waveforms.
+pub struct Gain<'a> {
+    pub ca_out: &'a [f64],
+    pub amp: &'a [f64],
+    pub vcm: &'a [f64],
+    pub reset: &'a [f64],
+    pub cin_i: &'a [f64],
+    pub cfb_i: &'a [f64],
+}
+
+/// One capture half period of the gain stage, from the reset's opening to its closing.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Capture {
+    pub opening: f64,
+    pub closing: f64,
+    /// ca_out at the opening, which Cin samples
+    pub sample: f64,
+    /// ca_out's fall from the sample to its least in the capture
+    pub fall: f64,
+    /// amp's greatest value in the capture
+    pub peak: f64,
+    /// amp's level at the opening, from the fit
+    pub level: f64,
+}
+
+/// Every capture that the file holds whole: a fall of reset through the logic threshold and the
+/// next rise. None when a capture's fit fails.
+pub fn captures(time: &[f64], gain: &Gain, setting: &Setting) -> Option<Vec<Capture>> {
+    let threshold = setting.threshold();
+    let reset = gain.reset;
+    let mut found = Vec::new();
+    let mut opening = None;
+    for i in 0..time.len() - 1 {
+        if reset[i] > threshold && reset[i + 1] <= threshold {
+            opening = Some(crossing(time, reset, i, threshold));
+        } else if reset[i] <= threshold && reset[i + 1] > threshold {
+            if let Some(start) = opening.take() {
+                found.push((start, crossing(time, reset, i, threshold)));
+            }
+        }
+    }
+    found.into_iter().map(|(opening, closing)| capture(time, gain, opening, closing)).collect()
+}
+
+/// amp's level at the opening is not read at the opening itself: the switch's charge settles
+/// over microseconds while amp already rises with ca_out, and amp lags ca_out by the loop's time
+/// constant. It is fitted instead over the capture as amp = level + g x + d x', with x = ca_out
+/// minus the sample and x' its slope, so that the lag goes into d.
+fn capture(time: &[f64], gain: &Gain, opening: f64, closing: f64) -> Option<Capture> {
+    let sample = value_at(time, gain.ca_out, opening);
+    let (_, values) = window(time, gain.ca_out, opening, closing);
+    let least = values.iter().copied().fold(f64::INFINITY, f64::min);
+    let (_, values) = window(time, gain.amp, opening, closing);
+    let peak = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+    let (from, to) = (opening + GAIN_FIT_SKIP_S, closing - GAIN_FIT_SKIP_S);
+    let mut normal = [[0.0; 4]; 3];
+    let mut samples = 0;
+    for i in 1..time.len() - 1 {
+        if time[i] < from || time[i] > to {
+            continue;
+        }
+        let weight = (time[i + 1] - time[i - 1]) / 2.0;
+        let slope = (gain.ca_out[i + 1] - gain.ca_out[i - 1]) / (time[i + 1] - time[i - 1]);
+        let row = [1.0, gain.ca_out[i] - sample, slope];
+        for (j, left) in row.iter().enumerate() {
+            for (k, right) in row.iter().enumerate() {
+                normal[j][k] += weight * left * right;
+            }
+            normal[j][3] += weight * left * gain.amp[i];
+        }
+        samples += 1;
+    }
+    if samples < GAIN_FIT_SAMPLES {
+        return None;
+    }
+    let level = solve(normal)?[0];
+    Some(Capture { opening, closing, sample, fall: sample - least, peak, level })
+}
+
+/// The solution of three linear equations, each row its three coefficients and its right side,
+/// by elimination with the greatest pivot; None when they are singular.
+fn solve(mut rows: [[f64; 4]; 3]) -> Option<[f64; 3]> {
+    for column in 0..3 {
+        let pivot = (column..3).max_by(|&a, &b| rows[a][column].abs().total_cmp(&rows[b][column].abs()))?;
+        rows.swap(column, pivot);
+        let scale = rows.iter().map(|row| row[column].abs()).fold(0.0, f64::max);
+        if !(rows[column][column].abs() > 1e-12 * scale) {
+            return None;
+        }
+        for row in column + 1..3 {
+            let factor = rows[row][column] / rows[column][column];
+            for k in column..4 {
+                rows[row][k] -= factor * rows[column][k];
+            }
+        }
+    }
+    let mut solution = [0.0; 3];
+    for row in (0..3).rev() {
+        let known: f64 = (row + 1..3).map(|k| rows[row][k] * solution[k]).sum();
+        solution[row] = (rows[row][3] - known) / rows[row][row];
+    }
+    solution.iter().all(|value| value.is_finite()).then_some(solution)
+}
+
+/// Cin / Cfb of the arrays, the ratio of the currents of their copies on one ramp, each the mean
+/// over the second half of the file; None unless both are of one sign and not nil.
+pub fn array_ratio(time: &[f64], cin_i: &[f64], cfb_i: &[f64]) -> Option<f64> {
+    let (start, end) = (time[0], time[time.len() - 1]);
+    let middle = 0.5 * (start + end);
+    let ratio = mean(time, cin_i, middle, end) / mean(time, cfb_i, middle, end);
+    (ratio.is_finite() && ratio > 0.0).then_some(ratio)
+}
+
+/// amp's peak above its level at the opening over ca_out's fall from the sample, against Cin /
+/// Cfb of the arrays, for each capture; the one farthest from 1. A file without a capture, a
+/// capture without a fall, or arrays without a ratio fail.
+pub fn gain_ratio(time: &[f64], gain: &Gain, setting: &Setting) -> f64 {
+    let failing = Figure::GainRatio.failing();
+    let Some(ratio) = array_ratio(time, gain.cin_i, gain.cfb_i) else { return failing };
+    let Some(captures) = captures(time, gain, setting) else { return failing };
+    if captures.is_empty() {
+        return failing;
+    }
+    let mut worst: Option<f64> = None;
+    for capture in &captures {
+        if !(capture.fall > 0.0) {
+            return failing;
+        }
+        let value = (capture.peak - capture.level) / capture.fall / ratio;
+        if worst.map_or(true, |worst| (value - 1.0).abs() > (worst - 1.0).abs()) {
+            worst = Some(value);
+        }
+    }
+    worst.unwrap_or(failing)
+}
+
+/// amp's level at each opening against vcm there, the largest, in mV; a file without a capture
+/// fails.
+pub fn gain_offset_mv(time: &[f64], gain: &Gain, setting: &Setting) -> f64 {
+    let failing = Figure::GainOffsetMv.failing();
+    let Some(captures) = captures(time, gain, setting) else { return failing };
+    if captures.is_empty() {
+        return failing;
+    }
+    captures.iter().map(|capture| (capture.level - value_at(time, gain.vcm, capture.opening)).abs()).fold(0.0, f64::max) * 1e3
+}
+
+/// The change of amp's peak from the capture before to the capture after each move of ca_out's
+/// sample by at least GAIN_MOVE_LEAST_V, the largest, in mV; a file without such a move fails.
+pub fn gain_rejection_mv(time: &[f64], gain: &Gain, setting: &Setting) -> f64 {
+    let failing = Figure::GainRejectionMv.failing();
+    let Some(captures) = captures(time, gain, setting) else { return failing };
+    let changes: Vec<f64> = captures
+        .windows(2)
+        .filter(|pair| (pair[1].sample - pair[0].sample).abs() >= GAIN_MOVE_LEAST_V)
+        .map(|pair| (pair[1].peak - pair[0].peak).abs())
+        .collect();
+    if changes.is_empty() {
+        return failing;
+    }
+    changes.into_iter().fold(0.0, f64::max) * 1e3
+}
+
+/// The time from the end of each move of ca_out in reset until amp stays within GAIN_SETTLE_BAND
+/// of the move of its level just before the next opening, the slowest, in us. Each waveform is taken
+/// against itself one period before, so that the sine drops out and the move is left: the move
+/// ends when ca_out's difference last leaves the band about its value at the opening. A file
+/// without a move, a move one period into the file or less, a move in the reset half period before
+/// another, or one after which amp has not held
+/// within the band for GAIN_SETTLE_HOLD_S before the opening fails.
+pub fn gain_settle_us(time: &[f64], gain: &Gain, setting: &Setting) -> f64 {
+    let failing = Figure::GainSettleUs.failing();
+    let Some(captures) = captures(time, gain, setting) else { return failing };
+    let period = setting.period();
+    let mut worst: Option<f64> = None;
+    for pair in captures.windows(2) {
+        let moved = pair[1].sample - pair[0].sample;
+        if moved.abs() < GAIN_MOVE_LEAST_V {
+            continue;
+        }
+        let (start, end) = (pair[0].closing, pair[1].opening - GAIN_SETTLE_GUARD_S);
+        if start - period < time[0] {
+            return failing;
+        }
+        let band = GAIN_SETTLE_BAND * moved.abs();
+        let (times, ca_out) = window(time, gain.ca_out, start, end);
+        let (_, amp) = window(time, gain.amp, start, end);
+        let before = |x: &[f64], t: f64| value_at(time, x, t - period);
+        let ca_moves: Vec<f64> = times.iter().zip(&ca_out).map(|(&t, &value)| value - before(gain.ca_out, t)).collect();
+        let amp_moves: Vec<f64> = times.iter().zip(&amp).map(|(&t, &value)| value - before(gain.amp, t)).collect();
+        let last = |moves: &[f64]| {
+            let target = moves[moves.len() - 1];
+            last_outside(&times, moves, start, end, target, band)
+        };
+        // the period before must hold no move of its own at this phase
+        if ca_moves[0].abs() > band {
+            return failing;
+        }
+        let Some(moved_until) = last(&ca_moves) else { return failing };
+        let settled = match last(&amp_moves) {
+            None => 0.0,
+            Some(outside) if outside > end - GAIN_SETTLE_HOLD_S => return failing,
+            Some(outside) => (outside - moved_until).max(0.0),
+        };
+        worst = Some(worst.map_or(settled, |worst: f64| worst.max(settled)));
+    }
+    worst.map_or(failing, |worst| worst * 1e6)
 }
 
 #[cfg(test)]

@@ -286,7 +286,7 @@ pub struct Cell {
 pub const CELLS: &[Cell] = &[
     Cell { name: "gyro_fe", generator: Some(("net::gyro_fe", gyro_fe)) },
     Cell { name: "ca", generator: Some(("net::ca", ca)) },
-    Cell { name: "gain", generator: None },
+    Cell { name: "gain", generator: Some(("net::gain", gain)) },
     Cell { name: "bias", generator: Some(("net::bias", bias)) },
     Cell { name: "ctrl", generator: None },
     Cell { name: "pdet", generator: None },
@@ -579,6 +579,104 @@ pub fn ca(sizing: &Sizing, name: &str) -> Result<Subckt> {
     Ok(cell)
 }
 
+/// The gain stage: a two-stage Miller amplifier with a nulling resistor, its bias mirror on a
+/// PMOS diode that the bias cell's pin draws its current out of, Cin from ca_out and Cfb from amp
+/// to the summing node, and the reset switch across Cfb, a transmission gate closed while reset is
+/// high or rst_n is low.
+pub fn gain(sizing: &Sizing, name: &str) -> Result<Subckt> {
+    let mut cell = Subckt::new(name, &["ca_out", "amp", "vcm", "ibias", "reset", "rst_n", "vdd", "vss"]);
+    let pair = sizing.size("gain.amplifier.pair")?;
+    let load = sizing.size("gain.amplifier.load")?;
+    let tail = sizing.size("gain.amplifier.tail")?;
+    let second = sizing.size("gain.amplifier.second")?;
+    let source = sizing.size("gain.amplifier.source")?;
+    let mirror = sizing.size("gain.mirror")?;
+    let reset_switch = sizing.size("gain.reset_switch")?;
+    let logic = sizing.size("gain.logic")?;
+    let bias_current = sizing.number("gain.bias_current_ua")?;
+    let cc_side = sizing.number("gain.compensation.cc_side_um")?;
+    let cc_squares = sizing.count("gain.compensation.cc_squares")?;
+    let nulling_width = sizing.number("gain.compensation.nulling_w_um")?;
+    let nulling_length = sizing.number("gain.compensation.nulling_l_um")?;
+    let cin_units = sizing.count("gain.cin_units")?;
+    let cfb_units = sizing.count("gain.cfb_units")?;
+
+    // counts that the topology takes
+    exactly("gain.amplifier.pair", pair.count, 2, "one device a side")?;
+    exactly("gain.amplifier.load", load.count, 2, "a diode and its mirror")?;
+    exactly("gain.mirror", mirror.count, 1, "one diode")?;
+    exactly("gain.reset_switch", reset_switch.count, 2, "the NMOS and the PMOS of one transmission gate")?;
+    exactly("gain.logic", logic.count, 8, "an inverter, a NAND and an inverter")?;
+    if (nulling_width - 0.69).abs() > 1e-9 {
+        bail!("{}: gain.compensation.nulling_w_um = {nulling_width}, but the gain stage draws res_xhigh_po of 0.69 um", sizing.file);
+    }
+    for (key, units) in [("cin", cin_units), ("cfb", cfb_units)] {
+        let array = tile::array_sizing(sizing.table(), &sizing.file, key)?;
+        let array_units: u32 = array.capacitors.iter().map(|capacitor| capacitor.units).sum();
+        if array_units != units {
+            bail!("{}: gain.{key}_units = {units}, but [caparray.{key}] holds {array_units} units", sizing.file);
+        }
+    }
+
+    let ratio = |size: Size| size.count as f64 * (size.w / size.l) / (mirror.w / mirror.l);
+    let current = |size: Size| number((bias_current * ratio(size) * 1000.0).round() / 1000.0);
+    cell.comment(&format!("bias mirror, {} uA drawn out of ibias, {} uA tail and {} uA second stage", number(bias_current), current(tail), current(source)));
+    cell.device(Device::sky130("MB", PFET, &["ibias", "ibias", "vdd", "vdd"], mirror.w, mirror.l));
+    for index in 1..=tail.count {
+        cell.device(Device::sky130(&format!("MT{index}"), PFET, &["tail", "ibias", "vdd", "vdd"], tail.w, tail.l));
+    }
+
+    cell.comment("input pair in its own well tied to tail, the summing node on M1");
+    cell.device(Device::sky130("M1", PFET, &["d1", "sum", "tail", "tail"], pair.w, pair.l));
+    cell.device(Device::sky130("M2", PFET, &["d2", "vcm", "tail", "tail"], pair.w, pair.l));
+
+    cell.comment("mirror load");
+    cell.device(Device::sky130("MN1", NFET, &["d1", "d1", "vss", "vss"], load.w, load.l));
+    cell.device(Device::sky130("MN2", NFET, &["d2", "d1", "vss", "vss"], load.w, load.l));
+
+    cell.comment("second stage and its current source");
+    for index in 1..=second.count {
+        cell.device(Device::sky130(&format!("MS{index}"), NFET, &["amp", "d2", "vss", "vss"], second.w, second.l));
+    }
+    for index in 1..=source.count {
+        cell.device(Device::sky130(&format!("MP{index}"), PFET, &["amp", "ibias", "vdd", "vdd"], source.w, source.l));
+    }
+
+    cell.comment("Miller capacitor, top plates on the nulling resistor's node, and the nulling resistor");
+    cell.device(Device {
+        name: "RZ".to_string(),
+        kit: "sky130A".to_string(),
+        model: "res_xhigh_po_0p69".to_string(),
+        nodes: vec!["d2".to_string(), "cz".to_string(), "vss".to_string()],
+        parameters: vec![("l".to_string(), nulling_length)],
+    });
+    for index in 1..=cc_squares {
+        cell.device(Device::sky130(&format!("CC{index}"), "cap_mim_m3_1", &["cz", "amp"], cc_side, cc_side));
+    }
+
+    cell.comment("close is high while reset is high or rst_n is low: an inverter, a NAND and an inverter");
+    cell.device(Device::sky130("LIN", NFET, &["reset_b", "reset", "vss", "vss"], logic.w, logic.l));
+    cell.device(Device::sky130("LIP", PFET, &["reset_b", "reset", "vdd", "vdd"], logic.w, logic.l));
+    cell.device(Device::sky130("LNA", NFET, &["close", "reset_b", "nand", "vss"], logic.w, logic.l));
+    cell.device(Device::sky130("LNB", NFET, &["nand", "rst_n", "vss", "vss"], logic.w, logic.l));
+    cell.device(Device::sky130("LPA", PFET, &["close", "reset_b", "vdd", "vdd"], logic.w, logic.l));
+    cell.device(Device::sky130("LPB", PFET, &["close", "rst_n", "vdd", "vdd"], logic.w, logic.l));
+    cell.device(Device::sky130("LON", NFET, &["close_b", "close", "vss", "vss"], logic.w, logic.l));
+    cell.device(Device::sky130("LOP", PFET, &["close_b", "close", "vdd", "vdd"], logic.w, logic.l));
+
+    cell.comment(
+        "reset switch across Cfb, a transmission gate. It opens with both sides on vcm plus the\n\
+         amplifier's offset, so its charge is the same at every opening whatever amp does after.",
+    );
+    cell.device(Device::sky130("SN", NFET, &["sum", "close", "amp", "vss"], reset_switch.w, reset_switch.l));
+    cell.device(Device::sky130("SP", PFET, &["sum", "close_b", "amp", "vdd"], reset_switch.w, reset_switch.l));
+
+    cell.comment(&format!("Cin of {cin_units} units from ca_out and Cfb of {cfb_units} units from amp, top plates on the summing node"));
+    cell.instance(Instance::new("cin", "cin", &["sum", "ca_out", "vss"]));
+    cell.instance(Instance::new("cfb", "cfb", &["sum", "amp", "vss"]));
+    Ok(cell)
+}
+
 /// A resistor of the sizing as segments in series from `top` to `bottom`, named PREFIX_1 and on,
 /// with its inner nodes NODE_1 and on.
 fn segments(cell: &mut Subckt, sizing: &Sizing, key: &str, prefix: &str, node: &str, top: &str, bottom: &str) -> Result<()> {
@@ -832,9 +930,9 @@ pub fn gyro_fe(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "rst_n", "vdd", "vss"]));
     cell.comment("charge amplifier and gain stage");
     cell.instance(Instance::new("ca", "ca", &["in", "ca_out", "vcm", "ibias_ca", "rst_n", "vdd", "vss"]));
-    cell.instance(Instance::new("gain", "gain", &["ca_out", "amp", "vcm", "ibias_gain", "rst_n", "vdd", "vss"]));
-    cell.comment("comparator on drv, non-overlap generator, divide-by-two and the gates of the pulse table");
-    let mut ctrl = vec!["drv", "vcm", "ibias_ctrl", "rst_n"];
+    cell.instance(Instance::new("gain", "gain", &["ca_out", "amp", "vcm", "ibias_gain", "gain_reset", "rst_n", "vdd", "vss"]));
+    cell.comment("comparator on drv with the gain stage's reset, non-overlap generator, divide-by-two and the gates of the pulse table");
+    let mut ctrl = vec!["drv", "vcm", "ibias_ctrl", "rst_n", "gain_reset"];
     ctrl.extend(pulses);
     ctrl.extend(["vdd", "vss"]);
     cell.instance(Instance::new("ctrl", "ctrl", &ctrl));

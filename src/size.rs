@@ -161,10 +161,24 @@ const AMP_PAIR_GMID: f64 = 14.0;
 const AMP_MIRROR_GMID: f64 = 8.0;
 const AMP_CC: f64 = 1e-12;
 const AMP_POLE_RATIO: f64 = 2.2;
-/// The gain stage's amplifier reaches twice the bandwidth it needs; its load is the capture
-/// path's input, the wiring and Cfb, about 2 pF.
-const GAIN_BANDWIDTH_MARGIN: f64 = 2.0;
+/// The gain stage's amplifier: its load is the capture path's input and the wiring, about 2 pF,
+/// and in reset Cin as well, with the loop closed at unity. Its bias mirror is a PMOS diode that
+/// the bias cell's pin draws GAIN_BIAS out of, the tail is one unit of that diode and the second
+/// stage's source GAIN_SECOND_UNITS of them. With the second stage at 10 uA, a Miller capacitor of
+/// two 22 um squares and a nulling resistor of 15 um of res_xhigh_po above 1 / gm6, whose zero adds
+/// phase, the loop in reset has about 100 degrees of margin by the law and by the size test's AC
+/// run at tt and 27 C, where 4.4 uA and 1 pF had left 20 to 35 degrees at ss and 85 C.
 const GAIN_AMP_LOAD: f64 = 2e-12;
+const GAIN_BIAS: f64 = 2e-6;
+const GAIN_UNIT_UM: (f64, f64) = (4.0, 2.0);
+const GAIN_SECOND_UNITS: u32 = 5;
+const GAIN_CC_SIDE_UM: f64 = 22.0;
+const GAIN_CC_SQUARES: u32 = 2;
+const GAIN_NULLING_L_UM: f64 = 15.0;
+/// The reset switch across Cfb is a transmission gate of one NMOS and one PMOS, driven through
+/// a NAND of rst_n and reset's complement; the gates are the smallest devices drawn cleanly.
+const GAIN_SWITCH_UM: (f64, f64) = (1.0, 0.5);
+const GAIN_LOGIC_UM: (f64, f64) = (1.0, 0.5);
 /// The output buffer, a follower of an NMOS pair and a PMOS mirror, reaches 1 MHz into the 1 pF
 /// load; its pair sits at VSB of about 1 V, a grid value, with the input near 2.2 V.
 const BUFFER_GBW: f64 = 1e6;
@@ -225,7 +239,23 @@ pub struct GainSizing {
     pub cin_units: u32,
     pub cfb_units: u32,
     pub unit_side_um: f64,
+    pub bias_current_ua: f64,
     pub amplifier: TwoStage,
+    pub mirror: Device,
+    pub compensation: Compensation,
+    pub reset_switch: Device,
+    pub logic: Device,
+}
+
+/// The Miller capacitor as equal MIM squares in parallel, and the nulling resistor in series
+/// with it, one res_xhigh_po of 0.69 um.
+#[derive(Debug, Serialize)]
+pub struct Compensation {
+    pub cc_side_um: f64,
+    pub cc_squares: u32,
+    pub nulling_w_um: f64,
+    pub nulling_l_um: f64,
+    pub nulling_ohm: f64,
 }
 
 #[derive(Debug, Serialize)]
@@ -366,7 +396,7 @@ fn predict(table: &mut BTreeMap<String, Prediction>, name: &str, value: f64, uni
         "MHz" => 1e-6,
         "mV/fF" => 1e-12,
         "%" => 100.0,
-        "V" | "V/V" | "A/A" | "1/V" | "Hz" | "degrees" => 1.0,
+        "V" | "V/V" | "A/A" | "1/V" | "Hz" | "degrees" | "ohm" => 1.0,
         _ => panic!("prediction {name}: no scale for the unit {unit:?}"),
     };
     table.insert(name.to_string(), Prediction { value: value * scale, unit: unit.to_string(), law: law.to_string() });
@@ -519,6 +549,57 @@ fn size_two_stage(
             second: device(w6, 2.0, 1),
             source: device(w7, 2.0, 1),
         },
+        a0,
+    ))
+}
+
+/// Sizes the gain stage's amplifier from its bias pin: the pair at gm/ID 14, the second stage at
+/// the mirror's current density, and the compensation of the constants above. Predicts its DC gain,
+/// bandwidth, and phase margin in reset, where the loop is closed at unity and Cin loads the output.
+fn size_gain_amplifier(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>, cin: f64) -> Result<(TwoStage, Compensation, f64)> {
+    let pfet = tables.get(PFET, "tt_27")?.clone();
+    let nfet = tables.get(NFET, "tt_27")?.clone();
+    let side = GAIN_BIAS / 2.0;
+    let w1 = width_for(&pfet, 1.0, side, AMP_PAIR_GMID, 1.85, 0.0)?;
+    let w3 = width_for(&nfet, 2.0, side, AMP_MIRROR_GMID, 1.0, 0.0)?;
+    let pair = point(&pfet, w1, 1.0, side, 1.85, 0.0, false)?;
+    let load = point(&nfet, w3, 2.0, side, 0.0, 0.0, true)?;
+    let second_current = GAIN_BIAS * GAIN_SECOND_UNITS as f64;
+    let ratio = (second_current / side).round() as u32;
+    let second = point(&nfet, w3 * ratio as f64, 2.0, second_current, 1.65, 0.0, false)?;
+    let (unit_w, unit_l) = GAIN_UNIT_UM;
+    let source = point(&pfet, unit_w * GAIN_SECOND_UNITS as f64, unit_l, second_current, 1.65, 0.0, false)?;
+    let cc = GAIN_CC_SQUARES as f64 * laws::mim_unit(GAIN_CC_SIDE_UM);
+    let nulling = laws::xhigh_resistance(BIAS_RESISTOR_W_UM, GAIN_NULLING_L_UM, XHIGH_SHEET);
+    let a0 = laws::two_stage_gain(pair.gm, pair.gds, load.gds, second.gm, second.gds, source.gds, 0.0);
+    let gbw = laws::unity_gain(pair.gm, cc);
+    let p2 = laws::unity_gain(second.gm, GAIN_AMP_LOAD + cin);
+    // the nulling resistor moves the zero to 1 / (2 pi Cc (1 / gm6 - Rz)), into the left half plane
+    // once Rz is above 1 / gm6, where it adds phase and lifts the gain near the crossing
+    let zero = 1.0 / (2.0 * std::f64::consts::PI * cc * (1.0 / second.gm - nulling));
+    let mut unity = gbw;
+    for _ in 0..50 {
+        unity = gbw * (1.0 + (unity / zero).powi(2)).sqrt() / (1.0 + (unity / p2).powi(2)).sqrt();
+    }
+    predict(predicted, "gain_amplifier_dc_gain", a0, "V/V", "gm1 / (gds1 + gds3) x gm6 / (gds6 + gds7) from the tables");
+    predict(predicted, "gain_amplifier_unity_gain_mhz", unity, "MHz", "where GBW / f x |1 + j f / z| / |1 + j f / p2| is 1, GBW = gm1 / (2 pi Cc)");
+    predict(predicted, "gain_amplifier_cc_pf", cc, "pF", "the Miller capacitor's squares at 2 fF/um2");
+    predict(predicted, "gain_amplifier_nulling_ohm", nulling, "ohm", "res_xhigh_po at 2000 ohm per square");
+    predict(predicted, "gain_amplifier_phase_margin_deg", laws::miller_phase_margin(unity, p2, zero), "degrees", "in reset, at that crossing f: 90 - atan(f / p2) - atan(f / z), p2 = gm6 / (2 pi (CL + Cin)), z = 1 / (2 pi Cc (1 / gm6 - Rz))");
+    predict(predicted, "gain_amplifier_current_ua", GAIN_BIAS * 2.0 + second_current, "uA", "the mirror's diode, the tail and the second stage");
+    let device = |w_um: f64, l_um: f64, count: u32| Device { w_um, l_um, count };
+    Ok((
+        TwoStage {
+            tail_current_ua: rounded(GAIN_BIAS * 1e6),
+            second_current_ua: rounded(second_current * 1e6),
+            cc_pf: rounded(cc * 1e12),
+            pair: device(w1, 1.0, 2),
+            load: device(w3, 2.0, 2),
+            tail: device(unit_w, unit_l, 1),
+            second: device(w3, 2.0, ratio),
+            source: device(unit_w, unit_l, GAIN_SECOND_UNITS),
+        },
+        Compensation { cc_side_um: GAIN_CC_SIDE_UM, cc_squares: GAIN_CC_SQUARES, nulling_w_um: BIAS_RESISTOR_W_UM, nulling_l_um: GAIN_NULLING_L_UM, nulling_ohm: rounded(nulling) },
         a0,
     ))
 }
@@ -775,7 +856,6 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "ca_unity_gain_mhz", bandwidth, "MHz", "gm1 / (2 pi (CL + Cf (1 - beta)))");
 
     // DC element: the high-pass corner at three corners from one .op of its bias and divider each
-    let mut element_conductances = Vec::new();
     let mut element_tail = 0.0;
     for (corner, process, temp) in [("ss_m40", "ss", -40.0), ("tt_27", "tt", 27.0), ("ff_85", "ff", 85.0)] {
         let element = element_point(runs, corner, process, temp, vdd, vcm)?;
@@ -793,7 +873,6 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
             predict(&mut predicted, "ca_element_noise_uv", element_noise, "uV rms", "2 q I_out of each picoamp device into in, over (2 pi f Cf)^2, over the band");
             predict(&mut predicted, "ca_noise_uv", amplifier_noise.hypot(element_noise), "uV rms", "the amplifier's and the element's noise together");
         }
-        element_conductances.push((corner, conductance));
     }
 
     // gain stage: its amplifier at twice the bandwidth that the gain asks for, then Cin and Cfb
@@ -802,7 +881,9 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let stage_target = spec.output.fs_gain / ca_gain;
     let needed = laws::bandwidth_needed(stage_target, spec.sensor.carrier);
     predict(&mut predicted, "gain_bandwidth_needed_khz", needed, "kHz", "20 x gain x carrier");
-    let (amplifier, gain_a0) = size_two_stage(tables, &mut predicted, "gain_amplifier", GAIN_BANDWIDTH_MARGIN * needed, GAIN_AMP_LOAD, 0.0)?;
+    // Cin of the gain that the target asks for loads the amplifier in reset
+    let cin_estimate = (stage_target * GAIN_CFB_MAX_UNITS as f64).round() * unit;
+    let (amplifier, compensation, gain_a0) = size_gain_amplifier(tables, &mut predicted, cin_estimate)?;
     let gain_cgg = {
         let pfet = tables.get(PFET, "tt_27")?;
         pfet.at("cgg", 1e-6, 1.1, 1.85, 0.0)? * amplifier.pair.w_um * 1e-6 / pfet.w
@@ -821,13 +902,8 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
         }
     }
     let (cin, cfb, _) = best.unwrap();
-    let cfb_f = cfb as f64 * unit;
     let stage = stage_of(cin, cfb);
     predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of the gain stage's amplifier");
-    // the same element as ca's across Cfb
-    for (corner, conductance) in &element_conductances {
-        predict(&mut predicted, &format!("gain_highpass_{corner}_hz"), laws::highpass_corner(*conductance, cfb_f), "Hz", "gm_side x dI_out / dI_side / (2 pi Cfb), the element of ca");
-    }
     // the output buffer follows the hold node into the load
     let (buffer, follow) = size_follower(tables, &mut predicted, spec.output.load_c)?;
     let full_scale = ca_gain * stage * follow;
@@ -896,7 +972,17 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
             cf_units: CA_CF_UNITS,
             cf_unit_side_um: unit_side,
         },
-        gain: GainSizing { cin_units: cin, cfb_units: cfb, unit_side_um: unit_side, amplifier },
+        gain: GainSizing {
+            cin_units: cin,
+            cfb_units: cfb,
+            unit_side_um: unit_side,
+            bias_current_ua: GAIN_BIAS * 1e6,
+            amplifier,
+            mirror: device(GAIN_UNIT_UM, 1),
+            compensation,
+            reset_switch: device(GAIN_SWITCH_UM, 2),
+            logic: device(GAIN_LOGIC_UM, 8),
+        },
         hold: HoldSizing { buffer, share_ratio: k, gate: device(HOLD_GATE_UM, 2), c1_units, c2_units, unit_side_um: hold_side, cp_pf: HOLD_CP * 1e12 },
         caparray,
         predicted,

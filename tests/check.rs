@@ -61,7 +61,7 @@ fn rows_of_the_configuration() {
     // the locked rows first, then the project's own
     assert_eq!(names[0], "nonlinearity");
     assert_eq!(names.last(), Some(&"vcm_dump_recovery_hot"));
-    assert_eq!(rows.len(), 33);
+    assert_eq!(rows.len(), 42);
     assert!(rows.iter().find(|row| row.name == "psrr").unwrap().stretch);
     assert_eq!(rows.iter().find(|row| row.name == "ca_noise").unwrap().figure, "ca_noise.vn_uv");
 }
@@ -247,7 +247,7 @@ fn the_built_inputs_of_each_block() {
     for path in ["build/gds/ca.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
         assert!(inputs.contains(&PathBuf::from(path)), "{path} is not among {inputs:?}");
     }
-    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 8);
+    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 9);
     assert!(built_inputs(&root(), Path::new("signoff/allpass.toml")).unwrap().is_empty());
     // a missing, garbled or unreadable configuration
     assert!(format!("{:#}", built_inputs(&root(), Path::new("signoff/none.toml")).unwrap_err()).contains("cannot read the configuration"));

@@ -43,7 +43,7 @@ fn fails(name: &str, arguments: &[&str], says: &[&str]) {
     assert!(written.is_empty(), "{name}: wrote {written:?}");
 }
 
-const TOPS: [&str; 7] = ["ca", "bias", "cin", "cfb", "c1", "c3", "c2"];
+const TOPS: [&str; 8] = ["ca", "bias", "gain", "cin", "cfb", "c1", "c3", "c2"];
 
 fn top_arguments() -> Vec<&'static str> {
     TOPS.iter().flat_map(|top| ["--top", *top]).collect()
@@ -62,7 +62,7 @@ fn every_file_reads_back_into_ngspice() {
     let (success, stderr, written) = net("read_back", &top_arguments());
     assert!(success, "waspik net failed: {stderr}");
     let names: Vec<String> = written.iter().map(|path| path.file_stem().unwrap().to_string_lossy().to_string()).collect();
-    assert_eq!(names, ["bias", "c1", "c2", "c3", "ca", "cf", "cfb", "cin"], "files written");
+    assert_eq!(names, ["bias", "c1", "c2", "c3", "ca", "cf", "cfb", "cin", "gain"], "files written");
     let library = pdk::SKY130A.library(&pdk::pdk_root().unwrap()).unwrap();
     let includes: String = written.iter().map(|path| format!(".include {}\n", path.display())).collect();
     for path in &written {
@@ -111,10 +111,10 @@ fn no_multiplier_on_any_instance() {
 
 #[test]
 fn the_front_end_names_each_missing_generator() {
-    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for ctrl (in gyro_fe), gain (in gyro_fe), pdet (in gyro_fe); nothing written"]);
+    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for ctrl (in gyro_fe), pdet (in gyro_fe); nothing written"]);
     // a cell with a generator beside it is not written either
-    fails("gyro_fe_and_ca", &["--top", "ca", "--top", "gyro_fe"], &["no generator yet for", "gain (in gyro_fe)"]);
-    fails("gain", &["--top", "gain"], &["no generator yet for gain;"]);
+    fails("gyro_fe_and_ca", &["--top", "ca", "--top", "gyro_fe"], &["no generator yet for", "ctrl (in gyro_fe)"]);
+    fails("ctrl", &["--top", "ctrl"], &["no generator yet for ctrl;"]);
 }
 
 #[test]
@@ -140,6 +140,18 @@ fn a_missing_sizing_key_fails() {
     fails("no_sizing", &["--top", "ca", "--sizing", "sizing/nokit_10k.toml"], &["cannot read the sizing sizing/nokit_10k.toml"]);
     let path = sizing_variant("garbled", "[ca.pair]\n", "[ca.pair\n");
     fails("garbled", &["--top", "ca", "--sizing", path.to_str().unwrap()], &["is not a readable sizing"]);
+}
+
+#[test]
+fn a_gain_stage_that_the_circuit_cannot_take_fails() {
+    let path = sizing_variant("gain_switch", "[gain.reset_switch]\nw_um = 1.0\nl_um = 0.5\ncount = 2\n", "[gain.reset_switch]\nw_um = 1.0\nl_um = 0.5\ncount = 1\n");
+    fails("gain_switch", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["gain.reset_switch.count = 1, but the circuit has 2"]);
+    let path = sizing_variant("gain_cin_apart", "cin_units = 24\n", "cin_units = 23\n");
+    fails("gain_cin_apart", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["gain.cin_units = 23, but [caparray.cin] holds 24 units"]);
+    let path = sizing_variant("gain_nulling", "nulling_w_um = 0.69\n", "nulling_w_um = 1.0\n");
+    fails("gain_nulling", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["gain.compensation.nulling_w_um = 1, but the gain stage draws res_xhigh_po of 0.69 um"]);
+    let path = sizing_variant("gain_no_mirror", "[gain.mirror]\nw_um = 4.0\n", "[gain.mirror]\n");
+    fails("gain_no_mirror", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["the generator of gain", "has no gain.mirror.w_um"]);
 }
 
 #[test]

@@ -232,8 +232,14 @@ fn bias_filter_corner() {
 /// A sized amplifier of the sizing, open in loop for AC: 1 GOhm from the output to the inverting
 /// input and 1 F from there to ground hold the DC point and leave the loop open above a nanohertz.
 /// Tails and current sources mirror ideal currents through diodes of their own size.
-fn two_stage_deck(amplifier: &toml::Table, load: &str) -> String {
-    let size = |name: &str| (number(amplifier, &format!("{name}.w_um")), number(amplifier, &format!("{name}.l_um")));
+/// A device of several units is drawn as one of their whole width, and a nulling resistor, where
+/// given, stands in series with the Miller capacitor.
+fn two_stage_deck(amplifier: &toml::Table, load: &str, nulling_ohm: Option<f64>) -> String {
+    let size = |name: &str| (number(amplifier, &format!("{name}.w_um")) * number(amplifier, &format!("{name}.count")).max(1.0), number(amplifier, &format!("{name}.l_um")));
+    let (cc_top, nulling) = match nulling_ohm {
+        Some(ohm) => ("cz", format!("rz o1 cz {ohm}\n")),
+        None => ("o1", String::new()),
+    };
     let (pair, mirror, tail, second, source) = (size("pair"), size("load"), size("tail"), size("second"), size("source"));
     let pfet = "sky130_fd_pr__pfet_g5v0d10v5";
     let nfet = "sky130_fd_pr__nfet_g5v0d10v5";
@@ -243,7 +249,7 @@ fn two_stage_deck(amplifier: &toml::Table, load: &str) -> String {
          xm1 x inn tail tail {pfet} w={} l={}\nxm2 o1 inp tail tail {pfet} w={} l={}\n\
          xm3 x x 0 0 {nfet} w={} l={}\nxm4 o1 x 0 0 {nfet} w={} l={}\n\
          xm6 out o1 0 0 {nfet} w={} l={}\nxbs bs bs vdd vdd {pfet} w={} l={}\nibs bs 0 {}u\nxm7 out bs vdd vdd {pfet} w={} l={}\n\
-         cc o1 out {}p\n{load}\nrservo out inn 1g noisy=0\ncservo inn 0 1\n\
+         {nulling}cc {cc_top} out {}p\n{load}\nrservo out inn 1g noisy=0\ncservo inn 0 1\n\
          .control\nset num_threads=1\nac dec 20 0.01 100meg\nlet gain = mag(v(out))\nlet phase = cph(v(out)) * 180 / pi\n\
          meas ac a0 find gain at=0.01\nmeas ac unity when gain=1 fall=1\nmeas ac lag find phase at=unity\nlet margin = 180 + lag\n\
          echo \"a0 = $&a0\"\necho \"unity = $&unity\"\necho \"margin = $&margin\"\n.endc",
@@ -255,10 +261,10 @@ fn two_stage_deck(amplifier: &toml::Table, load: &str) -> String {
     )
 }
 
-fn amplifier_against_prediction(what: &str, sizing: &toml::Table, amplifier: &str, prefix: &str, load: &str) {
+fn amplifier_against_prediction(what: &str, sizing: &toml::Table, amplifier: &str, prefix: &str, load: &str, nulling_ohm: Option<f64>) {
     let table = sizing[amplifier.split('.').next().unwrap()].as_table().unwrap();
     let table = amplifier.split('.').skip(1).fold(table, |table, key| table[key].as_table().unwrap());
-    let values = simulate(&format!("{prefix}_open_loop"), &two_stage_deck(table, load));
+    let values = simulate(&format!("{prefix}_open_loop"), &two_stage_deck(table, load, nulling_ohm));
     within(&format!("{what} DC gain"), values["a0"], predicted(sizing, &format!("{prefix}_dc_gain")), 30.0);
     within(&format!("{what} unity-gain frequency"), values["unity"] * 1e-6, predicted(sizing, &format!("{prefix}_unity_gain_mhz")), 20.0);
     let margin = values["margin"];
@@ -270,14 +276,17 @@ fn amplifier_against_prediction(what: &str, sizing: &toml::Table, amplifier: &st
 #[test]
 fn gain_stage_amplifier() {
     let gyro = sizing("gyro_10k");
-    amplifier_against_prediction("gain stage amplifier", &gyro, "gain.amplifier", "gain_amplifier", "cload out 0 2p");
+    // in reset: the loop closed at unity and Cin on the output beside the 2 pF of the capture path
+    let cin = number(&gyro, "gain.cin_units") * 2e-3 * (number(&gyro, "gain.unit_side_um") + 0.15).powi(2);
+    let nulling = number(&gyro, "gain.compensation.nulling_ohm");
+    amplifier_against_prediction("gain stage amplifier", &gyro, "gain.amplifier", "gain_amplifier", &format!("cload out 0 {}p", 2.0 + cin), Some(nulling));
 }
 
 #[test]
 fn allpass_amplifier() {
     // the load of the all-pass: 2 pF and R3 to the virtual ground at 1.65 V
     let allpass = sizing("allpass_10k");
-    amplifier_against_prediction("all-pass amplifier", &allpass, "amplifier", "amplifier", "cload out 0 2p\nvground ground 0 1.65\nrload out ground 200k");
+    amplifier_against_prediction("all-pass amplifier", &allpass, "amplifier", "amplifier", "cload out 0 2p\nvground ground 0 1.65\nrload out ground 200k", None);
 }
 
 #[test]
