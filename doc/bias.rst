@@ -85,7 +85,7 @@ layout script is layout/bias.tcl.
      - 5 uA drawn out of ca's PMOS diode, five units
    * - ibias_gain
      - bias
-     - 2 uA drawn out of the gain stage's PMOS diode, its amplifier's 1.743 uA tail in whole units
+     - 2 uA drawn out of the gain stage's PMOS diode, whose one unit is its amplifier's tail
    * - ibias_buffer
      - bias
      - 2 uA sourced into the output buffer's NMOS diode, its 1.257 uA tail in whole units

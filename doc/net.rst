@@ -47,7 +47,7 @@ stops with an error in the following cases.
    * - an instance of a cell that is not in the registry
      - ``stranger instantiates nocell, which is not a cell``
    * - a cell whose generator is not written yet
-     - ``no generator yet for ctrl (in gyro_fe), gain (in gyro_fe), ...; nothing written``
+     - ``no generator yet for ctrl (in gyro_fe), pdet (in gyro_fe); nothing written``
    * - a cell that contains itself, directly or further down
      - ``the hierarchy loops: looping -> back -> looping``
    * - two instances whose names are equal without regard to case
@@ -122,11 +122,18 @@ of an explored array names its options after the sizing. Options that repeat the
 write the committed file, header and all.
 
 ``waspik net --top gyro_fe`` stops today. gyro_fe's generator lists its ports and one instance of
-each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and gain, ctrl and pdet have no
+each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and ctrl and pdet have no
 generator yet. The command exits non-zero with a message that names each of them and writes
-nothing. The ports of those three instances are the plan's with the bias pins that the bias cell
-gives them (ibias_ctrl to ctrl, ibias_pdet and ibias_buffer to pdet), and each cell's generator
-settles them when it lands. The message shrinks by one cell each time.
+nothing. The ports of those two instances are the plan's with the bias pins that the bias cell
+gives them (ibias_ctrl to ctrl, ibias_pdet and ibias_buffer to pdet) and the gain stage's reset,
+gain_reset, from ctrl, and each cell's generator settles them when it lands. The message shrinks by
+one cell each time.
+
+The gain stage's generator, ``net::gain``, writes the circuit of the gain stage's page from the
+[gain] table of the sizing: the two-stage amplifier with its PMOS bias diode, the Miller capacitor
+as MIM squares with the nulling resistor as one res_xhigh_po_0p69, the reset switch and its gates,
+and instances of cin and cfb. It checks each count against the topology and Cin's and Cfb's units
+against [caparray.cin] and [caparray.cfb], and refuses a nulling resistor of any width but 0.69 um.
 
 The bias cell's generator, ``net::bias``, writes the circuit of the bias cell's page from the
 [bias] table of the sizing. It checks each count against the topology, as ca's does, and refuses a

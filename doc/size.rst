@@ -240,8 +240,8 @@ each limit where the law has one.
    * - MIM unit
      - 2 fF/um2 x (side + 0.15 um)^2, the kit's model at the typical corner
    * - gain stage
-     - Cin / Cfb in whole units with the closed-loop factor, and a unity-gain bandwidth of
-       20 x gain x carrier
+     - Cin / Cfb in whole units with the closed-loop factor; the amplifier's phase margin in
+       reset with its second pole on CL + Cin and the nulling resistor's zero
    * - charge sharing
      - ((C2 + Cp) / (C1 + C2 + Cp))^2 after two shares, k = C1 / (C2 + Cp) the least whole
        number that meets the residual
@@ -400,16 +400,12 @@ diodes, so this small-signal ratio is not the current ratio. At tt and 27 C the 
 
    * - corner
      - ca, Cf = 0.9985 pF
-     - gain stage, Cfb = 0.943 pF
    * - ss, -40 C
      - 9.668 Hz
-     - 10.24 Hz
    * - tt, 27 C
      - 6.504 Hz
-     - 6.888 Hz
    * - ff, 85 C
      - 2.614 Hz
-     - 2.769 Hz
 
 ``tests/size_netlist.rs`` holds ``netlist/ca.spice`` to the sizes of both tables group by group,
 by instance prefix, and a device that belongs to no group of the sizing fails the test as well.
@@ -433,11 +429,11 @@ agree within 15 % (below).
      - phase margin
      - current
    * - gain stage
-     - 2.15 MHz, sized for twice the 971 kHz of 20 x gain x carrier
-     - 2 pF
-     - 56,750
-     - 56.7 degrees
-     - 6.1 uA
+     - 1.39 MHz with the nulling resistor's zero, from a 2 uA tail and Cc = 1.96 pF
+     - 2 pF and Cin, the loop closed at unity in reset
+     - 54,210
+     - 103.9 degrees
+     - 14.0 uA with its mirror
    * - output buffer
      - 1.79 MHz
      - 1 pF
@@ -453,9 +449,13 @@ agree within 15 % (below).
 
 **Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
 the pair whose gain, with the loop gain of the gain stage's amplifier, comes nearest to the gain
-that the full-scale gain leaves after ca: 24 and 5 units, 4.800. With ca's 1.648 mV/fF and the
-buffer this predicts 7.874 mV/fF at full scale, 1.6 % under the nominal 8.0. The gain stage's
-corners in the table above assume the same element across Cfb.
+that the full-scale gain leaves after ca: 24 and 5 units, 4.799. With ca's 1.648 mV/fF and the
+buffer this predicts 7.874 mV/fF at full scale, 1.6 % under the nominal 8.0. The stage is sampled
+and carries no element, so it has no high-pass corner. Its amplifier is sized for the reset, where
+the loop is closed at unity and Cin loads the output: the tail is one unit of the PMOS diode that
+the bias cell's 2 uA flows out of, the second stage five units, 10 uA, and a nulling resistor of
+47.3 kOhm above 1 / gm6 puts the zero in the left half plane. The gain stage's page gives the
+design and its schematic figures.
 
 **Hold capacitors.** k is 10, the least whole ratio whose residual after two shares stays 15 %
 inside the 1 % of the settling row. C2 + Cp must hold the droop to a third of the 1 mV per period of

@@ -1,6 +1,6 @@
 //! waspik measure on synthetic waveforms of the gain testbench: each figure just past its limit
 //! on both sides, the worst capture first and last, waveforms without a capture, a move or a
-//! ratio, missing and garbled files, and a hand figure of a stage that lags ca_out.
+//! ratio, missing and garbled files, and hand figures of a stage that lags ca_out and of a settling tail.
 
 use std::f64::consts::PI;
 use std::path::PathBuf;
@@ -182,9 +182,9 @@ fn refused(case: &str, arguments: &[&str], says: &[&str]) {
 }
 
 #[test]
-fn figures_by_hand_of_a_lagging_stage() {
+fn figures_of_a_lagging_stage_against_a_hand_calculation() {
     // 0.5 % short of Cin / Cfb, 12 mV above vcm with a kick of 5 mV, ca_out taken 0.5 us late,
-    // and 0.3 mV more level after the second move. By hand: amp peaks 4.8 x 0.995 x 214.5 mV =
+    // and 0.3 mV more level after the second move. The hand figure: amp peaks 4.8 x 0.995 x 214.5 mV =
     // 1024.5 mV above its level, over a fall of 214.5 mV; the lag moves the fitted level by
     // about 4.8 x 214.5 mV x (2 pi f 0.5 us)^2 / 2 = 0.5 mV, 0.05 % of the peak.
     let mut stage = Stage::new();
@@ -274,11 +274,11 @@ fn tau_for(kick: f64, settle: f64) -> f64 {
 }
 
 #[test]
-fn settle_by_hand_and_just_past_1_us() {
+fn settle_against_a_hand_calculation_and_just_past_1_us() {
     // a kick of 5 mV through 0.3 us: 0.01 us + 0.3 us x ln(5 mV / 0.5 mV) = 0.701 us
     let mut stage = Stage::new();
     stage.settle = [(0.0, 1e-6), (5e-3, 0.3e-6)];
-    near("gain_settle_us by hand", figure(Figure::GainSettleUs, &stage), 0.01 + 0.3 * (10.0f64).ln(), 2e-3);
+    near("gain_settle_us against the hand figure", figure(Figure::GainSettleUs, &stage), 0.01 + 0.3 * (10.0f64).ln(), 2e-3);
     for settle in [0.99e-6, 1.01e-6] {
         stage.settle = [(0.0, 1e-6), (5e-3, tau_for(5e-3, settle))];
         near(&format!("gain_settle_us {settle}"), figure(Figure::GainSettleUs, &stage), settle * 1e6, 2e-3);
