@@ -41,13 +41,20 @@ for cell in "$@"; do
         END { if (failed || count == 0) exit 1 }
     ' "$run/starting_$cell.txt" >> "$run/starting.spice"
 done
-# the testbench with the starting values
+# the testbench with the starting values, less its own .param lines for what the header sets,
+# since a later .param line overrides an earlier one
+set=$(awk 'tolower($1) == ".param" { gsub(/[ \t]*=[ \t]*/, "="); for (field = 2; field <= NF; field++) if (split($field, part, "=") == 2) print tolower(part[1]) }' "$header" | tr '\n' ' ')
 {
     sed -n 1p "$root/$deck"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $run/starting.spice"
-    sed 1d "$root/$deck"
+    sed 1d "$root/$deck" | awk -v set=" $set " '
+        tolower($1) == ".param" && NF >= 2 {
+            name = tolower($2); sub(/=.*/, "", name)
+            if (index(set, " " name " ")) { print "* set by the header: " $0; next }
+        }
+        { print }'
 } > "$run/run.sp"
 cd "$run"
 ngspice -b run.sp

@@ -698,9 +698,13 @@ picoamp nodes is of the order of the element's own conductance and upsets its di
 element study of the same script drives ``out`` with a sine around vcm, holds ``in`` at vcm, and
 finds the offset of ``out`` at which the element's mean current is zero. It moves with amplitude
 by the figures below, which a baseline of ca reaches over the element's time constant of 17 to
-60 ms and which ca_baseline_step, three periods long, does not see. For ca they are harmless,
-because the gain stage takes ca_out through Cin. The gain stage, whose element sees 1.04 V, has to
-hold its own baseline rows.
+60 ms and which ca_baseline_step, three periods long, does not see. Cin alone would not make them
+harmless, since a move that slow passes a capacitor into a continuous-time stage. They are harmless
+because the gain stage is sampled: it takes ca_out's value afresh at every falling crossing of drv
+and amplifies only ca_out's fall from that sample in the following half period, so a baseline that
+moves by millivolts over milliseconds changes amp's peak by its slope times a quarter period. The
+gain stage's row gain_rejection holds that, and the gain stage has no DC element of its own (see the
+gain stage's page).
 
 .. list-table:: Offset of out at zero mean current, element alone
    :header-rows: 1

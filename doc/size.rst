@@ -449,9 +449,20 @@ agree within 15 % (below).
 
 **Gain stage.** Cin and Cfb are whole units of the Cf unit, at most five for Cfb. The sizing takes
 the pair whose gain, with the loop gain of the gain stage's amplifier, comes nearest to the gain
-that the full-scale gain leaves after ca: 24 and 5 units, 4.799. With ca's 1.648 mV/fF and the
-buffer this predicts 7.874 mV/fF at full scale, 1.6 % under the nominal 8.0. The stage is sampled
-and carries no element, so it has no high-pass corner. Its amplifier is sized for the reset, where
+that the full-scale gain leaves after ca: 24 and 5 units, 4.799. The stage is sampled and carries
+no element, so it has no high-pass corner.
+
+amp's peak over ca_out's amplitude is that gain times 1 + sin(phi - theta0) times a tracking
+factor. phi is ca_out's lag behind drv, which the sizing takes from ca's closed loop at the
+carrier, atan(f / (beta f_unity)), 0.079 degrees. The DC element's lead is left out, because its
+picoamp nodes follow only below a few hundred hertz and an AC run of ca shows no lead from it at
+10 kHz. theta0 is the reset's delay after drv's crossing, 0 for the stage's own testbench, whose
+edge is ideal; ctrl's delay enters with ctrl. The sampled error is then +0.14 %. In the capture
+the loop is closed at beta = Cfb / (Cfb + Cin + Cgg + Cp), so amp lags ca_out by a time constant of
+1 / (2 pi beta f_unity), 0.668 us, which leaves 0.9991 of the peak. In reset the loop is at unity
+and settles a step to 1 % in ln 100 / (2 pi f_unity), 0.528 us, inside the 1 us that the plan asks
+for. The peak gain is 4.802, and with ca's 1.648 mV/fF and the buffer the full-scale gain is
+7.878 mV/fF, 1.5 % under the nominal 8.0. Its amplifier is sized for the reset, where
 the loop is closed at unity and Cin loads the output: the tail is one unit of the PMOS diode that
 the bias cell's 2 uA flows out of, the second stage five units, 10 uA, and a nulling resistor of
 47.3 kOhm above 1 / gm6 puts the zero in the left half plane. The gain stage's page gives the

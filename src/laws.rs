@@ -235,6 +235,34 @@ pub fn allpass_r2(phase_deg: f64, frequency: f64, c1: f64) -> f64 {
     (phase_deg.to_radians() / 2.0).tan() / (2.0 * PI * frequency * c1)
 }
 
+/// The sampled stage's gain error for ca_out lagging drv by `lag` and a reset that opens
+/// `opening` after drv's falling crossing, both in radians: Cin samples ca_out at
+/// A sin(lag - opening) above its centre instead of at its centre, so the fall to the trough is
+/// A (1 + sin(lag - opening)).
+pub fn sampled_gain_error(lag: f64, opening: f64) -> f64 {
+    (lag - opening).sin()
+}
+
+/// The phase lag in radians of a closed loop of bandwidth `closed_loop` at `frequency`.
+pub fn closed_loop_lag(frequency: f64, closed_loop: f64) -> f64 {
+    (frequency / closed_loop).atan()
+}
+
+/// What is left of a sine's amplitude after a first-order lag of time constant `tau`.
+pub fn tracking_factor(frequency: f64, tau: f64) -> f64 {
+    1.0 / (1.0 + (2.0 * std::f64::consts::PI * frequency * tau).powi(2)).sqrt()
+}
+
+/// The time constant of a loop of unity-gain frequency `unity` closed with feedback factor `beta`.
+pub fn loop_time_constant(unity: f64, beta: f64) -> f64 {
+    1.0 / (2.0 * std::f64::consts::PI * unity * beta)
+}
+
+/// The time for a first-order loop of time constant `tau` to settle to `fraction` of a step.
+pub fn settling_time(tau: f64, fraction: f64) -> f64 {
+    tau * (1.0 / fraction).ln()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -412,5 +440,25 @@ mod tests {
         assert_eq!(xhigh_length(1.0, 3.18306e6, 2000.0), 1502.39);
         // a narrow body would be 6 % off if taken as drawn squares
         assert!(xhigh_resistance(1.0, 1000.0, 2000.0) > 1.05 * 2000.0 * 1000.0);
+    }
+
+    #[test]
+    fn sampled_stage() {
+        // 1 degree of lag is sin(1 degree) = 1.745 % more gain, the plan's 1.7 % per degree
+        assert!(close(sampled_gain_error(1f64.to_radians(), 0.0), 0.017452, 1e-4));
+        // an opening 80 ns late at 10 kHz is 0.288 degrees, 0.503 % less gain
+        let late = 2.0 * std::f64::consts::PI * 10e3 * 80e-9;
+        assert!(close(sampled_gain_error(0.0, late), -0.005026, 1e-3));
+        // a lag equal to the opening's delay cancels
+        assert!(sampled_gain_error(late, late).abs() < 1e-15);
+        // 10 kHz through 6.73 MHz lags atan(1.486e-3) = 0.0851 degrees
+        assert!(close(closed_loop_lag(10e3, 6.73e6).to_degrees(), 0.08514, 1e-3));
+        // 1.387 MHz closed at 0.169: tau = 1 / (2 pi x 0.2344 MHz) = 0.679 us
+        let tau = loop_time_constant(1.387e6, 0.169);
+        assert!(close(tau, 0.6790e-6, 1e-3));
+        // at 10 kHz, 2 pi f tau = 0.04266, leaving 1 / sqrt(1 + 0.00182) = 0.99909
+        assert!(close(tracking_factor(10e3, tau), 0.99909, 1e-5));
+        // 1 % of a step after ln 100 = 4.605 time constants; 0.115 us at unity gain
+        assert!(close(settling_time(loop_time_constant(1.387e6, 1.0), 0.01), 4.605 * 0.11475e-6, 1e-3));
     }
 }

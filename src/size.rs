@@ -391,7 +391,7 @@ fn predict(table: &mut BTreeMap<String, Prediction>, name: &str, value: f64, uni
         "pA" => 1e12,
         "pS" => 1e12,
         "mV" | "mS" => 1e3,
-        "uV rms" | "uS" => 1e6,
+        "uV rms" | "uS" | "us" => 1e6,
         "kHz" => 1e-3,
         "MHz" => 1e-6,
         "mV/fF" => 1e-12,
@@ -556,7 +556,7 @@ fn size_two_stage(
 /// Sizes the gain stage's amplifier from its bias pin: the pair at gm/ID 14, the second stage at
 /// the mirror's current density, and the compensation of the constants above. Predicts its DC gain,
 /// bandwidth, and phase margin in reset, where the loop is closed at unity and Cin loads the output.
-fn size_gain_amplifier(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>, cin: f64) -> Result<(TwoStage, Compensation, f64)> {
+fn size_gain_amplifier(tables: &mut Tables, predicted: &mut BTreeMap<String, Prediction>, cin: f64) -> Result<(TwoStage, Compensation, f64, f64)> {
     let pfet = tables.get(PFET, "tt_27")?.clone();
     let nfet = tables.get(NFET, "tt_27")?.clone();
     let side = GAIN_BIAS / 2.0;
@@ -601,6 +601,7 @@ fn size_gain_amplifier(tables: &mut Tables, predicted: &mut BTreeMap<String, Pre
         },
         Compensation { cc_side_um: GAIN_CC_SIDE_UM, cc_squares: GAIN_CC_SQUARES, nulling_w_um: BIAS_RESISTOR_W_UM, nulling_l_um: GAIN_NULLING_L_UM, nulling_ohm: rounded(nulling) },
         a0,
+        unity,
     ))
 }
 
@@ -883,7 +884,7 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     predict(&mut predicted, "gain_bandwidth_needed_khz", needed, "kHz", "20 x gain x carrier");
     // Cin of the gain that the target asks for loads the amplifier in reset
     let cin_estimate = (stage_target * GAIN_CFB_MAX_UNITS as f64).round() * unit;
-    let (amplifier, compensation, gain_a0) = size_gain_amplifier(tables, &mut predicted, cin_estimate)?;
+    let (amplifier, compensation, gain_a0, gain_unity) = size_gain_amplifier(tables, &mut predicted, cin_estimate)?;
     let gain_cgg = {
         let pfet = tables.get(PFET, "tt_27")?;
         pfet.at("cgg", 1e-6, 1.1, 1.85, 0.0)? * amplifier.pair.w_um * 1e-6 / pfet.w
@@ -904,12 +905,34 @@ pub fn size_gyro(spec: &GyroSpec, tables: &mut Tables, runs: &Path) -> Result<Gy
     let (cin, cfb, _) = best.unwrap();
     let stage = stage_of(cin, cfb);
     predict(&mut predicted, "gain_stage_gain", stage, "V/V", "Cin / Cfb in whole units with the loop gain of the gain stage's amplifier");
+
+    // settling of the gain stage: at unity in reset, at Cfb's feedback factor in the capture
+    let capture_beta = laws::feedback_factor(cfb as f64 * unit, cin as f64 * unit, gain_cgg, CA_INPUT_WIRING);
+    let reset_tau = laws::loop_time_constant(gain_unity, 1.0);
+    let capture_tau = laws::loop_time_constant(gain_unity, capture_beta);
+    predict(&mut predicted, "gain_reset_settle_us", laws::settling_time(reset_tau, 0.01), "us", "ln 100 / (2 pi f_unity), a step to 1 % with the loop at unity in reset");
+    predict(&mut predicted, "gain_capture_tau_us", capture_tau, "us", "1 / (2 pi beta f_unity), beta = Cfb / (Cfb + Cin + Cgg + Cp), amp's lag behind ca_out in the capture");
+    let tracking = laws::tracking_factor(spec.sensor.carrier, capture_tau);
+    predict(&mut predicted, "gain_tracking_factor", tracking, "V/V", "1 / sqrt(1 + (2 pi f tau)^2), the capture's lag on amp's peak");
+
+    // sampled error: ca_out's lag behind drv, less the reset's delay after drv's crossing. The
+    // stage's own testbench opens the reset at the crossing; ctrl's delay enters with ctrl.
+    // The DC element's lead is left out: its picoamp nodes follow only below a few hundred Hz,
+    // and an AC run of ca shows no lead from it at the carrier.
+    let ca_lag = laws::closed_loop_lag(spec.sensor.carrier, beta * bandwidth);
+    let opening = 0.0;
+    predict(&mut predicted, "ca_lag_deg", ca_lag.to_degrees(), "degrees", "atan(f / (beta f_unity)), ca's closed loop at the carrier");
+    let sampled = laws::sampled_gain_error(ca_lag, opening);
+    predict(&mut predicted, "gain_sampled_error_pct", sampled, "%", "sin(phi - theta0), phi ca's lag behind drv and theta0 the reset's delay after the crossing, here 0");
+    let peak_gain = stage * (1.0 + sampled) * tracking;
+    predict(&mut predicted, "gain_peak_gain", peak_gain, "V/V", "amp's peak over ca_out's amplitude: the stage gain x (1 + sin(phi - theta0)) x the tracking factor");
+
     // the output buffer follows the hold node into the load
     let (buffer, follow) = size_follower(tables, &mut predicted, spec.output.load_c)?;
-    let full_scale = ca_gain * stage * follow;
-    predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x gain stage gain x buffer gain, the capture and the shares taken as exact");
-    let amp_amplitude = ca_gain * stage * spec.sensor.dcs_max;
-    predict(&mut predicted, "amp_amplitude_v", amp_amplitude, "V", "ca gain x gain stage gain x dcs_max");
+    let full_scale = ca_gain * peak_gain * follow;
+    predict(&mut predicted, "fs_gain_mv_ff", full_scale, "mV/fF", "ca gain x the gain stage's peak gain x buffer gain, the capture and the shares taken as exact");
+    let amp_amplitude = ca_gain * peak_gain * spec.sensor.dcs_max;
+    predict(&mut predicted, "amp_amplitude_v", amp_amplitude, "V", "ca gain x the gain stage's peak gain x dcs_max");
 
     // hold capacitors
     let k = laws::share_ratio(SHARE_RESIDUAL, SHARES);

@@ -376,3 +376,54 @@ fn comparison_limits() {
         assert!(std::panic::catch_unwind(|| within("a factor of two", 6.0, 6.0 * factor, 10.0)).is_err(), "a corner {factor} times the simulation passed");
     }
 }
+
+#[test]
+fn charge_amplifier_lag() {
+    // a current into in at 10 kHz, the sensor's charge, against -1 / (j w Cf): out's lag behind
+    // the ideal +90 degrees
+    let gyro = sizing("gyro_10k");
+    let body = format!(
+        ".include {}\nvdd vdd 0 3.3\nvcm vcm 0 1.65\nvrotor rotor 0 0\nibias ibias 0 5u\nvrst rst_n 0 3.3\n\
+         csensor rotor in 0.53p\nicharge 0 in dc 0 ac 1\ncload out 0 2p\nxdut in out vcm ibias rst_n vdd 0 ca\n\
+         .control\nset num_threads=1\nac lin 1 10k 10k\nlet lag = 90 - cph(v(out)) * 180 / pi\necho \"lag = $&lag\"\n.endc",
+        ca_netlist()
+    );
+    let values = simulate("ca_lag", &body);
+    within("ca lag at 10 kHz", values["lag"], predicted(&gyro, "ca_lag_deg"), 40.0);
+}
+
+/// The gain stage's schematic with ideal bias and vcm, its reset opened at 50 and 150 us as drv
+/// falls through vcm, and ca_out a 10 kHz sine of `amplitude` lagging drv by `lag_deg`. Returns
+/// amp's rise in the second capture, its peak less its level just before the opening.
+fn gain_stage_rise(name: &str, amplitude: f64, lag_deg: f64) -> f64 {
+    let netlist = |cell: &str| format!(".include {}\n", root().join("netlist").join(format!("{cell}.spice")).display());
+    let body = format!(
+        "{}{}{}vdd vdd 0 3.3\nvcm vcm 0 1.65\nigain ibias 0 2u\nvrst rst_n 0 3.3\n\
+         vreset reset 0 pulse(3.3 0 49.995u 10n 10n 49.99u 100u)\n\
+         vsine ca_out 0 sin(1.65 {amplitude} 10k 0 0 {})\ncload amp 0 2p\n\
+         xdut ca_out amp vcm ibias reset rst_n vdd 0 gain\n\
+         .control\nset num_threads=1\ntran 0.05u 200u 0 0.05u\n\
+         meas tran level find v(amp) at=149.9u\nmeas tran peak max v(amp) from=150u to=200u\n\
+         let rise = peak - level\necho \"rise = $&rise\"\n.endc",
+        netlist("gain"),
+        netlist("cin"),
+        netlist("cfb"),
+        -lag_deg,
+    );
+    simulate(name, &body)["rise"]
+}
+
+#[test]
+fn gain_stage_sampled_error() {
+    // with ca_out lagging drv by 3 degrees, Cin samples it A sin(3 degrees) above its centre and the
+    // fall to its trough is A (1 + sin(3 degrees)): 5.23 % more rise than in phase
+    let gyro = sizing("gyro_10k");
+    let amplitude = 0.2145;
+    let in_phase = gain_stage_rise("gain_in_phase", amplitude, 0.0);
+    let lagging = gain_stage_rise("gain_lagging", amplitude, 3.0);
+    let law = waspik::laws::sampled_gain_error(3f64.to_radians(), 0.0);
+    within("sampled error at 3 degrees of lag", lagging / in_phase - 1.0, law, 3.0);
+    // in phase, amp's rise over ca_out's amplitude is the stage gain less the capture's tracking
+    let expected = predicted(&gyro, "gain_stage_gain") * predicted(&gyro, "gain_tracking_factor");
+    within("gain stage rise over ca_out's amplitude in phase", in_phase / amplitude, expected, 1.0);
+}

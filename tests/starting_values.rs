@@ -90,3 +90,25 @@ fn second_cell_failing_fails() {
     let (output, _) = run("second-failing", &["benches/divider.sp", "divider", "absent"]);
     assert!(!output.status.success());
 }
+
+#[test]
+fn header_parameters_override_the_testbench() {
+    // signoff's header sets level = 2 for a run at that point; the testbench's own level = 3 goes,
+    // so middle is 2 V x 2k / 4k = 1 V and not 1.5 V
+    let folder = scratch("header-level");
+    let cases = root().join("tests/cases/starting");
+    let output = Command::new("sh")
+        .arg(root().join("benches/starting_values.sh"))
+        .args(["benches/divider_level.sp", "divider"])
+        .current_dir(&cases)
+        .env("SIGNOFF_DIR", &folder)
+        .env("SIGNOFF_HEADER", cases.join("header_level.spice"))
+        .env("SIGNOFF_NETLIST", cases.join("cells.spice"))
+        .output()
+        .expect("sh runs");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
+    assert!(stdout.contains("middle_v = 1.0") || stdout.contains("middle_v = 1\n"), "{stdout}");
+    let deck = std::fs::read_to_string(folder.join("run.sp")).unwrap();
+    assert!(deck.contains("* set by the header: .param level = 3"), "{deck}");
+}
