@@ -602,7 +602,7 @@ pub fn gain(sizing: &Sizing, name: &str) -> Result<Subckt> {
     let cfb_units = sizing.count("gain.cfb_units")?;
 
     // counts that the topology takes
-    exactly("gain.amplifier.pair", pair.count, 2, "one device a side")?;
+    exactly("gain.amplifier.pair", pair.count, 2, "one size a side, drawn as two devices of half the width")?;
     exactly("gain.amplifier.load", load.count, 2, "a diode and its mirror")?;
     exactly("gain.mirror", mirror.count, 1, "one diode")?;
     exactly("gain.reset_switch", reset_switch.count, 2, "the NMOS and the PMOS of one transmission gate")?;
@@ -626,9 +626,12 @@ pub fn gain(sizing: &Sizing, name: &str) -> Result<Subckt> {
         cell.device(Device::sky130(&format!("MT{index}"), PFET, &["tail", "ibias", "vdd", "vdd"], tail.w, tail.l));
     }
 
-    cell.comment("input pair in its own well tied to tail, the summing node on M1");
-    cell.device(Device::sky130("M1", PFET, &["d1", "sum", "tail", "tail"], pair.w, pair.l));
-    cell.device(Device::sky130("M2", PFET, &["d2", "vcm", "tail", "tail"], pair.w, pair.l));
+    // each side as two devices of half the width, so that the layout can draw A B B A
+    cell.comment("input pair in common centroid, A B B A, in its own well tied to tail, the summing node on M1");
+    cell.device(Device::sky130("M1A", PFET, &["d1", "sum", "tail", "tail"], pair.w / 2.0, pair.l));
+    cell.device(Device::sky130("M2A", PFET, &["d2", "vcm", "tail", "tail"], pair.w / 2.0, pair.l));
+    cell.device(Device::sky130("M2B", PFET, &["d2", "vcm", "tail", "tail"], pair.w / 2.0, pair.l));
+    cell.device(Device::sky130("M1B", PFET, &["d1", "sum", "tail", "tail"], pair.w / 2.0, pair.l));
 
     cell.comment("mirror load");
     cell.device(Device::sky130("MN1", NFET, &["d1", "d1", "vss", "vss"], load.w, load.l));

@@ -152,6 +152,60 @@ fn a_gain_stage_that_the_circuit_cannot_take_fails() {
     fails("gain_nulling", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["gain.compensation.nulling_w_um = 1, but the gain stage draws res_xhigh_po of 0.69 um"]);
     let path = sizing_variant("gain_no_mirror", "[gain.mirror]\nw_um = 4.0\n", "[gain.mirror]\n");
     fails("gain_no_mirror", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["the generator of gain", "has no gain.mirror.w_um"]);
+    let path = sizing_variant("gain_pair_of_three", "[gain.amplifier.pair]\nw_um = 4.0\nl_um = 1.0\ncount = 2\n", "[gain.amplifier.pair]\nw_um = 4.0\nl_um = 1.0\ncount = 3\n");
+    fails("gain_pair_of_three", &["--top", "gain", "--sizing", path.to_str().unwrap()], &["gain.amplifier.pair.count = 3, but the circuit has 2"]);
+}
+
+/// The gain stage's pair devices, XM1A to XM2B, as (name, drain, gate, w, l) in the netlist's order.
+fn gain_pair(text: &str) -> Vec<(String, String, String, f64, f64)> {
+    let mut pair = Vec::new();
+    for line in text.lines().filter(|line| line.starts_with("XM1") || line.starts_with("XM2")) {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(fields.len(), 8, "{line:?}");
+        let value = |key: &str| -> f64 {
+            let field = fields.iter().find_map(|field| field.strip_prefix(key)).unwrap_or_else(|| panic!("no {key} in {line:?}"));
+            field.parse().unwrap_or_else(|_| panic!("{key}{field} in {line:?} is not a number"))
+        };
+        assert_eq!(&fields[3..6], ["tail", "tail", "sky130_fd_pr__pfet_g5v0d10v5"], "{line:?}");
+        pair.push((fields[0].to_string(), fields[1].to_string(), fields[2].to_string(), value("w="), value("l=")));
+    }
+    pair
+}
+
+#[test]
+fn the_gain_pair_is_two_halves_a_side_in_common_centroid() {
+    let wanted = |half: f64| -> Vec<(String, String, String, f64, f64)> {
+        [("XM1A", "d1", "sum"), ("XM2A", "d2", "vcm"), ("XM2B", "d2", "vcm"), ("XM1B", "d1", "sum")]
+            .iter()
+            .map(|(name, drain, gate)| (name.to_string(), drain.to_string(), gate.to_string(), half, 1.0))
+            .collect()
+    };
+    // the committed sizing, 4 um a side, and the committed netlist
+    let (success, stderr, written) = net("gain_pair", &["--top", "gain"]);
+    assert!(success, "{stderr}");
+    let path = written.iter().find(|path| path.ends_with("gain.spice")).expect("no gain.spice written");
+    let text = std::fs::read_to_string(path).unwrap();
+    assert_eq!(gain_pair(&text), wanted(2.0));
+    assert_eq!(text, std::fs::read_to_string(root().join("netlist/gain.spice")).unwrap(), "netlist/gain.spice is not the generator's");
+    // 5 um a side gives halves of 2.5 um
+    let path = sizing_variant("gain_pair_wider", "[gain.amplifier.pair]\nw_um = 4.0\n", "[gain.amplifier.pair]\nw_um = 5.0\n");
+    // a sizing other than the committed one writes only under build/
+    let folder = build_scratch("gain_pair_wider");
+    let (success, _, stderr) = waspik(&["net", "--top", "gain", "--sizing", path.to_str().unwrap(), "--out", folder.to_str().unwrap()]);
+    assert!(success, "{stderr}");
+    assert_eq!(gain_pair(&std::fs::read_to_string(folder.join("gain.spice")).unwrap()), wanted(2.5));
+}
+
+#[test]
+fn a_garbled_gain_pair_line_fails() {
+    let text = std::fs::read_to_string(root().join("netlist/gain.spice")).unwrap();
+    assert_eq!(gain_pair(&text).len(), 4);
+    let garbled = text.replacen("XM2A d2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1", "XM2A d2 vcm tail tail sky130_fd_pr__pfet_g5v0d10v5 w=two l=1", 1);
+    assert_ne!(garbled, text);
+    assert!(std::panic::catch_unwind(|| gain_pair(&garbled)).is_err(), "a width that is not a number was read");
+    let short = text.replacen("XM1B d1 sum tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1", "XM1B d1 sum tail tail sky130_fd_pr__pfet_g5v0d10v5 w=2", 1);
+    assert_ne!(short, text);
+    assert!(std::panic::catch_unwind(|| gain_pair(&short)).is_err(), "a device line without a length was read");
 }
 
 #[test]
