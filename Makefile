@@ -2,7 +2,7 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = gyro_fe allpass
-CELLS = ca bias
+CELLS = ca bias gain
 ARRAYS = cf cin cfb c1 c3 c2
 WASPIK = build/cargo/release/waspik
 LUT_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
@@ -35,9 +35,8 @@ build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
 build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
 # the cells whose generators exist, each with the cells below it; gyro_fe joins once ctrl and pdet
-# have theirs. gain has no layout yet, so it stands here and not in CELLS. signoff's rebuilt check
-# holds the committed netlist/ equal to build/net.
-NETLISTS = $(CELLS) gain $(ARRAYS)
+# have theirs. signoff's rebuilt check holds the committed netlist/ equal to build/net.
+NETLISTS = $(CELLS) $(ARRAYS)
 
 net: $(NETLISTS:%=build/net/%.spice)
 
@@ -51,6 +50,9 @@ build/gds/ca.gds: build/tile/cf.txt
 
 # bias reads its sizes from the committed sizing
 build/gds/bias.gds: sizing/gyro_10k.toml
+
+# the gain stage places the Cin and Cfb arrays and reads its sizes from the committed sizing
+build/gds/gain.gds: build/tile/cin.txt build/tile/cfb.txt sizing/gyro_10k.toml
 
 build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	@mkdir -p build/gds
