@@ -54,8 +54,11 @@ build/gds/bias.gds: sizing/gyro_10k.toml
 # the gain stage places the Cin and Cfb arrays and reads its sizes from the committed sizing
 build/gds/gain.gds: build/tile/cin.txt build/tile/cfb.txt sizing/gyro_10k.toml
 
+# Magic exits 0 when its script stops on an error, so the rule removes the old GDS first and the
+# test below fails on a script that wrote none.
 build/gds/%.gds: layout/%.tcl layout/rows.tcl build/size/gyro_10k.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	$(MAGIC) $< > build/$*.layout.log 2>&1 || (tail -n 20 build/$*.layout.log; exit 1)
 	@test -s $@
 

@@ -97,11 +97,11 @@ reaches every cell that it holds. In gyro_fe the pin reset is the net gain_reset
      - 4 / 2
      - 1
      - tail, 2 uA
-   * - M1, M2
+   * - M1A, M1B, M2A, M2B
      - pfet_g5v0d10v5
-     - 4 / 1
-     - 2
-     - input pair, ``sum`` on M1 and vcm on M2
+     - 2 / 1
+     - 4
+     - input pair in common centroid, two devices a side, ``sum`` on M1A and M1B and vcm on M2A and M2B
    * - MN1, MN2
      - nfet_g5v0d10v5
      - 4 / 2
@@ -178,6 +178,77 @@ with ideal bias currents, an ideal 47.3 kOhm and Cc, and 6.53 pF on its output (
 and 27 C. At commit e193d29 it gives a DC gain of 56,117 (3.4 % from the prediction), a unity-gain
 frequency of 1.588 MHz (12.7 % from it) and 99.9 degrees of phase margin. The law leaves out the
 pole of RZ with the second stage's gate capacitance, which is why it reads a little high.
+
+Layout
+------
+
+The layout is drawn by layout/gain.tcl with the drawing procedures of layout/rows.tcl, and reads
+its sizes from sizing/gyro_10k.toml. The PDK's device generators draw each transistor, RZ and the
+two squares of Cc, and the script places them in rows and bands joined by a channel of fourteen met1
+tracks on the left. From the bottom, the rows are the logic's NMOS (LIN, LNB, LNA, LON) and PMOS
+(LIP, LPA, LPB, LOP), the mirror load, the second stage MS1 to MS10, and the PMOS row of MP1, MP2,
+MT1, MB, MP3, MP4 and MP5 between two dummies on vdd. Above them is one band with RZ on the left and
+CC1 and CC2 to its right, then the input pair, the reset switch's NMOS SN and its PMOS SP in a row
+each, and last the arrays cfb and cin, read from the tiler's GDS and LEF and placed as ca places
+cf. RZ is one segment of res_xhigh_po between two dummy segments on vss inside a p+ ring. Each
+square of Cc has its top plate on cz through a met4 tab and its bottom plate on amp through a met3
+strap, as the bias cell draws its MIM squares.
+
+The input pair stands in one row in the order dummy, M1A, M2A, M2B, M1B, dummy, so that both sides
+have their centroid at the row's centre. The dummies have all their terminals on tail. The pair
+shares an n-well tied to tail by an n-tap ring, and a p+ substrate ring at vss surrounds it. MN1 and
+MN2 stand side by side between two dummies on vss, with the diode MN1 on the left. The PMOS rows
+have wells on vdd, and every row has a p+ substrate ring.
+
+``sum`` is kept short and away from the logic. Its track runs only from the pair's row to cfb, with
+vss on its one side and the rows on the other, and cin's top plate port joins cfb's straight up the
+arrays' left edges on met4. In both rows of the switch the bus of ``sum`` is the one nearest the
+ring, with a vss bus between it and amp's bus, and close and close_b reach those rows on tracks that
+have vdd and the logic's nets beside them. The logic rows are at the bottom of the cell, far from the
+pair and the arrays. Ports are labelled on metal in the top cell in the order of the schematic.
+
+``signoff run signoff/gyro_fe.toml --only drc,lvs,pex -j 2`` on commit 7152533 passes every item
+of the gain stage. DRC finds no violation in the KLayout deck or Magic's rules, LVS matches 105
+devices and 8 ports against netlist/gain.spice, and the RC extraction holds 899.4 fF and 1647
+resistors of wiring. The run gives gain.area_um2 as 31802 um2, a bounding box of 121.5 um by
+261.8 um, whose width is cin's.
+
+Summed over the capacitors of ``signoff extract signoff/gyro_fe.toml gain`` on the same commit,
+the wiring adds 1.0 fF between amp and ``sum`` to the 46.3 fF that the extracted cfb holds on its
+own, so Cfb grows by about 0.1 %, and 0.3 fF between ca_out and ``sum``. close and close_b couple
+0.15 fF and 0.17 fF into ``sum``, with opposite edges.
+
+.. list-table:: Extracted figures at tt and 27 C
+   :header-rows: 1
+
+   * - amplitude
+     - gain_ratio (0.99 to 1.01)
+     - gain_offset_mv (at most 30)
+     - gain_rejection_mv (at most 0.5)
+     - gain_settle_us
+   * - 214.5 mV
+     - 0.99726
+     - 0.825
+     - 0
+     - 0.322
+   * - 16.5 mV
+     - 0.99728
+     - 0.525
+     - 0
+     - 0.322
+
+``signoff sim signoff/gyro_fe.toml gain_sine --corner tt --at temp=27 --at amplitude=16.5m,214.5m``
+on commit 7152533 stops in ngspice with "unknown subckt" at the testbench's copy of cin. The
+bench's cell list in signoff/gyro_fe.toml names gain and bias, and the extracted gain is flat, so
+no netlist of cin or cfb reaches the testbench. The figures above come from that command's run
+folders, with the extracted cin and cfb of the pex check appended to the netlist that the bench
+includes, and benches/starting_values.sh and waspik measure run there as the bench's command runs
+them. Both points of the command ran at 214.5 mV, because the testbench's own
+``.param amplitude = 214.5m`` follows signoff's header and takes its place. The 16.5 mV row comes
+from the same run.sp with that line set to 16.5m and run in ngspice. amp's greatest value is the
+same to the nanovolt in the three captures, so gain_rejection_mv reads 0. ``signoff sim`` with
+``--schematic`` at tt and 27 C gives 0.99842, 0.851 mV and 0.0005 mV, so the extraction lowers
+gain_ratio by 0.12 %, about the 0.1 % that the wiring adds to Cfb.
 
 Testbench
 ---------
@@ -267,8 +338,9 @@ value at 214.5 mV at each point, so the stage is linear up to 2.95 V at 3.3 V. A
 Open items
 ----------
 
-- The layout in Magic, its DRC, LVS and extraction, and the rows after extraction are not done.
-  ``signoff run`` and ``waspik check`` stop on the cell's missing build/gds/gain.gds until they are.
+- The rows after extraction do not run under ``signoff run``, because gain_sine's cell list lacks
+  cin and cfb, and its amplitude parameter does not reach the testbench (Layout). The extracted
+  cell has run at tt and 27 C only.
 - The rows at all nine points outside CI are not run; the points above are the three of CI.
 - The sizing does not yet predict the stage's gain with the sampled error sin(phi - theta0) of
   ca's phase, and the predicted gain has no comparison with a gain_sine run.
