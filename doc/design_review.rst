@@ -5,15 +5,17 @@ This page lists what the reviews of the plan (*Waspik architecture*) found, how 
 each finding, and the testbench or run that covers it. Section numbers on this page are sections of
 the plan unless another document is named.
 
-The charge amplifier ``ca`` and the bias cell are built. ca has a netlist that ``waspik net``
+The charge amplifier ``ca``, the bias cell and the gain stage are built. ca has a netlist that ``waspik net``
 generates, a Magic layout that is clean in DRC and LVS, and four testbenches (ca_noise, ca_sense,
 ca_ac and ca_step) that run on its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``.
 The bias cell has the same, with three testbenches (bias_op, bias_dump and bias_start) on its
-capacitance extraction (see the bias cell's page). Of the Rust tool, ``waspik lut``, ``waspik
+capacitance extraction (see the bias cell's page), and the gain stage with gain_sine on its RC
+extraction (see the gain stage's page). Of the Rust tool, ``waspik lut``, ``waspik
 size``, ``waspik tile caparray``, ``waspik net``, ``waspik layout-check``, ``waspik measure`` and
 ``waspik check`` are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and
-centroid_swap. The six capacitor arrays are signed off as cells, and ca places cf. The gain stage,
-ctrl, pdet, gyro_fe, allpass and the other planted faults of the plan are not built yet. Where a
+centroid_swap. The six capacitor arrays are signed off as cells, ca places cf, and the gain stage
+places cin and cfb. ctrl, pdet, gyro_fe, allpass and the other planted faults of the plan are not
+built yet. Where a
 row below names one of them, its test is named and marked as not built yet.
 
 First review
@@ -130,9 +132,12 @@ the plan was changed for each before work began.
      - The size of each issue. Nothing to build.
 
 The first review also raised one concern without a failing case. The gain stage's DC element
-sees the full 1.04 V swing of amp, so the plan asks for a simulation that shows its rectification
-harmless, or for a periodic reset in that stage (section 2.2). The gain stage is not built yet, and
-the concern stays open under ``waspik:cell:gain``.
+would see the full 1.04 V swing of amp, so the plan asked for a simulation that shows its
+rectification harmless, or for a periodic reset in that stage (section 2.2). The plan now takes the
+reset: the gain stage is reset in every carrier period and carries no DC element (findings K1 to K4
+below), so nothing in it rectifies. The rows gain_ratio at 271.5 mV, where amp reaches 2.95 V, and
+gain_rejection hold the stage's linearity and its cancellation of ca_out's slow moves after
+extraction at the nine points (the gain stage's page).
 
 Second review
 -------------
@@ -169,10 +174,11 @@ every corner. Its limits are 1 Hz and 25 Hz, and 25 Hz is half of the plan's 50 
 gain stage together (section 2.2). The row ca_baseline_step holds the tail that a step leaves in
 ca's baseline. The figures of both rows are on the charge amplifier page.
 
-The gain stage and fe_step are not built yet. The rules are that the corners of both stages together
-stay at or below 50 Hz at ff and 85 C, and that fe_step takes the final value of each level from a
-settled run, not from the end of its window. The case is open under ``gyro_fe:spec:settling`` and
-``waspik:cell:gain``.
+The gain stage, being sampled, has no corner of its own, and ca's high-pass tail is a slow move of
+ca_out that the stage samples at every crossing and cancels to its slope times a quarter period
+(gain_rejection, and the study ca_gain_step on the gain stage's page). fe_step is not built yet. Its
+rule is to take the final value of each level from a settled run, not from the end of its window.
+The case is open under ``gyro_fe:spec:settling``.
 
 3. Step direction tied to the crossing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -197,10 +203,10 @@ designed current of picoamps at every corner, the rows ca_dc and ca_highpass hol
 corner after extraction at gmin 1e-15 S, and a 200 s transient from reset shows the baseline still.
 The charge amplifier page gives the figures.
 
-The gain stage is not built yet. Its rule is to find the baseline where the net charge per period is
-zero, leakage included, at each corner and at 10 and 130 fF, and to start the level and gain
-testbenches from it, or else to reset both stages periodically. The case is open under
-``waspik:cell:gain``.
+For the gain stage the case does not arise. Its reset closes in every carrier period, so amp starts
+each capture from vcm plus the amplifier's offset and the switch's charge, and no baseline builds up
+over time. gain_offset holds amp at the opening within 30 mV of vcm (at most 1.11 mV after
+extraction at the nine points).
 
 5. Hold capacitors emptied into the clock threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,21 +237,64 @@ Cases and their rows
      - ``gyro_fe:spec:startup``, ``waspik:cell:ctrl``
    * - 2
      - high-pass tail hidden by the step window
-     - ca measured by ca_highpass and ca_baseline_step, gain stage and fe_step not built yet
-     - ``gyro_fe:spec:settling``, ``waspik:cell:gain``
+     - ca measured by ca_highpass and ca_baseline_step, the gain stage cancels the tail
+       (gain_rejection), fe_step not built yet
+     - ``gyro_fe:spec:settling``
    * - 3
      - downward step at a rising crossing never run
      - not built yet
      - ``gyro_fe:spec:settling``
    * - 4
      - baseline long after reset never reached
-     - held for ca by ca_dc, ca_highpass and a 200 s transient, gain stage not built yet
-     - ``waspik:cell:gain``
+     - held for ca by ca_dc, ca_highpass and a 200 s transient; the gain stage is reset every
+       period (gain_offset)
+     - closed
    * - 5
      - share charge on the clock threshold
      - vcm_dump built in the bias cell, with its recovery row; pdet and the control sequence inside
        gyro_fe not built yet
      - ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+
+Review of the plan change after the first landing
+-------------------------------------------------
+
+*Design review of the plan* records findings G1 to G5 on the continuous-time gain stage that the
+plan had then. The sampled stage replaced it (findings K1 to K4 above), which makes G1, G3 and G5
+moot. G2 and G4 concern the reset release and fe_step's final values and stand with ctrl and the
+front end's testbenches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 30 8 37
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - state
+   * - G1
+     - resistive gain stage corner off by 1000
+     - Rin Cin = 1 MOhm x 10 pF puts the corner at 15.9 kHz, and the full-scale gain at 4.3 mV/fF.
+     - serious
+     - Moot. The stage has no resistor in its signal path: its gain is Cin / Cfb in whole units of
+       the tiler, and no high-pass corner is left, since the reset sets amp's level in every
+       period. gain_ratio holds the gain within 1 % of the extracted arrays' ratio at the nine
+       points (0.99636 to 0.99786).
+   * - G3
+     - a single-device element rectifies
+     - A replica-biased PMOS element shifts ca_out by 150 to 160 mV at 130 fF, and the baseline
+       falls 30 mV within three periods of a step.
+     - serious
+     - Moot for the gain stage, which carries no element. ca's element is odd, two matched halves
+       back to back, and ca_baseline_step holds its baseline within 1 mV after a step (the charge
+       amplifier's page).
+   * - G5
+     - a switched-capacitor element fails the .op check
+     - With the clock frozen in .op such an element is open and gmin sets the DC point again.
+     - moderate
+     - Moot. The gain stage has no element. Its DC point is set in reset, with the switch across
+       Cfb closed and amp on its input, so the operating point holds amp at vcm plus the
+       amplifier's offset, and gain_offset holds that level at each opening.
 
 Found while sizing
 ------------------
@@ -331,8 +380,9 @@ Review of the second landing
 
 The findings K1 to K10 and T1 and T2 are recorded in *Design review of the plan*, in its review of
 the second landing. The plan was changed for each. The rows below are those that the built cells
-answer so far, K5 and K7 by the bias cell (see the bias cell's page) and K10 by the testbenches of
-ca. The others stand with the cells that answer them, which are not built yet.
+answer so far, K1 to K4 by the gain stage (see the gain stage's page), K5 and K7 by the bias cell
+(see the bias cell's page) and K10 by the testbenches of ca. The others stand with the cells that
+answer them, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +394,51 @@ ca. The others stand with the cells that answer them, which are not built yet.
      - severity
      - fix
      - covered by
+   * - K1
+     - a DC element's zero moves with amplitude and reaches pout
+     - ca's element moves its zero-current offset from -7.91 mV at a 1 mV sine to -12.79 mV at
+       214.5 mV (ff, 85 C), and a 10 to 130 fF step moves ca's baseline 4.9 mV over 17 to 60 ms,
+       which a continuous-time gain stage passes to amp as 8.7 to 23 mV.
+     - serious
+     - The gain stage samples ca_out at every falling crossing of drv and has no DC element, so a
+       slow move of ca_out changes amp's peak by its slope times a quarter period.
+     - Rows gain_rejection (a 50 mV move of ca_out's DC in a reset half period changes amp's next
+       peak by at most 0.000042 mV after extraction at the nine points, limit 0.5 mV) and the study
+       ca_gain_step (STUDY_K1), both on the gain stage's page. fe_step is open under
+       ``gyro_fe:spec:settling``.
+   * - K2
+     - start-up drift to each element's zero-current offset
+     - After reset each element drifts to its own offset, 14 to 38 mV at amp at ff and 85 C, over
+       17 to 60 ms, outside fe_start's ten periods.
+     - serious
+     - As K1. The gain stage has no element to drift, and ca's drift after the release is sampled
+       away at each crossing.
+     - The study ca_gain_step starts both stages from reset (STUDY_K2). ca_range holds ca linear with
+       the charge of a release at a crest or a trough on its output. fe_start, with releases at a
+       crossing, a crest and a trough, is open under ``gyro_fe:spec:startup``.
+   * - K3
+     - comparator trip error moves the release
+     - Each mV of trip error is 15.9 ns and 1.04 mV at amp; a 10 mV vcm error gives 159 ns and,
+       with the 80 ns delay, 15.6 mV.
+     - serious
+     - With sampling a late opening is a gain error of sin(theta0), 1 % for 10 mV, proportional to
+       the signal. The trip point is held to 5 mV with mismatch.
+     - The law sin(phi - theta0) in the sizing, with its hand test (80 ns late is -0.503 %) and a
+       schematic run of the gain stage with ca_out 3 degrees off the opening (5.239 % against
+       5.234 %, ``tests/size_sim.rs``). The rows reset_delay and trip_error of ctrl and gain_corners
+       and gain_mc of the front end are open under their own rows.
+   * - K4
+     - drv not exactly in phase with the carrier
+     - The sized all-pass gives 91.05 degrees; a release at drv's crossing 1.05 degrees late leaves
+       19 mV at amp.
+     - serious
+     - With sampling the phase is a gain error of sin(phi - theta0), 1.8 % for 1.05 degrees. ca_phase
+       is held to 0.5 degrees, the sizing's predicted gain includes ca's lag, and the gain stage's
+       page states the sensitivity, 1.745 % of gain per degree.
+     - The same law and run as K3; the sizing's peak gain of 4.802 with ca's predicted lag of 0.079
+       degrees (+0.14 %); ca_phase, -0.147 to -0.191 degrees after extraction at the nine points
+       (``signoff sim`` on commit ce94604). The front end
+       with drv shifted, outside CI, waits for gyro_fe.
    * - K5
      - res_xhigh_po has no temperature coefficient in ngspice
      - A one-resistor .op at -40, 27 and 85 C gives the same current each time, since the model's

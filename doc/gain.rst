@@ -10,8 +10,8 @@ again at the next crossing and cancels, so the stage carries no DC element and h
 corner. The plan (*Waspik architecture*, sections 2.1 and 2.2) and the design review (*Design
 review of the plan*, findings K1 to K4) set what the cell must do.
 
-This page covers the schematic. The layout, its extraction and the rows after extraction are not
-done, and ``signoff run`` fails the cell's rows until they are (Open items).
+The cell is laid out in Magic, clean in DRC, LVS and PEX under signoff, and its rows hold after
+RC extraction at the nine points of process and temperature (Results).
 
 Design
 ------
@@ -172,12 +172,38 @@ the design. Its predictions, in sizing/gyro_10k.toml:
    * - stage gain
      - 4.799
      - Cin / Cfb with the loop gain
+   * - settling in reset, to 1 %
+     - 0.528 us
+     - ln 100 / (2 pi f_unity), the loop at unity
+   * - amp's lag in the capture
+     - 0.668 us
+     - 1 / (2 pi beta f_unity), beta = Cfb / (Cfb + Cin + Cgg + Cp)
+   * - tracking factor
+     - 0.9991
+     - 1 / sqrt(1 + (2 pi f tau)^2), what that lag leaves of the peak
+   * - ca's lag behind drv
+     - 0.079 degrees
+     - atan(f / (beta f_unity)) of ca's closed loop at the carrier
+   * - sampled error
+     - +0.14 %
+     - sin(phi - theta0), theta0 = 0 for an opening at the crossing
+   * - peak gain
+     - 4.802
+     - amp's peak over ca_out's amplitude, the stage gain x (1 + sin(phi - theta0)) x the tracking factor
 
 ``cargo test --release --test size_sim gain_stage_amplifier`` runs the sized amplifier open in loop
 with ideal bias currents, an ideal 47.3 kOhm and Cc, and 6.53 pF on its output (2 pF and Cin), at tt
 and 27 C. At commit e193d29 it gives a DC gain of 56,117 (3.4 % from the prediction), a unity-gain
 frequency of 1.588 MHz (12.7 % from it) and 99.9 degrees of phase margin. The law leaves out the
 pole of RZ with the second stage's gate capacitance, which is why it reads a little high.
+
+The settling time and the lag follow from the unity-gain frequency, so that run is their comparison
+with ngspice as well. The sampled error's law has a hand test in src/laws.rs (1 degree of lag is
+1.745 % of gain, an opening 80 ns late at 10 kHz is -0.503 %) and the comparison of the Results
+section. ca's lag from the law, 0.079 degrees, is compared with an AC run of ca's schematic with a
+current into ``in`` (``charge_amplifier_lag`` in tests/size_sim.rs), which gives 0.109 degrees,
+28 % more, within that test's 40 %. ca_sense reads 0.147 to 0.191 degrees after extraction. At
+1.745 % per degree these differences are 0.05 to 0.2 % of gain.
 
 Layout
 ------
@@ -218,44 +244,15 @@ the wiring adds 1.0 fF between amp and ``sum`` to the 46.3 fF that the extracted
 own, so Cfb grows by about 0.1 %, and 0.3 fF between ca_out and ``sum``. close and close_b couple
 0.15 fF and 0.17 fF into ``sum``, with opposite edges.
 
-.. list-table:: Extracted figures at tt and 27 C
-   :header-rows: 1
-
-   * - amplitude
-     - gain_ratio (0.99 to 1.01)
-     - gain_offset_mv (at most 30)
-     - gain_rejection_mv (at most 0.5)
-     - gain_settle_us
-   * - 214.5 mV
-     - 0.99726
-     - 0.825
-     - 0
-     - 0.322
-   * - 16.5 mV
-     - 0.99728
-     - 0.525
-     - 0
-     - 0.322
-
-``signoff sim signoff/gyro_fe.toml gain_sine --corner tt --at temp=27 --at amplitude=16.5m,214.5m``
-on commit 7152533 stops in ngspice with "unknown subckt" at the testbench's copy of cin. The
-bench's cell list in signoff/gyro_fe.toml names gain and bias, and the extracted gain is flat, so
-no netlist of cin or cfb reaches the testbench. The figures above come from that command's run
-folders, with the extracted cin and cfb of the pex check appended to the netlist that the bench
-includes, and benches/starting_values.sh and waspik measure run there as the bench's command runs
-them. Both points of the command ran at 214.5 mV, because the testbench's own
-``.param amplitude = 214.5m`` follows signoff's header and takes its place. The 16.5 mV row comes
-from the same run.sp with that line set to 16.5m and run in ngspice. amp's greatest value is the
-same to the nanovolt in the three captures, so gain_rejection_mv reads 0. ``signoff sim`` with
-``--schematic`` at tt and 27 C gives 0.99842, 0.851 mV and 0.0005 mV, so the extraction lowers
-gain_ratio by 0.12 %, about the 0.1 % that the wiring adds to Cfb.
-
 Testbench
 ---------
 
-benches/gain_sine.sp places the bias cell beside the gain stage as the ca testbenches do, with the
-same starting values for the operating point of the bias cell, without which the first gmin
-stepping ran a node of the bias cell out of range at ff and -40 C. ca_out is a copy of vcm plus a
+benches/gain_sine.sp places the bias cell beside the gain stage as the ca testbenches do. It runs
+through benches/starting_values.sh, which solves the bias cell and the gain stage alone first and
+starts the testbench's operating point from their node voltages (see the charge amplifier page,
+Operating point). The script also drops the testbench's own ``.param amplitude`` line when
+signoff's header sets the amplitude of a run, which a later line would otherwise override.
+ca_out is a copy of vcm plus a
 sine of 10 kHz in phase with drv, of the parameter amplitude (16.5 mV for 10 fF and 214.5 mV for
 130 fF), plus a DC move of 50 mV over 1 us at 220 us, inside the reset half period from 200 to
 250 us. reset is a pulse source with its own breakpoints, high while drv is above vcm, with edges of
@@ -273,7 +270,7 @@ through vdd / 2 to the next rise:
 - gain_offset_mv is |amp's level at the opening - vcm|, the largest over the captures.
 - gain_rejection_mv is the change of amp's greatest value from the capture before to the capture
   after each move of ca_out's sample by 25 mV or more, the largest.
-- gain_settle_us is printed and gates no row. In the reset half period of each move, amp and ca_out
+- gain_settle_us is held to 1 us by the rows gain_settle. In the reset half period of each move, amp and ca_out
   are each taken against their own waveform one period before, so the sine drops out; it is the
   time from where ca_out's move comes within 1 % of its end until amp stays within 1 % of the move
   of its value 0.1 us before the opening.
@@ -292,58 +289,96 @@ as 12.30 mV).
 Results
 -------
 
-The figures come from ``signoff sim signoff/gyro_fe.toml gain_sine --corner P --schematic --at
-temp=T --at amplitude=16.5m,214.5m`` on the schematic of commit e193d29, at gmin 1e-15 S, each
-corner's two amplitudes in one line. In CI the rows run at tt and 27 C, ss and -40 C, and ff and
-85 C, one row each (gain_ratio, gain_ratio_cold, gain_ratio_hot and likewise), at both amplitudes.
+The figures come from ``signoff sim signoff/gyro_fe.toml gain_sine --corner P --at
+temp=-40,27,85 --at amplitude=16.5m,214.5m,271.5m`` for P of tt, ss and ff, on the RC extraction of
+the layout of commit 50faa2b, at gmin 1e-15 S. In CI the rows run at tt and 27 C, ss and -40 C,
+and ff and 85 C, one row each (gain_ratio, gain_ratio_cold, gain_ratio_hot and likewise), at 16.5
+and 214.5 mV, and gain_ratio also at 271.5 mV. The other six points run outside CI with the same
+command.
 
-.. list-table:: Schematic figures
+.. list-table:: Extracted figures at 214.5 mV
    :header-rows: 1
 
    * - point
      - gain_ratio (0.99 to 1.01)
      - gain_offset_mv (at most 30)
      - gain_rejection_mv (at most 0.5)
-     - gain_settle_us
+     - gain_settle_us (at most 1)
+   * - tt, -40 C
+     - 0.99781
+     - 0.766
+     - 0.000021
+     - 0.233
    * - tt, 27 C
-     - 0.99843, 0.99845
-     - 0.848, 0.601
-     - 0.0029, 0.0025
-     - 0.296, 0.296
+     - 0.99726
+     - 0.825
+     - 0.0000036
+     - 0.322
+   * - tt, 85 C
+     - 0.99655
+     - 0.929
+     - 0.000032
+     - 0.407
    * - ss, -40 C
-     - 0.99889, 0.99882
-     - 0.843, 0.630
-     - 0.00025, 0.00004
-     - 0.232, 0.232
+     - 0.99776
+     - 0.809
+     - 0.0000003
+     - 0.255
+   * - ss, 27 C
+     - 0.99722
+     - 0.852
+     - 0.000030
+     - 0.339
+   * - ss, 85 C
+     - 0.99651
+     - 0.942
+     - 0.0000091
+     - 0.425
+   * - ff, -40 C
+     - 0.99785
+     - 0.709
+     - 0.000042
+     - 0.211
+   * - ff, 27 C
+     - 0.99731
+     - 0.763
+     - 0.000038
+     - 0.306
    * - ff, 85 C
-     - 0.99785, 0.99788
-     - 0.875, 0.597
-     - 0.00032, 0.000005
-     - 0.355, 0.355
+     - 0.99661
+     - 0.862
+     - 0.0000010
+     - 0.390
 
-Each cell gives the figure at 214.5 mV, then at 16.5 mV. Every row holds on the schematic with a
-margin of at least 0.78 % of gain, 29 mV of offset and 0.49 mV of rejection. The reset settles a
-50 mV move to 1 % in 0.36 us or less, inside the 1 us that the plan asks for.
+At 16.5 mV gain_ratio reads 0.99636 to 0.99786 over the nine points, gain_offset_mv 0.511 to
+0.556, gain_rejection_mv at most 0.000031 and gain_settle_us 0.212 to 0.425. The least gain_ratio,
+0.99636 at ss and 85 C and 16.5 mV, leaves 0.64 % to the row's lower limit. The extraction lowers
+gain_ratio by about 0.12 % from the schematic (0.99843 at tt and 27 C on the schematic), close to the
+0.1 % that the wiring adds to Cfb. The reset settles a 50 mV move in 0.425 us or less, inside the
+1 us that the plan asks for, at ss and 85 C as well, where the first sizing's phase margin in reset
+was lowest.
 
-At ss and 85 C, where the first sizing's phase margin in reset was lowest, the same command outside
-CI gives gain_ratio 0.99779 and 0.99767, gain_offset_mv 0.929 and 0.578, gain_rejection_mv 0.00012
-and 0.00001, and gain_settle_us 0.392 at both amplitudes.
+**Range.** At 271.5 mV, 26.6 % over full scale, amp's peak reaches 2.953 to 2.956 V (the greatest
+value of amp in gain_sine.txt at the nine points), and gain_ratio reads 0.99645 to 0.99782, within
+0.007 % of its value at 214.5 mV at each point. The stage is therefore linear up to 2.95 V at 3.3 V.
+A Cf unit dropped from ca's array (the planted fault cf_unit_dropped of the front end) gives
+ca_out 25 % more swing, 268.1 mV at full scale, so amp shows it as 25 % more gain and not as a
+clipped peak.
 
-**Range.** At 271.5 mV, 26.6 % over full scale, amp's peak reaches 2.95 V (2.953 V at ff and 85 C
-in gain_sine.txt), and gain_ratio reads 0.99839 at tt and 27 C, 0.99887 at ss and -40 C and
-0.99778 at ff and 85 C (the same command with ``--at amplitude=271.5m``), within 0.007 % of its
-value at 214.5 mV at each point, so the stage is linear up to 2.95 V at 3.3 V. At 268.1 mV,
-25 % over, it reads 0.99840, 0.99887 and 0.99779.
+**Sampled error.** The figures above measure amp against ca_out's fall from its own sample, so
+ca_out's phase against the reset does not enter them. amp's peak over ca_out's amplitude goes as
+1 + sin(phi - theta0), with phi ca_out's lag behind drv and theta0 the reset's delay after drv's
+crossing: 1.745 % of gain per degree, 0.503 % for an opening 80 ns late. ``cargo test --release
+--test size_sim gain_stage_sampled_error`` runs the schematic with ideal bias, a sine lagging the
+opening by 3 degrees against one in phase, and reads 5.239 % more rise against sin(3 degrees) =
+5.234 %. In phase, the rise over ca_out's amplitude is 4.7946 against the sizing's 4.7947 (the stage
+gain 4.799 times the capture's tracking factor 0.9991).
 
 Open items
 ----------
 
-- The rows after extraction do not run under ``signoff run``, because gain_sine's cell list lacks
-  cin and cfb, and its amplitude parameter does not reach the testbench (Layout). The extracted
-  cell has run at tt and 27 C only.
-- The rows at all nine points outside CI are not run; the points above are the three of CI.
-- The sizing does not yet predict the stage's gain with the sampled error sin(phi - theta0) of
-  ca's phase, and the predicted gain has no comparison with a gain_sine run.
-- The planted fault cf_unit_dropped, the study of ca and the gain stage together, the records of
-  K1 to K4 on the design review page, and the correction on the charge amplifier page of why ca's
-  amplitude-dependent offset is harmless are not done.
+- ctrl, which drives the pin reset from drv's crossing in the front end, is not built, so theta0 is
+  0 in the sizing and the testbench's edge is ideal. The rows reset_delay and trip_error of ctrl
+  will hold the opening's timing.
+- The front end's rows gain_corners, gain_mc and gain_prediction, which hold the gain from the
+  sensor to pout, and the planted fault cf_unit_dropped wait for gyro_fe.

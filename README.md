@@ -7,8 +7,8 @@ proved on two blocks of a MEMS vibratory gyroscope. The first is `gyro_fe`, the 
 
 The charge amplifier `ca` is built: its generated netlist, its Magic layout, four testbenches and
 its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. So is the bias cell, a V/R
-reference on the kit's pnp with vcm and vcm_dump (doc/bias.rst). The gain stage has its generated
-netlist, its testbench and its rows on the schematic, and no layout yet (doc/gain.rst). Of the
+reference on the kit's pnp with vcm and vcm_dump (doc/bias.rst), and the sampled gain stage, with
+its testbench gain_sine on its RC extraction (doc/gain.rst). Of the
 Rust tool, `waspik lut` sweeps both 5 V devices at every corner into gm/ID, fT and gds tables
 (doc/lut.rst), and `waspik size` sizes ca, the gain stage, the bias reference, the hold capacitors
 with their buffer and the all-pass from them, with a prediction of each figure (doc/size.rst).
