@@ -424,7 +424,7 @@ answer them, which are not built yet.
      - With sampling a late opening is a gain error of sin(theta0), 1 % for 10 mV, proportional to
        the signal. The trip point is held to 5 mV with mismatch.
      - The law sin(phi - theta0) in the sizing, with its hand test (80 ns late is -0.503 %) and a
-       schematic run of the gain stage with ca_out 3 degrees off the opening (5.239 % against
+       schematic run of the gain stage with ca_out 3 degrees off the opening (5.238 % against
        5.234 %, ``tests/size_sim.rs``). The rows reset_delay and trip_error of ctrl and gain_corners
        and gain_mc of the front end are open under their own rows.
    * - K4

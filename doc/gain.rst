@@ -370,7 +370,7 @@ ca_out's phase against the reset does not enter them. amp's peak over ca_out's a
 1 + sin(phi - theta0), with phi ca_out's lag behind drv and theta0 the reset's delay after drv's
 crossing: 1.745 % of gain per degree, 0.503 % for an opening 80 ns late. ``cargo test --release
 --test size_sim gain_stage_sampled_error`` runs the schematic with ideal bias, a sine lagging the
-opening by 3 degrees against one in phase, and reads 5.239 % more rise against sin(3 degrees) =
+opening by 3 degrees against one in phase, and reads 5.238 % more rise against sin(3 degrees) =
 5.234 %. In phase, the rise over ca_out's amplitude is 4.7946 against the sizing's 4.7947 (the stage
 gain 4.799 times the capture's tracking factor 0.9991).
 

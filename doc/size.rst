@@ -509,9 +509,11 @@ Predictions against ngspice
 the DC point, with no stand-in resistor across Cf and with the 55.7 fF of wiring that the
 schematic lacks. Its corner is measured as in the ca_ac testbench, the rotor driving ``in`` through
 0.53 pF with 2 pF on ``out``, at the frequency where the gain is 3 dB below its value at 10 kHz.
-The gain stage and the all-pass run around an ideal amplifier, the hold capacitors with
-transmission gates of 5 V devices. The figures come from
-``cargo test --release --test size_sim -- --nocapture`` on commit 5f4fda1, with the sizing that
+The gain stage's gain and the all-pass run around an ideal amplifier, and the sampled error and
+the rise in phase run on ``netlist/gain.spice`` with ideal bias and vcm, its reset opened at drv's
+crossing. ca's lag runs on ``netlist/ca.spice`` with a current into ``in``. The hold capacitors run
+with transmission gates of 5 V devices. The figures come from
+``cargo test --release --test size_sim -- --nocapture`` on commit db16b6f, with the sizing that
 ``make size`` writes on the same commit.
 
 .. list-table::
@@ -532,6 +534,11 @@ transmission gates of 5 V devices. The figures come from
      - 6.467 Hz
      - +0.6 %
      - 10 %
+   * - ca lag behind a current into in at 10 kHz, AC
+     - 0.0788 degrees
+     - 0.1093 degrees
+     - -27.9 %
+     - 40 %
    * - ca output noise, 1 to 100 kHz, 0.66 pF
      - 19.27 uV rms
      - 17.68 uV rms
@@ -543,25 +550,35 @@ transmission gates of 5 V devices. The figures come from
      - -4.1 %
      - 15 %
    * - gain stage gain at 10 kHz, amplifier of the predicted DC gain
-     - 4.800
+     - 4.799
      - 4.7995
-     - +0.01 %
+     - -0.01 %
      - 1 %
    * - gain stage amplifier, DC gain, open loop
-     - 56,750
-     - 49,620
-     - +14.4 %
+     - 54,210
+     - 56,117
+     - -3.4 %
      - 30 %
    * - gain stage amplifier, unity-gain frequency
-     - 2.147 MHz
-     - 1.943 MHz
-     - +10.5 %
+     - 1.387 MHz
+     - 1.588 MHz
+     - -12.7 %
      - 20 %
-   * - gain stage amplifier, phase margin
-     - 56.7 degrees
-     - 56.4 degrees
-     - 0.3 degrees
+   * - gain stage amplifier, phase margin in reset
+     - 103.9 degrees
+     - 99.9 degrees
+     - 4.0 degrees
      - 10 degrees
+   * - gain stage schematic, sampled error at 3 degrees of lag
+     - 5.234 %
+     - 5.238 %
+     - -0.08 %
+     - 3 %
+   * - gain stage schematic, rise over ca_out's amplitude in phase
+     - 4.7947
+     - 4.7946
+     - +0.002 %
+     - 1 %
    * - output buffer, DC gain, open loop at 2.1 V
      - 221.6
      - 205.0
@@ -574,18 +591,18 @@ transmission gates of 5 V devices. The figures come from
      - 20 %
    * - all-pass amplifier, DC gain, open loop
      - 4,992
-     - 4,416
-     - +13.0 %
+     - 5,344
+     - -6.6 %
      - 30 %
    * - all-pass amplifier, unity-gain frequency
      - 5.048 MHz
-     - 4.430 MHz
-     - +13.9 %
+     - 5.116 MHz
+     - -1.3 %
      - 20 %
    * - all-pass amplifier, phase margin
      - 56.6 degrees
-     - 56.7 degrees
-     - 0.1 degrees
+     - 50.8 degrees
+     - 5.8 degrees
      - 10 degrees
    * - residual after two shares
      - 0.796 %
@@ -612,10 +629,15 @@ transmission gates of 5 V devices. The figures come from
      - 1.653 V
      - -0.1 %
      - 1 %
+   * - bias cell, vcm filter corner at tt and 27 C
+     - 400.0 Hz
+     - 397.9 Hz
+     - +0.5 %
+     - 10 %
    * - recharge current at full scale
-     - 62.89 nA
-     - 62.87 nA
-     - +0.03 %
+     - 62.92 nA
+     - 62.94 nA
+     - -0.02 %
      - 5 %
    * - all-pass phase at 10 kHz
      - 90.0 degrees

@@ -37,24 +37,28 @@ for point in "ff 85" "ss -40"; do
 done
 wait
 
-# amp's peak against the last peak of its level, the levels being periods 1 to 99, 100 to 199
-# and 200 to 299
+# amp's peak and its rise above the level at the opening, each against the last of its level,
+# the levels being periods 1 to 99, 100 to 199 and 200 to 299
 for point in ff_85 ss_-40; do
     log=$study/$point/run.log
     grep -q "^period 299 " "$log" || { echo "ca_gain_step.sh: $log has no peak of period 299" >&2; exit 1; }
     awk -v point="$point" '
-        $1 == "period" { peak[$2] = $4; trough[$2] = $6 }
+        function size(x) { return x < 0 ? -x : x }
+        $1 == "period" && NF == 8 { peak[$2] = $4; rise[$2] = $4 - $6; trough[$2] = $8; count++ }
         END {
+            if (count != 299) { print "ca_gain_step.sh: " count " periods read, not 299" > "/dev/stderr"; exit 1 }
             split("1 100 200", first, " "); split("99 199 299", last, " "); split("10 fF from reset,130 fF,10 fF", name, ",")
             for (level = 1; level <= 3; level++) {
-                final = peak[last[level]]
-                line = sprintf("%s %s: final %.4f V;", point, name[level], final)
-                for (k = 0; k < 5; k++) line = line sprintf(" %+.3f", (peak[first[level] + k] - final) * 1000)
-                worst = 0
-                for (p = first[level] + 3; p <= last[level]; p++) if ((d = peak[p] - final) * d > worst * worst) worst = d
-                span = 0
-                for (p = first[level]; p <= last[level]; p++) if ((d = trough[p] - trough[last[level]]) * d > span * span) span = d
-                print line sprintf(" mV in its first five periods; from the fourth on within %.3f mV; ca_out trough moved %.1f mV", worst * 1000, span * 1000)
+                final = peak[last[level]]; final_rise = rise[last[level]]
+                line = sprintf("%s, %s: peak %.4f V, rise %.4f V; rise against its last, first five periods", point, name[level], final, final_rise)
+                for (k = 0; k < 5; k++) line = line sprintf(" %+.3f", (rise[first[level] + k] - final_rise) * 1000)
+                worst_peak = 0; worst_rise = 0; span = 0
+                for (p = first[level] + 3; p <= last[level]; p++) {
+                    if (size(peak[p] - final) > worst_peak) worst_peak = size(peak[p] - final)
+                    if (size(rise[p] - final_rise) > worst_rise) worst_rise = size(rise[p] - final_rise)
+                }
+                for (p = first[level]; p <= last[level]; p++) if (size(trough[p] - trough[last[level]]) > span) span = size(trough[p] - trough[last[level]])
+                print line sprintf(" mV; from the fourth period on, rise within %.3f mV and peak within %.3f mV; ca_out trough moved up to %.1f mV", worst_rise * 1000, worst_peak * 1000, span * 1000)
             }
         }' "$log"
 done

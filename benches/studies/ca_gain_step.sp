@@ -2,7 +2,8 @@ ca_gain_step: ca and the gain stage together, the sensor stepping from 10 to 130
 * The sensor of ca_step drives ca, whose output feeds the gain stage through Cin. The gain stage's
 * reset is a testbench pulse at drv's crossings, high while drv is above vcm. rst_n is low for the
 * first 50 us. The level steps up at 10 ms and down at 20 ms, at rising zero crossings of dCs, and
-* the run ends at 30 ms. amp's peak in each capture half period is printed, period by period.
+* the run ends at 30 ms. amp's peak in each capture half period, amp just before that capture's
+* opening and ca_out's trough are printed, period by period.
 .param cs_mean = 0.53p
 .param dcs_low = 10f
 .param dcs_high = 130f
@@ -29,9 +30,11 @@ let period = 1
 while period < 300
   let from = period * 100u + 50u
   let to = period * 100u + 100u
+  let before = from - 0.5u
+  meas tran level find v(amp) at=$&before
   meas tran peak max v(amp) from=$&from to=$&to
   meas tran trough min v(ca_out) from=$&from to=$&to
-  echo "period $&period peak $&peak trough $&trough"
+  echo "period $&period peak $&peak level $&level trough $&trough"
   let period = period + 1
 end
 .endc
