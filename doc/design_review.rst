@@ -404,7 +404,8 @@ answer them, which are not built yet.
        slow move of ca_out changes amp's peak by its slope times a quarter period.
      - Rows gain_rejection (a 50 mV move of ca_out's DC in a reset half period changes amp's next
        peak by at most 0.000042 mV after extraction at the nine points, limit 0.5 mV) and the study
-       ca_gain_step (STUDY_K1), both on the gain stage's page. fe_step is open under
+       ca_gain_step (ca_out's baseline moves 3.4 to 21.9 mV over each 10 ms level and amp's rise at
+       most 1.6 mV, ff 85 C and ss -40 C), both on the gain stage's page. fe_step is open under
        ``gyro_fe:spec:settling``.
    * - K2
      - start-up drift to each element's zero-current offset
@@ -413,7 +414,8 @@ answer them, which are not built yet.
      - serious
      - As K1. The gain stage has no element to drift, and ca's drift after the release is sampled
        away at each crossing.
-     - The study ca_gain_step starts both stages from reset (STUDY_K2). ca_range holds ca linear with
+     - The study ca_gain_step starts both stages from reset (amp's rise within 0.74 mV of its settled value from the first
+       period after rst_n rises, within 1.6 mV over the level). ca_range holds ca linear with
        the charge of a release at a crest or a trough on its output. fe_start, with releases at a
        crossing, a crest and a trough, is open under ``gyro_fe:spec:startup``.
    * - K3

@@ -374,6 +374,66 @@ opening by 3 degrees against one in phase, and reads 5.238 % more rise against s
 5.234 %. In phase, the rise over ca_out's amplitude is 4.7946 against the sizing's 4.7947 (the stage
 gain 4.799 times the capture's tracking factor 0.9991).
 
+Study of ca and the gain stage together
+---------------------------------------
+
+benches/studies/ca_gain_step.sh runs ca, the gain stage and the bias cell, each from ``signoff
+extract`` of its layout, with the sensor of ca_step and the gain stage's reset from a testbench pulse
+at drv's crossings. It starts from uic with rst_n low for 50 us, holds 10 fF to 10 ms, 130 fF to
+20 ms and 10 fF again to 30 ms, at ff and 85 C and at ss and -40 C, and prints amp's peak, its level
+just before each opening and ca_out's trough in every period. The table gives amp's rise (peak less
+the level at the opening) in each level's first five periods against its last, the largest
+departure of the rise from the fourth period on, and how far ca_out's trough moved over the level.
+The figures come from the script on commit 50faa2b's layout; each run takes about 22 minutes on one
+core.
+
+.. list-table:: amp's rise per period against the level's last period
+   :header-rows: 1
+
+   * - point, level
+     - last rise
+     - periods 1 to 5 (mV)
+     - from period 4 on
+     - ca_out's trough moved
+   * - ff 85 C, 10 fF from reset
+     - 78.4 mV
+     - -0.22, -0.11, -0.06, -0.05, -0.04
+     - 0.09 mV
+     - 5.0 mV
+   * - ff 85 C, 130 fF
+     - 1.0119 V
+     - -0.32, -0.25, -0.33, -0.33, -0.26
+     - 0.35 mV
+     - 7.1 mV
+   * - ff 85 C, 10 fF
+     - 78.5 mV
+     - -0.01, 0.00, 0.00, 0.00, +0.01
+     - 0.02 mV
+     - 3.4 mV
+   * - ss -40 C, 10 fF from reset
+     - 78.7 mV
+     - -0.70, -0.74, -0.67, -0.58, -0.61
+     - 1.60 mV
+     - 21.9 mV
+   * - ss -40 C, 130 fF
+     - 1.0129 V
+     - +0.34, +0.40, +0.26, +0.23, +0.34
+     - 0.34 mV
+     - 8.0 mV
+   * - ss -40 C, 10 fF
+     - 78.6 mV
+     - -0.07, -0.04, -0.01, +0.01, +0.02
+     - 0.06 mV
+     - 6.1 mV
+
+ca_out's baseline moves by 3.4 to 21.9 mV over each 10 ms level, as its DC element settles after
+the release and after each step, and amp's rise moves by at most 1.6 mV, 0.17 % of the 0.96 V full
+scale, most of it in the periods after the release at ss and -40 C, where ca_out moves fastest. The
+cancellation is that of gain_rejection: a move of ca_out reaches amp only as its change over the
+quarter period from the sample to the trough. After the release at ff and 85 C the peak moves by
+up to 0.48 mV while the rise moves by 0.09 mV, since amp's level at the opening follows vcm, which
+still settles then. In the other levels the peak and the rise move alike.
+
 Open items
 ----------
 

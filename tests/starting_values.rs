@@ -19,6 +19,10 @@ fn scratch(case: &str) -> PathBuf {
 
 /// Runs the script from the cases' folder, as signoff runs a command from the project's root.
 fn run(case: &str, arguments: &[&str]) -> (Output, PathBuf) {
+    run_with(case, arguments, "header.spice")
+}
+
+fn run_with(case: &str, arguments: &[&str], header: &str) -> (Output, PathBuf) {
     let folder = scratch(case);
     let cases = root().join("tests/cases/starting");
     let output = Command::new("sh")
@@ -26,7 +30,7 @@ fn run(case: &str, arguments: &[&str]) -> (Output, PathBuf) {
         .args(arguments)
         .current_dir(&cases)
         .env("SIGNOFF_DIR", &folder)
-        .env("SIGNOFF_HEADER", cases.join("header.spice"))
+        .env("SIGNOFF_HEADER", cases.join(header))
         .env("SIGNOFF_NETLIST", cases.join("cells.spice"))
         .output()
         .expect("sh runs");
@@ -95,17 +99,7 @@ fn second_cell_failing_fails() {
 fn header_parameters_override_the_testbench() {
     // signoff's header sets level = 2 for a run at that point; the testbench's own level = 3 goes,
     // so middle is 2 V x 2k / 4k = 1 V and not 1.5 V
-    let folder = scratch("header-level");
-    let cases = root().join("tests/cases/starting");
-    let output = Command::new("sh")
-        .arg(root().join("benches/starting_values.sh"))
-        .args(["benches/divider_level.sp", "divider"])
-        .current_dir(&cases)
-        .env("SIGNOFF_DIR", &folder)
-        .env("SIGNOFF_HEADER", cases.join("header_level.spice"))
-        .env("SIGNOFF_NETLIST", cases.join("cells.spice"))
-        .output()
-        .expect("sh runs");
+    let (output, folder) = run_with("header-level", &["benches/divider_level.sp", "divider"], "header_level.spice");
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
     assert!(stdout.contains("middle_v = 1.0") || stdout.contains("middle_v = 1\n"), "{stdout}");
