@@ -384,8 +384,8 @@ at drv's crossings. It starts from uic with rst_n low for 50 us, holds 10 fF to 
 just before each opening and ca_out's trough in every period. The table gives amp's rise (peak less
 the level at the opening) in each level's first five periods against its last, the largest
 departure of the rise from the fourth period on, and how far ca_out's trough moved over the level.
-The figures come from the script on commit 50faa2b's layout; each run takes about 22 minutes on one
-core.
+The figures come from the script of commit 82ad72b on the layout of commit 50faa2b; each run takes
+about 22 minutes on one core.
 
 .. list-table:: amp's rise per period against the level's last period
    :header-rows: 1
