@@ -598,7 +598,7 @@ of benches/starting with ideal sources where the other cell would be, and writes
 voltage of those runs that no source drives as a .nodeset line of the testbench, whose operating
 point then converges in Newton's first pass at every point tried. With it the schematic
 operating point at tt and -40 C is found (ca_noise 90.15 uV rms, tail Vsd 0.588 V, from ``signoff
-sim signoff/gyro_fe.toml ca_noise --corner tt --schematic --at temp=-40``), and the five ca
+sim signoff/gyro_fe.toml ca_noise --corner tt --schematic --at temp=-40`` on commit ce94604), and the five ca
 testbenches ran at the nine points on the extraction of commit 76444f7's layout without a single gmin step. The row
 ca_biased stays: it holds the tail mirror's Vsd between 0.3 and 1.5 V, which the dead state
 (2.51 V) fails.
