@@ -34,9 +34,10 @@ build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
 
 build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
-# the cells whose generators exist, each with the cells below it; gyro_fe joins once ctrl and pdet
-# have theirs. signoff's rebuilt check holds the committed netlist/ equal to build/net.
-NETLISTS = $(CELLS) $(ARRAYS)
+# the cells whose generators exist, each with the cells below it; gyro_fe joins once pdet has
+# its generator. ctrl has a generator and no layout yet. signoff's rebuilt check holds the
+# committed netlist/ equal to build/net.
+NETLISTS = $(CELLS) ctrl $(ARRAYS)
 
 net: $(NETLISTS:%=build/net/%.spice)
 

@@ -47,7 +47,7 @@ stops with an error in the following cases.
    * - an instance of a cell that is not in the registry
      - ``stranger instantiates nocell, which is not a cell``
    * - a cell whose generator is not written yet
-     - ``no generator yet for ctrl (in gyro_fe), pdet (in gyro_fe); nothing written``
+     - ``no generator yet for pdet (in gyro_fe); nothing written``
    * - a cell that contains itself, directly or further down
      - ``the hierarchy loops: looping -> back -> looping``
    * - two instances whose names are equal without regard to case
@@ -122,18 +122,58 @@ of an explored array names its options after the sizing. Options that repeat the
 write the committed file, header and all.
 
 ``waspik net --top gyro_fe`` stops today. gyro_fe's generator lists its ports and one instance of
-each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and ctrl and pdet have no
-generator yet. The command exits non-zero with a message that names each of them and writes
-nothing. The ports of those two instances are the plan's with the bias pins that the bias cell
-gives them (ibias_ctrl to ctrl, ibias_pdet and ibias_buffer to pdet) and the gain stage's reset,
-gain_reset, from ctrl, and each cell's generator settles them when it lands. The message shrinks by
-one cell each time.
+each of ca, gain, bias, ctrl and pdet after section 2 of the plan, and pdet has no generator yet.
+The command exits non-zero with a message that names it and writes nothing. The ports of the pdet
+instance are the plan's with the bias pins that the bias cell gives it (ibias_pdet and
+ibias_buffer) and the phases that ctrl gives it, and its generator settles them when it lands.
 
 The gain stage's generator, ``net::gain``, writes the circuit of the gain stage's page from the
 [gain] table of the sizing: the two-stage amplifier with its PMOS bias diode, the Miller capacitor
 as MIM squares with the nulling resistor as one res_xhigh_po_0p69, the reset switch and its gates,
 and instances of cin and cfb. It checks each count against the topology and Cin's and Cfb's units
 against [caparray.cin] and [caparray.cfb], and refuses a nulling resistor of any width but 0.69 um.
+
+ctrl's generator, ``ctrl::subckt`` in src/ctrl.rs, writes the circuit of ctrl's page. It reads no
+key of the sizing. The comparator's and the bias mirror's sizes are constants of src/ctrl.rs, and
+every gate comes from the pulse table ``ctrl::GATES``, one row a gate with its instance name, its
+kind (inverter, nand, nor or delay), its inputs in order, its output and the sizes of its NMOS
+and PMOS. The generator checks the table before it writes (each gate's input count, one driver a
+net, every input driven, every output port driven) and expands each row into its devices in the
+table's order. The planted fault dclk_swapped of a later issue patches this table.
+
+With ctrl among the cells it writes, the command also writes ctrl_gates.txt beside ctrl.spice,
+the gate list from the same table, which layout/ctrl.tcl will read. Its first line names the
+generator, its second names the columns, and each further line is one gate in the table's order,
+its fields apart by single spaces.
+
+.. list-table:: Fields of a line of ctrl_gates.txt
+   :header-rows: 1
+
+   * - field
+     - example
+     - meaning
+   * - instance
+     - ``P1N``
+     - the gate's name; its devices are the name with a suffix, N and P for an inverter, NA, NB,
+       NC and PA, PB, PC for a NAND or NOR, and PS, P, N and C for a delay element
+   * - kind
+     - ``nand``
+     - inverter, nand (two or three inputs, the first on the NMOS nearest the output), nor (two
+       inputs, the first on the PMOS nearest the output) or delay
+   * - inputs
+     - ``share,dclk``
+     - the input nets in order, apart by commas
+   * - output
+     - ``p1_b``
+     - the output net
+   * - sizes
+     - ``n=1/0.5 p=2/0.5``
+     - W/L in um of the NMOS and of the PMOS; a delay element adds ``source=4/2``, its PMOS copy
+       of the bias diode, and ``cap=8x8``, its MIM square in um
+
+A delay element is an inverter whose PMOS runs through the current source PS into the output, on
+which the MIM square C sits. The inner node of a NAND or NOR stack is the gate's name in lower
+case with _1 or _2, and the node between PS and P is the name with _s.
 
 The bias cell's generator, ``net::bias``, writes the circuit of the bias cell's page from the
 [bias] table of the sizing. It checks each count against the topology, as ca's does, and refuses a
@@ -201,8 +241,14 @@ Tests
    * - tests/net.rs, no_multiplier_on_any_instance
      - no instance line of a written or a committed file carries m=
    * - tests/net.rs, the_front_end_names_each_missing_generator
-     - ``--top gyro_fe`` fails, names bias, ctrl, gain and pdet and writes nothing, also beside
-       ``--top ca``
+     - ``--top gyro_fe`` fails, names pdet and writes nothing, also beside ``--top ca``
+   * - tests/net.rs, ctrl_follows_its_pulse_table
+     - ctrl.spice has the ports in order and, for each gate of the table, its devices with the
+       gate's inputs on their gates and its output on a drain; P1 takes share and dclk and P2
+       share and dclk_b; ctrl_gates.txt holds the same gates in the same order
+   * - src/ctrl.rs, unit tests
+     - the gate list's lines, and a table with a wrong input count, an undriven input, a net
+       with two drivers and an undriven port, each refused
    * - tests/net.rs, hierarchy_faults_fail
      - a two-cell loop, a cell in itself, two instances of one name in either case, a device of a
        kit nokit, a device not in the kit, a short node list, an m= parameter, an unknown child,

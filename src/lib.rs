@@ -1,4 +1,5 @@
 pub mod check;
+pub mod ctrl;
 pub mod laws;
 pub mod lut;
 pub mod measure;

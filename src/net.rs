@@ -288,7 +288,7 @@ pub const CELLS: &[Cell] = &[
     Cell { name: "ca", generator: Some(("net::ca", ca)) },
     Cell { name: "gain", generator: Some(("net::gain", gain)) },
     Cell { name: "bias", generator: Some(("net::bias", bias)) },
-    Cell { name: "ctrl", generator: None },
+    Cell { name: "ctrl", generator: Some(("ctrl::subckt", crate::ctrl::subckt)) },
     Cell { name: "pdet", generator: None },
     Cell { name: "cf", generator: Some(("net::caparray", caparray)) },
     Cell { name: "cin", generator: Some(("net::caparray", caparray)) },
@@ -436,6 +436,12 @@ pub fn run(tops: &[String], sizing_path: &Path, out: Option<&Path>, options: &Ca
     for (name, text) in texts {
         let path = out.join(format!("{name}.spice"));
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        written.push(path);
+    }
+    // the gate list of ctrl, from the same table as its netlist, for layout/ctrl.tcl
+    if generated.iter().any(|generated| generated.subckt.name == "ctrl") {
+        let path = out.join("ctrl_gates.txt");
+        std::fs::write(&path, crate::ctrl::gate_list(crate::ctrl::GATES)?).with_context(|| format!("cannot write {}", path.display()))?;
         written.push(path);
     }
     Ok(written)
@@ -923,27 +929,20 @@ pub fn caparray(sizing: &Sizing, name: &str) -> Result<Subckt> {
     Ok(cell)
 }
 
-/// The front end of the plan: its ports, and one instance of each cell. The ports of gain, ctrl
-/// and pdet here are the plan's, with the bias pins that the bias cell gives them; each cell's
-/// generator settles them when it lands.
+/// The front end of the plan: its ports, and one instance of each cell. The ports of pdet here
+/// are the plan's, with the bias pins that the bias cell gives it and the phases that ctrl gives
+/// it; its generator settles them when it lands.
 pub fn gyro_fe(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     let mut cell = Subckt::new(name, &["vdd", "vss", "in", "drv", "rst_n", "pout", "ca_out"]);
-    let pulses = ["clk", "clk_b", "dclk", "dclk_b", "p1", "p1_b", "p2", "p2_b"];
     cell.comment("bias current references and vcm, with vcm_dump for the hold capacitors' charge");
     cell.instance(Instance::new("bias", "bias", &["vcm", "vcm_dump", "ibias_ca", "ibias_gain", "ibias_buffer", "ibias_pdet", "ibias_ctrl", "rst_n", "vdd", "vss"]));
     cell.comment("charge amplifier and gain stage");
     cell.instance(Instance::new("ca", "ca", &["in", "ca_out", "vcm", "ibias_ca", "rst_n", "vdd", "vss"]));
     cell.instance(Instance::new("gain", "gain", &["ca_out", "amp", "vcm", "ibias_gain", "gain_reset", "rst_n", "vdd", "vss"]));
     cell.comment("comparator on drv with the gain stage's reset, non-overlap generator, divide-by-two and the gates of the pulse table");
-    let mut ctrl = vec!["drv", "vcm", "ibias_ctrl", "rst_n", "gain_reset"];
-    ctrl.extend(pulses);
-    ctrl.extend(["vdd", "vss"]);
-    cell.instance(Instance::new("ctrl", "ctrl", &ctrl));
+    cell.instance(Instance::new("ctrl", "ctrl", &["drv", "vcm", "ibias_ctrl", "rst_n", "clk", "share", "dclk", "dclk_b", "p1", "p1_b", "p2", "p2_b", "gain_reset", "vdd", "vss"]));
     cell.comment("peak capture into C1 or C3, shares into C2 and the buffer to pout");
-    let mut pdet = vec!["amp", "pout"];
-    pdet.extend(pulses);
-    pdet.extend(["vcm_dump", "ibias_pdet", "ibias_buffer", "vdd", "vss"]);
-    cell.instance(Instance::new("pdet", "pdet", &pdet));
+    cell.instance(Instance::new("pdet", "pdet", &["amp", "pout", "clk", "dclk", "dclk_b", "p1", "p1_b", "p2", "p2_b", "vcm_dump", "ibias_pdet", "ibias_buffer", "vdd", "vss"]));
     Ok(cell)
 }
 

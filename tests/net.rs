@@ -43,7 +43,7 @@ fn fails(name: &str, arguments: &[&str], says: &[&str]) {
     assert!(written.is_empty(), "{name}: wrote {written:?}");
 }
 
-const TOPS: [&str; 8] = ["ca", "bias", "gain", "cin", "cfb", "c1", "c3", "c2"];
+const TOPS: [&str; 9] = ["ca", "bias", "gain", "ctrl", "cin", "cfb", "c1", "c3", "c2"];
 
 fn top_arguments() -> Vec<&'static str> {
     TOPS.iter().flat_map(|top| ["--top", *top]).collect()
@@ -61,8 +61,10 @@ fn header(text: &str) -> (String, Vec<String>) {
 fn every_file_reads_back_into_ngspice() {
     let (success, stderr, written) = net("read_back", &top_arguments());
     assert!(success, "waspik net failed: {stderr}");
+    let (written, lists): (Vec<PathBuf>, Vec<PathBuf>) = written.into_iter().partition(|path| path.extension().is_some_and(|extension| extension == "spice"));
     let names: Vec<String> = written.iter().map(|path| path.file_stem().unwrap().to_string_lossy().to_string()).collect();
-    assert_eq!(names, ["bias", "c1", "c2", "c3", "ca", "cf", "cfb", "cin", "gain"], "files written");
+    assert_eq!(names, ["bias", "c1", "c2", "c3", "ca", "cf", "cfb", "cin", "ctrl", "gain"], "files written");
+    assert_eq!(lists.iter().map(|path| path.file_name().unwrap().to_string_lossy().to_string()).collect::<Vec<_>>(), ["ctrl_gates.txt"]);
     let library = pdk::SKY130A.library(&pdk::pdk_root().unwrap()).unwrap();
     let includes: String = written.iter().map(|path| format!(".include {}\n", path.display())).collect();
     for path in &written {
@@ -111,10 +113,10 @@ fn no_multiplier_on_any_instance() {
 
 #[test]
 fn the_front_end_names_each_missing_generator() {
-    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for ctrl (in gyro_fe), pdet (in gyro_fe); nothing written"]);
+    fails("gyro_fe", &["--top", "gyro_fe"], &["no generator yet for pdet (in gyro_fe); nothing written"]);
     // a cell with a generator beside it is not written either
-    fails("gyro_fe_and_ca", &["--top", "ca", "--top", "gyro_fe"], &["no generator yet for", "ctrl (in gyro_fe)"]);
-    fails("ctrl", &["--top", "ctrl"], &["no generator yet for ctrl;"]);
+    fails("gyro_fe_and_ca", &["--top", "ca", "--top", "gyro_fe"], &["no generator yet for", "pdet (in gyro_fe)"]);
+    fails("pdet", &["--top", "pdet"], &["no generator yet for pdet;"]);
 }
 
 #[test]
@@ -540,4 +542,49 @@ fn options_that_repeat_the_sizing_write_the_committed_netlist() {
     assert!(success, "{stderr}");
     assert_eq!(written.len(), 1);
     assert_eq!(std::fs::read_to_string(&written[0]).unwrap(), std::fs::read_to_string(root().join("netlist/c2.spice")).unwrap());
+}
+
+#[test]
+fn ctrl_follows_its_pulse_table() {
+    use waspik::ctrl::{Kind, GATES, PORTS};
+    let (success, stderr, written) = net("ctrl", &["--top", "ctrl"]);
+    assert!(success, "waspik net failed: {stderr}");
+    let spice = written.iter().find(|path| path.ends_with("ctrl.spice")).expect("no ctrl.spice");
+    let text = std::fs::read_to_string(spice).unwrap();
+    let (name, ports) = header(&text);
+    assert_eq!(name, "ctrl");
+    assert_eq!(ports, PORTS);
+    // each gate's devices, with the gate's inputs on their gates and its output on a drain
+    let devices: Vec<Vec<&str>> = text.lines().filter(|line| line.starts_with('X')).map(|line| line.split_whitespace().collect()).collect();
+    for gate in GATES {
+        let suffixes: &[&str] = match gate.kind {
+            Kind::Inverter => &["N", "P"],
+            Kind::Nand | Kind::Nor => &["NA", "NB", "NC", "PA", "PB", "PC"],
+            Kind::Delay => &["PS", "P", "N", "C"],
+        };
+        let own: Vec<&Vec<&str>> = devices.iter().filter(|fields| suffixes.iter().any(|suffix| fields[0] == format!("X{}{suffix}", gate.name))).collect();
+        let expected = match gate.kind {
+            Kind::Inverter => 2,
+            Kind::Nand | Kind::Nor => 2 * gate.inputs.len(),
+            Kind::Delay => 4,
+        };
+        assert_eq!(own.len(), expected, "gate {}: {own:?}", gate.name);
+        for input in gate.inputs {
+            assert!(own.iter().any(|fields| fields[2] == *input), "gate {}: no device with its gate on {input}", gate.name);
+        }
+        assert!(own.iter().any(|fields| fields[1] == gate.output), "gate {}: no device drains into {}", gate.name, gate.output);
+    }
+    // the gates of Table 2 take share with dclk for P1 and with dclk_b for P2
+    let inputs = |name: &str| GATES.iter().find(|gate| gate.name == name).unwrap().inputs;
+    assert_eq!(inputs("P1N"), ["share", "dclk"]);
+    assert_eq!(inputs("P2N"), ["share", "dclk_b"]);
+    // the gate list holds the same gates in the same order
+    let list = written.iter().find(|path| path.ends_with("ctrl_gates.txt")).expect("no ctrl_gates.txt");
+    let list = std::fs::read_to_string(list).unwrap();
+    let rows: Vec<&str> = list.lines().filter(|line| !line.starts_with('#')).collect();
+    assert_eq!(rows.len(), GATES.len());
+    for (row, gate) in rows.iter().zip(GATES) {
+        let fields: Vec<&str> = row.split_whitespace().collect();
+        assert_eq!(&fields[..4], [gate.name, gate.kind.name(), &gate.inputs.join(","), gate.output], "{row}");
+    }
 }
