@@ -206,6 +206,33 @@ counts. Each boundary between two kept levels is a step.
      - The single-bin component at the ripple frequency of each column over the whole ripple
        periods at the end of the file. The figure is 20 log10(\|VDD\| / \|POUT\|), at most 200.
      - 0 without a whole ripple period or without ripple on vdd, and 200 for a flat pout
+   * - ``reset_delay_ns``
+     - drv, vcm, gain_reset, rst_n
+     - For each fall of drv - vcm through zero after the first rise of rst_n, the time to the
+       last fall of gain_reset through vdd/2 within T/4 of it, either side, in ns. The figure is
+       the greatest. A reset that opens before drv crosses gives a negative time, which signoff
+       fails against a lone maximum.
+     - 1000 when rst_n never rises, without such a crossing, or with a crossing that has no fall
+       of gain_reset within T/4
+   * - ``trip_error_mv``
+     - drv, vcm, gain_reset
+     - \|drv - vcm\| at each edge of gain_reset through vdd/2, either way, in mV. The figure is
+       the greatest. On ctrl's slow triangle it is the comparator's offset plus half its
+       hysteresis.
+     - 1000 without an edge
+   * - ``chatter_edges``
+     - drv, vcm, gain_reset
+     - Each crossing of drv - vcm through zero owns the time from halfway after the crossing
+       before it to halfway before the crossing after it, the first and last reaching the ends
+       of the file. The figure is the count of edges of gain_reset in a crossing's time that is
+       farthest from 1, the greater of two as far.
+     - 0 without a crossing
+   * - ``period_supply_ua``
+     - idd, rst_n
+     - The mean of idd over the whole periods from the first rise of rst_n to the end of the
+       file, in uA, with idd the current into the cell (``let idd = i(vmeter)`` of an ammeter in
+       series with its supply).
+     - 1e6 when rst_n never rises or less than a period follows
 
 Each single-bin component subtracts the column's mean over the window first. With uneven steps
 the trapezoid rule does not cancel a constant over whole periods, and the 3.3 V of vdd would

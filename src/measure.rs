@@ -75,6 +75,13 @@ pub const GAIN_SETTLE_GUARD_S: f64 = 0.1e-6;
 /// not judged against its own end.
 pub const GAIN_SETTLE_HOLD_S: f64 = 10e-6;
 
+/// The ctrl testbench's columns for the gain stage's reset and the comparator's trip point.
+pub const TRIP_COLUMNS: [&str; 3] = ["drv", "vcm", "gain_reset"];
+
+/// A fall of gain_reset belongs to a falling crossing of drv when it lies within this fraction
+/// of a carrier period of the crossing, on either side.
+pub const RESET_WINDOW: f64 = 0.25;
+
 /// A length or a count of periods that comes out of floating-point arithmetic this little short
 /// of a whole number still counts as whole.
 const SLACK: f64 = 1e-9;
@@ -154,10 +161,14 @@ pub enum Figure {
     GainOffsetMv,
     GainRejectionMv,
     GainSettleUs,
+    ResetDelayNs,
+    TripErrorMv,
+    ChatterEdges,
+    PeriodSupplyUa,
 }
 
 impl Figure {
-    pub const ALL: [Figure; 21] = [
+    pub const ALL: [Figure; 25] = [
         Figure::NonlinPct,
         Figure::GainMvFf,
         Figure::IddUa,
@@ -179,6 +190,10 @@ impl Figure {
         Figure::GainOffsetMv,
         Figure::GainRejectionMv,
         Figure::GainSettleUs,
+        Figure::ResetDelayNs,
+        Figure::TripErrorMv,
+        Figure::ChatterEdges,
+        Figure::PeriodSupplyUa,
     ];
 
     pub fn name(self) -> &'static str {
@@ -204,6 +219,10 @@ impl Figure {
             Figure::GainOffsetMv => "gain_offset_mv",
             Figure::GainRejectionMv => "gain_rejection_mv",
             Figure::GainSettleUs => "gain_settle_us",
+            Figure::ResetDelayNs => "reset_delay_ns",
+            Figure::TripErrorMv => "trip_error_mv",
+            Figure::ChatterEdges => "chatter_edges",
+            Figure::PeriodSupplyUa => "period_supply_ua",
         }
     }
 
@@ -229,6 +248,9 @@ impl Figure {
             Figure::RecoveryUs => &["vcm_dump", "join"],
             Figure::KickMv => &["vcm", "join"],
             Figure::GainRatio | Figure::GainOffsetMv | Figure::GainRejectionMv | Figure::GainSettleUs => &GAIN_COLUMNS,
+            Figure::ResetDelayNs => &["drv", "vcm", "gain_reset", "rst_n"],
+            Figure::TripErrorMv | Figure::ChatterEdges => &TRIP_COLUMNS,
+            Figure::PeriodSupplyUa => &["idd", "rst_n"],
         }
     }
 
@@ -256,6 +278,10 @@ impl Figure {
             Figure::GainOffsetMv => 1000.0,
             Figure::GainRejectionMv => 1000.0,
             Figure::GainSettleUs => 1000.0,
+            Figure::ResetDelayNs => 1000.0,
+            Figure::TripErrorMv => 1000.0,
+            Figure::ChatterEdges => 0.0,
+            Figure::PeriodSupplyUa => 1e6,
         }
     }
 }
@@ -351,6 +377,10 @@ pub fn measure(figure: Figure, waveform: &Waveform, setting: &Setting) -> Result
         Figure::RecoveryUs => recovery_us(time, column("vcm_dump")?, column("join")?, setting),
         Figure::KickMv => kick_mv(time, column("vcm")?, column("join")?, setting),
         Figure::StartUs => start_us(time, &bias_columns(waveform)?),
+        Figure::ResetDelayNs => reset_delay_ns(time, column("drv")?, column("vcm")?, column("gain_reset")?, column("rst_n")?, setting),
+        Figure::TripErrorMv => trip_error_mv(time, column("drv")?, column("vcm")?, column("gain_reset")?, setting),
+        Figure::ChatterEdges => chatter_edges(time, column("drv")?, column("vcm")?, column("gain_reset")?, setting),
+        Figure::PeriodSupplyUa => period_supply_ua(time, column("idd")?, column("rst_n")?, setting),
         Figure::GainRatio | Figure::GainOffsetMv | Figure::GainRejectionMv | Figure::GainSettleUs => {
             let columns = gain_columns(waveform)?;
             match figure {
@@ -1322,6 +1352,102 @@ pub fn gain_settle_us(time: &[f64], gain: &Gain, setting: &Setting) -> f64 {
         worst = Some(worst.map_or(settled, |worst: f64| worst.max(settled)));
     }
     worst.map_or(failing, |worst| worst * 1e6)
+}
+
+/// The times at which a - b falls through zero, interpolated.
+fn falling_zeros(time: &[f64], a: &[f64], b: &[f64]) -> Vec<f64> {
+    let difference: Vec<f64> = a.iter().zip(b).map(|(x, y)| x - y).collect();
+    (0..time.len() - 1).filter(|&i| difference[i] > 0.0 && difference[i + 1] <= 0.0).map(|i| crossing(time, &difference, i, 0.0)).collect()
+}
+
+/// The times at which a - b crosses zero in either direction, interpolated.
+pub fn zeros(time: &[f64], a: &[f64], b: &[f64]) -> Vec<f64> {
+    let difference: Vec<f64> = a.iter().zip(b).map(|(x, y)| x - y).collect();
+    (0..time.len() - 1)
+        .filter(|&i| (difference[i] > 0.0 && difference[i + 1] <= 0.0) || (difference[i] <= 0.0 && difference[i + 1] > 0.0))
+        .map(|i| crossing(time, &difference, i, 0.0))
+        .collect()
+}
+
+/// The times at which x crosses `threshold` in either direction.
+pub fn edges(time: &[f64], x: &[f64], threshold: f64) -> Vec<f64> {
+    (0..time.len() - 1)
+        .filter(|&i| (x[i] <= threshold) != (x[i + 1] <= threshold))
+        .map(|i| crossing(time, x, i, threshold))
+        .collect()
+}
+
+/// The times at which x falls through `threshold`.
+fn falls(time: &[f64], x: &[f64], threshold: f64) -> Vec<f64> {
+    (0..time.len() - 1).filter(|&i| x[i] > threshold && x[i + 1] <= threshold).map(|i| crossing(time, x, i, threshold)).collect()
+}
+
+/// The delay from each falling crossing of drv through vcm after rst_n rises to the last fall of
+/// gain_reset through vdd/2 within a quarter period of it, the greatest, in ns. A reset that
+/// opens before the crossing gives a negative delay. A file without such a crossing, or a
+/// crossing without a fall of gain_reset near it, fails.
+pub fn reset_delay_ns(time: &[f64], drv: &[f64], vcm: &[f64], gain_reset: &[f64], rst_n: &[f64], setting: &Setting) -> f64 {
+    let failing = Figure::ResetDelayNs.failing();
+    let threshold = setting.threshold();
+    let Some(&released) = rises(time, rst_n, threshold).first() else { return failing };
+    let window = RESET_WINDOW * setting.period();
+    let openings = falls(time, gain_reset, threshold);
+    let mut worst: Option<f64> = None;
+    for crossing in falling_zeros(time, drv, vcm).into_iter().filter(|&crossing| crossing > released) {
+        let Some(opening) = openings.iter().copied().filter(|&opening| (opening - crossing).abs() <= window).last() else { return failing };
+        let delay = opening - crossing;
+        worst = Some(worst.map_or(delay, |worst: f64| worst.max(delay)));
+    }
+    worst.map_or(failing, |worst| worst * 1e9)
+}
+
+/// |drv - vcm| at each edge of gain_reset through vdd/2, the greatest, in mV: on a slow
+/// triangle about vcm, the comparator's trip point in both directions. A file without an edge
+/// fails.
+pub fn trip_error_mv(time: &[f64], drv: &[f64], vcm: &[f64], gain_reset: &[f64], setting: &Setting) -> f64 {
+    let found = edges(time, gain_reset, setting.threshold());
+    if found.is_empty() {
+        return Figure::TripErrorMv.failing();
+    }
+    found.iter().map(|&edge| (value_at(time, drv, edge) - value_at(time, vcm, edge)).abs()).fold(0.0, f64::max) * 1e3
+}
+
+/// The edges of gain_reset through vdd/2 for each crossing of drv through vcm, the count farthest
+/// from 1, the greater of two counts as far. Each crossing owns the time from halfway after the
+/// crossing before it to halfway before the crossing after it, and the first and last reach the
+/// ends of the file. A file without a crossing fails with 0.
+pub fn chatter_edges(time: &[f64], drv: &[f64], vcm: &[f64], gain_reset: &[f64], setting: &Setting) -> f64 {
+    let crossings = zeros(time, drv, vcm);
+    if crossings.is_empty() {
+        return Figure::ChatterEdges.failing();
+    }
+    let found = edges(time, gain_reset, setting.threshold());
+    let (first, last) = (time[0], time[time.len() - 1]);
+    let mut worst: Option<usize> = None;
+    for (k, &crossing) in crossings.iter().enumerate() {
+        let start = if k == 0 { first } else { (crossings[k - 1] + crossing) / 2.0 };
+        let end = crossings.get(k + 1).map_or(last, |&next| (crossing + next) / 2.0);
+        let count = found.iter().filter(|&&edge| edge >= start && edge < end).count();
+        let distance = |count: usize| (count as f64 - 1.0).abs();
+        if worst.map_or(true, |worst| distance(count) > distance(worst) || (distance(count) == distance(worst) && count > worst)) {
+            worst = Some(count);
+        }
+    }
+    worst.map_or(Figure::ChatterEdges.failing(), |worst| worst as f64)
+}
+
+/// The mean current into the cell over the whole carrier periods from rst_n's rise to the end of
+/// the file, in uA. A file without a rise of rst_n, or with less than one whole period after it,
+/// fails.
+pub fn period_supply_ua(time: &[f64], idd: &[f64], rst_n: &[f64], setting: &Setting) -> f64 {
+    let failing = Figure::PeriodSupplyUa.failing();
+    let Some(&released) = rises(time, rst_n, setting.threshold()).first() else { return failing };
+    let period = setting.period();
+    let periods = ((time[time.len() - 1] - released) / period + SLACK).floor();
+    if periods < 1.0 {
+        return failing;
+    }
+    mean(time, idd, released, released + periods * period) * 1e6
 }
 
 #[cfg(test)]

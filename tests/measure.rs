@@ -837,7 +837,7 @@ fn binary_carrier_and_ripple() {
 fn binary_degenerate_waveform() {
     // every column flat at 0 V: every figure fails, finite, and the exit is 0; the bias figures
     // read the same file as the run at tt and 27 C
-    let names = ["dcs", "pout", "idd", "p1", "p2", "amp", "vcm", "clk", "dclk", "rst_n", "ref", "out", "vdd", "ca", "gain", "buffer", "pdet", "ctrl", "vcm_dump", "join", "ca_out", "reset", "cin_i", "cfb_i"];
+    let names = ["dcs", "pout", "idd", "p1", "p2", "amp", "vcm", "clk", "dclk", "rst_n", "ref", "out", "vdd", "ca", "gain", "buffer", "pdet", "ctrl", "vcm_dump", "join", "ca_out", "reset", "cin_i", "cfb_i", "drv", "gain_reset"];
     let zero = |_: f64| 0.0;
     let signals: Vec<Signal> = names.iter().map(|name| (*name, &zero as &dyn Fn(f64) -> f64)).collect();
     let path = write("degenerate", &sampled(grid(10.0 * PERIOD, &[]), &signals));
