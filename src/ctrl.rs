@@ -33,8 +33,8 @@ pub const PAIR: Size = Size { w: 4.0, l: 1.0 };
 /// current density when drv is on vcm.
 pub const LOAD: Size = Size { w: 2.0, l: 1.0 };
 
-/// The hysteresis: a long PMOS copy of MB gives about 25 nA, which two switches steer into the
-/// side of the pair that holds the comparator's present decision.
+/// The hysteresis: a long PMOS copy of MB gives about 21 nA by its W/L, which two switches steer
+/// into the side of the pair that holds the comparator's present decision.
 pub const HYSTERESIS_SOURCE: Size = Size { w: 0.42, l: 20.0 };
 pub const HYSTERESIS_SWITCH: Size = Size { w: 0.42, l: 0.5 };
 

@@ -1,0 +1,361 @@
+Control (ctrl)
+==============
+
+ctrl makes every timing signal of the front end from drv, the drive reference. A comparator squares
+drv against vcm, and its own edge drives the gain stage's reset. A non-overlap generator turns the
+comparator's output into the capture phase clk and the share phase, a divide-by-two gives dclk
+and dclk_b, and the two gates of Table 2 of *Design of the Detection Circuitry for the
+Characteristics of Micromachined Vibrating Gyroscope* (section 2.2, Figs. 4 to 7) make P1 and P2
+with their complements for the peak detector's transmission gates. The plan (*Waspik
+architecture*, sections 2.1 and 2.2) and the design review (*Design review of the plan*, findings
+R1, R2, S5, G2 and K3) set what the cell must do.
+
+The cell has its schematic, netlist/ctrl.spice, which ``waspik net`` writes with the generator
+ctrl::subckt, and its testbench. Its rows pass on the schematic at the nine points of process and
+temperature (Results). Its layout is not drawn yet.
+
+Design
+------
+
+**Comparator.** A two-stage comparator without a clock. The bias cell's ibias_ctrl draws 2 uA out
+of the PMOS diode MB, as the gain stage takes its bias. Four units of MB feed the tail, 8 uA, and
+two units the second stage, 4 uA. The input pair is PMOS, two devices a side in the order M1A,
+M2A, M2B, M1B for a common centroid, in its own well tied to the tail, with drv on M1 and vcm on
+M2. An NMOS mirror loads it, and the second stage MS is one device of the load's size, so that it
+carries the load's 4 uA when drv sits on vcm and the comparator has no systematic offset. The
+output ``decision`` is high while drv is below vcm. The comparator takes vcm and never vcm_dump,
+whose dumps it must not see (finding S5).
+
+**Hysteresis.** Without it, the first version toggled three times at a crossing of the slow
+triangle, within a microvolt of vcm. At that overdrive the second stage moves so slowly that the
+first inverter's kick on ``decision`` crosses the threshold back. A long PMOS copy of MB, MH of
+0.42 um by 20 um, gives about 21 nA by its W/L, and two switches steer it into d2 while drv is
+above vcm and into d1 while it is below, so that the present decision holds until drv has passed
+vcm by the current over the pair's gm. The trip point then lies 0.7 to 0.8 mV past vcm each way,
+and each slow crossing gives one edge.
+
+**Gain stage's reset.** Three inverters after ``decision`` give ``above``, ``below`` and gain_reset,
+which is high while drv is above vcm. The gain stage joins rst_n inside, so gain_reset carries the
+comparator alone. Its falling edge, which opens the reset, comes from the comparator's own edge and
+not through the non-overlap generator (finding G2), and the last inverter is twice the width of
+the others to drive the gain stage's input and the wiring.
+
+**Non-overlap generator.** Two NOR gates, NC for clk and NS for share, each wait for the delayed
+copy of the other phase to fall. Each delay is two delay elements in series. A delay element is an
+inverter whose pull-up runs through a PMOS copy of MB into a MIM square of 8 um, 132.8 fF, and an
+inverter after it restores the edge. The output therefore falls about C x Vm / I = 132.8 fF x
+1.5 V / 2 uA = 100 ns after its input, and rises at once. The dead time is two such delays and a
+few gate delays, 204 ns at tt and 27 C, and it follows the bias current and the MIM's
+capacitance, not the transistors' speed, so that it does not shrink at ff. clk and share reach
+their pins through two inverters each.
+
+**Divide-by-two.** An edge-triggered flip-flop of six NAND gates, with D on its own Q_b and a
+clear on rst_n. Its clock, ``toggle``, is the middle tap of share's delay after three inverters,
+so it rises about 100 ns after share falls and 100 ns before clk rises, and dclk changes only while
+both phases are low. rst_n low holds dclk low, and the clear also holds the flip-flop if rst_n
+rises while its clock is high, so that the first capture phase after a release is state A. Only a
+release in the 100 ns between the rise of the flip-flop's clock and the rise of clk starts at C.
+
+**Gates of Table 2.** P1 = share AND dclk and P2 = share AND dclk_b, each a NAND that gives the
+complement p1_b or p2_b and an inverter that gives the pulse, as in Table 2, where the inputs
+(clk, D_clk) give P1_bar and P1. The source gates its pulses with its clock directly. Here the
+share phase takes that place, because P1 made from clk would overlap clk by a gate delay
+(finding R2).
+
+**Pulse table.** Every gate above, the inverters of the comparator's output, the NOR gates, the
+delay elements, the buffers, the flip-flop's gates and the gates of Table 2, is one row of
+``ctrl::GATES`` in src/ctrl.rs, which gives the instance, its kind, its inputs in order, its
+output and the sizes of its devices. ``waspik net`` writes the gates' part of netlist/ctrl.spice from it and the
+gate list build/net/ctrl_gates.txt, which layout/ctrl.tcl will read (see the netlister's page).
+The planted fault dclk_swapped will exchange dclk and dclk_b in the rows P1N and P2N.
+
+.. list-table:: States after rst_n rises (the plan's section 2.1, Fig. 7 of the source)
+   :header-rows: 1
+
+   * - state
+     - clk
+     - share
+     - dclk
+     - P1
+     - P2
+     - made by
+   * - A
+     - high
+     - low
+     - high
+     - low
+     - low
+     - NC and BC1, BC2 while drv is below vcm; C1 captures
+   * - B
+     - low
+     - high
+     - high
+     - high
+     - low
+     - NS, BS1, BS2 and P1N, P1I while drv is above vcm; C3 empties, C1 joins C2
+   * - C
+     - high
+     - low
+     - low
+     - low
+     - low
+     - NC, BC1, BC2 after the flip-flop's toggle in the dead time; C3 captures
+   * - D
+     - low
+     - high
+     - low
+     - low
+     - high
+     - NS, BS1, BS2 and P2N, P2I; C1 empties, C3 joins C2
+
+Between each two states clk, P1 and P2 are all low for the dead time. The flip-flop toggles in the
+dead time before A and before C.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - drv
+     - analog in
+     - the drive reference, 10 kHz, 1 V amplitude on 1.65 V
+   * - vcm
+     - analog in
+     - 1.65 V from the bias cell, the comparator's reference
+   * - ibias
+     - analog in
+     - the bias cell's ibias_ctrl, which draws 2 uA out of the PMOS diode MB
+   * - rst_n
+     - digital in
+     - low holds dclk low and clears the flip-flop
+   * - clk
+     - digital out
+     - the capture phase, high while drv is below vcm, less the dead time
+   * - share
+     - digital out
+     - the share phase, high while drv is above vcm, less the dead time
+   * - dclk, dclk_b
+     - digital out
+     - the divide-by-two, toggled once a period while both phases are low
+   * - p1, p1_b
+     - digital out
+     - share AND dclk and its complement
+   * - p2, p2_b
+     - digital out
+     - share AND dclk_b and its complement
+   * - gain_reset
+     - digital out
+     - high while drv is above vcm, straight from the comparator; the gain stage's pin reset
+   * - vdd, vss
+     - supply
+     - 3.3 V and ground
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - devices
+     - type
+     - W / L (um)
+     - count
+     - function
+   * - MB
+     - pfet_g5v0d10v5
+     - 4 / 2
+     - 1
+     - bias diode, 2 uA out of ibias
+   * - MT1 to MT4
+     - pfet_g5v0d10v5
+     - 4 / 2
+     - 4
+     - tail, 8 uA
+   * - M1A, M2A, M2B, M1B
+     - pfet_g5v0d10v5
+     - 4 / 1
+     - 4
+     - input pair in common centroid, drv on M1A and M1B and vcm on M2A and M2B
+   * - MN1, MN2
+     - nfet_g5v0d10v5
+     - 2 / 1
+     - 2
+     - mirror load
+   * - MS
+     - nfet_g5v0d10v5
+     - 2 / 1
+     - 1
+     - second stage
+   * - MP1, MP2
+     - pfet_g5v0d10v5
+     - 4 / 2
+     - 2
+     - second stage's source, 4 uA
+   * - MH
+     - pfet_g5v0d10v5
+     - 0.42 / 20
+     - 1
+     - hysteresis current, about 21 nA
+   * - MHA, MHB
+     - pfet_g5v0d10v5
+     - 0.42 / 0.5
+     - 2
+     - hysteresis switches into d1 and d2
+   * - gates of the pulse table
+     - nfet and pfet_g5v0d10v5
+     - 1 / 0.5 and 2 / 0.5
+     - 28 gates, 84 devices
+     - inverters, NAND and NOR gates; IR's devices are 2 / 0.5 and 4 / 0.5
+   * - DS1, DS2, DC1, DC2, each PS, P, N and C
+     - pfet_g5v0d10v5, nfet_g5v0d10v5, cap_mim_m3_1
+     - PS 4 / 2, P 2 / 0.5, N 1 / 0.5, C 8 x 8
+     - 4 elements, 16 devices
+     - delay elements of the non-overlap generator
+
+Testbench
+---------
+
+benches/ctrl.sp places the bias cell beside ctrl, its ibias_ctrl on ctrl's ibias and its vcm on
+ctrl's vcm, with its other outputs held as gain_sine holds them and its reset released. It runs
+through benches/starting_values.sh, which solves the bias cell and ctrl alone first
+(benches/starting/ctrl.sp, with ideal sources, drv 10 mV above vcm) and starts the testbench's
+operating point from their node voltages. drv is a copy of vcm plus a sine of 1 V at 10 kHz, as
+gain_sine makes ca_out, rst_n is low until 20 us, and 50 fF loads each output. ctrl's supply
+current runs through a 0 V source. The first run is ten periods, 1.02 ms, and writes ctrl.txt.
+The second, in the same deck after ``alterparam slow = 1`` and ``reset``, takes the sine away and
+gives drv a triangle of 20 mV about vcm, down to vcm - 20 mV at 200 us and back by 400 us,
+0.2 mV/us, and writes ctrl_trip.txt.
+
+``waspik measure`` reads the two files (the measured figures of the check page):
+
+- table_ok and gap_ns, the locked rows control_table and nonoverlap, from ctrl.txt.
+- reset_delay_ns, from each falling crossing of drv through vcm after rst_n rises to the fall of
+  gain_reset through vdd/2, the latest of the ten.
+- period_supply_ua, the mean current into ctrl over the whole periods after rst_n rises.
+- trip_error_mv, \|drv - vcm\| where gain_reset toggles on the triangle, the larger of the two
+  directions, which is the offset plus half the hysteresis.
+- chatter_edges, the edges of gain_reset at each crossing of the triangle, the count farthest
+  from 1.
+
+tests/measure_ctrl.rs holds each figure just past its limit (79.9 and 80.1 ns, 4.99 and 5.01 mV,
+24.99 and 25.01 uA), the worst crossing first and last, chatter of three and five edges at either
+crossing and crossings without an edge, files without a release, a crossing or an edge, missing,
+truncated and garbled files, and a waveform with an opening 50 ns after each crossing, trip points
+at -2.5 and +1.5 mV and 12 uA of current against those hand figures.
+
+The deck sets ``.option method=gear trtol=1 chgtol=1e-17``. ngspice's default charge tolerance
+of 1e-14 C is more than a full swing of a flip-flop node of a few femtofarads, so the
+truncation-error control let one time step span the flip-flop's inner edges, and dclk toggled
+twice or at the wrong moment. In runs of the schematic with ideal bias over 420 us, where 4 edges
+of dclk are right, the default options gave 17 at tt and 27 C, and a tolerance of 1e-17 C with
+trapezoidal integration still gave 6 at ss and -40 C and at ff and 85 C. With gear integration as
+well, the runs gave 4 at tt 27 C, ss -40 C, ss 85 C, ff -40 C and ff 85 C, and so did the
+flip-flop alone with a time step of at most 1 ns.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/gyro_fe.toml ctrl --corner P --schematic --at
+temp=T --out /tmp/ctrl3-P-T`` for each P and T on the schematic of commit a4c5493 at gmin 1e-15 S.
+In CI the rows run at tt and 27 C, ss and -40 C, and ff and 85 C, one row each (reset_delay,
+reset_delay_cold, reset_delay_hot and likewise), and the locked rows control_table and nonoverlap
+at every point.
+
+.. list-table:: Schematic figures
+   :header-rows: 1
+
+   * - point
+     - table_ok (1)
+     - gap_ns (at least 100)
+     - reset_delay_ns (at most 80)
+     - trip_error_mv (at most 5)
+     - chatter_edges (1)
+     - period_supply_ua (at most 25)
+   * - tt, -40 C
+     - 1
+     - 187.12
+     - 46.734
+     - 0.75478
+     - 1
+     - 10.141
+   * - tt, 27 C
+     - 1
+     - 204.46
+     - 49.838
+     - 0.7301
+     - 1
+     - 9.7871
+   * - tt, 85 C
+     - 1
+     - 224
+     - 52.975
+     - 0.70858
+     - 1
+     - 9.4613
+   * - ss, -40 C
+     - 1
+     - 186.36
+     - 46.414
+     - 0.77734
+     - 1
+     - 10.207
+   * - ss, 27 C
+     - 1
+     - 202.27
+     - 49.061
+     - 0.75267
+     - 1
+     - 9.8478
+   * - ss, 85 C
+     - 1
+     - 220.31
+     - 51.805
+     - 0.73416
+     - 1
+     - 9.506
+   * - ff, -40 C
+     - 1
+     - 185.94
+     - 46.22
+     - 0.73822
+     - 1
+     - 10.35
+   * - ff, 27 C
+     - 1
+     - 203.31
+     - 49.446
+     - 0.71674
+     - 1
+     - 10.002
+   * - ff, 85 C
+     - 1
+     - 223.07
+     - 52.674
+     - 0.69567
+     - 1
+     - 9.6932
+
+Every point gives table_ok = 1 and one edge of gain_reset at each slow crossing. The least dead
+time, 185.9 ns at ff and -40 C, leaves 86 ns to the row's 100 ns, and it stays within 186 to
+224 ns because it follows the bias current and the MIM squares. The latest opening of the gain
+stage's reset, 53.0 ns at tt and 85 C, leaves 27 ns to 80 ns; about 11 ns of it is the
+hysteresis, 0.7 mV at drv's slope of 62.8 mV/us at the crossing. The trip point lies 0.70 to
+0.78 mV from vcm, half the hysteresis and the comparator's offset, which read 0.07 mV at tt and
+27 C in a run of the first version without the hysteresis. ctrl
+draws 9.5 to 10.4 uA with the bias cell's current at each point, against 25 uA for the comparator,
+the non-overlap generator and the logic together.
+
+Open items
+----------
+
+- The layout is not drawn. The rows run on the schematic, and ``[[cell]]`` ctrl carries an empty
+  layout, which signoff only notes, until layout/ctrl.tcl draws the cell from the gate list.
+- The lock refuses pending rows whose names are not on the locked list, so reset_delay_cold,
+  reset_delay_hot, trip_error_cold, trip_error_hot and the rows trip_chatter and ctrl_supply
+  cannot stand on signoff/pending while the layout is missing (a ``signoff run --only lock`` with
+  reset_delay_cold on the list failed).
+- One run takes about five minutes on one core, 42 s of it for each 200 us of the first run,
+  where the plan budgets 15 s. The bias cell's resistors take most of each iteration (30 of 42 s
+  of a 200 us run went to loading the devices), and the tight charge tolerance adds time steps at
+  every edge.
+- The trip point is held at the corners only, and mismatch is not simulated here. The plan prints
+  it from fe_gain's 40 mismatch runs once the front end exists.
+- The timing diagram is not drawn: the machine's Python has no matplotlib.
