@@ -28,13 +28,12 @@ cp1_b p1_b 0 50f
 cp2 p2 0 50f
 cp2_b p2_b 0 50f
 creset gain_reset 0 50f
-* the bias cell beside ctrl, its unused outputs held where a cell's mirror would hold them and
-* its reset released, so that vcm sits at its settled level from the operating point
-xbias vcm vcm_dump ca gain buffer pdet ibias vdd vdd 0 bias
-vca vdd ca 1
-vgain vdd gain 1
-vpdet vdd pdet 1
-vbuffer buffer 0 1
+* vcm and the bias cell's 2 uA stand in as testbench sources. With the bias cell beside ctrl a run
+* took 291 s against 25 s at tt and 27 C on the schematic, since every nanosecond step of the
+* logic's edges also solves the bias cell's resistor models; the front end's testbenches run ctrl
+* with the bias cell itself.
+vlevel vcm 0 1.65
+ibias ibias 0 2u
 .control
 set num_threads=1
 set wr_singlescale

@@ -213,11 +213,12 @@ dead time before A and before C.
 Testbench
 ---------
 
-benches/ctrl.sp places the bias cell beside ctrl, its ibias_ctrl on ctrl's ibias and its vcm on
-ctrl's vcm, with its other outputs held as gain_sine holds them and its reset released. It runs
-through benches/starting_values.sh, which solves the bias cell and ctrl alone first
-(benches/starting/ctrl.sp, with ideal sources, drv 10 mV above vcm) and starts the testbench's
-operating point from their node voltages. drv is a copy of vcm plus a sine of 1 V at 10 kHz, as
+benches/ctrl.sp gives ctrl vcm at 1.65 V and the bias cell's 2 uA as testbench sources. With the
+bias cell itself beside ctrl a run took 291 s at tt and 27 C on the schematic against 25 s with the
+sources, since every nanosecond step of the logic's edges also solves the bias cell's resistor
+models. The front end's testbenches run ctrl with the bias cell. The testbench runs through
+benches/starting_values.sh, which solves ctrl alone first (benches/starting/ctrl.sp, drv 10 mV above
+vcm) and starts the testbench's operating point from their node voltages. drv is a copy of vcm plus a sine of 1 V at 10 kHz, as
 gain_sine makes ca_out, rst_n is low until 20 us, and 50 fF loads each output. ctrl's supply
 current runs through a 0 V source. The first run is ten periods, 1.02 ms, and writes ctrl.txt.
 The second, in the same deck after ``alterparam slow = 1`` and ``reset``, takes the sine away and
@@ -248,7 +249,9 @@ twice or at the wrong moment. In runs of the schematic with ideal bias over 420 
 of dclk are right, the default options gave 17 at tt and 27 C, and a tolerance of 1e-17 C with
 trapezoidal integration still gave 6 at ss and -40 C and at ff and 85 C. With gear integration as
 well, the runs gave 4 at tt 27 C, ss -40 C, ss 85 C, ff -40 C and ff 85 C, and so did the
-flip-flop alone with a time step of at most 1 ns.
+flip-flop alone with a time step of at most 1 ns. With these options, halving the largest step from 0.1 us
+to 0.05 us at tt and 27 C on the schematic moved gap_ns by 0.0001 ns, reset_delay_ns by 0.001 ns and
+trip_error_mv by 0.00005 mV (commit of this page's testbench, run in its folder).
 
 Results
 -------
