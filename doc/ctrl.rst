@@ -251,7 +251,7 @@ trapezoidal integration still gave 6 at ss and -40 C and at ff and 85 C. With ge
 well, the runs gave 4 at tt 27 C, ss -40 C, ss 85 C, ff -40 C and ff 85 C, and so did the
 flip-flop alone with a time step of at most 1 ns. With these options, halving the largest step from 0.1 us
 to 0.05 us at tt and 27 C on the schematic moved gap_ns by 0.0001 ns, reset_delay_ns by 0.001 ns and
-trip_error_mv by 0.00005 mV (commit of this page's testbench, run in its folder).
+trip_error_mv by 0.00005 mV (the testbench of commit 430dd26).
 
 Results
 -------
