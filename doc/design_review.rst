@@ -158,10 +158,16 @@ the DC elements across Cf and Cfb remove it, with their corners of a few hertz. 
 releases rst_n at a zero crossing and compares pout with its own final value, so the startup row
 would pass even with the offset present.
 
-Neither rule is built yet. The rule for ctrl is to open both reset switches at the first zero
-crossing of drv after rst_n rises. The rule for fe_start is to release rst_n also at the crest and
-at the trough of the carrier, and to compare pout with vcm plus the expected peak. The case is open
-under ``gyro_fe:spec:startup`` and ``waspik:cell:ctrl``.
+The plan now answers the case with the sampled gain stage instead of a release timed by ctrl.
+ca's reset switch opens as rst_n rises, at any instant, and the charge left on Cf is a slow move of
+ca_out that the gain stage samples away at every falling crossing of drv. ca_range holds ca linear
+with a release at a crest or a trough (within 1 % of the amplitude of a release at a zero crossing,
+on the charge amplifier's page), and gain_rejection holds the cancellation (the gain stage's page).
+ctrl holds the divide-by-two while rst_n is low, and the gain stage's reset follows ctrl's
+gain_reset and rst_n together, so the first capture after a release ends at the next rising
+crossing of drv. The rule for fe_start, to release rst_n also at the crest and at the trough and to
+compare pout with vcm plus the expected peak, is not built yet; the case is open under
+``gyro_fe:spec:startup``.
 
 2. High-pass tail after a step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,10 +222,12 @@ Emptying C1 and C3 into vcm dumps about 22 pC per share into the node that sets 
 comparator's threshold, which can flip the comparator back. The ctrl testbench drives ctrl alone and
 never sees it.
 
-Neither rule is built yet. C1 and C3 are to be emptied into a separate buffered copy of vcm that the
-comparator, ca and the gain stage do not use, and the control sequence is to be checked inside
-gyro_fe at 130 fF as well as in the ctrl testbench. The case is open under ``waspik:cell:bias``,
-``waspik:cell:pdet`` and ``gyro_fe:spec:control_table``.
+C1 and C3 are to be emptied into vcm_dump, the bias cell's separate buffered copy of vcm, whose
+recovery after a dump its rows hold (the bias cell's page). ctrl has no vcm_dump port: its
+comparator takes vcm only, and ca and the gain stage take vcm only as well. The control sequence
+inside gyro_fe at 130 fF, where a dump happens beside the comparator, is not built yet; it is the
+row control_in_fe, open with pdet and the front end under ``waspik:cell:pdet`` and
+``gyro_fe:spec:control_in_fe``.
 
 Cases and their rows
 ~~~~~~~~~~~~~~~~~~~~
@@ -234,8 +242,9 @@ Cases and their rows
      - open under
    * - 1
      - reset released away from a zero crossing
-     - not built yet
-     - ``gyro_fe:spec:startup``, ``waspik:cell:ctrl``
+     - the gain stage samples the release's charge away (ca_range, gain_rejection); fe_start not
+       built yet
+     - ``gyro_fe:spec:startup``
    * - 2
      - high-pass tail hidden by the step window
      - ca measured by ca_highpass and ca_baseline_step, the gain stage cancels the tail
@@ -252,9 +261,9 @@ Cases and their rows
      - closed
    * - 5
      - share charge on the clock threshold
-     - vcm_dump built in the bias cell, with its recovery row; pdet and the control sequence inside
-       gyro_fe not built yet
-     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+     - vcm_dump built in the bias cell, with its recovery row; ctrl takes vcm only; pdet and the
+       control sequence inside gyro_fe not built yet
+     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_in_fe``
 
 Review of the plan change after the first landing
 -------------------------------------------------
