@@ -61,7 +61,7 @@ fn rows_of_the_configuration() {
     // the locked rows first, then the project's own
     assert_eq!(names[0], "nonlinearity");
     assert_eq!(names.last(), Some(&"control_in_fe"));
-    assert_eq!(rows.len(), 62);
+    assert_eq!(rows.len(), 54);
     assert!(rows.iter().find(|row| row.name == "psrr").unwrap().stretch);
     assert_eq!(rows.iter().find(|row| row.name == "ca_noise").unwrap().figure, "ca_noise.vn_uv");
 }
