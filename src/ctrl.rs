@@ -25,6 +25,12 @@ pub const BIAS_UA: f64 = 2.0;
 /// The bias diode MB and every PMOS copy of it: the tail units, the second stage's source and
 /// each delay element's current source.
 pub const MIRROR: Size = Size { w: 4.0, l: 2.0 };
+/// Each unit of the tail and of the second stage's source is a copy of MB at twice its width, 4 uA.
+/// With 2 uA units the reset opened 82.6 ns after drv's crossing on the extraction at tt and 27 C,
+/// where the wiring on d2 and decision slowed the comparator; twice the current in both stages,
+/// with the second stage still at the load's current density, brought a schematic with that
+/// wiring added from 67 to 47 ns.
+pub const SPEED_UNIT: Size = Size { w: 8.0, l: 2.0 };
 pub const TAIL_UNITS: u32 = 4;
 pub const SOURCE_UNITS: u32 = 2;
 /// Each of the four devices of the input pair, two a side.
@@ -247,12 +253,12 @@ pub fn subckt(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     cell.comment(&format!(
         "bias mirror, {} uA drawn out of ibias, {} uA tail and {} uA second stage",
         BIAS_UA,
-        current(TAIL_UNITS, MIRROR),
-        current(SOURCE_UNITS, MIRROR)
+        current(TAIL_UNITS, SPEED_UNIT),
+        current(SOURCE_UNITS, SPEED_UNIT)
     ));
     cell.device(p("MB", "ibias", "ibias", "vdd", "vdd", MIRROR));
     for index in 1..=TAIL_UNITS {
-        cell.device(p(&format!("MT{index}"), "tail", "ibias", "vdd", "vdd", MIRROR));
+        cell.device(p(&format!("MT{index}"), "tail", "ibias", "vdd", "vdd", SPEED_UNIT));
     }
     cell.comment("comparator: input pair in common centroid, A B B A, in its own well tied to tail, drv on M1");
     cell.device(p("M1A", "d1", "drv", "tail", "tail", PAIR));
@@ -270,7 +276,7 @@ pub fn subckt(_sizing: &Sizing, name: &str) -> Result<Subckt> {
     cell.comment("second stage: decision is high while drv is below vcm");
     cell.device(n("MS", "decision", "d2", "vss", LOAD));
     for index in 1..=SOURCE_UNITS {
-        cell.device(p(&format!("MP{index}"), "decision", "ibias", "vdd", "vdd", MIRROR));
+        cell.device(p(&format!("MP{index}"), "decision", "ibias", "vdd", "vdd", SPEED_UNIT));
     }
     cell.comment("gates of the pulse table in src/ctrl.rs, in its order");
     for gate in GATES {
