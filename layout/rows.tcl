@@ -241,8 +241,30 @@ proc row {kind x0 y0 devices bottom_nets top_nets rings} {
 
     # buses, to the left tracks where the net has one; a top bus without a track is a port
     set x_end [expr {$rx2 + 0.5}]
-    foreach net $bottom_nets { net_bus $net [expr {$rx1 - 0.5}] $x_end $ybus($net) 0 }
-    foreach net $top_nets { net_bus $net [expr {$rx1 - 0.5}] $x_end $ytop($net) 1 }
+    foreach net $bottom_nets { set end_bottom($net) $x_end }
+    foreach net $top_nets { set end_top($net) $x_end }
+    # A cell that sets trim_buses ends each bus 0.5 um past its last via, so that a net used at
+    # one end of a long row carries no wire along the rest of it.
+    if {[info exists ::trim_buses] && $::trim_buses} {
+        foreach net $bottom_nets { set end_bottom($net) [expr {$rx1 - 0.5}] }
+        foreach net $top_nets { set end_top($net) [expr {$rx1 - 0.5}] }
+        foreach p $placed {
+            lassign $p x name w l left right gate tie
+            foreach side {left right} {
+                set net [set $side]
+                if {$net eq "-"} { continue }
+                lassign [strip $side $x $l] x1 x2
+                set end_bottom($net) [expr {max($end_bottom($net), ($x1 + $x2) / 2.0 + 0.5)}]
+            }
+            if {$gate ne "-"} { set end_top($gate) [expr {max($end_top($gate), $x + 0.5)}] }
+        }
+        for {set k 0} {$k < $nrings} {incr k} {
+            lassign $tie_ring($k) net x y
+            set end_bottom($net) [expr {max($end_bottom($net), $x + 0.5)}]
+        }
+    }
+    foreach net $bottom_nets { net_bus $net [expr {$rx1 - 0.5}] $end_bottom($net) $ybus($net) 0 }
+    foreach net $top_nets { net_bus $net [expr {$rx1 - 0.5}] $end_top($net) $ytop($net) 1 }
     if {$ntop > 0} {
         return [expr {$ry2 + 0.7 + 0.8 * ($ntop - 1) + 0.7}]
     }
