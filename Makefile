@@ -2,7 +2,7 @@
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = gyro_fe allpass
-CELLS = ca bias gain
+CELLS = ca bias gain ctrl
 ARRAYS = cf cin cfb c1 c3 c2
 WASPIK = build/cargo/release/waspik
 LUT_DEVICES = nfet_g5v0d10v5 pfet_g5v0d10v5
@@ -35,13 +35,13 @@ build/size/%.rst: specs/%.toml $(WASPIK) $(LUT_TABLES)
 build/size/gyro_10k.tcl: build/size/gyro_10k.rst
 
 # the cells whose generators exist, each with the cells below it; gyro_fe joins once pdet has
-# its generator. ctrl has a generator and no layout yet. signoff's rebuilt check holds the
-# committed netlist/ equal to build/net.
-NETLISTS = $(CELLS) ctrl $(ARRAYS)
+# its generator. signoff's rebuilt check holds the committed netlist/ equal to build/net. ctrl's
+# gate list is written with ctrl.spice, from the same pulse table.
+NETLISTS = $(CELLS) $(ARRAYS)
 
 net: $(NETLISTS:%=build/net/%.spice)
 
-$(NETLISTS:%=build/net/%.spice) &: sizing/gyro_10k.toml $(WASPIK)
+$(NETLISTS:%=build/net/%.spice) build/net/ctrl_gates.txt &: sizing/gyro_10k.toml $(WASPIK)
 	$(WASPIK) net $(NETLISTS:%=--top %) --sizing sizing/gyro_10k.toml --out build/net
 
 layout: $(CELLS:%=build/gds/%.gds) $(ARRAYS:%=build/tile/%.txt)
@@ -54,6 +54,9 @@ build/gds/bias.gds: sizing/gyro_10k.toml
 
 # the gain stage places the Cin and Cfb arrays and reads its sizes from the committed sizing
 build/gds/gain.gds: build/tile/cin.txt build/tile/cfb.txt sizing/gyro_10k.toml
+
+# ctrl's gate rows come from the gate list and its sizes from its netlist
+build/gds/ctrl.gds: build/net/ctrl_gates.txt build/net/ctrl.spice layout/gates.tcl
 
 # Magic exits 0 when its script stops on an error, so the rule removes the old GDS first and the
 # test below fails on a script that wrote none.

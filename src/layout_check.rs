@@ -12,7 +12,7 @@ use std::time::{Duration, Instant};
 pub const CENTROID_LIMIT_UM: f64 = 0.1;
 
 /// Cells with an input pair: the cell, the gate net of the A devices and that of the B devices.
-pub const PAIR_CELLS: &[(&str, &str, &str)] = &[("ca", "in", "vcm")];
+pub const PAIR_CELLS: &[(&str, &str, &str)] = &[("ca", "in", "vcm"), ("ctrl", "drv", "vcm")];
 
 pub const TAP: (i16, i16) = (65, 44);
 pub const PSDM: (i16, i16) = (94, 20);

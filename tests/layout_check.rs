@@ -1,10 +1,10 @@
 //! waspik layout-check on small GDS cells drawn here with gds21 and extracted by Magic, one case
-//! just past each limit, and on the drawn ca.
+//! just past each limit, and on the drawn ca and ctrl.
 //!
-//! The pair cells are named ca and hold one row of pfet_g5v0d10v5 devices 3 um apart in an
-//! n-well tied to tail, with a p+ ring around it. The array cells are named cf, an array of the
-//! sizing, and hold 6 by 4 cap_mim_m3_1 units 8 um apart, the outer ring dummies on vss and two
-//! capacitors pa and qa in common centroid inside it.
+//! The pair cells are named ca, or ctrl with drv in place of in, and hold one row of
+//! pfet_g5v0d10v5 devices 3 um apart in an n-well tied to tail, with a p+ ring around it. The
+//! array cells are named cf, an array of the sizing, and hold 6 by 4 cap_mim_m3_1 units 8 um
+//! apart, the outer ring dummies on vss and two capacitors pa and qa in common centroid inside it.
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem};
 use std::os::unix::fs::PermissionsExt;
@@ -163,7 +163,12 @@ fn strip(cell: &mut Cell, x: i64, from: i64, bus: i64) {
 /// The pair row from the left, D for a dummy on tail, A gated by in and B by vcm; `moves` shifts
 /// device k by (dx, dy) nm.
 fn pair(roles: &str, moves: &[(usize, i64, i64)], gap: bool) -> GdsLibrary {
-    let mut top = Cell::new("ca");
+    pair_cell("ca", "in", roles, moves, gap)
+}
+
+/// The pair row of `pair` in a cell of another name, with the A devices gated by `gate_a`.
+fn pair_cell(cell: &str, gate_a: &str, roles: &str, moves: &[(usize, i64, i64)], gap: bool) -> GdsLibrary {
+    let mut top = Cell::new(cell);
     let count = roles.len() as i64;
     let x_last = (count - 1) * PITCH;
     for (k, role) in roles.chars().enumerate() {
@@ -193,7 +198,7 @@ fn pair(roles: &str, moves: &[(usize, i64, i64)], gap: bool) -> GdsLibrary {
     for y in [TAIL_Y, C1_Y, C2_Y, IN_Y, VCM_Y] {
         top.rect(MET1, -3500, y - 200, x_last + 1500, y + 200);
     }
-    top.label(MET1, "in", -3300, IN_Y);
+    top.label(MET1, gate_a, -3300, IN_Y);
     top.label(MET1, "vcm", -3300, VCM_Y);
     top.rect(HVI, -6000, -7000, x_last + 5000, 7000);
     top.substrate_ring(-5000, -5500, x_last + 4000, 5500, gap.then_some((4000, 5000)));
@@ -298,6 +303,17 @@ fn drawn_ca_passes() {
 }
 
 #[test]
+fn drawn_ctrl_passes() {
+    let gds = root().join("build/gds");
+    assert!(gds.join("ctrl.gds").is_file(), "build/gds/ctrl.gds is missing: run make layout before cargo test");
+    let (success, text) = layout_check(&gds, "ctrl", &[]);
+    assert!(success, "the drawn ctrl fails its layout check\n{text}");
+    assert!(text.contains("from the left: D A B B A D"), "{text}");
+    assert!(text.contains("guard ring: closed"), "{text}");
+    assert!(text.contains("centroid of A (drv) against B (vcm)"), "{text}");
+}
+
+#[test]
 fn tiled_arrays_pass() {
     let gds = root().join("build/gds");
     let sizing: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("sizing/gyro_10k.toml")).unwrap()).unwrap();
@@ -365,6 +381,24 @@ fn pair_without_its_right_dummy_fails() {
 fn pair_ring_with_one_gap_fails() {
     // the bottom side of the ring is open from x 4 to 5 um, at y -6.1 to -5.5 um
     fails("pair-ring-gap", &pair("DABBAD", &[], true), "ca", "input pair guard ring: open on its bottom side at x 4.000 to 5.000 um, y -6.100 to -5.500 um");
+}
+
+#[test]
+fn ctrl_pair_on_drv_and_vcm_passes() {
+    let text = passes("ctrl-pair", &pair_cell("ctrl", "drv", "DABBAD", &[], false), "ctrl");
+    assert!(text.contains("centroid of A (drv) against B (vcm): 0.000 um in x, 0.000 um in y"), "{text}");
+}
+
+#[test]
+fn ctrl_pair_out_of_centroid_fails() {
+    fails("ctrl-pair-swapped", &pair_cell("ctrl", "drv", "DBABAD", &[], false), "ctrl", "input pair centroid error 3.000 um in x exceeds 0.1 um");
+    fails("ctrl-pair-a-right", &pair_cell("ctrl", "drv", "DABBAD", &[(4, 220, 0)], false), "ctrl", "input pair centroid error 0.110 um in x exceeds 0.1 um");
+}
+
+#[test]
+fn ctrl_pair_gated_by_in_fails() {
+    // ctrl's pair is gated by drv, so a pair on ca's input net is no pair of ctrl
+    fails("ctrl-pair-on-in", &pair_cell("ctrl", "in", "DABBAD", &[], false), "ctrl", "no input pair, no well holds devices gated by drv and by vcm");
 }
 
 #[test]

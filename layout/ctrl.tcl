@@ -1,0 +1,198 @@
+# control cell layout, run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ctrl.tcl
+# Coordinates are in um. The comparator's rows are listed here. The rows of the gates and the
+# delay elements' MIM squares are generated from build/net/ctrl_gates.txt, the gate list that
+# waspik net writes from the pulse table, so that a change of the table changes the layout too.
+# Every size comes from build/net/ctrl.spice or the gate list.
+
+source [file join [file dirname [info script]] rows.tcl]
+source [file join [file dirname [info script]] gates.tcl]
+set gates [read_gates build/net/ctrl_gates.txt]
+set sizes [netlist_sizes build/net/ctrl.spice]
+proc device_size {name} {
+    global sizes
+    if {![dict exists $sizes $name]} { error "build/net/ctrl.spice has no device X[string toupper $name]" }
+    return [dict get $sizes $name]
+}
+
+set out_dir build/gds
+file mkdir $out_dir
+set trim_buses 1
+
+drc off
+snap internal
+set top_cell ctrl
+load $top_cell -silent
+
+set pmos_rings {{mvnsd mvnsc vdd} {mvpsd mvpsc vss}}
+set nmos_rings {{mvpsd mvpsc vss}}
+proc dummy {name w l net} { return [list $name $w $l $net $net - left] }
+
+# The nets of a row's buses: the rings' nets and every strip's net below, every gate's net above.
+proc row_nets {devices first} {
+    set bottom $first
+    set top {}
+    foreach d $devices {
+        lassign $d name w l left right gate tie
+        foreach net [list $left $right] {
+            if {$net ni {- =} && $net ni $bottom} { lappend bottom $net }
+        }
+        if {$gate ne "-" && $gate ni $top} { lappend top $gate }
+    }
+    return [list $bottom $top]
+}
+
+# comparator sizes
+lassign [device_size mn1] load_w load_l
+lassign [device_size ms] stage_w stage_l
+lassign [device_size mb] mirror_w mirror_l
+lassign [device_size mh] hysteresis_w hysteresis_l
+lassign [device_size mha] switch_w switch_l
+lassign [device_size m1a] pair_w pair_l
+foreach name {mn2 mt1 mt2 mt3 mt4 mp1 mp2 mhb m2a m2b m1b} {
+    device_size $name
+}
+
+# The rows from the bottom, each {kind devices bottom_nets top_nets rings}. The gates come first,
+# their last group lowest, so that the first group, the inverters from decision to gain_reset,
+# stands next to the comparator's second stage, its NMOS row nearest.
+set rows {}
+set caps {}
+set groups [gate_groups $gates 8]
+for {set k [expr {[llength $groups] - 1}]} {$k >= 0} {incr k -1} {
+    set nmos {}
+    set pmos {}
+    foreach gate [lindex $groups $k] {
+        set devices [gate_devices $gate]
+        lappend nmos {*}[dict get $devices nmos]
+        lappend pmos {*}[dict get $devices pmos]
+    }
+    lappend rows [list pfet $pmos {*}[row_nets $pmos {vss vdd}] $pmos_rings]
+    lappend rows [list nfet $nmos {*}[row_nets $nmos {vss}] $nmos_rings]
+}
+# the delay elements' squares, in a band below the rows in the table's order
+foreach gate $gates { lappend caps {*}[dict get [gate_devices $gate] caps] }
+
+# comparator, NMOS: the second stage at the left, where the buses of decision and d2 end, and
+# the mirror load between dummies
+lappend rows [list nfet [list \
+    [list ms $stage_w $stage_l vss decision d2 none] \
+    [dummy mnd0 $load_w $load_l vss] \
+    [list mn1 $load_w $load_l vss - d1 right] \
+    [list mn2 $load_w $load_l vss d2 d1 none] \
+    [dummy mnd1 $load_w $load_l vss] \
+] {vss decision d2} {d2 d1} $nmos_rings]
+
+# comparator, PMOS: the second stage's source and the hysteresis switches at the left, where the
+# buses of decision, d1 and d2 end, then the bias diode in the middle of the tail units between
+# dummies on vdd, and the long hysteresis source last
+lappend rows [list pfet [list \
+    [list mp1 $mirror_w $mirror_l vdd decision ibias none] \
+    [list mp2 $mirror_w $mirror_l vdd decision ibias none] \
+    [list mha $switch_w $switch_l d1 hysteresis above none] \
+    [list mhb $switch_w $switch_l d2 hysteresis below none] \
+    [dummy mpd0 $mirror_w $mirror_l vdd] \
+    [list mt1 $mirror_w $mirror_l vdd tail ibias none] \
+    [list mt2 $mirror_w $mirror_l vdd tail ibias none] \
+    [list mb $mirror_w $mirror_l vdd - ibias right] \
+    [list mt3 $mirror_w $mirror_l vdd tail ibias none] \
+    [list mt4 $mirror_w $mirror_l vdd tail ibias none] \
+    [dummy mpd1 $mirror_w $mirror_l vdd] \
+    [list mh $hysteresis_w $hysteresis_l hysteresis vdd ibias none] \
+] {vss vdd decision d1 d2 hysteresis tail} {above below ibias} $pmos_rings]
+
+# input pair, A B B A between two dummies, in its own well tied to tail, drv on A and vcm on B;
+# the top row, so that nothing lies above the buses of drv and vcm
+set pair {}
+set k 0
+foreach role {d a b b a d} {
+    switch $role {
+        d { lappend pair [dummy md$k $pair_w $pair_l tail] }
+        a { lappend pair [list ma$k $pair_w $pair_l tail d1 drv none] }
+        b { lappend pair [list mb$k $pair_w $pair_l tail d2 vcm none] }
+    }
+    incr k
+}
+lappend rows [list pfet $pair {vss tail d1 d2} {drv vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
+
+# The routing channel on the left, one met1 track for each net that joins two rows or a row and
+# the band of squares. The gates' nets stand at the left in the order that they first appear,
+# then the reset path with vdd between above and below, which switch against each other, and at
+# the right the comparator's inner nets behind vss and ibias, so that no edge of the logic runs
+# beside d1, d2 or tail.
+set uses [dict create]
+foreach r $rows {
+    lassign $r kind devices bottom top
+    foreach net [lsort -unique [concat $bottom $top]] { dict incr uses $net }
+}
+foreach net [lsort -unique [concat [lmap cap $caps { lindex $cap 2 }] vss]] { dict incr uses $net }
+set right_tracks {above vdd below decision vss ibias d1 tail d2}
+set tracks {}
+foreach r $rows {
+    lassign $r kind devices bottom top
+    foreach net [concat $top $bottom] {
+        if {[dict get $uses $net] > 1 && $net ni $right_tracks && $net ni $tracks} { lappend tracks $net }
+    }
+}
+foreach net $right_tracks {
+    if {[dict exists $uses $net] && [dict get $uses $net] > 1} { lappend tracks $net }
+}
+set k 0
+foreach net $tracks {
+    set track($net) [expr {1.0 + 0.8 * $k}]
+    incr k
+}
+set row_x0 [expr {$track([lindex $tracks end]) + 2.0}]
+
+# the delay elements' MIM squares, each top plate by a met4 tab up to a met4 bus on its output
+# and every bottom plate by a met3 strap down to one met3 bus on vss
+set side 0
+foreach cap $caps { set side [expr {max($side, [lindex $cap 1])}] }
+set y_vss [expr {1.0}]
+set cap_y0 [expr {$y_vss + 1.2}]
+set cap_centre_y [expr {$cap_y0 + $side / 2.0 + 1.0}]
+set cap_x [expr {$row_x0 + 4.0}]
+set level 0
+set xc $cap_x
+foreach cap $caps {
+    lassign $cap name cap_side top bottom
+    set half [expr {$cap_side / 2.0}]
+    set xc [expr {$cap_x + $half + 1.0}]
+    place sky130_fd_pr__cap_mim_m3_1 $name $xc $cap_centre_y w $cap_side l $cap_side
+    set y_top_bus [expr {$cap_centre_y + $side / 2.0 + 3.0 + 1.2 * $level}]
+    rect metal4 [expr {$xc - 1.5}] [expr {$cap_centre_y + $half - 1.0}] $xc [expr {$y_top_bus + 0.3}]
+    rect metal4 [expr {$track($top) - 0.3}] [expr {$y_top_bus - 0.3}] $xc [expr {$y_top_bus + 0.3}]
+    via_stack 3 $track($top) $y_top_bus
+    track_point $top $y_top_bus
+    rect metal3 [expr {$xc - 1.5}] [expr {$y_vss - 0.3}] $xc [expr {$cap_centre_y - $half + 1.0}]
+    set cap_x [expr {$xc + $half + 4.0}]
+    incr level
+}
+set y 0.0
+if {[llength $caps] > 0} {
+    rect metal3 [expr {$track(vss) - 0.3}] [expr {$y_vss - 0.3}] $xc [expr {$y_vss + 0.3}]
+    via_stack 2 $track(vss) $y_vss
+    track_point vss $y_vss
+    set y [expr {$cap_centre_y + $side / 2.0 + 3.0 + 1.2 * ($level - 1) + 3.0}]
+}
+
+# rows
+foreach r $rows {
+    lassign $r kind devices bottom top rings
+    set y [linked_row $kind $row_x0 $y $devices $bottom $top $rings]
+}
+
+# tracks
+draw_tracks
+
+# ports, in the order of the schematic
+set port_index 1
+foreach net {drv vcm ibias rst_n clk share dclk dclk_b p1 p1_b p2 p2_b gain_reset vdd vss} {
+    if {![info exists label_at($net)]} { error "the port $net has no track and no gate bus to carry its label" }
+    port_label $net $port_index
+    incr port_index
+}
+
+select top cell
+gds write $out_dir/ctrl.gds
+quit -noprompt

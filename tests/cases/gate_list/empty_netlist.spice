@@ -1,0 +1,3 @@
+* a netlist without a device
+.subckt ctrl vdd vss
+.ends ctrl
