@@ -244,10 +244,10 @@ fn a_missing_build_stops_before_signoff_runs() {
 #[test]
 fn the_built_inputs_of_each_block() {
     let inputs = built_inputs(&root(), Path::new("signoff/gyro_fe.toml")).unwrap();
-    for path in ["build/gds/ca.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
+    for path in ["build/gds/ca.gds", "build/gds/ctrl.gds", "build/gds/c2.gds", "build/sizing/gyro_10k.toml", "build/sizing/allpass_10k.toml", "build/lef/cf.lef", "build/net/ca.spice"] {
         assert!(inputs.contains(&PathBuf::from(path)), "{path} is not among {inputs:?}");
     }
-    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 9);
+    assert_eq!(inputs.iter().filter(|path| path.starts_with("build/gds")).count(), 10);
     assert!(built_inputs(&root(), Path::new("signoff/allpass.toml")).unwrap().is_empty());
     // a missing, garbled or unreadable configuration
     assert!(format!("{:#}", built_inputs(&root(), Path::new("signoff/none.toml")).unwrap_err()).contains("cannot read the configuration"));
