@@ -42,15 +42,13 @@ proc row_nets {devices first} {
     return [list $bottom $top]
 }
 
-# comparator sizes
-lassign [device_size mn1] load_w load_l
-lassign [device_size ms] stage_w stage_l
-lassign [device_size mb] mirror_w mirror_l
-lassign [device_size mh] hysteresis_w hysteresis_l
-lassign [device_size mha] switch_w switch_l
-lassign [device_size m1a] pair_w pair_l
-foreach name {mn2 mt1 mt2 mt3 mt4 mp1 mp2 mhb m2a m2b m1b} {
-    device_size $name
+# A comparator device as the rows list it, with its size from the netlist, and a dummy of the
+# size of the device named.
+proc comparator_device {name left right gate tie} {
+    return [list $name {*}[device_size $name] $left $right $gate $tie]
+}
+proc dummy_of {name like net} {
+    return [dummy $name {*}[device_size $like] $net]
 }
 
 # The rows from the bottom, each {kind devices bottom_nets top_nets rings}. The gates come first,
@@ -76,44 +74,41 @@ foreach gate $gates { lappend caps {*}[dict get [gate_devices $gate] caps] }
 # comparator, NMOS: the second stage at the left, where the buses of decision and d2 end, and
 # the mirror load between dummies
 lappend rows [list nfet [list \
-    [list ms $stage_w $stage_l vss decision d2 none] \
-    [dummy mnd0 $load_w $load_l vss] \
-    [list mn1 $load_w $load_l vss - d1 right] \
-    [list mn2 $load_w $load_l vss d2 d1 none] \
-    [dummy mnd1 $load_w $load_l vss] \
+    [comparator_device ms vss decision d2 none] \
+    [dummy_of mnd0 mn1 vss] \
+    [comparator_device mn1 vss - d1 right] \
+    [comparator_device mn2 vss d2 d1 none] \
+    [dummy_of mnd1 mn2 vss] \
 ] {vss decision d2} {d2 d1} $nmos_rings]
 
 # comparator, PMOS: the second stage's source and the hysteresis switches at the left, where the
 # buses of decision, d1 and d2 end, then the bias diode in the middle of the tail units between
 # dummies on vdd, and the long hysteresis source last
 lappend rows [list pfet [list \
-    [list mp1 $mirror_w $mirror_l vdd decision ibias none] \
-    [list mp2 $mirror_w $mirror_l vdd decision ibias none] \
-    [list mha $switch_w $switch_l d1 hysteresis above none] \
-    [list mhb $switch_w $switch_l d2 hysteresis below none] \
-    [dummy mpd0 $mirror_w $mirror_l vdd] \
-    [list mt1 $mirror_w $mirror_l vdd tail ibias none] \
-    [list mt2 $mirror_w $mirror_l vdd tail ibias none] \
-    [list mb $mirror_w $mirror_l vdd - ibias right] \
-    [list mt3 $mirror_w $mirror_l vdd tail ibias none] \
-    [list mt4 $mirror_w $mirror_l vdd tail ibias none] \
-    [dummy mpd1 $mirror_w $mirror_l vdd] \
-    [list mh $hysteresis_w $hysteresis_l hysteresis vdd ibias none] \
+    [comparator_device mp1 vdd decision ibias none] \
+    [comparator_device mp2 vdd decision ibias none] \
+    [comparator_device mha d1 hysteresis above none] \
+    [comparator_device mhb d2 hysteresis below none] \
+    [dummy_of mpd0 mt1 vdd] \
+    [comparator_device mt1 vdd tail ibias none] \
+    [comparator_device mt2 vdd tail ibias none] \
+    [comparator_device mb vdd - ibias right] \
+    [comparator_device mt3 vdd tail ibias none] \
+    [comparator_device mt4 vdd tail ibias none] \
+    [dummy_of mpd1 mt4 vdd] \
+    [comparator_device mh hysteresis vdd ibias none] \
 ] {vss vdd decision d1 d2 hysteresis tail} {above below ibias} $pmos_rings]
 
 # input pair, A B B A between two dummies, in its own well tied to tail, drv on A and vcm on B;
 # the top row, so that nothing lies above the buses of drv and vcm
-set pair {}
-set k 0
-foreach role {d a b b a d} {
-    switch $role {
-        d { lappend pair [dummy md$k $pair_w $pair_l tail] }
-        a { lappend pair [list ma$k $pair_w $pair_l tail d1 drv none] }
-        b { lappend pair [list mb$k $pair_w $pair_l tail d2 vcm none] }
-    }
-    incr k
-}
-lappend rows [list pfet $pair {vss tail d1 d2} {drv vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
+lappend rows [list pfet [list \
+    [dummy_of md0 m1a tail] \
+    [comparator_device m1a tail d1 drv none] \
+    [comparator_device m2a tail d2 vcm none] \
+    [comparator_device m2b tail d2 vcm none] \
+    [comparator_device m1b tail d1 drv none] \
+    [dummy_of md1 m1b tail] \
+] {vss tail d1 d2} {drv vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
 
 # The routing channel on the left, one met1 track for each net that joins two rows or a row and
 # the band of squares. The gates' nets stand at the left in the order that they first appear,
