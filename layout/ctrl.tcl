@@ -51,12 +51,26 @@ proc dummy_of {name like net} {
     return [dummy $name {*}[device_size $like] $net]
 }
 
-# The rows from the bottom, each {kind devices bottom_nets top_nets rings}. The gates come first,
-# their last group lowest, so that the first group, the inverters from decision to gain_reset,
-# stands next to the comparator's second stage, its NMOS row nearest.
+# The gates whose input is decision are drawn beside the second stage in the comparator's rows,
+# so that decision stays short. The others stand in groups of the table's order, each a PMOS row
+# below an NMOS row, the last group lowest, so that the first, which carries the reset path on to
+# gain_reset, lies next to the comparator.
+set beside_n {}
+set beside_p {}
+set grouped {}
+foreach gate $gates {
+    if {"decision" in [dict get $gate inputs]} {
+        lappend beside_n {*}[dict get [gate_devices $gate] nmos]
+        lappend beside_p {*}[dict get [gate_devices $gate] pmos]
+    } else {
+        lappend grouped $gate
+    }
+}
+if {[llength $beside_n] == 0} { error "no gate of the list takes decision" }
+
+# the rows from the bottom, each {kind devices bottom_nets top_nets rings}
 set rows {}
-set caps {}
-set groups [gate_groups $gates 8]
+set groups [gate_groups $grouped 8]
 for {set k [expr {[llength $groups] - 1}]} {$k >= 0} {incr k -1} {
     set nmos {}
     set pmos {}
@@ -69,26 +83,17 @@ for {set k [expr {[llength $groups] - 1}]} {$k >= 0} {incr k -1} {
     lappend rows [list nfet $nmos {*}[row_nets $nmos {vss}] $nmos_rings]
 }
 # the delay elements' squares, in a band below the rows in the table's order
+set caps {}
 foreach gate $gates { lappend caps {*}[dict get [gate_devices $gate] caps] }
 
-# comparator, NMOS: the second stage at the left, where the buses of decision and d2 end, and
-# the mirror load between dummies
-lappend rows [list nfet [list \
-    [comparator_device ms vss decision d2 none] \
-    [dummy_of mnd0 mn1 vss] \
-    [comparator_device mn1 vss - d1 right] \
-    [comparator_device mn2 vss d2 d1 none] \
-    [dummy_of mnd1 mn2 vss] \
-] {vss decision d2} {d2 d1} $nmos_rings]
-
-# comparator, PMOS: the second stage's source and the hysteresis switches at the left, where the
-# buses of decision, d1 and d2 end, then the bias diode in the middle of the tail units between
-# dummies on vdd, and the long hysteresis source last
-lappend rows [list pfet [list \
+# comparator, PMOS: the gates on decision and the second stage's source at the left, its two
+# drains joined across the gap, the hysteresis switches, the bias diode in the middle of the tail
+# units between dummies on vdd, and the long hysteresis source last
+set devices [concat $beside_p [list \
     [comparator_device mp1 vdd decision ibias none] \
-    [comparator_device mp2 vdd decision ibias none] \
+    [comparator_device mp2 = vdd ibias none] \
     [comparator_device mha d1 hysteresis above none] \
-    [comparator_device mhb d2 hysteresis below none] \
+    [comparator_device mhb hysteresis d2 below none] \
     [dummy_of mpd0 mt1 vdd] \
     [comparator_device mt1 vdd tail ibias none] \
     [comparator_device mt2 vdd tail ibias none] \
@@ -97,31 +102,67 @@ lappend rows [list pfet [list \
     [comparator_device mt4 vdd tail ibias none] \
     [dummy_of mpd1 mt4 vdd] \
     [comparator_device mh hysteresis vdd ibias none] \
-] {vss vdd decision d1 d2 hysteresis tail} {above below ibias} $pmos_rings]
+]]
+lappend rows [list pfet $devices {*}[row_nets $devices {vss vdd}] $pmos_rings]
 
-# input pair, A B B A between two dummies, in its own well tied to tail, drv on A and vcm on B;
-# the top row, so that nothing lies above the buses of drv and vcm
+# comparator, NMOS: the gates on decision and the second stage at the left, and the mirror load
+# between dummies, below the pair
+set devices [concat $beside_n [list \
+    [comparator_device ms vss decision d2 none] \
+    [dummy_of mnd0 mn1 vss] \
+    [comparator_device mn1 vss - d1 right] \
+    [comparator_device mn2 vss d2 d1 none] \
+    [dummy_of mnd1 mn2 vss] \
+]]
+lappend rows [list nfet $devices {*}[row_nets $devices {vss}] $nmos_rings]
+
+# input pair, A B B A between two dummies, in its own well tied to tail, drv on A and vcm on B,
+# the drains of M2A and M2B joined across the gap; the top row, so that nothing lies above the
+# buses of drv and vcm
 lappend rows [list pfet [list \
     [dummy_of md0 m1a tail] \
-    [comparator_device m1a tail d1 drv none] \
+    [comparator_device m1a d1 tail drv none] \
     [comparator_device m2a tail d2 vcm none] \
-    [comparator_device m2b tail d2 vcm none] \
+    [comparator_device m2b = tail vcm none] \
     [comparator_device m1b tail d1 drv none] \
     [dummy_of md1 m1b tail] \
-] {vss tail d1 d2} {drv vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
+] {vss tail d1} {drv vcm} {{mvnsd mvnsc tail} {mvpsd mvpsc vss}}]
+
+# The comparator's high-impedance nodes d2 and decision carry no bus and no track, which gave
+# each about 19 fF of wiring and a reset delay past its limit. Their strips and gates are marked
+# here and joined after the rows by a met3 spine with met4 jogs, as strap draws them.
+set strapped {d2 decision}
+set strap_points {}
+set marked {}
+foreach r $rows {
+    lassign $r kind devices bottom top rings
+    set plain {}
+    foreach d $devices {
+        lassign $d name w l left right gate tie
+        foreach side {left right gate} {
+            if {[set $side] in $strapped} {
+                lappend strap_points [list [set $side] $name $side]
+                set $side -
+            }
+        }
+        lappend plain [list $name $w $l $left $right $gate $tie]
+    }
+    lappend marked [list $kind $plain $bottom $top $rings]
+}
+set rows $marked
 
 # The routing channel on the left, one met1 track for each net that joins two rows or a row and
 # the band of squares. The gates' nets stand at the left in the order that they first appear,
 # then the reset path with vdd between above and below, which switch against each other, and at
-# the right the comparator's inner nets behind vss and ibias, so that no edge of the logic runs
-# beside d1, d2 or tail.
+# the right the comparator's d1 and tail behind vss and ibias, so that no edge of the logic runs
+# beside them.
 set uses [dict create]
 foreach r $rows {
     lassign $r kind devices bottom top
     foreach net [lsort -unique [concat $bottom $top]] { dict incr uses $net }
 }
 foreach net [lsort -unique [concat [lmap cap $caps { lindex $cap 2 }] vss]] { dict incr uses $net }
-set right_tracks {above vdd below decision vss ibias d1 tail d2}
+set right_tracks {above vdd below vss ibias d1 tail}
 set tracks {}
 foreach r $rows {
     lassign $r kind devices bottom top
@@ -175,6 +216,56 @@ if {[llength $caps] > 0} {
 foreach r $rows {
     lassign $r kind devices bottom top rings
     set y [linked_row $kind $row_x0 $y $devices $bottom $top $rings]
+}
+
+# The met1 pad of a gate, as gate_up draws it but 0.6 um long, and the point at its left end
+# where a via stands.
+proc gate_pad {name} {
+    lassign $::device_at($name) x y w l
+    set half [expr {max(min($l / 2.0 - 0.04, 1.0), 0.16)}]
+    set bottom [expr {$y + $w / 2.0 + 0.21}]
+    rect metal1 [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + 0.6}]
+    return [list [expr {$x - $half + 0.16}] [expr {$bottom + 0.3}]]
+}
+
+# A strapped net: a via stack up to met3 on each strip and gate, a met3 spine at the x of the
+# first point, and a met4 jog from each other point to the spine.
+proc strap {net points} {
+    set at {}
+    foreach point $points {
+        lassign $point point_net name side
+        if {$point_net ne $net} { continue }
+        lassign $::device_at($name) x y w l
+        switch $side {
+            gate { lappend at [gate_pad $name] }
+            left { lappend at [list [expr {$x - $l / 2.0 - 0.145}] $y] }
+            right { lappend at [list [expr {$x + $l / 2.0 + 0.145}] $y] }
+        }
+    }
+    if {[llength $at] < 2} { error "the strapped net $net has [llength $at] points" }
+    set spine_x [lindex $at 0 0]
+    set ys {}
+    foreach point $at {
+        lassign $point x y
+        via_stack 2 $x $y
+        lappend ys $y
+        if {abs($x - $spine_x) > 0.01} {
+            via3 $x $y
+            via3 $spine_x $y
+            rect metal4 [expr {min($x, $spine_x)}] [expr {$y - 0.2}] [expr {max($x, $spine_x)}] [expr {$y + 0.2}]
+        }
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$spine_x - 0.15}] [expr {[lindex $ys 0] - 0.225}] [expr {$spine_x + 0.15}] [expr {[lindex $ys end] + 0.225}]
+}
+
+# d2's spine stands on the pair's joined drains, and decision's on the gate of the first device
+# beside the second stage, left of the second stage's gate on d2
+set first [lindex $beside_n 0 0]
+foreach {net anchor} [list d2 {d2 m2a right} decision [list decision $first gate]] {
+    if {$anchor ni $strap_points} { error "the strapped net $net has no point at [lrange $anchor 1 2]" }
+    set points [concat [list $anchor] [lsearch -all -inline -exact -not $strap_points $anchor]]
+    strap $net $points
 }
 
 # tracks

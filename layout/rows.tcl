@@ -160,7 +160,8 @@ proc net_bus {net x_start x_end y port} {
 # One row of devices of one kind with buses below for the strips and above for the gates,
 # and tap rings around it, the first ring innermost. A device is
 # {name w l left_net right_net gate_net tie}; "-" leaves a strip or gate without a bus, and tie
-# (left, right or none) joins the gate to a strip. Returns the top of the row.
+# (left, right or none) joins the gate to a strip. Returns the top of the row, and records each
+# device's centre, width and length in device_at.
 proc row {kind x0 y0 devices bottom_nets top_nets rings} {
     global track label_at
     set gap 1.1
@@ -184,6 +185,7 @@ proc row {kind x0 y0 devices bottom_nets top_nets rings} {
         set half [expr {$l / 2.0 + 0.29}]
         set x [expr {$cursor + $half}]
         mos $kind $name $w $l $x $yc
+        set ::device_at($name) [list $x $yc $w $l]
         lappend placed [list $x {*}$d]
         set cursor [expr {$x + $half + $gap}]
     }
