@@ -55,18 +55,14 @@ proc dummy_of {name like net} {
 # so that decision stays short. The others stand in groups of the table's order, each a PMOS row
 # below an NMOS row, the last group lowest, so that the first, which carries the reset path on to
 # gain_reset, lies next to the comparator.
+lassign [gates_taking $gates decision] beside grouped
+if {[llength $beside] == 0} { error "no gate of the list takes decision" }
 set beside_n {}
 set beside_p {}
-set grouped {}
-foreach gate $gates {
-    if {"decision" in [dict get $gate inputs]} {
-        lappend beside_n {*}[dict get [gate_devices $gate] nmos]
-        lappend beside_p {*}[dict get [gate_devices $gate] pmos]
-    } else {
-        lappend grouped $gate
-    }
+foreach gate $beside {
+    lappend beside_n {*}[dict get [gate_devices $gate] nmos]
+    lappend beside_p {*}[dict get [gate_devices $gate] pmos]
 }
-if {[llength $beside_n] == 0} { error "no gate of the list takes decision" }
 
 # the rows from the bottom, each {kind devices bottom_nets top_nets rings}
 set rows {}

@@ -129,6 +129,17 @@ proc gate_devices {gate} {
     return [dict create nmos $nmos pmos $pmos caps $caps]
 }
 
+# The gates split by whether one of their inputs is net: a list of those that take it and a list
+# of the others, each in the table's order.
+proc gates_taking {gates net} {
+    set taking {}
+    set others {}
+    foreach gate $gates {
+        if {$net in [dict get $gate inputs]} { lappend taking $gate } else { lappend others $gate }
+    }
+    return [list $taking $others]
+}
+
 # The gates in groups of the table's order, each group at most `limit` NMOS devices, a gate whole
 # in one group.
 proc gate_groups {gates limit} {

@@ -120,11 +120,14 @@ fn gate_rows_hold_the_schematic_devices() {
 }
 
 #[test]
-fn groups_keep_each_gate_whole_in_the_table_order() {
+fn gates_on_decision_apart_and_the_others_in_whole_groups_of_the_table_order() {
     let out = scratch("groups-net").join("out");
     let written = Command::new(env!("CARGO_BIN_EXE_waspik")).current_dir(root()).args(["net", "--top", "ctrl", "--out"]).arg(&out).output().unwrap();
     assert!(written.status.success());
-    let body = "foreach group [gate_groups [read_gates [lindex $argv 0]] 8] {
+    // as layout/ctrl.tcl takes them: the gates on decision apart, the others in groups
+    let body = "lassign [gates_taking [read_gates [lindex $argv 0]] decision] beside others
+puts \"beside [lmap gate $beside { dict get $gate name }]\"
+foreach group [gate_groups $others 8] {
     set count 0
     foreach gate $group { incr count [llength [dict get [gate_devices $gate] nmos]] }
     puts \"$count [lmap gate $group { dict get $gate name }]\"
@@ -132,14 +135,16 @@ fn groups_keep_each_gate_whole_in_the_table_order() {
 ";
     let (success, text) = tcl("groups", body, &[&out.join("ctrl_gates.txt")]);
     assert!(success, "{text}");
-    let groups: Vec<&str> = text.lines().collect();
-    // the first group, drawn next to the comparator, holds the reset path
-    assert!(groups[0].split_whitespace().skip(1).take(3).eq(["IA", "IB", "IR"]), "{text}");
+    let mut lines = text.lines();
+    assert_eq!(lines.next(), Some("beside IA"), "{text}");
+    let groups: Vec<&str> = lines.collect();
+    // the first group, drawn next to the comparator, carries the reset path on
+    assert!(groups[0].split_whitespace().skip(1).take(2).eq(["IB", "IR"]), "{text}");
     for group in &groups {
         let count: usize = group.split_whitespace().next().unwrap().parse().unwrap();
         assert!(count <= 8, "{group}");
     }
-    let order: Vec<&str> = groups.iter().flat_map(|group| group.split_whitespace().skip(1)).collect();
+    let order: Vec<&str> = ["IA"].into_iter().chain(groups.iter().flat_map(|group| group.split_whitespace().skip(1))).collect();
     let table: Vec<String> = std::fs::read_to_string(out.join("ctrl_gates.txt")).unwrap().lines().filter(|line| !line.starts_with('#')).map(|line| line.split_whitespace().next().unwrap().to_string()).collect();
     assert_eq!(order, table);
 }
