@@ -83,13 +83,14 @@ set caps {}
 foreach gate $gates { lappend caps {*}[dict get [gate_devices $gate] caps] }
 
 # comparator, PMOS: the gates on decision and the second stage's source at the left, its two
-# drains joined across the gap, the hysteresis switches, the bias diode in the middle of the tail
-# units between dummies on vdd, and the long hysteresis source last
+# drains joined across the gap, the hysteresis switches with d2 nearer the pair's d2, the bias
+# diode in the middle of the tail units between dummies on vdd, and the long hysteresis source
+# last
 set devices [concat $beside_p [list \
     [comparator_device mp1 vdd decision ibias none] \
     [comparator_device mp2 = vdd ibias none] \
-    [comparator_device mha d1 hysteresis above none] \
-    [comparator_device mhb hysteresis d2 below none] \
+    [comparator_device mhb d2 hysteresis below none] \
+    [comparator_device mha = d1 above none] \
     [dummy_of mpd0 mt1 vdd] \
     [comparator_device mt1 vdd tail ibias none] \
     [comparator_device mt2 vdd tail ibias none] \
@@ -176,42 +177,59 @@ foreach net $tracks {
 }
 set row_x0 [expr {$track([lindex $tracks end]) + 2.0}]
 
-# the delay elements' MIM squares, each top plate by a met4 tab up to a met4 bus on its output
-# and every bottom plate by a met3 strap down to one met3 bus on vss
-set side 0
-foreach cap $caps { set side [expr {max($side, [lindex $cap 1])}] }
-set y_vss [expr {1.0}]
-set cap_y0 [expr {$y_vss + 1.2}]
-set cap_centre_y [expr {$cap_y0 + $side / 2.0 + 1.0}]
-set cap_x [expr {$row_x0 + 4.0}]
-set level 0
-set xc $cap_x
-foreach cap $caps {
-    lassign $cap name cap_side top bottom
-    set half [expr {$cap_side / 2.0}]
-    set xc [expr {$cap_x + $half + 1.0}]
-    place sky130_fd_pr__cap_mim_m3_1 $name $xc $cap_centre_y w $cap_side l $cap_side
-    set y_top_bus [expr {$cap_centre_y + $side / 2.0 + 3.0 + 1.2 * $level}]
-    rect metal4 [expr {$xc - 1.5}] [expr {$cap_centre_y + $half - 1.0}] $xc [expr {$y_top_bus + 0.3}]
-    rect metal4 [expr {$track($top) - 0.3}] [expr {$y_top_bus - 0.3}] $xc [expr {$y_top_bus + 0.3}]
-    via_stack 3 $track($top) $y_top_bus
-    track_point $top $y_top_bus
-    rect metal3 [expr {$xc - 1.5}] [expr {$y_vss - 0.3}] $xc [expr {$cap_centre_y - $half + 1.0}]
-    set cap_x [expr {$xc + $half + 4.0}]
-    incr level
-}
-set y 0.0
-if {[llength $caps] > 0} {
+# The delay elements' MIM squares in a band from y0, each top plate by a met4 tab up to a met4
+# bus on its output and every bottom plate by a met3 strap down to one met3 bus on vss. The top
+# buses stand 2.4 um apart, because a square's output rises slowly and one falls at once, and at
+# 1.2 um the fall of clk_slow1 kicked share_slow2 back across its inverter's threshold. Returns the
+# top of the band.
+proc cap_band {caps y0} {
+    global track row_x0
+    set side 0
+    foreach cap $caps { set side [expr {max($side, [lindex $cap 1])}] }
+    set pitch 2.4
+    set y_vss [expr {$y0 + 1.0}]
+    set cap_centre_y [expr {$y_vss + 2.2 + $side / 2.0}]
+    set cap_x [expr {$row_x0 + 4.0}]
+    set level 0
+    set xc $cap_x
+    foreach cap $caps {
+        lassign $cap name cap_side top bottom
+        set half [expr {$cap_side / 2.0}]
+        set xc [expr {$cap_x + $half + 1.0}]
+        place sky130_fd_pr__cap_mim_m3_1 $name $xc $cap_centre_y w $cap_side l $cap_side
+        set y_top_bus [expr {$cap_centre_y + $side / 2.0 + 3.0 + $pitch * $level}]
+        rect metal4 [expr {$xc - 1.5}] [expr {$cap_centre_y + $half - 1.0}] $xc [expr {$y_top_bus + 0.3}]
+        rect metal4 [expr {$track($top) - 0.3}] [expr {$y_top_bus - 0.3}] $xc [expr {$y_top_bus + 0.3}]
+        via_stack 3 $track($top) $y_top_bus
+        track_point $top $y_top_bus
+        rect metal3 [expr {$xc - 1.5}] [expr {$y_vss - 0.3}] $xc [expr {$cap_centre_y - $half + 1.0}]
+        set cap_x [expr {$xc + $half + 4.0}]
+        incr level
+    }
     rect metal3 [expr {$track(vss) - 0.3}] [expr {$y_vss - 0.3}] $xc [expr {$y_vss + 0.3}]
     via_stack 2 $track(vss) $y_vss
     track_point vss $y_vss
-    set y [expr {$cap_centre_y + $side / 2.0 + 3.0 + 1.2 * ($level - 1) + 3.0}]
+    return [expr {$cap_centre_y + $side / 2.0 + 3.0 + $pitch * ($level - 1) + 3.0}]
 }
 
+# The band lies just below the rows of the lowest group that holds a delay element, so that the
+# tracks of the squares' outputs are short.
+set band_before -1
+for {set k 0} {$k < [llength $groups]} {incr k} {
+    foreach gate [lindex $groups $k] {
+        if {[dict get $gate kind] eq "delay"} { set band_before [expr {2 * ([llength $groups] - 1 - $k)}] }
+    }
+}
+if {[llength $caps] > 0 && $band_before < 0} { error "the squares of the delay elements have no group" }
+
 # rows
+set y 0.0
+set index 0
 foreach r $rows {
+    if {$index == $band_before} { set y [cap_band $caps $y] }
     lassign $r kind devices bottom top rings
     set y [linked_row $kind $row_x0 $y $devices $bottom $top $rings]
+    incr index
 }
 
 # The met1 pad of a gate, as gate_up draws it but 0.6 um long, and the point at its left end
