@@ -178,10 +178,11 @@ foreach net $tracks {
 set row_x0 [expr {$track([lindex $tracks end]) + 2.0}]
 
 # The delay elements' MIM squares in a band from y0, each top plate by a met4 tab up to a met4
-# bus on its output and every bottom plate by a met3 strap down to one met3 bus on vss. The top
-# buses stand 2.4 um apart, because a square's output rises slowly and one falls at once, and at
-# 1.2 um the fall of clk_slow1 kicked share_slow2 back across its inverter's threshold. Returns the
-# top of the band.
+# bus on its output and every bottom plate by a met3 strap down to one met3 bus on vss. A
+# square's output rises slowly and falls at once, so the top buses stand 2.4 um apart. With the
+# band at the foot of the cell and the buses 1.2 um apart, 8.6 fF joined clk_slow1 and
+# share_slow2, and clk_slow1's fall kicked share_slow2 back across its inverter's threshold.
+# Returns the top of the band.
 proc cap_band {caps y0} {
     global track row_x0
     set side 0
