@@ -11,18 +11,23 @@ architecture*, sections 2.1 and 2.2) and the design review (*Design review of th
 R1, R2, S5, G2 and K3) set what the cell must do.
 
 The cell has its schematic, netlist/ctrl.spice, which ``waspik net`` writes with the generator
-ctrl::subckt, and its testbench. Its rows pass on the schematic at the nine points of process and
-temperature (Results). Its layout is not drawn yet.
+ctrl::subckt, its Magic layout, clean in DRC, LVS and PEX under signoff, and its testbench. Its rows
+hold after RC extraction at the nine points of process and temperature (Results).
 
 Design
 ------
 
 **Comparator.** A two-stage comparator without a clock. The bias cell's ibias_ctrl draws 2 uA out
-of the PMOS diode MB, as the gain stage takes its bias. Four units of MB feed the tail, 8 uA, and
-two units the second stage, 4 uA. The input pair is PMOS, two devices a side in the order M1A,
+of the PMOS diode MB, as the gain stage takes its bias. Four copies of MB at twice its width feed
+the tail, 16 uA, and two the second stage, 8 uA. The input pair is PMOS, two devices a side in the order M1A,
 M2A, M2B, M1B for a common centroid, in its own well tied to the tail, with drv on M1 and vcm on
 M2. An NMOS mirror loads it, and the second stage MS is one device of the load's size, so that it
-carries the load's 4 uA when drv sits on vcm and the comparator has no systematic offset. The
+carries the load's 8 uA when drv sits on vcm and the comparator has no systematic offset. The
+first drawing, with half these currents, opened the gain stage's reset 82.6 ns after drv's
+crossing on its extraction at tt and 27 C, over the 80 ns of reset_delay, because the wiring on
+the high-impedance nodes d2 and decision slowed both stages. A schematic with that wiring added
+as capacitors gave 67 ns at the old currents and 47 ns at twice them, and the extraction of the
+drawn cell gives 59 ns (Results). The
 output ``decision`` is high while drv is below vcm. The comparator takes vcm and never vcm_dump,
 whose dumps it must not see (finding S5).
 
@@ -166,9 +171,9 @@ dead time before A and before C.
      - bias diode, 2 uA out of ibias
    * - MT1 to MT4
      - pfet_g5v0d10v5
-     - 4 / 2
+     - 8 / 2
      - 4
-     - tail, 8 uA
+     - tail, 16 uA
    * - M1A, M2A, M2B, M1B
      - pfet_g5v0d10v5
      - 4 / 1
@@ -186,9 +191,9 @@ dead time before A and before C.
      - second stage
    * - MP1, MP2
      - pfet_g5v0d10v5
-     - 4 / 2
+     - 8 / 2
      - 2
-     - second stage's source, 4 uA
+     - second stage's source, 8 uA
    * - MH
      - pfet_g5v0d10v5
      - 0.42 / 20
@@ -209,6 +214,32 @@ dead time before A and before C.
      - PS 4 / 2, P 2 / 0.5, N 1 / 0.5, C 8 x 8
      - 4 elements, 16 devices
      - delay elements of the non-overlap generator
+
+Layout
+------
+
+layout/ctrl.tcl draws the cell with layout/rows.tcl and takes every size from build/net/ctrl.spice
+and the gate list build/net/ctrl_gates.txt, so a change of the pulse table changes the drawing as
+well as the netlist. A channel of met1 tracks on the left joins the rows. layout/gates.tcl reads
+the gate list. The gate IA, which takes decision, stands beside the second stage, and the other
+gates fill groups of at most eight NMOS in table order. Each group is a PMOS row below an NMOS row,
+and the first group lies next to the comparator. Series stacks are joined by met1 across the gap
+between devices. The delay elements' four MIM squares lie in a band just below the lowest group
+that holds one, with their top buses 2.4 um apart: when 8.6 fF joined clk_slow1 and share_slow2,
+clk_slow1's fall kicked share_slow2 back across its inverter's threshold and clk glitched.
+
+Above the gates come the comparator's PMOS row (IAP, MP1, MP2, MHB, MHA, then MT1, MT2, MB, MT3 and
+MT4 between dummies, and MH), its NMOS row (IAN, MS, and MN1 and MN2 between dummies), and at the top
+the pair in the order dummy, M1A, M2A, M2B, M1B, dummy. The pair sits in an n-well tied to tail with
+an n-tap ring and a p+ ring on vss, and nothing lies above drv and vcm. d2 and decision run on met3
+and met4 straps instead of buses and tracks, which took their wiring from 18 and 19 fF to 8.2 and
+6.1 fF. ``waspik layout-check ctrl`` finds the pair in the order D A B B A D with the guard ring
+closed and no centroid error.
+
+``signoff run signoff/gyro_fe.toml --only drc,lvs,pex -j 3`` on commit a43c3cb passes every item:
+DRC finds no violation, LVS matches 117 devices and 15 ports against netlist/ctrl.spice, and the RC
+extraction holds 1240 fF and 3974 resistors of wiring. ctrl.area_um2 is 32042 um2; the wider
+tail and source devices of the faster comparator added 407 um2 to the first drawing's 31635 um2.
 
 Testbench
 ---------
@@ -256,13 +287,13 @@ trip_error_mv by 0.00005 mV (the testbench of commit 430dd26).
 Results
 -------
 
-The figures come from ``signoff sim signoff/gyro_fe.toml ctrl --corner P --schematic --at
-temp=T --out /tmp/ctrl3-P-T`` for each P and T on the schematic of commit a4c5493 at gmin 1e-15 S.
-In CI the rows run at tt and 27 C, ss and -40 C, and ff and 85 C, one row each (reset_delay,
-reset_delay_cold, reset_delay_hot and likewise), and the locked rows control_table and nonoverlap
-at every point.
+The figures come from ``signoff sim signoff/gyro_fe.toml ctrl --corner P --at temp=-40,27,85`` for
+P of tt, ss and ff on the RC extraction of commit a43c3cb's layout, at gmin 1e-15 S. In CI every
+row runs at all nine points, since the locked rows control_table and nonoverlap take ctrl's
+testbench there and the project's rows reset_delay, trip_error, trip_chatter and ctrl_supply read
+the same runs.
 
-.. list-table:: Schematic figures
+.. list-table:: Extracted figures
    :header-rows: 1
 
    * - point
@@ -274,91 +305,84 @@ at every point.
      - period_supply_ua (at most 25)
    * - tt, -40 C
      - 1
-     - 187.12
-     - 46.734
-     - 0.75478
+     - 295.1
+     - 57.0
+     - 0.57
      - 1
-     - 10.141
+     - 14.7
    * - tt, 27 C
      - 1
-     - 204.46
-     - 49.838
-     - 0.7301
+     - 298.6
+     - 59.0
+     - 0.53
      - 1
-     - 9.7871
+     - 15.4
    * - tt, 85 C
      - 1
-     - 224
-     - 52.975
-     - 0.70858
+     - 303.1
+     - 61.3
+     - 0.48
      - 1
-     - 9.4613
+     - 16.1
    * - ss, -40 C
      - 1
-     - 186.36
-     - 46.414
-     - 0.77734
+     - 293.8
+     - 57.1
+     - 0.60
      - 1
-     - 10.207
+     - 14.8
    * - ss, 27 C
      - 1
-     - 202.27
-     - 49.061
-     - 0.75267
+     - 295.7
+     - 58.3
+     - 0.56
      - 1
-     - 9.8478
+     - 15.6
    * - ss, 85 C
      - 1
-     - 220.31
-     - 51.805
-     - 0.73416
+     - 298.8
+     - 59.9
+     - 0.52
      - 1
-     - 9.506
+     - 16.3
    * - ff, -40 C
      - 1
-     - 185.94
-     - 46.22
-     - 0.73822
+     - 293.2
+     - 56.0
+     - 0.55
      - 1
-     - 10.35
+     - 15.0
    * - ff, 27 C
      - 1
-     - 203.31
-     - 49.446
-     - 0.71674
+     - 296.8
+     - 58.3
+     - 0.51
      - 1
-     - 10.002
+     - 15.7
    * - ff, 85 C
      - 1
-     - 223.07
-     - 52.674
-     - 0.69567
+     - 301.5
+     - 60.9
+     - 0.46
      - 1
-     - 9.6932
+     - 16.4
 
-Every point gives table_ok = 1 and one edge of gain_reset at each slow crossing. The least dead
-time, 185.9 ns at ff and -40 C, leaves 86 ns to the row's 100 ns, and it stays within 186 to
-224 ns because it follows the bias current and the MIM squares. The latest opening of the gain
-stage's reset, 53.0 ns at tt and 85 C, leaves 27 ns to 80 ns; about 11 ns of it is the
-hysteresis, 0.7 mV at drv's slope of 62.8 mV/us at the crossing. The trip point lies 0.70 to
-0.78 mV from vcm, half the hysteresis and the comparator's offset, which read 0.07 mV at tt and
-27 C in a run of the first version without the hysteresis. ctrl
-draws 9.5 to 10.4 uA with the bias cell's current at each point, against 25 uA for the comparator,
-the non-overlap generator and the logic together.
+Every point gives table_ok = 1 and one edge of gain_reset at each slow crossing. The dead time is
+293 to 303 ns, against 186 to 224 ns on the schematic: the wiring on the delay elements' MIM nodes
+adds to their capacitance, and the least gap leaves 193 ns to the row's 100 ns. The latest opening
+of the gain stage's reset, 61.3 ns at tt and 85 C, leaves 18.7 ns to 80 ns. The trip point lies
+0.46 to 0.60 mV from vcm, half the hysteresis and the comparator's offset. ctrl draws 14.7 to
+16.4 uA, against 25 uA for the comparator, the non-overlap generator and the logic together. The
+nine runs took about eight minutes together on eight shared cores, against 29 s for one run of the
+schematic, most of it in the 3974 resistors of the extraction.
 
 Open items
 ----------
 
-- The layout is not drawn. The rows run on the schematic, and ``[[cell]]`` ctrl carries an empty
-  layout, which signoff only notes, until layout/ctrl.tcl draws the cell from the gate list.
-- The lock refuses pending rows whose names are not on the locked list, so reset_delay_cold,
-  reset_delay_hot, trip_error_cold, trip_error_hot and the rows trip_chatter and ctrl_supply
-  cannot stand on signoff/pending while the layout is missing (a ``signoff run --only lock`` with
-  reset_delay_cold on the list failed).
-- One run takes about five minutes on one core, 42 s of it for each 200 us of the first run,
-  where the plan budgets 15 s. The bias cell's resistors take most of each iteration (30 of 42 s
-  of a 200 us run went to loading the devices), and the tight charge tolerance adds time steps at
-  every edge.
 - The trip point is held at the corners only, and mismatch is not simulated here. The plan prints
   it from fe_gain's 40 mismatch runs once the front end exists.
+- The testbench takes vcm and the 2 uA from sources. ctrl with the bias cell beside it, and the
+  control sequence with the peak detector's dumps on vcm_dump (control_in_fe), wait for gyro_fe.
+- A release of rst_n in the 100 ns between the flip-flop's clock edge and clk rising starts at
+  state C instead of A.
 - The timing diagram is not drawn: the machine's Python has no matplotlib.

@@ -48,9 +48,8 @@ the plan was changed for each before work began.
      - serious
      - A non-overlap generator gives at least 100 ns of dead time at the fastest corner.
        control_table accepts all-low dead time of at most 1 us (locked row text changed).
-     - The ctrl testbench with the rows control_table and nonoverlap at every corner. On ctrl's
-       schematic at the nine points, gap_ns reads 186 to 224 ns (ctrl's page); open until its
-       layout is drawn.
+     - The ctrl testbench with the rows control_table and nonoverlap at every corner. After RC
+       extraction at the nine points table_ok is 1 and gap_ns reads 293 to 303 ns (ctrl's page).
    * - R3
      - share ratio ignores the load
      - With C2 = 1 pF, C1 = 10 pF and the 1 pF load, two shares leave 3.0 %. A step just before a
@@ -296,9 +295,8 @@ front end's testbenches.
        through the non-overlap generator is at least 100 ns late.
      - serious
      - ctrl opens the gain stage's reset from the comparator's own edge, and the non-overlap
-       generator only times clk and share. reset_delay reads 46 to 53 ns on ctrl's schematic at
-       the nine points (ctrl's page), open until its layout is drawn; fe_start is open under
-       ``gyro_fe:spec:startup``.
+       generator only times clk and share. reset_delay reads 56.0 to 61.3 ns after RC extraction at
+       the nine points (ctrl's page); fe_start is open under ``gyro_fe:spec:startup``.
    * - G3
      - a single-device element rectifies
      - A replica-biased PMOS element shifts ca_out by 150 to 160 mV at 130 fF, and the baseline
@@ -444,9 +442,9 @@ answer them, which are not built yet.
        the signal. The trip point is held to 5 mV with mismatch.
      - The law sin(phi - theta0) in the sizing, with its hand test (80 ns late is -0.503 %) and a
        schematic run of the gain stage with ca_out 3 degrees off the opening (5.238 % against
-       5.234 %, ``tests/size_sim.rs``). On ctrl's schematic at the nine points the rows
-       reset_delay and trip_error read at most 53 ns and 0.78 mV (ctrl's page), open until its
-       layout is drawn; gain_corners and gain_mc of the front end are open under their own rows.
+       5.234 %, ``tests/size_sim.rs``). After RC extraction of ctrl at the nine points the rows
+       reset_delay and trip_error read at most 61.3 ns and 0.60 mV (ctrl's page), 0.39 % and
+       0.06 % of gain; gain_corners and gain_mc of the front end are open under their own rows.
    * - K4
      - drv not exactly in phase with the carrier
      - The sized all-pass gives 91.05 degrees; a release at drv's crossing 1.05 degrees late leaves

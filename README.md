@@ -9,13 +9,13 @@ The charge amplifier `ca` is built: its generated netlist, its Magic layout, fou
 its sign-off under `signoff run`, with every simulation at gmin 1e-15 S. So is the bias cell, a V/R
 reference on the kit's pnp with vcm and vcm_dump (doc/bias.rst), and the sampled gain stage, with
 its testbench gain_sine on its RC extraction (doc/gain.rst). ctrl, the comparator on drv with the
-non-overlap generator, the divide-by-two and the gates of the pulse table, has its schematic and its
-testbench, whose rows run on the schematic until its layout is drawn (doc/ctrl.rst). Of the
+non-overlap generator, the divide-by-two and the gates of the pulse table, is built the same way,
+its layout generated from the same table as its netlist (doc/ctrl.rst). Of the
 Rust tool, `waspik lut` sweeps both 5 V devices at every corner into gm/ID, fT and gds tables
 (doc/lut.rst), and `waspik size` sizes ca, the gain stage, the bias reference, the hold capacitors
 with their buffer and the all-pass from them, with a prediction of each figure (doc/size.rst).
 `waspik tile caparray` draws the six capacitor arrays of the front end, each signed off as a cell,
-and `waspik layout-check` checks the guard rings, dummies and centroids of the arrays and of ca's
+and `waspik layout-check` checks the guard rings, dummies and centroids of the arrays and of ca's and ctrl's
 input pair (doc/tile.rst). `waspik net` writes the schematics of ca, the bias cell, the gain stage, ctrl and the arrays from the sizing,
 one subcircuit per file (doc/net.rst). `waspik check` runs signoff on each block and prints its
 specification rows, and `waspik measure` gives the figures of the transient testbenches from their
