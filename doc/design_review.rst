@@ -48,8 +48,8 @@ the plan was changed for each before work began.
      - serious
      - A non-overlap generator gives at least 100 ns of dead time at the fastest corner.
        control_table accepts all-low dead time of at most 1 us (locked row text changed).
-     - The ctrl testbench with the rows control_table and nonoverlap at every corner. Not built
-       yet.
+     - The ctrl testbench with the rows control_table and nonoverlap at every corner. After RC
+       extraction at the nine points table_ok is 1 and gap_ns reads 293 to 303 ns (ctrl's page).
    * - R3
      - share ratio ignores the load
      - With C2 = 1 pF, C1 = 10 pF and the 1 pF load, two shares leave 3.0 %. A step just before a
@@ -157,10 +157,16 @@ the DC elements across Cf and Cfb remove it, with their corners of a few hertz. 
 releases rst_n at a zero crossing and compares pout with its own final value, so the startup row
 would pass even with the offset present.
 
-Neither rule is built yet. The rule for ctrl is to open both reset switches at the first zero
-crossing of drv after rst_n rises. The rule for fe_start is to release rst_n also at the crest and
-at the trough of the carrier, and to compare pout with vcm plus the expected peak. The case is open
-under ``gyro_fe:spec:startup`` and ``waspik:cell:ctrl``.
+The plan now answers the case with the sampled gain stage instead of a release timed by ctrl.
+ca's reset switch opens as rst_n rises, at any instant, and the charge left on Cf is a slow move of
+ca_out that the gain stage samples away at every falling crossing of drv. ca_range holds ca linear
+with a release at a crest or a trough (within 1 % of the amplitude of a release at a zero crossing,
+on the charge amplifier's page), and gain_rejection holds the cancellation (the gain stage's page).
+ctrl holds the divide-by-two while rst_n is low, and the gain stage's reset follows ctrl's
+gain_reset and rst_n together, so the first capture after a release ends at the next rising
+crossing of drv. The rule for fe_start, to release rst_n also at the crest and at the trough and to
+compare pout with vcm plus the expected peak, is not built yet; the case is open under
+``gyro_fe:spec:startup``.
 
 2. High-pass tail after a step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -215,10 +221,12 @@ Emptying C1 and C3 into vcm dumps about 22 pC per share into the node that sets 
 comparator's threshold, which can flip the comparator back. The ctrl testbench drives ctrl alone and
 never sees it.
 
-Neither rule is built yet. C1 and C3 are to be emptied into a separate buffered copy of vcm that the
-comparator, ca and the gain stage do not use, and the control sequence is to be checked inside
-gyro_fe at 130 fF as well as in the ctrl testbench. The case is open under ``waspik:cell:bias``,
-``waspik:cell:pdet`` and ``gyro_fe:spec:control_table``.
+C1 and C3 are to be emptied into vcm_dump, the bias cell's separate buffered copy of vcm, whose
+recovery after a dump its rows hold (the bias cell's page). ctrl has no vcm_dump port: its
+comparator takes vcm only, and ca and the gain stage take vcm only as well. The control sequence
+inside gyro_fe at 130 fF, where a dump happens beside the comparator, is not built yet; it is the
+row control_in_fe, open with pdet and the front end under ``waspik:cell:pdet`` and
+``gyro_fe:spec:control_in_fe``.
 
 Cases and their rows
 ~~~~~~~~~~~~~~~~~~~~
@@ -233,8 +241,9 @@ Cases and their rows
      - open under
    * - 1
      - reset released away from a zero crossing
-     - not built yet
-     - ``gyro_fe:spec:startup``, ``waspik:cell:ctrl``
+     - the gain stage samples the release's charge away (ca_range, gain_rejection); fe_start not
+       built yet
+     - ``gyro_fe:spec:startup``
    * - 2
      - high-pass tail hidden by the step window
      - ca measured by ca_highpass and ca_baseline_step, the gain stage cancels the tail
@@ -251,9 +260,9 @@ Cases and their rows
      - closed
    * - 5
      - share charge on the clock threshold
-     - vcm_dump built in the bias cell, with its recovery row; pdet and the control sequence inside
-       gyro_fe not built yet
-     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_table``
+     - vcm_dump built in the bias cell, with its recovery row; ctrl takes vcm only; pdet and the
+       control sequence inside gyro_fe not built yet
+     - ``waspik:cell:pdet``, ``gyro_fe:spec:control_in_fe``
 
 Review of the plan change after the first landing
 -------------------------------------------------
@@ -280,6 +289,14 @@ front end's testbenches.
        the tiler, and no high-pass corner is left, since the reset sets amp's level in every
        period. gain_ratio holds the gain within 1 % of the extracted arrays' ratio at the nine
        points (0.99636 to 0.99786).
+   * - G2
+     - late reset release fails start-up
+     - A release td after the crossing leaves about 1.04 V x 2 pi f td at amp, and a release
+       through the non-overlap generator is at least 100 ns late.
+     - serious
+     - ctrl opens the gain stage's reset from the comparator's own edge, and the non-overlap
+       generator only times clk and share. reset_delay reads 56.0 to 61.3 ns after RC extraction at
+       the nine points (ctrl's page); fe_start is open under ``gyro_fe:spec:startup``.
    * - G3
      - a single-device element rectifies
      - A replica-biased PMOS element shifts ca_out by 150 to 160 mV at 130 fF, and the baseline
@@ -427,8 +444,9 @@ answer them, which are not built yet.
        the signal. The trip point is held to 5 mV with mismatch.
      - The law sin(phi - theta0) in the sizing, with its hand test (80 ns late is -0.503 %) and a
        schematic run of the gain stage with ca_out 3 degrees off the opening (5.238 % against
-       5.234 %, ``tests/size_sim.rs``). The rows reset_delay and trip_error of ctrl and gain_corners
-       and gain_mc of the front end are open under their own rows.
+       5.234 %, ``tests/size_sim.rs``). After RC extraction of ctrl at the nine points the rows
+       reset_delay and trip_error read at most 61.3 ns and 0.60 mV (ctrl's page), 0.39 % and
+       0.06 % of gain; gain_corners and gain_mc of the front end are open under their own rows.
    * - K4
      - drv not exactly in phase with the carrier
      - The sized all-pass gives 91.05 degrees; a release at drv's crossing 1.05 degrees late leaves
