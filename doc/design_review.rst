@@ -5,18 +5,18 @@ This page lists what the reviews of the plan (*Waspik architecture*) found, how 
 each finding, and the testbench or run that covers it. Section numbers on this page are sections of
 the plan unless another document is named.
 
-The charge amplifier ``ca``, the bias cell and the gain stage are built. ca has a netlist that ``waspik net``
-generates, a Magic layout that is clean in DRC and LVS, and four testbenches (ca_noise, ca_sense,
-ca_ac and ca_step) that run on its RC-extracted layout under ``signoff run signoff/gyro_fe.toml``.
-The bias cell has the same, with three testbenches (bias_op, bias_dump and bias_start) on its
-capacitance extraction (see the bias cell's page), and the gain stage with gain_sine on its RC
-extraction (see the gain stage's page). Of the Rust tool, ``waspik lut``, ``waspik
-size``, ``waspik tile caparray``, ``waspik net``, ``waspik layout-check``, ``waspik measure`` and
-``waspik check`` are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and
-centroid_swap. The six capacitor arrays are signed off as cells, ca places cf, and the gain stage
-places cin and cfb. ctrl, pdet, gyro_fe, allpass and the other planted faults of the plan are not
-built yet. Where a
-row below names one of them, its test is named and marked as not built yet.
+The charge amplifier ``ca``, the bias cell, the gain stage and ctrl are built. ca has a netlist
+that ``waspik net`` generates, a Magic layout that is clean in DRC and LVS, and five testbenches
+(ca_noise, ca_sense, ca_ac, ca_step and ca_range) that run on its RC-extracted layout under
+``signoff run signoff/gyro_fe.toml``. The bias cell has the same, with three testbenches (bias_op,
+bias_dump and bias_start) on its capacitance extraction (see the bias cell's page), the gain stage
+with gain_sine on its RC extraction (see the gain stage's page), and ctrl with its testbench ctrl on
+its RC extraction (see ctrl's page). Of the Rust tool, ``waspik lut``, ``waspik size``, ``waspik
+tile caparray``, ``waspik net``, ``waspik layout-check``, ``waspik measure`` and ``waspik check``
+are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and centroid_swap. The
+six capacitor arrays are signed off as cells, ca places cf, and the gain stage places cin and cfb.
+pdet, gyro_fe, allpass and the other planted faults of the plan are not built yet. Where a row
+below names one of them, its test is named and marked as not built yet.
 
 First review
 ------------
