@@ -12,7 +12,7 @@ R1, R2, S5, G2 and K3) set what the cell must do.
 
 The cell has its schematic, netlist/ctrl.spice, which ``waspik net`` writes with the generator
 ctrl::subckt, its Magic layout, clean in DRC, LVS and PEX under signoff, and its testbench. Its rows
-hold after RC extraction at the nine points of process and temperature (Results).
+hold after extraction at the nine points of process and temperature (Results).
 
 Design
 ------
@@ -288,10 +288,10 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/gyro_fe.toml ctrl --corner P --at temp=-40,27,85`` for
-P of tt, ss and ff on the RC extraction of commit a43c3cb's layout, at gmin 1e-15 S. In CI every
-row runs at all nine points, since the locked rows control_table and nonoverlap take ctrl's
-testbench there and the project's rows reset_delay, trip_error, trip_chatter and ctrl_supply read
-the same runs.
+P of tt, ss and ff on the capacitance extraction of commit a43c3cb's layout, at gmin 1e-15 S, as
+CI runs them. In CI every row runs at all nine points, since the locked rows control_table and
+nonoverlap take ctrl's testbench there and the project's rows reset_delay, trip_error,
+trip_chatter and ctrl_supply read the same runs.
 
 .. list-table:: Extracted figures
    :header-rows: 1
@@ -305,65 +305,65 @@ the same runs.
      - period_supply_ua (at most 25)
    * - tt, -40 C
      - 1
-     - 295.1
+     - 295.0
      - 57.0
-     - 0.57
+     - 0.55
      - 1
      - 14.7
    * - tt, 27 C
      - 1
      - 298.6
      - 59.0
-     - 0.53
+     - 0.50
      - 1
      - 15.4
    * - tt, 85 C
      - 1
      - 303.1
      - 61.3
-     - 0.48
+     - 0.46
      - 1
      - 16.1
    * - ss, -40 C
      - 1
      - 293.8
      - 57.1
-     - 0.60
+     - 0.58
      - 1
-     - 14.8
+     - 14.9
    * - ss, 27 C
      - 1
      - 295.7
      - 58.3
-     - 0.56
+     - 0.53
      - 1
      - 15.6
    * - ss, 85 C
      - 1
      - 298.8
      - 59.9
-     - 0.52
+     - 0.50
      - 1
      - 16.3
    * - ff, -40 C
      - 1
-     - 293.2
+     - 292.9
      - 56.0
-     - 0.55
+     - 0.53
      - 1
      - 15.0
    * - ff, 27 C
      - 1
-     - 296.8
+     - 296.6
      - 58.3
-     - 0.51
+     - 0.49
      - 1
      - 15.7
    * - ff, 85 C
      - 1
-     - 301.5
+     - 301.3
      - 60.9
-     - 0.46
+     - 0.45
      - 1
      - 16.4
 
@@ -371,10 +371,13 @@ Every point gives table_ok = 1 and one edge of gain_reset at each slow crossing.
 293 to 303 ns, against 186 to 224 ns on the schematic: the wiring on the delay elements' MIM nodes
 adds to their capacitance, and the least gap leaves 193 ns to the row's 100 ns. The latest opening
 of the gain stage's reset, 61.3 ns at tt and 85 C, leaves 18.7 ns to 80 ns. The trip point lies
-0.46 to 0.60 mV from vcm, half the hysteresis and the comparator's offset. ctrl draws 14.7 to
-16.4 uA, against 25 uA for the comparator, the non-overlap generator and the logic together. The
-nine runs took about eight minutes together on eight shared cores, against 29 s for one run of the
-schematic, most of it in the 3974 resistors of the extraction.
+0.45 to 0.58 mV from vcm, half the hysteresis and the comparator's offset. ctrl draws 14.7 to
+16.4 uA, against 25 uA for the comparator, the non-overlap generator and the logic together.
+
+The same command on the RC extraction (parasitics = "rc") gave figures within 0.3 ns of dead time,
+0.04 ns of reset delay and 0.03 mV of trip point at every point, but each run took minutes against
+about 30 s, and its nine runs took 13 minutes of a 20-minute .ci/run on 8 cores (commit 7ee95d5).
+ctrl is therefore extracted with capacitance only.
 
 Open items
 ----------

@@ -11,7 +11,7 @@ that ``waspik net`` generates, a Magic layout that is clean in DRC and LVS, and 
 ``signoff run signoff/gyro_fe.toml``. The bias cell has the same, with three testbenches (bias_op,
 bias_dump and bias_start) on its capacitance extraction (see the bias cell's page), the gain stage
 with gain_sine on its RC extraction (see the gain stage's page), and ctrl with its testbench ctrl on
-its RC extraction (see ctrl's page). Of the Rust tool, ``waspik lut``, ``waspik size``, ``waspik
+its capacitance extraction (see ctrl's page). Of the Rust tool, ``waspik lut``, ``waspik size``, ``waspik
 tile caparray``, ``waspik net``, ``waspik layout-check``, ``waspik measure`` and ``waspik check``
 are built, with the planted faults lut_axis, guard_ring_removed, tile_dummy and centroid_swap. The
 six capacitor arrays are signed off as cells, ca places cf, and the gain stage places cin and cfb.
@@ -295,7 +295,7 @@ front end's testbenches.
        through the non-overlap generator is at least 100 ns late.
      - serious
      - ctrl opens the gain stage's reset from the comparator's own edge, and the non-overlap
-       generator only times clk and share. reset_delay reads 56.0 to 61.3 ns after RC extraction at
+       generator only times clk and share. reset_delay reads 56.0 to 61.3 ns after extraction at
        the nine points (ctrl's page); fe_start is open under ``gyro_fe:spec:startup``.
    * - G3
      - a single-device element rectifies
@@ -444,8 +444,8 @@ answer them, which are not built yet.
        the signal. The trip point is held to 5 mV with mismatch.
      - The law sin(phi - theta0) in the sizing, with its hand test (80 ns late is -0.503 %) and a
        schematic run of the gain stage with ca_out 3 degrees off the opening (5.238 % against
-       5.234 %, ``tests/size_sim.rs``). After RC extraction of ctrl at the nine points the rows
-       reset_delay and trip_error read at most 61.3 ns and 0.60 mV (ctrl's page), 0.39 % and
+       5.234 %, ``tests/size_sim.rs``). After extraction of ctrl at the nine points the rows
+       reset_delay and trip_error read at most 61.3 ns and 0.58 mV (ctrl's page), 0.39 % and
        0.06 % of gain; gain_corners and gain_mc of the front end are open under their own rows.
    * - K4
      - drv not exactly in phase with the carrier
