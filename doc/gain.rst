@@ -437,8 +437,8 @@ still settles then. In the other levels the peak and the rise move alike.
 Open items
 ----------
 
-- ctrl, which drives the pin reset from drv's crossing in the front end, is not built, so theta0 is
-  0 in the sizing and the testbench's edge is ideal. The rows reset_delay and trip_error of ctrl
-  will hold the opening's timing.
+- theta0 is 0 in the sizing and gain_sine's edge is ideal. ctrl, which drives the pin reset in the
+  front end, opens it 56.0 to 61.3 ns after drv's crossing after extraction (ctrl's page), 0.35 to
+  0.39 % less gain by sin(theta0); the sizing does not take that delay yet.
 - The front end's rows gain_corners, gain_mc and gain_prediction, which hold the gain from the
   sensor to pout, and the planted fault cf_unit_dropped wait for gyro_fe.
