@@ -50,9 +50,9 @@ copy of the other phase to fall. Each delay is two delay elements in series. A d
 inverter whose pull-up runs through a PMOS copy of MB into a MIM square of 8 um, 132.8 fF, and an
 inverter after it restores the edge. The output therefore falls about C x Vm / I = 132.8 fF x
 1.5 V / 2 uA = 100 ns after its input, and rises at once. The dead time is two such delays and a
-few gate delays, 204 ns at tt and 27 C on the schematic and 298.6 ns after extraction, and it
-follows the bias current and the MIM's capacitance, not the transistors' speed, so that it does
-not shrink at ff. clk and share reach their pins through two inverters each.
+few gate delays, 204 ns at tt and 27 C on the schematic and 298.6 ns after extraction (Results),
+and it follows the bias current and the MIM's capacitance, not the transistors' speed, so that it
+does not shrink at ff. clk and share reach their pins through two inverters each.
 
 **Divide-by-two.** An edge-triggered flip-flop of six NAND gates, with D on its own Q_b and a
 clear on rst_n. Its clock, ``toggle``, is the middle tap of share's delay after three inverters,
