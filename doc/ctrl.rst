@@ -50,9 +50,10 @@ copy of the other phase to fall. Each delay is two delay elements in series. A d
 inverter whose pull-up runs through a PMOS copy of MB into a MIM square of 8 um, 132.8 fF, and an
 inverter after it restores the edge. The output therefore falls about C x Vm / I = 132.8 fF x
 1.5 V / 2 uA = 100 ns after its input, and rises at once. The dead time is two such delays and a
-few gate delays, 204 ns at tt and 27 C on the schematic and 298.6 ns after extraction (Results),
-and it follows the bias current and the MIM's capacitance, not the transistors' speed, so that it
-does not shrink at ff. clk and share reach their pins through two inverters each.
+few gate delays, 204 ns at tt and 27 C on the schematic of commit a4c5493 and 298.6 ns after
+extraction (Results), and it follows the bias current and the MIM's capacitance, not the
+transistors' speed, so that it does not shrink at ff. clk and share reach their pins through two
+inverters each.
 
 **Divide-by-two.** An edge-triggered flip-flop of six NAND gates, with D on its own Q_b and a
 clear on rst_n. Its clock, ``toggle``, is the middle tap of share's delay after three inverters,
@@ -368,11 +369,12 @@ trip_chatter and ctrl_supply read the same runs.
      - 16.4
 
 Every point gives table_ok = 1 and one edge of gain_reset at each slow crossing. The dead time is
-293 to 303 ns, against 186 to 224 ns on the schematic: the wiring on the delay elements' MIM nodes
-adds to their capacitance, and the least gap leaves 193 ns to the row's 100 ns. The latest opening
-of the gain stage's reset, 61.3 ns at tt and 85 C, leaves 18.7 ns to 80 ns. The trip point lies
-0.45 to 0.58 mV from vcm, half the hysteresis and the comparator's offset. ctrl draws 14.7 to
-16.4 uA, against 25 uA for the comparator, the non-overlap generator and the logic together.
+293 to 303 ns, against 186 to 224 ns on the schematic of commit a4c5493: the wiring on the delay
+elements' MIM nodes adds to their capacitance, and the least gap leaves 193 ns to the row's 100 ns.
+The latest opening of the gain stage's reset, 61.3 ns at tt and 85 C, leaves 18.7 ns to 80 ns. The
+trip point lies 0.45 to 0.58 mV from vcm, half the hysteresis and the comparator's offset. ctrl
+draws 14.7 to 16.4 uA, against 25 uA for the comparator, the non-overlap generator and the logic
+together.
 
 The same command on the RC extraction (parasitics = "rc") gave figures within 0.3 ns of dead time,
 0.04 ns of reset delay and 0.03 mV of trip point at every point, but each run took minutes against
