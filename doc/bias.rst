@@ -389,9 +389,9 @@ factor and not from a run; the mirrors' unit mismatch adds to it. vcm's
 50 us, at each of the nine points, and moves by at most 4.2 mV after it (ss and 85 C) as vf leaves
 vcm_dump's level for vr's. 500 us after the release, five carrier periods, it is within 1.4 mV of
 its final level. The rest settles with the filter's time constant of 0.45 ms (tt and 27 C, from
-the same waveform). At ss and -40 C the reference starts late in the reset at 3.0 V with the MIM
-and poly at their high corner, so vcm is still low when rst_n rises and the front end's start-up
-fails there (``waspik:study:crossings``).
+the same waveform). At ss and -40 C the reference starts late in the reset at 3.0 V, and at 3.3 V
+with the MIM and poly at their high corner, so vcm is still low when rst_n rises and the front end's
+start-up fails there (``waspik:study:crossings``).
 
 **Resistance extraction.** The cell's rows are signed off on a capacitance extraction (Layout).
 
